@@ -1,0 +1,39 @@
+#!/usr/bin/env python3
+"""Drift bench: trim at 27 C, hold the codes, move the notch over temperature"""
+import dataclasses
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from strand import bench, measure, trim  # noqa: E402
+
+TRIM_C = 27.0
+TEMPERATURES = (-40.0, 0.0, 27.0, 85.0, 125.0)
+
+
+def run():
+    cond, began = bench.start("drift")
+    warm = dataclasses.replace(cond, temp=TRIM_C)
+    results = bench.trims(warm, name="drift")
+
+    # hold each target's codes and sweep temperature
+    spread = {}
+    for target, result in results.items():
+        notches = {}
+        for temp in TEMPERATURES:
+            here = dataclasses.replace(cond, temp=temp)
+            frequencies, gain, _ = trim.response(here, result.codes, result.sign, result.range_bit,
+                                                 f"drift_{target / 1e6:.0f}_{temp:+.0f}")
+            notches[temp] = measure.notch(frequencies, gain, target, span_hz=400e6)["freq_hz"]
+        spread[f"{target / 1e9:g} GHz"] = (max(notches.values()) - min(notches.values())) / 1e6
+        bench.say(f"  {target / 1e9:g} GHz codes {result.codes}: " +
+                  ", ".join(f"{temp:+.0f} C {hz / 1e9:.4f}" for temp, hz in notches.items()) +
+                  f" GHz, spread {spread[f'{target / 1e9:g} GHz']:.1f} MHz")
+    worst = measure.worst(spread, "max")
+    bench.say(f"  largest spread at {worst[0]}")
+    bench.figure("drift_mhz", worst[1])
+    bench.finish(began)
+
+
+if __name__ == "__main__":
+    bench.main(run)

@@ -1,0 +1,31 @@
+#!/usr/bin/env python3
+"""Notch bench: trim every target, then depth, frequency, 4 GHz gain and S11"""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from strand import bench, measure  # noqa: E402
+
+
+def run():
+    cond, began = bench.start("notch")
+    results = bench.trims(cond)
+
+    # report each target, then the worst of each figure
+    for target, result in results.items():
+        bench.say(f"  {target / 1e9:g} GHz: codes {result.codes} sign {result.sign} range {result.range_bit}, "
+                  f"notch {result.notch['freq_hz'] / 1e9:.4f} GHz, depth {result.notch['depth_db']:.1f} dB, "
+                  f"4 GHz gain {result.notch['gain_ref_db']:.2f} dB, S11 {result.s11_db:.1f} dB")
+    depth = measure.worst({f"{t:g}": r.notch["depth_db"] for t, r in results.items()}, "min")
+    error = measure.worst({f"{t:g}": abs(r.notch["freq_error_hz"]) / 1e6 for t, r in results.items()}, "max")
+    gain = measure.worst({f"{t:g}": r.notch["gain_ref_db"] for t, r in results.items()}, "min")
+    s11 = measure.worst({f"{t:g}": r.s11_db for t, r in results.items()}, "max")
+    bench.figure("depth_db", depth[1])
+    bench.figure("freq_error_mhz", error[1])
+    bench.figure("gain_4ghz_db", gain[1])
+    bench.figure("s11_db", s11[1])
+    bench.finish(began)
+
+
+if __name__ == "__main__":
+    bench.main(run)

@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Tone bench: monocycle plus 2.4 GHz tone through the trimmed filter"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from strand import bench, measure, spice, trim  # noqa: E402
+
+TONE_HZ = 2.4e9
+TONE_V = 0.05
+MONOCYCLE_V = 0.1
+SIGMA = 35e-12
+PERIOD = 4e-9
+STOP = 20e-9
+FIT = 16e-9
+STEP = 2e-12
+COMPRESSION_STOP = 6e-9
+
+
+def source(tone, monocycle):
+    """Differential EMF of twice the incident wave, split over the two sides."""
+    pulses = " + ".join(
+        f"((time-{start:.3e})/{SIGMA})*exp(0.5-((time-{start:.3e})/{SIGMA})^2/2)"
+        for start in np.arange(1e-9, STOP, PERIOD))
+    emf = f"2*({monocycle}*({pulses}) + {tone}*sin({2 * math.pi * TONE_HZ}*time))"
+    return f"bsp sp 0 v=0.5*({emf})\nbsn sn 0 v=-0.5*({emf})"
+
+
+def transient(cond, result, name, tone, monocycle, codes=None, stop=STOP):
+    codes = codes or result.codes
+    lines = ["set wr_singlescale", "set wr_vecnames"]
+    lines += spice.pin_levels(codes, result.sign, result.range_bit, cond.vdd)
+    lines += [f"tran {STEP} {stop} 0 {STEP}",
+              "let vin = v(inp) - v(inn)",
+              "let iin = ((v(sp) - v(inp)) - (v(sn) - v(inn))) / 100",
+              "let incident = (vin + 100 * iin) / 2",
+              "let out = v(outp) - v(outn)",
+              "let supply = -i(vcc)",
+              f"wrdata {name}.txt incident out supply"]
+    deck = spice.circuit(cond, source(tone, monocycle))
+    deck = deck.replace("xdut vcc", ".options method=gear reltol=1e-4\nxdut vcc", 1)
+    spice.run(cond, name, deck + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    return measure.read_wrdata(cond.folder / f"{name}.txt")
+
+
+def compression(cond, result, tap, small_gain):
+    """Gain of one tap alone under the 50 mV tone, against its small-signal gain."""
+    codes = [0, 0, 0]
+    codes[tap] = result.codes[tap]
+    data = transient(cond, result, f"compression_tap{tap}", TONE_V, 0.0, codes, COMPRESSION_STOP)
+    fit = measure.sine_fit(data["time"], data["out"], TONE_HZ, COMPRESSION_STOP - 4e-9, COMPRESSION_STOP)
+    return 20 * math.log10(2 * fit["amplitude"] / (2 * TONE_V) / abs(small_gain))
+
+
+def run():
+    cond, began = bench.start("tone")
+    result = bench.trims(cond, (TONE_HZ,), "tone")[TONE_HZ]
+    gain = 10 ** (result.notch["gain_ref_db"] / 20)
+
+    # two runs on one grid, tone and monocycle, then monocycle alone
+    tone = transient(cond, result, "tone_run", TONE_V, MONOCYCLE_V)
+    mono = transient(cond, result, "monocycle_run", 0.0, MONOCYCLE_V)
+    found = measure.tone_rejection(tone["time"], tone["incident"], tone["out"],
+                                   mono["time"], mono["incident"], mono["out"], gain,
+                                   freq_hz=TONE_HZ, incident_peak=TONE_V, t_end=STOP, fit_window=FIT)
+    bench.say(f"  incident tone {found['incident_amplitude'] * 1e3:.3f} mV, residual "
+              f"{found['residual_amplitude'] * 1e6:.2f} uV (floor {found['residual_floor'] * 1e6:.3f} uV)")
+
+    # supply power over the fit window
+    window = tone["time"] >= STOP - FIT
+    power = cond.vdd * float(np.trapezoid(tone["supply"][window], tone["time"][window])) / \
+        float(tone["time"][window][-1] - tone["time"][window][0]) * 1e3
+
+    # compression of each tap alone at its trimmed code (equal I x re)
+    small = trim.tap_gains(cond, [(f"t{tap}", tuple(result.codes[k] if k == tap else 0 for k in range(3)),
+                                   result.sign, result.range_bit) for tap in range(3)]
+                           + [("off", (0, 0, 0), result.sign, result.range_bit)], TONE_HZ, "small_signal")
+    shrink = {}
+    for tap in range(3):
+        shrink[f"tap{tap}"] = compression(cond, result, tap, 2 * small[f"t{tap}"][0])
+        bench.say(f"  tap {tap} alone at code {result.codes[tap]}: {shrink[f'tap{tap}']:.3f} dB at 50 mV")
+    spread = measure.worst(shrink, "max")[1] - measure.worst(shrink, "min")[1]
+
+    bench.figure("rejection_db", found["rejection_db"])
+    bench.figure("power_mw", power)
+    bench.figure("compression_spread_db", spread)
+    bench.finish(began)
+
+
+if __name__ == "__main__":
+    bench.main(run)

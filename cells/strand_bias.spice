@@ -1,0 +1,42 @@
+* strand bias
+
+.subckt strand_bias ibias range vcx vef vsh vsl vgl iref0 iref1 iref2 vcc gnd
+
+* ibias input and nmos mirror
+xn_input ibias ibias gnd gnd sg13_hv_nmos w=20u l=4u ng=2           $ l=4u so the string sink holds its ratio while vsl moves
+xn_feed pgate ibias gnd gnd sg13_hv_nmos w=19.85u l=4u ng=2         $ 1.00 x ibias into the pmos diode, w trimmed 0.75% for its higher vds
+xn_string vsl ibias gnd gnd sg13_hv_nmos w=66.8u l=4u ng=6          $ w sets the string current, 3.37 x ibias
+
+* pmos mirror and reference outputs
+xp_input pgate pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=2           $ l=2u holds the outputs within 0.2% from 1.0 to 1.5 V
+xp_ref0 iref0 pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=2            $ 1.00 x ibias
+xp_ref2 iref2 pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=2            $ 1.00 x ibias
+xp_low low pgate vcc vcc sg13_hv_pmos w=32.95u l=2u ng=2            $ w alone sets the low range centre ratio, 1.64 x ibias
+xp_high high pgate vcc vcc sg13_hv_pmos w=9.89u l=2u ng=2           $ w alone sets the high range centre ratio, 0.50 x ibias
+xp_follower vef pgate vcc vcc sg13_hv_pmos w=26u l=2u ng=2          $ 1.30 x ibias
+
+* range select
+* The switches are nmos in series with the legs. A pmos switch would have its
+* source near 1 V and its body at vcc, so it would barely turn on.
+xi_p range_n range vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1           $ minimum inverter, static input
+xi_n range_n range gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1           $ minimum inverter, static input
+xs_low low range_n iref1 gnd sg13_hv_nmos w=10u l=0.45u ng=2        $ vgs 1.5 V or more, drop far inside the leg headroom
+xs_high high range iref1 gnd sg13_hv_nmos w=10u l=0.45u ng=2        $ same as the low range switch
+
+* follower sink reference
+xn_follower vef vef gnd gnd sg13_hv_nmos w=2u l=1u ng=1             $ one tenth of the tap sink (20u/1u, ng=10)
+
+* replica string for vsh, vgl and vsl
+* The DAC rep pins pull 1/16 of every tail out of vsh, so 440 ohm would copy
+* 16 x (25 ohm plus 2.5 ohm of coil at the far tap). The replica is 2% lower
+* because the quad base current (tails/beta, beta near 770 at tt) flows in it
+* too. The string current is 11 uA short of 0.15 V / 430 ohm to leave room
+* for the follower base current that also flows in the upper two resistors.
+xr_replica vcc vsh gnd rppd w=10u l=16.29u                          $ 430 ohm, carries up to 2 mA at full codes
+xr_gate vsh vgl gnd rppd w=10u l=16.29u                             $ 430 ohm, 0.15 V with the string and follower base current
+xr_low vgl vsl gnd rppd w=10u l=28.1u                               $ 737 ohm, 0.25 V at the string current
+
+* follower collector supply
+xr_collector vcc vcx gnd rppd w=60u l=8.62u                         $ 38.5 ohm, 0.3 V at 7.8 mA, w=60u for 10.4 mA at 125 C
+
+.ends strand_bias

@@ -1,0 +1,160 @@
+"""Strand ngspice runs"""
+import dataclasses
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+LEAVES = ("strand_tap", "strand_dac", "strand_bias", "strand_sign")
+PARENTS = ("strand_coil", "strand_core", "strand")
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
+                    r"singular matrix|unable to open|no such command|undefined parameter|"
+                    r"could not find a valid modelname|unknown subckt|gmin stepping failed")
+BITS = 6
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Condition:
+    corner: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+    hbt: str
+    seed: str
+    header: Path
+    netlist: Path
+    folder: Path
+
+    def __str__(self):
+        sample = f", sample {self.seed}" if self.seed else ""
+        return f"{self.corner} ({self.process}, {self.vdd:g} V, {self.temp:g} C{sample})"
+
+
+def condition(folder=None):
+    """The condition that signoff hands a command bench, or the typical corner for a run of its own."""
+    if "SIGNOFF_HEADER" in os.environ:
+        environment = os.environ
+        missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if name not in environment]
+        if missing:
+            raise SimulationError(f"signoff set SIGNOFF_HEADER but not {', '.join(missing)}")
+        return Condition(environment.get("SIGNOFF_CORNER", "?"), environment.get("SIGNOFF_PROCESS", "?"),
+                         float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]),
+                         environment.get("SIGNOFF_RES", "typ"), environment.get("SIGNOFF_CAP", "typ"),
+                         environment.get("SIGNOFF_HBT", "typ"), environment.get("SIGNOFF_SEED", ""),
+                         Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"]),
+                         Path(environment["SIGNOFF_DIR"]))
+    folder = Path(folder or ROOT / "build" / "run")
+    folder.mkdir(parents=True, exist_ok=True)
+    return local_condition(folder)
+
+
+def local_condition(folder, corner="tt", process="tt", vdd=3.3, temp=27.0, part="typ"):
+    """Write a header and netlist like the ones signoff writes, for runs outside signoff."""
+    models = KIT / "libs.tech/ngspice/models"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join([
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{part}",
+        f".lib {models}/cornerCAP.lib cap_{part}",
+        f".lib {models}/cornerHBT.lib hbt_{part}",
+        f".lib {models}/cornerDIO.lib dio_{process if process in ('ss', 'ff') else 'tt'}",
+        f".include {models}/sg13g2_bondpad.lib",
+        ".option seed=1", f".temp {temp}", f".param vdd={vdd}", ""]))
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in LEAVES))
+    write_spiceinit(folder)
+    return Condition(corner, process, vdd, temp, part, part, part, "", header, netlist, folder)
+
+
+def write_spiceinit(folder):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+AC_SOURCE = """vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac -0.5"""
+
+
+def circuit(cond, source=AC_SOURCE, load_ff=50.0):
+    """The filter in its bench: supply, PTAT bias current, code pins, 100 ohm ports."""
+    parents = "\n".join(f'.include "{ROOT / "cells" / (name + ".spice")}"' for name in PARENTS)
+    pins = [f"c{tap}_{bit}" for tap in (0, 2, 1) for bit in range(BITS - 1, -1, -1)] + ["s1", "range"]
+    sources = "\n".join(f"v{pin} {pin} 0 dc 0" for pin in pins)
+    return f"""* strand bench
+.include "{cond.header}"
+.include "{cond.netlist}"
+{parents}
+.temp {cond.temp:g}
+
+* The kit's hv MOS models never reach an operating point of the whole filter
+* by plain Newton iteration, so go straight to gmin stepping (half the work).
+.option noopiter
+
+* supply and reference current
+vcc vcc 0 dc {{vdd}}
+bibias vcc ibias i=100u*(temper+273.15)/300.15
+
+* code pins
+{sources}
+
+* source, 100 ohm differential
+{source}
+rsp sp inp 50
+rsn sn inn 50
+
+* load, 100 ohm differential with a floating port source
+rload outp port2 100
+vport2 port2 outn dc 0 ac 0
+cloadp outp 0 {load_ff}f
+cloadn outn 0 {load_ff}f
+
+xdut vcc 0 inp inn outp outn {' '.join(pins[:-2])} s1 range ibias strand
+"""
+
+
+def pin_levels(codes, sign, range_bit, vdd):
+    """alter lines that set the code, sign and range pins (codes as tap 0, 1, 2)."""
+    lines = []
+    for tap, code in zip((0, 1, 2), codes):
+        if not 0 <= code < 2 ** BITS:
+            raise ValueError(f"code {code} of tap {tap} is outside 0 to {2 ** BITS - 1}")
+        for bit in range(BITS):
+            lines.append(f"alter vc{tap}_{bit} dc={vdd if code >> bit & 1 else 0}")
+    lines.append(f"alter vs1 dc={vdd if sign else 0}")
+    lines.append(f"alter vrange dc={vdd if range_bit else 0}")
+    return lines
+
+
+def run(cond, name, text, timeout=1800):
+    """Run one deck in the condition's folder; raise on any error or a missing result."""
+    folder = Path(cond.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not (folder / ".spiceinit").exists() and "SPICE_USERINIT_DIR" not in os.environ:
+        write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = ERRORS.search(log)
+    if done.returncode or found:
+        where = found.group(0) if found else f"exit {done.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({where}); see {folder / (name + '.log')}")
+    return log

@@ -1,0 +1,476 @@
+"""Strand measurement checks."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from strand.measure import (
+    MeasureError,
+    interpolate,
+    kick_decay_db,
+    mu_factor,
+    mu_min,
+    notch,
+    read_wrdata,
+    s_parameters,
+    sine_fit,
+    tone_rejection,
+    worst,
+    worst_s11_db,
+)
+
+CASES = Path(__file__).parent / "cases"
+
+
+# wrdata reader
+
+def test_read_ac_pairs_complex_columns():
+    data = read_wrdata(CASES / "ac_rc.txt")
+    assert list(data) == ["frequency", "v(a)", "v(b)"]
+    assert np.array_equal(data["frequency"], [1e9, 2e9, 3e9, 4e9])
+    assert np.allclose(data["v(a)"], 1.0, atol=1e-12)
+
+    # Compare with the 50 ohm, 1 pF low-pass
+    expected = 1.0 / (1.0 + 2j * np.pi * data["frequency"] * 50.0 * 1e-12)
+    assert np.iscomplexobj(data["v(b)"])
+    assert np.allclose(data["v(b)"], expected, atol=1e-9)
+
+
+def test_read_transient_keeps_real_columns():
+    data = read_wrdata(CASES / "tran_rc.txt")
+    assert list(data) == ["time", "v(a)", "v(b)"]
+    assert not np.iscomplexobj(data["v(a)"])
+
+    # Check the 10 ps input ramp and the RC response at its end
+    assert np.allclose(data["v(a)"], data["time"] / 10e-12, atol=1e-9)
+    rc = 50e-12
+    expected = (10e-12 - rc * (1.0 - math.exp(-10e-12 / rc))) / 10e-12
+    assert data["v(b)"][-1] == pytest.approx(expected, abs=1e-3)
+
+
+def test_read_missing_file_names_it(tmp_path):
+    path = tmp_path / "absent.txt"
+    with pytest.raises(MeasureError, match="absent.txt"):
+        read_wrdata(path)
+
+
+GARBLED = {
+    "empty": "",
+    "blank": "\n  \n",
+    "header_only": " time  v(a)\n",
+    "no_header": " 0.0  1.0\n 1.0  2.0\n",
+    "short_row": " time  v(a)  v(b)\n 0.0  1.0  2.0\n 1.0  2.0\n",
+    "long_row": " time  v(a)\n 0.0  1.0\n 1.0  2.0  3.0\n",
+    "bad_field": " time  v(a)\n 0.0  1.0\n 1.0  2.0e-0x\n",
+    "nan": " time  v(a)\n 0.0  1.0\n 1.0  nan\n",
+    "infinite": " time  v(a)\n 0.0  inf\n",
+    "duplicate": " frequency  v(a)  v(a)  v(b)  v(a)\n 1e9  1  0  2  3\n",
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_read_garbled_file_fails(tmp_path, case):
+    path = tmp_path / f"{case}.txt"
+    path.write_text(GARBLED[case])
+    with pytest.raises(MeasureError, match=f"{case}.txt"):
+        read_wrdata(path)
+
+
+# Interpolation
+
+def test_interpolate_complex_and_real():
+    x = np.array([1.0, 2.0, 4.0])
+    y = np.array([1 + 1j, 3 - 1j, 7 + 5j])
+    assert interpolate(x, y, 1.5) == pytest.approx(2 + 0j)
+    assert interpolate(x, y, 3.0) == pytest.approx(5 + 2j)
+    assert interpolate(x, y.real, 4.0) == pytest.approx(7.0)
+    assert np.allclose(interpolate(x, y, np.array([1.0, 2.0])), y[:2])
+
+
+@pytest.mark.parametrize("x, y, at", [
+    ([1.0, 2.0], [0.0, 1.0], 0.5),
+    ([1.0, 2.0], [0.0, 1.0], 2.5),
+    ([], [], 1.0),
+    ([1.0, 1.0, 2.0], [0.0, 1.0, 2.0], 1.5),
+    ([2.0, 1.0], [0.0, 1.0], 1.5),
+    ([1.0, 2.0], [0.0, 1.0, 2.0], 1.5),
+])
+def test_interpolate_rejects_bad_input(x, y, at):
+    with pytest.raises(MeasureError):
+        interpolate(x, y, at)
+
+
+# Worst pick
+
+@pytest.mark.parametrize("values, pick, expected", [
+    ({"tt": 1.0, "ss": -2.0, "ff": 3.0}, "min", ("ss", -2.0)),
+    ({"tt": -2.0, "ss": 1.0, "ff": 3.0}, "min", ("tt", -2.0)),
+    ({"tt": 1.0, "ss": -2.0, "ff": 3.0}, "max", ("ff", 3.0)),
+    ({"tt": 3.0, "ss": -2.0, "ff": 1.0}, "max", ("tt", 3.0)),
+])
+def test_worst_picks_both_orders(values, pick, expected):
+    assert worst(values, pick) == expected
+
+
+@pytest.mark.parametrize("values, pick", [
+    ({}, "min"),
+    ({"tt": 1.0, "ss": float("nan")}, "max"),
+    ({"tt": float("inf")}, "min"),
+    ({"tt": 1.0}, "mean"),
+])
+def test_worst_rejects_bad_input(values, pick):
+    with pytest.raises(MeasureError):
+        worst(values, pick)
+
+
+# Notch
+
+TAU = 50e-12
+F_NOTCH = 2.4e9
+
+
+def three_tap(freqs, a2=1.0, f_notch=F_NOTCH):
+    omega = 2.0 * np.pi * np.asarray(freqs)
+    a1 = -2.0 * math.cos(2.0 * math.pi * f_notch * TAU)
+    return 1.0 + a1 * np.exp(-1j * omega * TAU) + a2 * np.exp(-2j * omega * TAU)
+
+
+# Offset the grid so no sample lands on the target
+NOTCH_GRID = np.arange(1.0e9 + 0.7e6, 6.0e9, 2.5e6)
+
+
+def test_notch_finds_designed_zero():
+    result = notch(NOTCH_GRID, three_tap(NOTCH_GRID), F_NOTCH)
+    assert abs(result["freq_hz"] - F_NOTCH) < 1e6
+    assert result["freq_error_hz"] == pytest.approx(result["freq_hz"] - F_NOTCH)
+    assert result["depth_db"] > 60.0
+
+    # Check the 4 GHz gain against the formula
+    gain_ref_db = 20.0 * math.log10(abs(three_tap(4e9)))
+    assert result["gain_ref_db"] == pytest.approx(gain_ref_db, abs=0.01)
+
+
+def test_notch_depth_with_tap_error():
+    # With a2 off by 5 % the response at the designed zero is 0.05 exactly
+    result = notch(NOTCH_GRID, three_tap(NOTCH_GRID, a2=1.05), F_NOTCH)
+    assert abs(three_tap(F_NOTCH, a2=1.05)) == pytest.approx(0.05, rel=1e-9)
+    depth_db = 20.0 * math.log10(abs(three_tap(4e9, a2=1.05)) / 0.05)
+    assert result["depth_db"] == pytest.approx(depth_db, abs=0.1)
+    assert result["depth_db"] < 40.0
+
+
+def test_notch_refines_between_samples():
+    # Find the true minimum of the shallow notch on a 1 kHz grid
+    dense = np.arange(2.3e9, 2.6e9, 1e3)
+    true_min = dense[np.argmin(np.abs(three_tap(dense, a2=1.05)))]
+
+    # Refine on a 20 MHz grid whose nearest sample is about 10 MHz away
+    freqs = np.arange(1.01e9, 6.0e9, 20e6)
+    nearest = freqs[np.argmin(np.abs(freqs - true_min))]
+    assert abs(nearest - true_min) > 5e6
+    result = notch(freqs, three_tap(freqs, a2=1.05), F_NOTCH)
+    assert abs(result["freq_hz"] - true_min) < 1e6
+
+
+@pytest.mark.parametrize("f_notch", [2.25e9, 2.55e9])
+def test_notch_off_center_both_sides(f_notch):
+    result = notch(NOTCH_GRID, three_tap(NOTCH_GRID, f_notch=f_notch), F_NOTCH)
+    assert abs(result["freq_error_hz"] - (f_notch - F_NOTCH)) < 1e6
+    depth_db = 20.0 * math.log10(abs(three_tap(4e9, f_notch=f_notch))
+                                 / abs(three_tap(F_NOTCH, f_notch=f_notch)))
+    assert result["depth_db"] == pytest.approx(depth_db, abs=0.01)
+
+
+@pytest.mark.parametrize("f_notch, edge", [(2.0e9, "lower"), (2.8e9, "upper")])
+def test_notch_at_window_edge_fails(f_notch, edge):
+    response = three_tap(NOTCH_GRID, f_notch=f_notch)
+    with pytest.raises(MeasureError, match=f"{edge} edge"):
+        notch(NOTCH_GRID, response, F_NOTCH)
+
+
+@pytest.mark.parametrize("low, high", [(2.2e9, 5e9), (1e9, 3.9e9), (1e9, 2.6e9)])
+def test_notch_uncovered_grid_fails(low, high):
+    freqs = np.arange(low, high, 2.5e6)
+    with pytest.raises(MeasureError, match="outside the data"):
+        notch(freqs, three_tap(freqs), F_NOTCH)
+
+
+def test_notch_non_finite_fails():
+    response = three_tap(NOTCH_GRID)
+    response[100] = complex("nan")
+    with pytest.raises(MeasureError, match="NaN"):
+        notch(NOTCH_GRID, response, F_NOTCH)
+
+
+# Input match
+
+S11_GRID = np.arange(30, 62) * 1e8
+
+
+@pytest.mark.parametrize("bad_freq", [3.1e9, 6.0e9])
+def test_worst_s11_both_edges(bad_freq):
+    s11 = np.full(S11_GRID.size, 0.1 + 0j)
+    s11[[0, -1]] = 0.9
+    s11[S11_GRID == bad_freq] = 0.3j
+    assert worst_s11_db(S11_GRID, s11) == pytest.approx(20.0 * math.log10(0.3))
+
+
+def test_worst_s11_uncovered_band_fails():
+    with pytest.raises(MeasureError, match="outside the data"):
+        worst_s11_db(S11_GRID[S11_GRID <= 5.5e9], np.full(26, 0.1))
+
+
+# S-parameters and stability
+
+Z0 = 100.0
+R_SERIES = 50.0
+R_SHUNT = 200.0
+
+
+def resistor_network_drive(port, source):
+    # Series 50 ohm then shunt 200 ohm, driven through z0 and loaded by z0 at the far port
+    impedance = np.array([[R_SERIES + R_SHUNT, R_SHUNT], [R_SHUNT, R_SHUNT]])
+    sources = np.zeros(2, dtype=complex)
+    sources[port - 1] = source
+    currents = np.linalg.solve(impedance + Z0 * np.eye(2), sources)
+    voltages = impedance @ currents
+    ones = np.ones(3)
+    return {"v1": voltages[0] * ones, "i1": currents[0] * ones,
+            "v2": voltages[1] * ones, "i2": currents[1] * ones}
+
+
+def test_s_parameters_of_resistor_network():
+    # By hand: S = (Z - z0)(Z + z0)^-1 = [[1, 8], [8, -1]] / 13
+    s = s_parameters(resistor_network_drive(1, 1.0),
+                     resistor_network_drive(2, 0.3 * np.exp(0.7j)), z0=Z0)
+    assert np.allclose(s["s11"], 1 / 13, atol=1e-12)
+    assert np.allclose(s["s12"], 8 / 13, atol=1e-12)
+    assert np.allclose(s["s21"], 8 / 13, atol=1e-12)
+    assert np.allclose(s["s22"], -1 / 13, atol=1e-12)
+
+    # By hand: delta = -5/13, mu = (168/169) / (8/169 + 64/169) = 7/3
+    mu = mu_factor(s["s11"], s["s12"], s["s21"], s["s22"])
+    assert np.allclose(mu, 7 / 3, atol=1e-12)
+
+
+def attenuator_drive(incident):
+    # One-way attenuator with S11 = 0.2, S21 = 0.5, S22 = 0.3 and S12 = 0
+    scattering = np.array([[0.2, 0.0], [0.5, 0.3]])
+    incident = np.asarray(incident, dtype=complex)
+    reflected = scattering @ incident
+    root = math.sqrt(Z0)
+    voltages = root * (incident + reflected)
+    currents = (incident - reflected) / root
+    return {"v1": voltages[0], "i1": currents[0], "v2": voltages[1], "i2": currents[1]}
+
+
+def test_s_parameters_of_attenuator():
+    # Use mismatched loads so neither drive has a zero incident wave
+    s = s_parameters(attenuator_drive([1.0, 0.1j]), attenuator_drive([-0.2, 0.8]), z0=Z0)
+    assert s["s11"] == pytest.approx([0.2])
+    assert s["s21"] == pytest.approx([0.5])
+    assert s["s22"] == pytest.approx([0.3])
+    assert abs(s["s12"][0]) < 1e-12
+
+    # By hand: delta = 0.06, mu = 0.96 / |0.3 - 0.012| = 10/3
+    mu = mu_factor(s["s11"], s["s12"], s["s21"], s["s22"])
+    assert mu == pytest.approx([10 / 3])
+
+
+def test_s_parameters_singular_drives_fail():
+    drive = attenuator_drive([1.0, 0.0])
+    with pytest.raises(MeasureError, match="singular"):
+        s_parameters(drive, drive, z0=Z0)
+
+
+MU_GRID = np.array([0.05e9, 0.1e9, 1e9, 10e9, 40e9, 45e9])
+
+
+def unilateral(s22):
+    # With S12 = 0, mu reduces to 1 / |S22|
+    s22 = np.asarray(s22, dtype=complex)
+    return {"s11": np.full(s22.size, 0.2 + 0j), "s12": np.zeros(s22.size, dtype=complex),
+            "s21": np.full(s22.size, 0.5 + 0j), "s22": s22}
+
+
+@pytest.mark.parametrize("s22", [
+    [0.9, 0.5, 0.3, 0.3, 0.4, 0.9],
+    [0.9, 0.4, 0.3, 0.3, 0.5, 0.9],
+])
+def test_mu_min_both_orders(s22):
+    assert mu_min(MU_GRID, unilateral(s22)) == pytest.approx(2.0)
+
+
+def test_mu_min_fails_on_bad_input():
+    s = unilateral([0.3] * 6)
+    s["s21"][3] = complex("nan")
+    with pytest.raises(MeasureError, match="NaN"):
+        mu_min(MU_GRID, s)
+    with pytest.raises(MeasureError, match="outside the data"):
+        mu_min(MU_GRID[1:4], unilateral([0.3] * 3))
+
+
+# Kick response
+
+def damped_kick(tau, t_kick=1e-9, baseline=1.2, stop=5e-9):
+    t = np.arange(0.0, stop + 0.5e-12, 1e-12)
+    since = t - t_kick
+    ring = 1e-3 * np.exp(-since / tau) * np.sin(2.0 * np.pi * 5e9 * since)
+    return t, baseline + np.where(since >= 0.0, ring, 0.0)
+
+
+@pytest.mark.parametrize("tau", [1e-9, 0.5e-9])
+def test_kick_decay_of_damped_sine(tau):
+    # Peaks repeat every half period, so the ratio is exp(-1.5 ns / tau)
+    t, v = damped_kick(tau)
+    expected = 20.0 * math.log10(math.exp(-1.5e-9 / tau))
+    assert kick_decay_db(t, v, 1e-9) == pytest.approx(expected, abs=0.5)
+
+
+def test_kick_decay_fails_on_bad_record():
+    t, v = damped_kick(1e-9, stop=2.9e-9)
+    with pytest.raises(MeasureError, match="record ends"):
+        kick_decay_db(t, v, 1e-9)
+
+    t, v = damped_kick(1e-9)
+    with pytest.raises(MeasureError, match="no response"):
+        kick_decay_db(t, np.full(t.size, 1.2), 1e-9)
+
+    v[2500] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        kick_decay_db(t, v, 1e-9)
+
+
+# Sine fit
+
+F_TONE = 2.4e9
+
+
+def jittered_time(stop=20e-9, seed=3):
+    # Jitter the 1 ps grid to mimic ngspice's own timestep control
+    rng = np.random.default_rng(seed)
+    t = np.arange(0.0, stop + 0.5e-12, 1e-12)
+    t[1:-1] += rng.uniform(-0.3e-12, 0.3e-12, t.size - 2)
+    return t
+
+
+def test_sine_fit_recovers_amplitude_and_phase():
+    t = jittered_time()
+    rng = np.random.default_rng(7)
+    y = 0.05 * np.cos(2 * np.pi * F_TONE * t + 0.8) + 0.3 + rng.normal(0.0, 1e-4, t.size)
+    fit = sine_fit(t, y, F_TONE, 4e-9, 20e-9)
+    assert fit["amplitude"] == pytest.approx(0.05, rel=1e-3)
+    assert abs(fit["phase"] - 0.8) < 0.01
+    assert fit["offset"] == pytest.approx(0.3, abs=1e-5)
+
+
+def test_sine_fit_wrong_frequency_is_small():
+    t = jittered_time()
+    y = 0.05 * np.sin(2 * np.pi * 3.1e9 * t)
+    assert sine_fit(t, y, F_TONE, 4e-9, 20e-9)["amplitude"] < 0.05 * 0.05
+
+
+def test_sine_fit_floor():
+    t = jittered_time()
+    clean = sine_fit(t, 0.05 * np.sin(2 * np.pi * F_TONE * t), F_TONE, 4e-9, 20e-9)
+    assert clean["floor"] == 1e-7
+
+    # Make the noise term dominate the absolute floor
+    noisy = np.random.default_rng(11).normal(0.0, 1e-3, t.size)
+    fit = sine_fit(t, noisy, F_TONE, 4e-9, 20e-9)
+    count = 16001  # 16 ns at the 1 ps median step
+    assert fit["floor"] == pytest.approx(3.0 * fit["residual_rms"] * math.sqrt(2.0 / count),
+                                         rel=1e-3)
+    assert fit["amplitude"] < fit["floor"]
+
+
+# Tone rejection
+
+INCIDENT_PEAK = 0.05
+GAIN_4GHZ = 0.8
+
+
+def monocycle(t, center=2e-9, width=60e-12):
+    x = (t - center) / width
+    return -x * np.exp(-0.5 * x * x)
+
+
+def tone_runs(tone=INCIDENT_PEAK, residual=4e-4, tone_in_mono=False, noise=0.0, stop=20e-9):
+    tone_time = jittered_time(stop, seed=5)
+    mono_time = jittered_time(20e-9, seed=6)
+
+    # Ring down slowly after the monocycle so the subtraction matters
+    def out_mono(t):
+        ring = 0.02 * np.exp(-(t - 2e-9) / 6e-9) * np.sin(2 * np.pi * 4.1e9 * t)
+        return 0.4 * monocycle(t, center=2.3e-9) + np.where(t > 2e-9, ring, 0.0)
+
+    def incident_tone(t, amplitude):
+        return amplitude * np.sin(2 * np.pi * F_TONE * t + 0.4)
+
+    def residual_tone(t, amplitude):
+        return amplitude * np.sin(2 * np.pi * F_TONE * t - 1.1)
+
+    mono_tone = tone if tone_in_mono else 0.0
+    mono_residual = residual if tone_in_mono else 0.0
+    rng = np.random.default_rng(13)
+    return (
+        tone_time,
+        0.1 * monocycle(tone_time) + incident_tone(tone_time, tone),
+        out_mono(tone_time) + residual_tone(tone_time, residual)
+        + rng.normal(0.0, noise, tone_time.size),
+        mono_time,
+        0.1 * monocycle(mono_time) + incident_tone(mono_time, mono_tone),
+        out_mono(mono_time) + residual_tone(mono_time, mono_residual),
+    )
+
+
+def test_tone_rejection_known_residual():
+    # 50 mV x 0.8 over 0.4 mV is 100, so 40 dB
+    result = tone_rejection(*tone_runs(), GAIN_4GHZ)
+    assert result["rejection_db"] == pytest.approx(40.0, abs=0.01)
+    assert result["incident_amplitude"] == pytest.approx(INCIDENT_PEAK, rel=1e-3)
+    assert result["residual_amplitude"] == pytest.approx(4e-4, rel=1e-3)
+    assert result["residual_floor"] == 1e-7
+
+
+def test_tone_rejection_zero_tone_fails():
+    with pytest.raises(MeasureError, match="incident tone is"):
+        tone_rejection(*tone_runs(tone=0.0), GAIN_4GHZ)
+
+
+def test_tone_rejection_tone_in_both_runs_fails():
+    with pytest.raises(MeasureError, match="incident tone is"):
+        tone_rejection(*tone_runs(tone_in_mono=True), GAIN_4GHZ)
+
+
+def test_tone_rejection_short_run_fails():
+    with pytest.raises(MeasureError, match="tone run stopped at 12 ns"):
+        tone_rejection(*tone_runs(stop=12e-9), GAIN_4GHZ)
+
+    # Cut the monocycle run instead
+    runs = list(tone_runs())
+    keep = runs[3] <= 12e-9
+    runs[3:] = [values[keep] for values in runs[3:]]
+    with pytest.raises(MeasureError, match="monocycle run stopped at 12 ns"):
+        tone_rejection(*runs, GAIN_4GHZ)
+
+
+def test_tone_rejection_noise_residual_fails():
+    with pytest.raises(MeasureError, match="below the fit floor"):
+        tone_rejection(*tone_runs(residual=0.0, noise=1e-6), GAIN_4GHZ)
+
+
+@pytest.mark.parametrize("gain", [float("nan"), float("inf"), 0.0, -0.8, None])
+def test_tone_rejection_bad_gain_fails(gain):
+    with pytest.raises(MeasureError, match="gain at 4 GHz"):
+        tone_rejection(*tone_runs(), gain)
+
+
+def test_tone_rejection_nan_in_run_fails():
+    runs = list(tone_runs())
+    runs[2] = runs[2].copy()
+    runs[2][15000] = np.nan
+    with pytest.raises(MeasureError, match="tone run output"):
+        tone_rejection(*runs, GAIN_4GHZ)
