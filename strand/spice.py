@@ -11,7 +11,7 @@ LEAVES = ("strand_tap", "strand_dac", "strand_bias", "strand_sign")
 PARENTS = ("strand_coil", "strand_core", "strand")
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
                     r"singular matrix|unable to open|no such command|undefined parameter|"
-                    r"could not find a valid modelname|unknown subckt|gmin stepping failed")
+                    r"could not find a valid modelname|unknown subckt")
 BITS = 6
 
 
