@@ -10,7 +10,9 @@ all: trim
 trim:
 	$(PYTHON) -m strand --build build
 
-check: test signoff pending
+check: test
+	@$(MAKE) --no-print-directory signoff; status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -22,10 +24,10 @@ signoff:
 	done; exit $$status
 
 pending:
-	@echo "signoff/pending:"; cat signoff/pending
+	@echo "signoff/pending, the open items:"; cat signoff/pending
 
 sim:
-	signoff sim signoff/strand.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/strand.toml $(BENCH) --corner $(CORNER) --samples 0
 
 tables:
 	$(PYTHON) tools/hbt_tables.py

@@ -51,9 +51,12 @@ xsign qa1 qb1 vsh vsl s1 vcc gnd strand_sign
 xbias ibias range vcx vef vsh vsl vgl iref0 iref1 iref2 vcc gnd strand_bias
 
 * decoupling
+* vsh and vsl carry 15 pF each, so the charge of a disturbance at one quad
+* base spreads to under 1% of its peak and the string's slow recovery
+* (7 ns) stays small.
 xcdvgl vgl gnd cap_cmim w=82u l=82u
-xcdvsh vsh gnd cap_cmim w=58u l=58u
-xcdvsl vsl gnd cap_cmim w=58u l=58u
+xcdvsh vsh gnd cap_cmim w=100u l=100u
+xcdvsl vsl gnd cap_cmim w=100u l=100u
 xcdvcx vcx gnd cap_cmim w=82u l=82u
 xcdvcc vcc gnd cap_cmim w=82u l=82u
 .ends strand

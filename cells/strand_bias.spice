@@ -37,6 +37,9 @@ xr_gate vsh vgl gnd rppd w=10u l=16.29u                             $ 430 ohm, 0
 xr_low vgl vsl gnd rppd w=10u l=28.1u                               $ 737 ohm, 0.25 V at the string current
 
 * follower collector supply
-xr_collector vcc vcx gnd rppd w=60u l=8.62u                         $ 38.5 ohm, 0.3 V at 7.8 mA, w=60u for 10.4 mA at 125 C
+* The drop is 0.15 V larger than the 0.3 V of string offsets below vcc, so a
+* follower sits at D + Vbe - 0.15 V (PTAT) collector to emitter. With equal
+* drops it reached 1.63 V at ss, 3.6 V, 125 C and all codes 63.
+xr_collector vcc vcx gnd rppd w=60u l=13.11u                         $ 58 ohm, 0.45 V at 7.8 mA, w=60u for 10.4 mA at 125 C
 
 .ends strand_bias
