@@ -9,7 +9,7 @@ from strand import bench, measure, netlist, spice  # noqa: E402
 RANGE_ENDS = (2.2e9, 2.6e9, 5.0e9, 5.9e9)
 KICK_AT = 0.1e-9
 KICK_STOP = KICK_AT + 2.1e-9
-KICK_NODES = ("bfp", "bfn", "wqa", "wqb")
+KICK_NODES = ("bfp", "bfn", "bq3a", "bq4a")
 
 
 def two_port(cond, name, codes, sign, range_bit):
@@ -30,7 +30,11 @@ def two_port(cond, name, codes, sign, range_bit):
 
 
 def kicks(cond, codes, sign, range_bit):
-    """Ring-down after a 1 mA, 2 ps current kick at each follower base and quad base."""
+    """Ring-down after a 1 mA, 2 ps current kick at each follower base and at one base of each quad half.
+
+    The four quad devices of a half share their base net ahead of their own
+    stoppers and are identical, so one base stands for the four.
+    """
     taps = sorted({device.path.rsplit(".", 1)[0] for device in netlist.strand_devices()
                    if device.path.split(".")[-1].startswith("xq3a")})
     nodes = [f"{tap}.{node}" for tap in taps for node in KICK_NODES]

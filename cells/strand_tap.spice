@@ -30,15 +30,27 @@ xq2b c2 efn tail gnd npn13G2 Nx={nq}
 lwqa qa wqa 50p
 lwqb qb wqb 50p
 
+* quad base stoppers, one a device
+* Without them the outer quads, whose bases see only the 50 pH of wiring
+* ahead of the decoupling, oscillated near 110 GHz at ff, 3.6 V, -40 C.
+xrb3a wqa bq3a gnd rppd w=5u l=0.5u
+xrb3b wqa bq3b gnd rppd w=5u l=0.5u
+xrb5a wqa bq5a gnd rppd w=5u l=0.5u
+xrb5b wqa bq5b gnd rppd w=5u l=0.5u
+xrb4a wqb bq4a gnd rppd w=5u l=0.5u
+xrb4b wqb bq4b gnd rppd w=5u l=0.5u
+xrb6a wqb bq6a gnd rppd w=5u l=0.5u
+xrb6b wqb bq6b gnd rppd w=5u l=0.5u
+
 * steering quad, qa high passes gp to dp without inversion
-xq3a dn wqa c1 gnd npn13G2 Nx={nq}
-xq3b dn wqa c1 gnd npn13G2 Nx={nq}
-xq4a dp wqb c1 gnd npn13G2 Nx={nq}
-xq4b dp wqb c1 gnd npn13G2 Nx={nq}
-xq5a dp wqa c2 gnd npn13G2 Nx={nq}
-xq5b dp wqa c2 gnd npn13G2 Nx={nq}
-xq6a dn wqb c2 gnd npn13G2 Nx={nq}
-xq6b dn wqb c2 gnd npn13G2 Nx={nq}
+xq3a dn bq3a c1 gnd npn13G2 Nx={nq}
+xq3b dn bq3b c1 gnd npn13G2 Nx={nq}
+xq4a dp bq4a c1 gnd npn13G2 Nx={nq}
+xq4b dp bq4b c1 gnd npn13G2 Nx={nq}
+xq5a dp bq5a c2 gnd npn13G2 Nx={nq}
+xq5b dp bq5b c2 gnd npn13G2 Nx={nq}
+xq6a dn bq6a c2 gnd npn13G2 Nx={nq}
+xq6b dn bq6b c2 gnd npn13G2 Nx={nq}
 
 * local quad base decoupling, 1 pF each
 xcqa qa gnd cap_cmim w=26u l=26u

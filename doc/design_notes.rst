@@ -37,6 +37,26 @@ of about 19 mV at the quad base itself.
 Fix: vsh and vsl carry 15 pF each. The same bench then printed
 ``kick_decay_db = -45.945`` at tt, again at the centre tap's quad base.
 
+Quad oscillation at the fast cold corner
+----------------------------------------
+
+The first whole CI run printed ``kick_decay_db = 3.9318`` at ff_3v6_m40: the
+ringing after a kick at the outer taps' quad bases grew instead of decaying,
+a sustained oscillation near 110 GHz of about 150 mV. The centre tap decayed
+by 43 dB. mu stayed at 1.007 through it, as design review R5 predicted,
+because the port factor only sees the output reflection.
+
+Cause: each quad is a common-base stage whose bases see the 50 pH of
+estimated wiring ahead of their 1 pF decoupling, which gives a negative
+resistance at the fT of the ff corner. The centre tap's bases are fed through
+the sign switches, whose on-resistance damped it.
+
+Fix: every quad device has its own 40 ohm rppd base stopper behind the
+wiring. Kicks at the quad device bases then decayed by 52.6 dB at
+ff_3v6_m40, all codes 63 (the stability bench's kick runs alone, from a
+local header at that corner). The stoppers add about 1.7 ohm to the quad's
+emitter impedance at 6 GHz.
+
 Operating point convergence
 ---------------------------
 

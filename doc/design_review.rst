@@ -66,11 +66,14 @@ it is named.
      - At ff_3v6_m40 a follower with 50 to 100 pH of base wiring shows
        -12 to -24 ohm near 120 to 170 GHz, which mu cannot see.
      - medium
-     - A 40 ohm rppd stopper at every follower base, 1 pF of decoupling at
-       each quad base pair, and 50 pH of estimated wiring at every follower
-       and quad base in the schematic.
+     - A 40 ohm rppd stopper at every follower base and at every quad device
+       base, 1 pF of decoupling on each quad base net, and 50 pH of estimated
+       wiring at every follower and quad base net in the schematic. The quad
+       stoppers were added after the outer quads oscillated near 110 GHz at
+       ff_3v6_m40 with mu still at 1.007.
      - stability bench, stability_internal, every corner: a 1 mA, 2 ps kick
-       at each of the 12 follower and quad bases at all codes 63.
+       at each follower base and at one device base of each quad half, all
+       codes 63.
    * - R6
      - The tone bench passes with no tone, with the tone in both runs, or
        with a transient that stalls.

@@ -26,8 +26,8 @@ def main():
     with open(table, "w") as file:
         file.write("frequency_hz,gain_db,phase_deg,s11_db\n")
         for frequency, value, reflection in zip(frequencies, gain, gamma):
-            file.write(f"{frequency:.6e},{measure._db(abs(value)):.4f},"
-                       f"{float(np.angle(value, deg=True)):.3f},{measure._db(abs(reflection)):.4f}\n")
+            file.write(f"{frequency:.6e},{20 * np.log10(abs(value)):.4f},"
+                       f"{np.angle(value, deg=True):.3f},{20 * np.log10(abs(reflection)):.4f}\n")
 
     notch = result.notch
     print(f"codes c0 {result.codes[0]}  c1 {result.codes[1]}  c2 {result.codes[2]}  "
