@@ -1,7 +1,7 @@
 * Strand gain tap
 * nq is the Nx of each of the two parallel HBTs at every pair and quad
 * position: 4 for the outer taps (Nx 8 in all), 6 for the centre tap, so the
-* centre tap runs at the same current density as the outer taps (R1).
+* centre tap runs at the same current density as the outer taps.
 .subckt strand_tap gp gn dp dn qa qb tail vcx vef gnd nq=4
 
 * follower base wiring, estimated

@@ -108,9 +108,20 @@ def test_hbt_follower_and_pair_nodes(hbts):
 
 
 def test_hbt_quad_drives_its_drain_node(hbts):
-    assert hbts["xdut.xcore.xtap0.xq4a"][:3] == ("xdut.dp0", "xdut.xcore.xtap0.wqb", "xdut.xcore.xtap0.c1")
-    assert hbts["xdut.xcore.xtap1.xq3b"][:3] == ("xdut.dn1", "xdut.xcore.xtap1.wqa", "xdut.xcore.xtap1.c1")
-    assert hbts["xdut.xcore.xtap2.xq6a"][:3] == ("xdut.dn2", "xdut.xcore.xtap2.wqb", "xdut.xcore.xtap2.c2")
+    assert hbts["xdut.xcore.xtap0.xq4a"][:3] == ("xdut.dp0", "xdut.xcore.xtap0.bq4a", "xdut.xcore.xtap0.c1")
+    assert hbts["xdut.xcore.xtap1.xq3b"][:3] == ("xdut.dn1", "xdut.xcore.xtap1.bq3b", "xdut.xcore.xtap1.c1")
+    assert hbts["xdut.xcore.xtap2.xq6a"][:3] == ("xdut.dn2", "xdut.xcore.xtap2.bq6a", "xdut.xcore.xtap2.c2")
+
+
+def test_quad_bases_have_own_stoppers(hbts):
+    stoppers = {(device.nodes[0], device.nodes[1]) for device in netlist.strand_devices() if device.cell == "rppd"}
+    for tap in ("xtap0", "xtap1", "xtap2"):
+        for device, net in (("xq3a", "wqa"), ("xq3b", "wqa"), ("xq5a", "wqa"), ("xq5b", "wqa"),
+                            ("xq4a", "wqb"), ("xq4b", "wqb"), ("xq6a", "wqb"), ("xq6b", "wqb")):
+            base = hbts[f"xdut.xcore.{tap}.{device}"][1]
+            assert (f"xdut.xcore.{tap}.{net}", base) in stoppers
+    bases = [hbts[f"xdut.xcore.xtap0.{device}"][1] for device in ("xq3a", "xq3b", "xq5a", "xq5b")]
+    assert len(set(bases)) == 4
 
 
 def test_hbt_substrate_is_ground():
