@@ -53,8 +53,7 @@ the sign switches, whose on-resistance damped it.
 
 Fix: every quad device has its own 40 ohm rppd base stopper behind the
 wiring. Kicks at the quad device bases then decayed by 52.6 dB at
-ff_3v6_m40, all codes 63 (the stability bench's kick runs alone, from a
-local header at that corner). The stoppers add about 1.7 ohm to the quad's
+ff_3v6_m40, all codes 63 (CI a0e060c). The stoppers add about 1.7 ohm to the quad's
 emitter impedance at 6 GHz.
 
 Operating point convergence
@@ -80,8 +79,8 @@ DAC compliance and area
 
 The output of each weight DAC must stay within 1% from 1 V down to 0.35 V at
 -40 C. With plain mirror legs this needs 12 um channels, so the outer DAC
-holds about 0.12 mm2 of gate and the centre DAC about 0.18 mm2, with 0.9908
-against 0.990 as the margin at -40 C. The large gates also put about 2.8 pF
+holds about 0.12 mm2 of gate and the centre DAC about 0.18 mm2. Standalone
+runs of the DAC at the four corners gave 0.9908 against 0.990 at -40 C. The large gates also put about 2.8 pF
 on the tail node and slow a code change to about 10 us, which the static
 codes allow. A shared cascode on the summed drains would shrink the legs and
 make the replica ratio near exact. It is not built in this cut.
