@@ -60,7 +60,7 @@ def condition(folder=None):
 def local_condition(folder, corner="tt", process="tt", vdd=3.3, temp=27.0, part="typ"):
     """Write a header and netlist like the ones signoff writes, for runs outside signoff."""
     models = KIT / "libs.tech/ngspice/models"
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text("\n".join([

@@ -427,3 +427,12 @@ def test_run_recovered_operating_point_passes(monkeypatch, run_folder):
                  "Note: Source stepping completed\n")
     fake_ngspice(monkeypatch, stdout=recovered + CLEAN_LOG)
     assert spice.run(condition(run_folder), "check", "* deck\n.end\n").endswith(CLEAN_LOG)
+
+
+def test_local_condition_paths_are_absolute(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    cond = spice.local_condition("build/run")
+    for path in (cond.header, cond.netlist, cond.folder):
+        assert path.is_absolute()
+    assert cond.header.read_text().count(".lib ") == 6
+    assert "strand_tap" in cond.netlist.read_text()
