@@ -434,5 +434,5 @@ def test_local_condition_paths_are_absolute(tmp_path, monkeypatch):
     cond = spice.local_condition("build/run")
     for path in (cond.header, cond.netlist, cond.folder):
         assert path.is_absolute()
-    assert cond.header.read_text().count(".lib ") == 6
+    assert sum(line.startswith(".lib ") for line in cond.header.read_text().splitlines()) == 6
     assert "strand_tap" in cond.netlist.read_text()
