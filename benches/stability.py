@@ -46,7 +46,7 @@ def kicks(cond, codes, sign, range_bit):
             lines.append(f"alter @ikick{index - 1}[pulse] = [ 0 0 {KICK_AT} 0.5p 0.5p 1.5p 1 ]")
         lines += [f"alter @ikick{index}[pulse] = [ 0 1m {KICK_AT} 0.5p 0.5p 1.5p 1 ]",
                   f"tran 0.5p {KICK_STOP} 0 1p", f"wrdata kick{index}.txt v({node})", "destroy all"]
-    deck = spice.circuit(cond).replace("xdut vcc", sources + "\nxdut vcc", 1)
+    deck = spice.circuit(cond, extra=sources)
     spice.run(cond, "kicks", deck + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
     decay = {}
     for index, node in enumerate(nodes):

@@ -40,8 +40,7 @@ def transient(cond, result, name, tone, monocycle, codes=None, stop=STOP):
               "let out = v(outp) - v(outn)",
               "let supply = -i(vcc)",
               f"wrdata {name}.txt incident out supply"]
-    deck = spice.circuit(cond, source(tone, monocycle))
-    deck = deck.replace("xdut vcc", ".options method=gear reltol=1e-4\nxdut vcc", 1)
+    deck = spice.circuit(cond, source(tone, monocycle), extra=".options method=gear reltol=1e-4")
     spice.run(cond, name, deck + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
     return measure.read_wrdata(cond.folder / f"{name}.txt")
 

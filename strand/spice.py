@@ -88,8 +88,8 @@ AC_SOURCE = """vsp sp 0 dc 0 ac 0.5
 vsn sn 0 dc 0 ac -0.5"""
 
 
-def circuit(cond, source=AC_SOURCE, load_ff=50.0):
-    """The filter in its bench: supply, PTAT bias current, code pins, 100 ohm ports."""
+def circuit(cond, source=AC_SOURCE, extra="", load_ff=50.0):
+    """The filter in its bench: supply, PTAT bias current, code pins, 100 ohm ports, and a bench's own lines."""
     parents = "\n".join(f'.include "{ROOT / "cells" / (name + ".spice")}"' for name in PARENTS)
     pins = [f"c{tap}_{bit}" for tap in (0, 2, 1) for bit in range(BITS - 1, -1, -1)] + ["s1", "range"]
     sources = "\n".join(f"v{pin} {pin} 0 dc 0" for pin in pins)
@@ -120,7 +120,7 @@ rload outp port2 100
 vport2 port2 outn dc 0 ac 0
 cloadp outp 0 {load_ff}f
 cloadn outn 0 {load_ff}f
-
+{extra + chr(10) if extra else ""}
 xdut vcc 0 inp inn outp outn {' '.join(pins[:-2])} s1 range ibias strand
 """
 
