@@ -40,9 +40,9 @@ Fix: vsh and vsl carry 15 pF each. The same bench then printed
 Quad oscillation at the fast cold corner
 ----------------------------------------
 
-The first whole CI run printed ``kick_decay_db = 3.9318`` at ff_3v6_m40: the
-ringing after a kick at the outer taps' quad bases grew instead of decaying,
-a sustained oscillation near 110 GHz of about 150 mV. The centre tap decayed
+The whole CI run of commit 9b2d166 printed ``kick_decay_db = 3.9318`` at
+ff_3v6_m40. The ringing after a kick at the outer taps' quad bases grew
+instead of decaying, a sustained oscillation near 110 GHz of about 150 mV. The centre tap decayed
 by 43 dB. mu stayed at 1.007 through it, as design review R5 predicted,
 because the port factor only sees the output reflection.
 
@@ -53,7 +53,7 @@ the sign switches, whose on-resistance damped it.
 
 Fix: every quad device has its own 40 ohm rppd base stopper behind the
 wiring. Kicks at the quad device bases then decayed by 52.6 dB at
-ff_3v6_m40, all codes 63 (CI a0e060c). The stoppers add about 1.7 ohm to the quad's
+ff_3v6_m40, all codes 63 (CI 9eaf3d9). The stoppers add about 1.7 ohm to the quad's
 emitter impedance at 6 GHz.
 
 Operating point convergence

@@ -27,7 +27,7 @@ it is named.
        current density. The compression of the three taps must agree within
        0.1 dB at 50 mV. This is not met. The tone bench printed
        ``compression_spread_db`` of 0.195 dB at tt and 0.544 dB at
-       ff_3v6_m40 (CI a0e060c), because tap 2 runs at a higher code than tap
+       ff_3v6_m40 (CI 9eaf3d9), because tap 2 runs at a higher code than tap
        0 to make up the line loss and sees a smaller signal. It is listed in
        ``signoff/pending``. tone_rejection is met with 27.0 dB at ff_3v6_m40.
      - drift bench, notch_drift, every corner. tone bench, tone_rejection
@@ -50,7 +50,7 @@ it is named.
      - vsh, vgl and vsl hang from a replica of the termination drop: every
        DAC sinks 1/16 of its tail from vsh through a 430 ohm rppd. The
        follower collectors sit on vcx, 0.45 V below vcc. The least pair or
-       quad VCB is 0.094 V at ff_3v6_m40, -40 C, all codes 63 (CI a0e060c),
+       quad VCB is 0.094 V at ff_3v6_m40, -40 C, all codes 63 (CI 9eaf3d9),
        just short of the 0.1 V budget, because the string current moves
        with the rppd corner while ibias does not. It is listed in
        ``signoff/pending``.
@@ -108,7 +108,7 @@ it is named.
      - At -40 C, Vbe of 1.0 V (2.5 mA per Nx) is outside the model's range.
      - low
      - Every HBT carries at most 0.52 mA per Nx at -40 C and 0.87 mA per Nx
-       at 125 C (bias bench, CI a0e060c).
+       at 125 C (bias bench, CI 9eaf3d9).
      - bias bench, ic_per_nx_max_ma printed at -40 and 125 C, every corner.
    * - S1
      - Once the core is drawn, the extracted netlist loses the 50 pH at each

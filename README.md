@@ -17,24 +17,24 @@ Strand is a tunable three-tap distributed transversal notch filter for the recei
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit a0e060c, named CI a0e060c in the table. The run took 948 s of wall time on 8 cores and ended with `SIGNOFF OPEN`. Every row is met on the schematic except model_agreement, because the model is not built yet. That row stands in `signoff/pending` with the other parts still to come, which are the drawn core, the model, the datasheet and the planted faults. No figure comes from an extracted layout yet. Rows are judged at tt, ss_3v0_m40, ss_3v0_125 and ff_3v6_m40 unless they name fewer corners, and notch_depth_mismatch is judged at tt with 20 fixed-seed samples.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 9eaf3d9, named CI 9eaf3d9 in the table. The run took 1027 s of wall time on 8 cores and ended with `SIGNOFF OPEN`. Every row is met on the schematic except model_agreement, because the model is not built yet. That row stands in `signoff/pending` with the other parts still to come, which are the drawn core, the model, the datasheet and the planted faults. No figure comes from an extracted layout yet. Rows are judged at tt, ss_3v0_m40, ss_3v0_125 and ff_3v6_m40 unless they name fewer corners, and notch_depth_mismatch is judged at tt with 20 fixed-seed samples.
 
 | Row | Limit | Worst | Corner | From | Run |
 |---|---|---|---|---|---|
-| notch_depth | at least 25 dB | 42.19 dB | tt | schematic | CI a0e060c |
-| notch_depth_mismatch | at least 25 dB | 36.47 dB | tt, sample 8 of 20 | schematic | CI a0e060c |
-| notch_frequency | at most 50 MHz | 14.25 MHz | tt | schematic | CI a0e060c |
-| notch_drift | at most 100 MHz | 44.39 MHz | ss_3v0_m40 and ss_3v0_125 | schematic | CI a0e060c |
-| gain_4ghz | at least -6 dB | -0.53 dB | ff_3v6_m40 | schematic | CI a0e060c |
-| s11 | at most -8 dB | -16.66 dB | ss_3v0_125 | schematic | CI a0e060c |
-| tone_rejection | at least 25 dB | 27.01 dB | ff_3v6_m40 | schematic | CI a0e060c |
-| tone_rejection_tt | at least 25 dB | 36.93 dB | tt | schematic | CI a0e060c |
-| power | at most 110 mW | 82.98 mW | tt | schematic | CI a0e060c |
-| hbt_vce | at most 1.5 V | 1.416 V | ss corners at 3.6 V, 125 C | schematic | CI a0e060c |
-| stability | at least 1.0 | 1.0066 | tt | schematic | CI a0e060c |
-| stability_internal | at most -40 dB | -52.62 dB | ff_3v6_m40 | schematic | CI a0e060c |
-| model_agreement | at most 40 MHz | not measured | the model is not built yet (pending) | none | CI a0e060c |
-| notch_depth_stretch | at least 35 dB (stretch) | 42.19 dB | tt | schematic | CI a0e060c |
+| notch_depth | at least 25 dB | 42.19 dB | tt | schematic | CI 9eaf3d9 |
+| notch_depth_mismatch | at least 25 dB | 36.47 dB | tt, sample 8 of 20 | schematic | CI 9eaf3d9 |
+| notch_frequency | at most 50 MHz | 14.25 MHz | tt | schematic | CI 9eaf3d9 |
+| notch_drift | at most 100 MHz | 44.39 MHz | ss_3v0_m40 and ss_3v0_125 | schematic | CI 9eaf3d9 |
+| gain_4ghz | at least -6 dB | -0.53 dB | ff_3v6_m40 | schematic | CI 9eaf3d9 |
+| s11 | at most -8 dB | -16.66 dB | ss_3v0_125 | schematic | CI 9eaf3d9 |
+| tone_rejection | at least 25 dB | 27.01 dB | ff_3v6_m40 | schematic | CI 9eaf3d9 |
+| tone_rejection_tt | at least 25 dB | 36.93 dB | tt | schematic | CI 9eaf3d9 |
+| power | at most 110 mW | 82.98 mW | tt | schematic | CI 9eaf3d9 |
+| hbt_vce | at most 1.5 V | 1.416 V | ss corners at 3.6 V, 125 C | schematic | CI 9eaf3d9 |
+| stability | at least 1.0 | 1.0066 | tt | schematic | CI 9eaf3d9 |
+| stability_internal | at most -40 dB | -52.62 dB | ff_3v6_m40 | schematic | CI 9eaf3d9 |
+| model_agreement | at most 40 MHz | not measured | the model is not built yet (pending) | none | CI 9eaf3d9 |
+| notch_depth_stretch | at least 35 dB (stretch) | 42.19 dB | tt | schematic | CI 9eaf3d9 |
 
 ## Setting up
 
@@ -69,7 +69,7 @@ python3 -m pip install -r requirements.txt
 | range | input | CMOS | 0 selects the low range (centre full scale 1.6 a0), 1 the high range (0.6 a0) |
 | ibias | input | 100 uA at 27 C into the pin, proportional to absolute temperature | reference current |
 
-The output common mode is vcc minus the drop D of the drain-line termination, which carries half of every tail. D grows with the codes and with temperature. The bias bench (CI a0e060c) measured vcc - 0.006 V at all codes 1 and vcc - 0.717 V at all codes 63 and 125 C at the ss corners, so a DC-coupled load must accept that whole range.
+The output common mode is vcc minus the drop D of the drain-line termination, which carries half of every tail. D grows with the codes and with temperature. The bias bench (CI 9eaf3d9) measured vcc - 0.006 V at all codes 1 and vcc - 0.717 V at all codes 63 and 125 C at the ss corners, so a DC-coupled load must accept that whole range.
 
 ## Trim
 
