@@ -120,7 +120,7 @@ rload outp port2 100
 vport2 port2 outn dc 0 ac 0
 cloadp outp 0 {load_ff}f
 cloadn outn 0 {load_ff}f
-{extra + chr(10) if extra else ""}
+{extra}
 xdut vcc 0 inp inn outp outn {' '.join(pins[:-2])} s1 range ibias strand
 """
 
