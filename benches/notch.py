@@ -16,6 +16,8 @@ def run():
         bench.say(f"  {target / 1e9:g} GHz: codes {result.codes} sign {result.sign} range {result.range_bit}, "
                   f"notch {result.notch['freq_hz'] / 1e9:.4f} GHz, depth {result.notch['depth_db']:.1f} dB, "
                   f"4 GHz gain {result.notch['gain_ref_db']:.2f} dB, S11 {result.s11_db:.1f} dB")
+        bench.say(f"  {target / 1e9:g} GHz passband: " +
+                  ", ".join(f"{edge / 1e9:g} GHz {value:.2f} dB" for edge, value in result.edges_db.items()))
     depth = measure.worst({f"{t:g}": r.notch["depth_db"] for t, r in results.items()}, "min")
     error = measure.worst({f"{t:g}": abs(r.notch["freq_error_hz"]) / 1e6 for t, r in results.items()}, "max")
     gain = measure.worst({f"{t:g}": r.notch["gain_ref_db"] for t, r in results.items()}, "min")

@@ -66,7 +66,8 @@ def run():
                                    mono["time"], mono["incident"], mono["out"], gain,
                                    freq_hz=TONE_HZ, incident_peak=TONE_V, t_end=STOP, fit_window=FIT)
     bench.say(f"  incident tone {found['incident_amplitude'] * 1e3:.3f} mV, residual "
-              f"{found['residual_amplitude'] * 1e6:.2f} uV (floor {found['residual_floor'] * 1e6:.3f} uV)")
+              f"{found['residual_amplitude'] * 1e6:.2f} uV (floor {found['residual_floor'] * 1e6:.3f} uV), "
+              f"third harmonic {found['harmonic_amplitude'] * 1e3:.3f} mV")
 
     # supply power over the fit window
     window = tone["time"] >= STOP - FIT
@@ -85,6 +86,7 @@ def run():
 
     bench.figure("rejection_db", found["rejection_db"])
     bench.figure("power_mw", power)
+    bench.figure("harmonic_db", found["harmonic_db"])
     bench.figure("compression_spread_db", spread)
     bench.finish(began)
 

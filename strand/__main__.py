@@ -13,6 +13,11 @@ def main():
     parser.add_argument("--build", default="build", help="output folder (default build)")
     arguments = parser.parse_args()
 
+    try:
+        trim.range_of(arguments.target * 1e9)
+    except trim.TrimError as error:
+        sys.exit(f"trim refused: {error}")
+
     cond = spice.condition(f"{arguments.build}/run")
     print(f"trimming for {arguments.target:g} GHz at {cond}", flush=True)
     try:

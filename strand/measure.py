@@ -423,9 +423,14 @@ def tone_rejection(t_tone, incident_tone, out_tone, t_mono, incident_mono, out_m
             f"output tone {residual_amplitude:.3g} V is below the fit floor "
             f"{residual_fit['floor']:.3g} V")
 
+    # Fit the tone's third harmonic on the same difference
+    harmonic_fit = sine_fit(grid, out_difference, 3.0 * freq_hz, grid[0], grid[-1])
+
     return {
         "rejection_db": _db(incident_peak * gain_4ghz / residual_amplitude),
         "incident_amplitude": incident_amplitude,
         "residual_amplitude": residual_amplitude,
         "residual_floor": residual_fit["floor"],
+        "harmonic_amplitude": harmonic_fit["amplitude"],
+        "harmonic_db": _db(harmonic_fit["amplitude"] / (incident_peak * gain_4ghz)),
     }

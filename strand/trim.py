@@ -11,9 +11,10 @@ FULL = 2 ** spice.BITS - 1
 COARSE = (8, 16, 24, 32, 48, FULL)
 WINDOW = 3
 REFERENCE_HZ = 4e9
-HIGH_RANGE_HZ = 3.5e9
+RANGES_HZ = ((2.2e9, 2.6e9), (5.0e9, 5.9e9))
 CORRECT_HZ = 10e6
 SWEEP = (1.8e9, 6.5e9, 941)
+BAND_EDGES_HZ = (3.1e9, 6e9)
 
 
 class TrimError(RuntimeError):
@@ -29,10 +30,16 @@ class Trim:
     notch: dict
     s11_db: float
     steps: int
+    edges_db: dict
 
 
 def range_of(target_hz):
-    return int(target_hz > HIGH_RANGE_HZ)
+    """The range pin for a target, or an error for a target that neither range holds."""
+    for range_bit, (low, high) in enumerate(RANGES_HZ):
+        if low - 1.0 <= target_hz <= high + 1.0:
+            return range_bit
+    ranges = " and ".join(f"{low / 1e9:g} to {high / 1e9:g} GHz" for low, high in RANGES_HZ)
+    raise TrimError(f"target {target_hz / 1e9:g} GHz is outside the notch ranges ({ranges})")
 
 
 def _point_lines(cond, codes, sign, range_bit, label, frequencies):
@@ -175,7 +182,8 @@ def trim(cond, target_hz, name="trim", log=print):
                          measure.interpolate(frequencies, gain / 2, REFERENCE_HZ)])
         error = error + seen - modelled
     s11 = measure.worst_s11_db(frequencies, gamma)
-    return Trim(target_hz, codes, sign, range_bit, notch, s11, step)
+    edges = {edge: 20 * math.log10(abs(measure.interpolate(frequencies, gain, edge))) for edge in BAND_EDGES_HZ}
+    return Trim(target_hz, codes, sign, range_bit, notch, s11, step, edges)
 
 
 def _best_codes(windows, gains, base):

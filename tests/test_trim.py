@@ -39,6 +39,30 @@ def test_range_of_target(target_hz, range_bit):
     assert trim.range_of(target_hz) == range_bit
 
 
+@pytest.mark.parametrize("target_hz", [2.19e9, 2.61e9, 4.99e9, 5.91e9, 1.9e9, 6.3e9, 3.5e9, float("nan")])
+def test_target_outside_ranges_fails(target_hz):
+    with pytest.raises(TrimError, match=r"outside the notch ranges \(2.2 to 2.6 GHz and 5 to 5.9 GHz\)"):
+        trim.range_of(target_hz)
+
+
+def test_target_outside_ranges_fails_before_simulation(tmp_path, monkeypatch):
+    def no_run(*args, **kwargs):
+        raise AssertionError("ngspice was started")
+
+    monkeypatch.setattr(spice, "run", no_run)
+    with pytest.raises(TrimError, match="target 1.9 GHz is outside"):
+        trim.trim(condition(tmp_path), 1.9e9)
+
+
+@pytest.mark.parametrize("target", ["1.9", "6.3"])
+def test_command_refuses_target_outside_ranges(target, tmp_path):
+    done = subprocess.run(["python3", "-m", "strand", "--target", target, "--build", str(tmp_path)],
+                          cwd=Path(__file__).parent.parent, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert f"target {target} GHz is outside the notch ranges (2.2 to 2.6 GHz and 5 to 5.9 GHz)" in done.stderr
+    assert not list(tmp_path.rglob("*.log"))
+
+
 # Weight solve
 
 @pytest.mark.parametrize("target_hz, tau, scales, limiting", [
@@ -302,6 +326,11 @@ def test_trim_on_linear_taps(monkeypatch, target_hz, tau):
     assert result.steps == 1
     assert abs(result.notch["freq_error_hz"]) <= trim.CORRECT_HZ
     assert result.s11_db == pytest.approx(-20.0)
+
+    # Read the band-edge gains off the checked response
+    for edge in trim.BAND_EDGES_HZ:
+        assert result.edges_db[edge] == pytest.approx(20 * math.log10(abs(2 * gain(edge, codes, sign, True))),
+                                                      abs=0.05)
 
 
 @pytest.mark.parametrize("target_hz, tau", [(2.4e9, 50e-12), (5.9e9, 52e-12)])
