@@ -360,11 +360,20 @@ def sine_fit(t, y, freq_hz, t_start, t_stop):
     }
 
 
+def _amplitudes(grid, samples, frequencies):
+    """Amplitudes of sines at several frequencies, fitted together with an offset on a uniform grid."""
+    columns = [np.ones(grid.size)]
+    for frequency in frequencies:
+        columns += [np.cos(2.0 * math.pi * frequency * grid), np.sin(2.0 * math.pi * frequency * grid)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    return [float(math.hypot(solution[1 + 2 * index], solution[2 + 2 * index])) for index in range(len(frequencies))]
+
+
 # Tone rejection
 
 def tone_rejection(t_tone, incident_tone, out_tone, t_mono, incident_mono, out_mono,
                    gain_4ghz, freq_hz=2.4e9, incident_peak=0.05, tolerance=0.02,
-                   t_end=20e-9, fit_window=16e-9):
+                   t_end=20e-9, fit_window=16e-9, background_offsets=(1, 2, 3, 5, 6, 7)):
     try:
         gain_4ghz = float(gain_4ghz)
     except (TypeError, ValueError):
@@ -415,22 +424,28 @@ def tone_rejection(t_tone, incident_tone, out_tone, t_mono, incident_mono, out_m
             f"incident tone is {incident_amplitude * 1e3:.4g} mV, expected "
             f"{incident_peak * 1e3:.4g} mV within {tolerance * 100:.3g} %")
 
-    # Fit the residual tone at the output
-    residual_fit = sine_fit(grid, out_difference, freq_hz, grid[0], grid[-1])
-    residual_amplitude = residual_fit["amplitude"]
-    if residual_amplitude <= residual_fit["floor"]:
-        raise MeasureError(
-            f"output tone {residual_amplitude:.3g} V is below the fit floor "
-            f"{residual_fit['floor']:.3g} V")
+    # Fit the residual tone at the output together with its second and third harmonics, which would
+    # otherwise leak into it
+    harmonics = (2.0 * freq_hz, 3.0 * freq_hz)
+    residual_amplitude, _, harmonic_amplitude = _amplitudes(grid, out_difference, (freq_hz,) + harmonics)
 
-    # Fit the tone's third harmonic on the same difference
-    harmonic_fit = sine_fit(grid, out_difference, 3.0 * freq_hz, grid[0], grid[-1])
+    # Take the floor from fits at neighbouring frequencies, whole cycles of the window away from the tone.
+    # The difference holds strong tone-monocycle products, which the white-noise floor of one fit counts
+    # as noise. They fall on every fourth offset, since the monocycle repeats four times in the window,
+    # and are orthogonal to the tone fit, so the offsets skip them.
+    span = grid[-1] - grid[0]
+    background = [_amplitudes(grid, out_difference, (freq_hz + sign * offset / span,) + harmonics)[0]
+                  for offset in background_offsets for sign in (-1, 1)]
+    floor = max(3.0 * math.sqrt(float(np.mean(np.square(background)))), 1e-7)
+    if residual_amplitude <= floor:
+        raise MeasureError(
+            f"output tone {residual_amplitude:.3g} V is below the fit floor {floor:.3g} V")
 
     return {
         "rejection_db": _db(incident_peak * gain_4ghz / residual_amplitude),
         "incident_amplitude": incident_amplitude,
         "residual_amplitude": residual_amplitude,
-        "residual_floor": residual_fit["floor"],
-        "harmonic_amplitude": harmonic_fit["amplitude"],
-        "harmonic_db": _db(harmonic_fit["amplitude"] / (incident_peak * gain_4ghz)),
+        "residual_floor": floor,
+        "harmonic_amplitude": harmonic_amplitude,
+        "harmonic_db": _db(harmonic_amplitude / (incident_peak * gain_4ghz)),
     }

@@ -397,7 +397,18 @@ def monocycle(t, center=2e-9, width=60e-12):
     return -x * np.exp(-0.5 * x * x)
 
 
-def tone_runs(tone=INCIDENT_PEAK, residual=4e-4, tone_in_mono=False, noise=0.0, stop=20e-9, harmonic=0.0):
+def products(t, amplitude):
+    # Tone-monocycle products every 250 MHz about the tone and its third harmonic
+    total = np.zeros_like(t)
+    for centre in (F_TONE, 3 * F_TONE):
+        for k in range(1, 13):
+            for sign in (-1, 1):
+                total += amplitude * np.cos(2 * np.pi * (centre + sign * k * 250e6) * t + 0.3 * k)
+    return total
+
+
+def tone_runs(tone=INCIDENT_PEAK, residual=4e-4, tone_in_mono=False, noise=0.0, stop=20e-9, harmonic=0.0,
+              product=0.0):
     tone_time = jittered_time(stop, seed=5)
     mono_time = jittered_time(20e-9, seed=6)
 
@@ -419,7 +430,7 @@ def tone_runs(tone=INCIDENT_PEAK, residual=4e-4, tone_in_mono=False, noise=0.0, 
         tone_time,
         0.1 * monocycle(tone_time) + incident_tone(tone_time, tone),
         out_mono(tone_time) + residual_tone(tone_time, residual)
-        + harmonic * np.sin(2 * np.pi * 3 * F_TONE * tone_time + 0.7)
+        + harmonic * np.sin(2 * np.pi * 3 * F_TONE * tone_time + 0.7) + products(tone_time, product)
         + rng.normal(0.0, noise, tone_time.size),
         mono_time,
         0.1 * monocycle(mono_time) + incident_tone(mono_time, mono_tone),
@@ -433,19 +444,17 @@ def test_tone_rejection_known_residual():
     assert result["rejection_db"] == pytest.approx(40.0, abs=0.01)
     assert result["incident_amplitude"] == pytest.approx(INCIDENT_PEAK, rel=1e-3)
     assert result["residual_amplitude"] == pytest.approx(4e-4, rel=1e-3)
-    assert result["residual_floor"] == 1e-7
+    assert 1e-7 <= result["residual_floor"] < 0.01 * result["residual_amplitude"]
 
 
-def test_tone_rejection_third_harmonic():
-    # 1 mV against 50 mV x 0.8 is -32.04 dB, and it leaks under 0.1 dB into the fundamental
-    result = tone_rejection(*tone_runs(harmonic=1e-3), GAIN_4GHZ)
-    assert result["harmonic_amplitude"] == pytest.approx(1e-3, rel=3e-3)
-    assert result["harmonic_db"] == pytest.approx(-32.04, abs=0.01)
-    assert result["rejection_db"] == pytest.approx(40.0, abs=0.1)
-
-    # A harmonic at twice the level reads 6 dB higher
-    double = tone_rejection(*tone_runs(harmonic=2e-3), GAIN_4GHZ)
-    assert double["harmonic_db"] - result["harmonic_db"] == pytest.approx(6.02, abs=0.01)
+def test_tone_rejection_beside_strong_harmonic():
+    # 0.1 mV of tone beside 5 mV of third harmonic and 48 products of 0.05 mV, 52.04 dB. The white-noise
+    # floor of the residual, about 0.12 mV here, would call the tone unresolved.
+    result = tone_rejection(*tone_runs(residual=1e-4, harmonic=5e-3, product=5e-5), GAIN_4GHZ)
+    assert result["residual_amplitude"] == pytest.approx(1e-4, rel=0.06)
+    assert result["rejection_db"] == pytest.approx(52.04, abs=0.6)
+    assert result["harmonic_amplitude"] == pytest.approx(5e-3, rel=1e-3)
+    assert result["residual_floor"] < 0.3 * result["residual_amplitude"]
 
 
 def test_tone_rejection_zero_tone_fails():
