@@ -71,8 +71,13 @@ iterations), which halved the trim time.
 Two-point AC sweep
 ------------------
 
-``ac lin 2 f1 f2`` returns no data in this ngspice, so the per-code gain runs
-ask for three points and read the first and the last.
+``ac lin 2 f1 f2`` returns no data in this ngspice, so a per-code gain grid
+of two points (one target and 4 GHz) is widened to three, and the first and
+the last are read.
+
+Echoed values carry six significant digits whatever ``numdgt`` is set to.
+The per-code gain runs therefore print each frequency beside its gain and
+match it to the grid within 10 ppm.
 
 DAC compliance and area
 -----------------------

@@ -25,10 +25,7 @@ def start(title):
 
 
 def trims(cond, targets=TARGETS, name="trim"):
-    results = {}
-    for target in targets:
-        results[target] = trim.trim(cond, target, name=name, log=say)
-    return results
+    return trim.trims(cond, targets, name=name, log=say)
 
 
 def finish(began):

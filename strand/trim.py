@@ -15,6 +15,8 @@ RANGES_HZ = ((2.2e9, 2.6e9), (5.0e9, 5.9e9))
 CORRECT_HZ = 10e6
 SWEEP = (1.8e9, 6.5e9, 941)
 BAND_EDGES_HZ = (3.1e9, 6e9)
+GRID_POINTS = 401
+OFF = (0, 0, 0)
 
 
 class TrimError(RuntimeError):
@@ -33,6 +35,35 @@ class Trim:
     edges_db: dict
 
 
+@dataclasses.dataclass(frozen=True)
+class Grid:
+    count: int
+    low_hz: float
+    high_hz: float
+
+    def index(self, frequency):
+        return round((frequency - self.low_hz) / (self.high_hz - self.low_hz) * (self.count - 1))
+
+
+@dataclasses.dataclass
+class _Search:
+    target_hz: float
+    range_bit: int
+    sign: int
+    windows: list
+    base: np.ndarray = None
+    gains: list = None
+    error: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(2, complex))
+    codes: tuple = None
+    step: int = 0
+    notch: dict = None
+    response: tuple = None
+
+    def window_points(self):
+        return {(tap, code): _point(_alone(tap, code), self.sign if tap == 1 else 0, self.range_bit)
+                for tap, window in enumerate(self.windows) for code in window}
+
+
 def range_of(target_hz):
     """The range pin for a target, or an error for a target that neither range holds."""
     for range_bit, (low, high) in enumerate(RANGES_HZ):
@@ -42,52 +73,139 @@ def range_of(target_hz):
     raise TrimError(f"target {target_hz / 1e9:g} GHz is outside the notch ranges ({ranges})")
 
 
-def _point_lines(cond, codes, sign, range_bit, label, frequencies):
+def ac_grid(frequencies):
+    """The lin AC sweep of fewest points that holds every frequency, taken to the whole hertz."""
+    shown = ", ".join(f"{frequency / 1e9:.10g}" for frequency in sorted(set(frequencies)))
+    if not all(math.isfinite(frequency) and abs(frequency - round(frequency)) < 1e-3 for frequency in frequencies):
+        raise TrimError(f"frequencies {shown} GHz fit no AC grid, since they are not whole hertz")
+    hertz = sorted({round(frequency) for frequency in frequencies})
+    if len(hertz) < 2:
+        raise TrimError(f"frequencies {shown} GHz fit no AC grid, which needs two different frequencies")
+
+    # take the common step of the frequencies
+    step = 0
+    for value in hertz[1:]:
+        step = math.gcd(step, value - hertz[0])
+    count = (hertz[-1] - hertz[0]) // step + 1
+    if count > GRID_POINTS:
+        raise TrimError(f"frequencies {shown} GHz fit no AC grid of at most {GRID_POINTS} points "
+                        f"(their common step of {step:g} Hz needs {count})")
+
+    # three points at least, since ngspice returns nothing for ac lin 2
+    return Grid(max(count, 3), float(hertz[0]), float(hertz[-1]))
+
+
+def _point_lines(cond, label, codes, sign, range_bit, grid, frequencies):
     lines = spice.pin_levels(codes, sign, range_bit, cond.vdd)
-    low, high = min(frequencies), max(frequencies)
-    # three points, since ngspice returns nothing for ac lin 2
-    lines += [f"ac lin 3 {low} {high}", "let h = v(outp) - v(outn)",
-              "let ra = real(h[0])", "let ia = imag(h[0])", "let rb = real(h[2])", "let ib = imag(h[2])",
-              f"echo point {label} $&ra $&ia $&rb $&ib", "destroy all"]
-    return lines
+    lines += [f"ac lin {grid.count} {grid.low_hz} {grid.high_hz}", "let h = v(outp) - v(outn)"]
+    printed = []
+    for number, frequency in enumerate(frequencies):
+        index = grid.index(frequency)
+        lines += [f"let at{number} = real(frequency[{index}])",
+                  f"let re{number} = real(h[{index}])",
+                  f"let im{number} = imag(h[{index}])"]
+        printed += [f"$&at{number}", f"$&re{number}", f"$&im{number}"]
+    return lines + [f"echo point {label} {' '.join(printed)}", "destroy all"]
+
+
+def _read_points(log, name):
+    """Gains printed as 'point LABEL frequency real imaginary ...', by label and frequency."""
+    printed = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] != ["point"]:
+            continue
+        try:
+            values = [float(word) for word in words[2:]]
+        except ValueError:
+            values = []
+        if len(words) < 3 or not values or len(values) % 3:
+            raise spice.SimulationError(f"{name}: cannot read the line '{line.strip()}'")
+        printed[words[1]] = {values[at]: complex(values[at + 1], values[at + 2]) for at in range(0, len(values), 3)}
+    return printed
+
+
+def point_gains(cond, points, targets, name):
+    """Gain at a target and at 4 GHz for every (label, codes, sign, range) point and every target of its
+    range, as {label: {target: (gain at target, gain at 4 GHz)}}, all in one ngspice run.
+
+    targets maps each range bit in use to its targets. Every point runs one ac on the grid of its range.
+    """
+    grids = {range_bit: ac_grid([*group, REFERENCE_HZ]) for range_bit, group in targets.items()}
+    points = list(dict.fromkeys(points))
+    labels = [label for label, *_ in points]
+    if len(set(labels)) < len(labels):
+        raise ValueError(f"{name}: two points share a label")
+
+    # run one ac a point and print its gain at the targets of its range and at 4 GHz
+    lines = []
+    for label, codes, sign, range_bit in points:
+        frequencies = sorted({*targets[range_bit], REFERENCE_HZ})
+        lines += _point_lines(cond, label, codes, sign, range_bit, grids[range_bit], frequencies)
+    log = spice.run(cond, name, spice.circuit(cond) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    printed = _read_points(log, name)
+
+    # match each frequency within 10 ppm, since echo prints six digits
+    found, missing = {}, []
+    for label, *_, range_bit in points:
+        if label not in printed:
+            missing.append(label)
+            continue
+        found[label] = {}
+        for frequency in sorted({*targets[range_bit], REFERENCE_HZ}):
+            near = [value for at, value in printed[label].items() if abs(at - frequency) <= 1e-5 * frequency]
+            if near:
+                found[label][frequency] = near[0]
+            else:
+                missing.append(f"{label} at {frequency / 1e9:g} GHz")
+    if missing:
+        raise spice.SimulationError(f"{name}: no gain printed for {', '.join(missing[:4])}")
+
+    # pair each target with 4 GHz
+    gains = {}
+    for label, *_, range_bit in points:
+        gains[label] = {}
+        for target_hz in sorted(targets[range_bit]):
+            pair = (found[label][target_hz], found[label][REFERENCE_HZ])
+            if not all(math.isfinite(value.real) and math.isfinite(value.imag) for value in pair):
+                raise TrimError(f"target {target_hz / 1e9:g} GHz: gain of {label} is not finite")
+            gains[label][target_hz] = pair
+    return gains
 
 
 def tap_gains(cond, points, target_hz, name):
     """Complex gain at the target and at 4 GHz for each (label, codes, sign, range) point, in one ngspice run."""
-    frequencies = sorted((target_hz, REFERENCE_HZ))
-    lines = []
-    for label, codes, sign, range_bit in points:
-        lines += _point_lines(cond, codes, sign, range_bit, label, frequencies)
-    log = spice.run(cond, name, spice.circuit(cond) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    targets = {range_bit: (target_hz,) for *_, range_bit in points}
+    return {label: pair[target_hz] for label, pair in point_gains(cond, points, targets, name).items()}
+
+
+def responses(cond, settings, name):
+    """The filter's differential gain (twice the output over the source EMF) and its S11 over the sweep
+    for each {label: (codes, sign, range)} setting, all in one ngspice run."""
+    low, high, count = SWEEP
+    lines = ["set wr_singlescale", "set wr_vecnames"]
+    for label, (codes, sign, range_bit) in settings.items():
+        # Remove an earlier result first, so that a sweep ngspice did not write fails instead of reading stale data.
+        (cond.folder / f"{label}.txt").unlink(missing_ok=True)
+        lines += spice.pin_levels(codes, sign, range_bit, cond.vdd)
+        lines += [f"ac lin {count} {low} {high}",
+                  "let gain = 2 * (v(outp) - v(outn))",
+                  "let vin = v(inp) - v(inn)",
+                  "let iin = ((v(sp) - v(inp)) - (v(sn) - v(inn))) / 100",
+                  f"wrdata {label}.txt gain vin iin", "destroy all"]
+    spice.run(cond, name, spice.circuit(cond) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+
     found = {}
-    for line in log.splitlines():
-        words = line.split()
-        if words[:1] == ["point"] and len(words) == 6:
-            values = [float(word) for word in words[2:]]
-            pair = {frequencies[0]: complex(values[0], values[1]), frequencies[1]: complex(values[2], values[3])}
-            found[words[1]] = (pair[target_hz], pair[REFERENCE_HZ])
-    missing = [label for label, *_ in points if label not in found]
-    if missing:
-        raise spice.SimulationError(f"{name}: no gain printed for {', '.join(missing[:4])}")
-    for label, values in found.items():
-        if not all(math.isfinite(value.real) and math.isfinite(value.imag) for value in values):
-            raise TrimError(f"target {target_hz / 1e9:g} GHz: gain of {label} is not finite")
+    for label in settings:
+        data = measure.read_wrdata(cond.folder / f"{label}.txt")
+        gamma = (data["vin"] - 100 * data["iin"]) / (data["vin"] + 100 * data["iin"])
+        found[label] = (data["frequency"], data["gain"], gamma)
     return found
 
 
 def response(cond, codes, sign, range_bit, name):
-    """The filter's differential gain (twice the output over the source EMF) and its S11 over the sweep."""
-    low, high, count = SWEEP
-    lines = ["set wr_singlescale", "set wr_vecnames"] + spice.pin_levels(codes, sign, range_bit, cond.vdd)
-    lines += [f"ac lin {count} {low} {high}",
-              "let gain = 2 * (v(outp) - v(outn))",
-              "let vin = v(inp) - v(inn)",
-              "let iin = ((v(sp) - v(inp)) - (v(sn) - v(inn))) / 100",
-              f"wrdata {name}.txt gain vin iin", "destroy all"]
-    spice.run(cond, name, spice.circuit(cond) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
-    data = measure.read_wrdata(cond.folder / f"{name}.txt")
-    gamma = (data["vin"] - 100 * data["iin"]) / (data["vin"] + 100 * data["iin"])
-    return data["frequency"], data["gain"], gamma
+    """The filter's differential gain and its S11 over the sweep at one setting."""
+    return responses(cond, {name: (codes, sign, range_bit)}, name)[name]
 
 
 def _solve_weights(target_hz, base, full):
@@ -121,69 +239,118 @@ def _fraction_to_code(target_hz, tap, fraction, coarse):
     return float(np.interp(fraction, np.concatenate([[0], fractions]), np.concatenate([[0], codes])))
 
 
+def _alone(tap, code):
+    codes = [0, 0, 0]
+    codes[tap] = code
+    return tuple(codes)
+
+
+def _label(codes, sign, range_bit):
+    return f"r{range_bit}s{sign}c{codes[0]}_{codes[1]}_{codes[2]}"
+
+
+def _point(codes, sign, range_bit):
+    return (_label(codes, sign, range_bit), codes, sign, range_bit)
+
+
 def trim(cond, target_hz, name="trim", log=print):
     """Codes that put the notch on the target at this condition."""
-    range_bit = range_of(target_hz)
-    label = f"{name}_{target_hz / 1e6:.0f}"
+    return trims(cond, (target_hz,), name, log)[target_hz]
+
+
+def trims(cond, targets, name="trim", log=print):
+    """Codes that put the notch on each target at this condition, as {target: Trim}.
+
+    The targets share their runs: one for the coarse codes of every range in use, one for the code
+    windows of every target, one for the whole checks and one for the correction steps.
+    """
+    ranges = {target_hz: range_of(target_hz) for target_hz in targets}
+    groups = {}
+    for target_hz, range_bit in ranges.items():
+        groups.setdefault(range_bit, []).append(target_hz)
 
     # measure each tap alone on the coarse codes
-    points = [("off", (0, 0, 0), 0, range_bit)]
-    for tap in (0, 1, 2):
-        for code in COARSE:
-            codes = [0, 0, 0]
-            codes[tap] = code
-            points.append((f"t{tap}c{code}", tuple(codes), 0, range_bit))
-    coarse = tap_gains(cond, points, target_hz, f"{label}_coarse")
-    base, base_ref = coarse["off"]
-    full = [coarse[f"t{tap}c{FULL}"][0] - base for tap in (0, 1, 2)]
-
-    # solve the notch equation for real weights
-    scale, weight1, weight2 = _solve_weights(target_hz, base, full)
-    weights = (scale, abs(weight1), weight2)
-    sign = int(weight1 < 0)
-
-    # map weights to codes through the measured curves
-    centres = []
-    for tap in (0, 1, 2):
-        curve = {code: ((coarse[f"t{tap}c{code}"][0] - base) / full[tap]).real for code in COARSE}
-        centres.append(_fraction_to_code(target_hz, tap, weights[tap], curve))
-    log(f"  {target_hz / 1e9:g} GHz: weights {scale:.3f} {weight1:+.3f} {weight2:.3f}, "
-        f"first codes {' '.join(f'{code:.1f}' for code in centres)}")
-
-    # measure the codes around each estimate
-    windows = []
     points = []
-    for tap, centre in enumerate(centres):
-        low = max(0, min(FULL - 2 * WINDOW, round(centre) - WINDOW))
-        windows.append(range(low, low + 2 * WINDOW + 1))
-        for code in windows[-1]:
-            codes = [0, 0, 0]
-            codes[tap] = code
-            points.append((f"t{tap}c{code}", tuple(codes), sign if tap == 1 else 0, range_bit))
-    near = tap_gains(cond, [("off", (0, 0, 0), 0, range_bit)] + points, target_hz, f"{label}_near")
-    base, base_ref = near["off"]
-    gains = [{code: np.array(near[f"t{tap}c{code}"]) - (base, base_ref) for code in windows[tap]}
-             for tap in (0, 1, 2)]
+    for range_bit in groups:
+        points.append(_point(OFF, 0, range_bit))
+        points += [_point(_alone(tap, code), 0, range_bit) for tap in (0, 1, 2) for code in COARSE]
+    coarse = point_gains(cond, points, groups, f"{name}_coarse")
 
-    # choose the code set with the deepest modelled notch, then check it whole
-    error = np.zeros(2, complex)
+    searches = {}
+    for target_hz, range_bit in ranges.items():
+        alone = {(tap, code): coarse[_label(_alone(tap, code), 0, range_bit)][target_hz][0]
+                 for tap in (0, 1, 2) for code in COARSE}
+        base = coarse[_label(OFF, 0, range_bit)][target_hz][0]
+        full = [alone[tap, FULL] - base for tap in (0, 1, 2)]
+
+        # solve the notch equation for real weights
+        scale, weight1, weight2 = _solve_weights(target_hz, base, full)
+        weights = (scale, abs(weight1), weight2)
+        sign = int(weight1 < 0)
+
+        # map weights to codes through the measured curves
+        centres = []
+        for tap in (0, 1, 2):
+            curve = {code: ((alone[tap, code] - base) / full[tap]).real for code in COARSE}
+            centres.append(_fraction_to_code(target_hz, tap, weights[tap], curve))
+        log(f"  {target_hz / 1e9:g} GHz: weights {scale:.3f} {weight1:+.3f} {weight2:.3f}, "
+            f"first codes {' '.join(f'{code:.1f}' for code in centres)}")
+
+        windows = []
+        for centre in centres:
+            low = max(0, min(FULL - 2 * WINDOW, round(centre) - WINDOW))
+            windows.append(range(low, low + 2 * WINDOW + 1))
+        searches[target_hz] = _Search(target_hz, range_bit, sign, windows)
+
+    # measure the codes around every estimate
+    points = []
+    for search in searches.values():
+        points.append(_point(OFF, 0, search.range_bit))
+        points += search.window_points().values()
+    near = point_gains(cond, points, groups, f"{name}_near")
+    for search in searches.values():
+        search.base = np.array(near[_label(OFF, 0, search.range_bit)][search.target_hz])
+        window = {key: np.array(near[label][search.target_hz]) - search.base
+                  for key, (label, *_) in search.window_points().items()}
+        search.gains = [{code: window[tap, code] for code in search.windows[tap]} for tap in (0, 1, 2)]
+
+    # choose the code sets with the deepest modelled notch, then check them whole
+    pending = list(searches.values())
     for step in (1, 2):
-        codes = _best_codes(windows, gains, np.array((base, base_ref)) + error)
-        frequencies, gain, gamma = response(cond, codes, sign, range_bit, f"{label}_check{step}")
-        notch = measure.notch(frequencies, gain, target_hz)
-        log(f"  {target_hz / 1e9:g} GHz step {step}: codes {codes} sign {sign}, notch "
-            f"{notch['freq_hz'] / 1e9:.4f} GHz, depth {notch['depth_db']:.1f} dB")
-        if abs(notch["freq_error_hz"]) <= CORRECT_HZ or step == 2:
+        for search in pending:
+            search.codes = _best_codes(search.windows, search.gains, search.base + search.error)
+        settings = {f"{name}_{search.target_hz / 1e6:.0f}_check{step}": (search.codes, search.sign, search.range_bit)
+                    for search in pending}
+        checked = responses(cond, settings, f"{name}_check{step}")
+
+        missed = []
+        for search, (frequencies, gain, gamma) in zip(pending, checked.values()):
+            target_hz = search.target_hz
+            search.step, search.response = step, (frequencies, gain, gamma)
+            search.notch = measure.notch(frequencies, gain, target_hz)
+            log(f"  {target_hz / 1e9:g} GHz step {step}: codes {search.codes} sign {search.sign}, notch "
+                f"{search.notch['freq_hz'] / 1e9:.4f} GHz, depth {search.notch['depth_db']:.1f} dB")
+            if abs(search.notch["freq_error_hz"]) <= CORRECT_HZ or step == 2:
+                continue
+
+            # take the modelling error seen whole into one correction step
+            modelled = search.base + sum(search.gains[tap][search.codes[tap]] for tap in (0, 1, 2)) + search.error
+            seen = np.array([measure.interpolate(frequencies, gain / 2, target_hz),
+                             measure.interpolate(frequencies, gain / 2, REFERENCE_HZ)])
+            search.error = search.error + seen - modelled
+            missed.append(search)
+        pending = missed
+        if not pending:
             break
 
-        # take the modelling error seen whole into one correction step
-        modelled = np.array((base, base_ref)) + sum(gains[tap][codes[tap]] for tap in (0, 1, 2)) + error
-        seen = np.array([measure.interpolate(frequencies, gain / 2, target_hz),
-                         measure.interpolate(frequencies, gain / 2, REFERENCE_HZ)])
-        error = error + seen - modelled
-    s11 = measure.worst_s11_db(frequencies, gamma)
-    edges = {edge: 20 * math.log10(abs(measure.interpolate(frequencies, gain, edge))) for edge in BAND_EDGES_HZ}
-    return Trim(target_hz, codes, sign, range_bit, notch, s11, step, edges)
+    results = {}
+    for target_hz, search in searches.items():
+        frequencies, gain, gamma = search.response
+        s11 = measure.worst_s11_db(frequencies, gamma)
+        edges = {edge: 20 * math.log10(abs(measure.interpolate(frequencies, gain, edge))) for edge in BAND_EDGES_HZ}
+        results[target_hz] = Trim(target_hz, search.codes, search.sign, search.range_bit, search.notch, s11,
+                                  search.step, edges)
+    return results
 
 
 def _best_codes(windows, gains, base):

@@ -3,6 +3,7 @@
 import cmath
 import itertools
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -216,7 +217,11 @@ def test_best_codes_judges_depth_against_4ghz():
 
 # Tap gains from the ngspice log
 
-POINTS = [("off", (0, 0, 0), 0, 0), ("t0c8", (8, 0, 0), 0, 0), ("t1c63", (0, 63, 0), 1, 0)]
+CAPACITANCES = {"r0s0c0_0_0": 1e-12, "r0s0c8_0_0": 1.5e-12, "r0s1c0_63_0": 2e-12,
+                "r1s0c0_0_0": 0.5e-12, "r1s0c0_0_48": 0.8e-12, "r1s1c0_63_0": 1.2e-12}
+POINTS = [("r0s0c0_0_0", (0, 0, 0), 0, 0), ("r0s0c8_0_0", (8, 0, 0), 0, 0), ("r0s1c0_63_0", (0, 63, 0), 1, 0),
+          ("r1s0c0_0_0", (0, 0, 0), 0, 1), ("r1s0c0_0_48", (0, 0, 48), 0, 1), ("r1s1c0_63_0", (0, 63, 0), 1, 1)]
+TARGETS = {0: (2.2e9, 2.4e9), 1: (5.9e9,)}
 
 
 @pytest.fixture
@@ -231,122 +236,394 @@ def fake_run(log, decks):
     return run
 
 
-@pytest.mark.parametrize("target_hz, low_hz, high_hz", [(2.4e9, 2.4e9, 4e9), (5.9e9, 4e9, 5.9e9)])
-def test_tap_gains_parses_points(monkeypatch, tmp_path, gains_log, target_hz, low_hz, high_hz):
+def low_pass(label, frequency):
+    # Take the response of the stand-in low pass of tests/cases/gains.sp
+    return 1 / (1 + 2j * math.pi * frequency * 50 * CAPACITANCES[label])
+
+
+def control_lines(text, keep=lambda line: not line.startswith("alter")):
+    return [line for line in text.split(".control\n", 1)[1].split(".endc", 1)[0].splitlines() if keep(line)]
+
+
+def test_point_gains_reads_batched_log(monkeypatch, tmp_path, gains_log):
     decks = []
     monkeypatch.setattr(spice, "run", fake_run(gains_log, decks))
-    found = trim.tap_gains(condition(tmp_path), POINTS, target_hz, "coarse")
-    assert set(found) == {"off", "t0c8", "t1c63"}
+    found = trim.point_gains(condition(tmp_path), POINTS, TARGETS, "coarse")
 
-    # Expect the lower frequency first on each line
-    printed = {"off": (1e-3 - 2e-3j, 3e-3 + 4e-3j), "t0c8": (1 + 2j, 3 + 4j), "t1c63": (-0.55 + 0.25j, 0.6 - 0.7j)}
-    for label, (low, high) in printed.items():
-        at = {low_hz: low, high_hz: high}
-        assert found[label][0] == pytest.approx(at[target_hz], abs=1e-12)
-        assert found[label][1] == pytest.approx(at[trim.REFERENCE_HZ], abs=1e-12)
+    # Pair every target of a point's range with 4 GHz
+    assert set(found) == set(CAPACITANCES)
+    for label, codes, sign, range_bit in POINTS:
+        assert set(found[label]) == set(TARGETS[range_bit])
+        for target_hz, (at_target, at_reference) in found[label].items():
+            assert at_target == pytest.approx(low_pass(label, target_hz), abs=2e-6)
+            assert at_reference == pytest.approx(low_pass(label, trim.REFERENCE_HZ), abs=2e-6)
+
+    # Write one deck whose lines are those of the case deck
+    ((name, text),) = decks
+    assert name == "coarse"
+    assert control_lines(text) == control_lines((CASES / "gains.sp").read_text())
+    assert text.count("ac lin 10 2200000000.0 4000000000.0") == 3
+    assert text.count("ac lin 3 4000000000.0 5900000000.0") == 3
+    assert text.count("alter vs1 dc=3.3") == 2
+
+
+@pytest.mark.parametrize("target_hz, range_bit, low_hz, high_hz", [(2.4e9, 0, 2.4e9, 4e9), (5.9e9, 1, 4e9, 5.9e9)])
+def test_tap_gains_parses_points(monkeypatch, tmp_path, gains_log, target_hz, range_bit, low_hz, high_hz):
+    decks = []
+    monkeypatch.setattr(spice, "run", fake_run(gains_log, decks))
+    points = [point for point in POINTS if point[3] == range_bit]
+    found = trim.tap_gains(condition(tmp_path), points, target_hz, "coarse")
+    assert set(found) == {label for label, *_ in points}
+
+    # Read the target and 4 GHz off lines that hold more frequencies
+    for label, (at_target, at_reference) in found.items():
+        assert at_target == pytest.approx(low_pass(label, target_hz), abs=2e-6)
+        assert at_reference == pytest.approx(low_pass(label, trim.REFERENCE_HZ), abs=2e-6)
 
     # Check the deck of the single run
     ((name, text),) = decks
     assert name == "coarse"
-    assert f"ac lin 3 {low_hz} {high_hz}" in text
-    assert "echo point t1c63 $&ra $&ia $&rb $&ib" in text
+    assert text.count(f"ac lin 3 {low_hz} {high_hz}") == 3
+    assert "let re1 = real(h[2])" in text
+    assert f"echo point r{range_bit}s1c0_63_0 $&at0 $&re0 $&im0 $&at1 $&re1 $&im1" in text
     assert text.count("alter vs1 dc=3.3") == 1
 
 
-def test_tap_gains_missing_point_fails(monkeypatch, tmp_path, gains_log):
-    log = "\n".join(line for line in gains_log.splitlines() if not line.startswith("point t1c63"))
+@pytest.mark.parametrize("label", ["r0s1c0_63_0", "r1s0c0_0_0"])
+def test_point_gains_missing_point_fails(monkeypatch, tmp_path, gains_log, label):
+    log = "\n".join(line for line in gains_log.splitlines() if not line.startswith(f"point {label} "))
     monkeypatch.setattr(spice, "run", fake_run(log, []))
-    with pytest.raises(SimulationError, match="coarse: no gain printed for t1c63"):
-        trim.tap_gains(condition(tmp_path), POINTS, 2.4e9, "coarse")
+    with pytest.raises(SimulationError, match=f"coarse: no gain printed for {label}$"):
+        trim.point_gains(condition(tmp_path), POINTS, TARGETS, "coarse")
+
+
+def test_tap_gains_missing_point_fails(monkeypatch, tmp_path, gains_log):
+    log = "\n".join(line for line in gains_log.splitlines() if not line.startswith("point r0s1c0_63_0 "))
+    monkeypatch.setattr(spice, "run", fake_run(log, []))
+    with pytest.raises(SimulationError, match="coarse: no gain printed for r0s1c0_63_0"):
+        trim.tap_gains(condition(tmp_path), POINTS[:3], 2.4e9, "coarse")
+
+
+def test_point_gains_missing_frequency_fails(monkeypatch, tmp_path, gains_log):
+    log = gains_log.replace(" 2.4E+09 0.43877 -0.496237", "")
+    assert log != gains_log
+    monkeypatch.setattr(spice, "run", fake_run(log, []))
+    with pytest.raises(SimulationError, match="coarse: no gain printed for r0s0c8_0_0 at 2.4 GHz"):
+        trim.point_gains(condition(tmp_path), POINTS, TARGETS, "coarse")
+
+
+@pytest.mark.parametrize("printed, damaged", [
+    (" -0.496237 4E+09", " 4E+09"),
+    (" 0.219633 -0.413998", ""),
+    ("0.481974", "0.48x"),
+    ("point r0s0c8_0_0 2.2E+09 0.481974 -0.499675 2.4E+09 0.43877 -0.496237 4E+09 0.219633 -0.413998",
+     "point r0s0c8_0_0"),
+])
+def test_point_gains_unreadable_line_fails(monkeypatch, tmp_path, gains_log, printed, damaged):
+    log = gains_log.replace(printed, damaged)
+    assert log != gains_log
+    monkeypatch.setattr(spice, "run", fake_run(log, []))
+    with pytest.raises(SimulationError, match="coarse: cannot read the line 'point r0s0c8_0_0"):
+        trim.point_gains(condition(tmp_path), POINTS, TARGETS, "coarse")
 
 
 @pytest.mark.parametrize("value", ["nan", "-nan", "inf"])
-@pytest.mark.parametrize("target_hz, name", [(2.4e9, "2.4 GHz"), (5.9e9, "5.9 GHz")])
-def test_tap_gains_non_finite_point_fails(monkeypatch, tmp_path, gains_log, value, target_hz, name):
-    log = gains_log.replace("point t0c8 1.0 2.0", f"point t0c8 1.0 {value}")
+@pytest.mark.parametrize("printed, target_hz, name", [
+    ("2.4E+09 0.43877 -0.496237", 2.4e9, "2.4 GHz"),
+    ("5.9E+09 0.312618 -0.46356", 5.9e9, "5.9 GHz"),
+    ("4E+09 0.497352 -0.499993", 5.9e9, "5.9 GHz"),
+])
+def test_tap_gains_non_finite_point_fails(monkeypatch, tmp_path, gains_log, value, printed, target_hz, name):
+    frequency, real, _ = printed.split()
+    log = gains_log.replace(printed, f"{frequency} {real} {value}")
+    assert log != gains_log
     monkeypatch.setattr(spice, "run", fake_run(log, []))
-    with pytest.raises(TrimError, match=f"target {name}: gain of t0c8 is not finite"):
-        trim.tap_gains(condition(tmp_path), POINTS, target_hz, "coarse")
+    range_bit = trim.range_of(target_hz)
+    points = [point for point in POINTS if point[3] == range_bit]
+    label = "r0s0c8_0_0" if range_bit == 0 else "r1s0c0_0_48"
+    with pytest.raises(TrimError, match=f"target {name}: gain of {label} is not finite"):
+        trim.tap_gains(condition(tmp_path), points, target_hz, "coarse")
+
+
+@pytest.mark.parametrize("value", ["nan", "inf"])
+@pytest.mark.parametrize("printed, name", [
+    ("2.4E+09 0.43877 -0.496237", "2.4 GHz"),
+    ("2.2E+09 0.481974 -0.499675", "2.2 GHz"),
+    ("4E+09 0.219633 -0.413998", "2.2 GHz"),
+])
+def test_point_gains_non_finite_point_fails(monkeypatch, tmp_path, gains_log, value, printed, name):
+    # A non-finite 4 GHz gain stops the first target of the range
+    frequency, real, _ = printed.split()
+    log = gains_log.replace(printed, f"{frequency} {value} 0")
+    assert log != gains_log
+    monkeypatch.setattr(spice, "run", fake_run(log, []))
+    with pytest.raises(TrimError, match=f"target {name}: gain of r0s0c8_0_0 is not finite"):
+        trim.point_gains(condition(tmp_path), POINTS, TARGETS, "coarse")
+
+
+# AC grid
+
+@pytest.mark.parametrize("frequencies, count, low_hz, high_hz", [
+    ((2.2e9, 2.4e9, 2.6e9, 4e9), 10, 2.2e9, 4e9),
+    ((5.0e9, 5.45e9, 5.9e9, 4e9), 39, 4e9, 5.9e9),
+    ((2.2e9, 2.6e9, 4e9), 10, 2.2e9, 4e9),
+    ((5.0e9, 5.9e9, 4e9), 20, 4e9, 5.9e9),
+    ((2.4e9, 4e9), 3, 2.4e9, 4e9),
+    ((4e9, 5.9e9), 3, 4e9, 5.9e9),
+    ((2.21e9, 2.6e9, 4e9), 180, 2.21e9, 4e9),
+    ((5.005e9, 5.9e9, 4e9), 381, 4e9, 5.9e9),
+])
+def test_ac_grid_holds_every_frequency(frequencies, count, low_hz, high_hz):
+    grid = trim.ac_grid(frequencies)
+    assert grid == trim.Grid(count, low_hz, high_hz)
+    assert grid.count <= trim.GRID_POINTS
+
+    # Land every frequency exactly on a point of the lin sweep
+    points = np.linspace(grid.low_hz, grid.high_hz, grid.count)
+    for frequency in frequencies:
+        index = grid.index(frequency)
+        assert points[index] == pytest.approx(frequency, abs=1e-3)
+
+
+@pytest.mark.parametrize("frequencies, reason", [
+    ((2.2e9, 2.2e9 + 1e3, 4e9), "at most 401 points"),
+    ((5.0e9, 5.9e9 + 1.5e6, 4e9), "at most 401 points"),
+    ((2.4e9 + 0.5, 4e9), "not whole hertz"),
+    ((float("nan"), 4e9), "not whole hertz"),
+    ((4e9, 4e9), "two different frequencies"),
+])
+def test_ac_grid_refuses_frequencies_that_fit_no_grid(frequencies, reason):
+    with pytest.raises(TrimError, match=f"fit no AC grid.*{reason}"):
+        trim.ac_grid(frequencies)
+
+
+def test_targets_that_fit_no_grid_fail_before_simulation(tmp_path, monkeypatch):
+    def no_run(*args, **kwargs):
+        raise AssertionError("ngspice was started")
+
+    monkeypatch.setattr(spice, "run", no_run)
+    with pytest.raises(TrimError, match=r"frequencies 2\.2, 2\.2000001, 4 GHz fit no AC grid"):
+        trim.trims(condition(tmp_path), (2.2e9, 2.2000001e9))
 
 
 # Whole trim on a linear tap model
 
 UNIT_GAINS = (0.010, 0.015, 0.011)
 LINE_DELAY = 30e-12
+TAUS = (50e-12, 52e-12)
+REFLECTION = 0.1
+SIX = (2.2e9, 2.4e9, 2.6e9, 5.0e9, 5.45e9, 5.9e9)
 
 
-def tap_model(tau, coupling=0.0):
-    # Add tap currents linearly with 0.5 code of trickle. The coupling term appears only in the whole response.
-    def gain(frequency, codes, sign, whole=False):
+def tap_model(coupling=0.0):
+    # Add tap currents linearly with 0.5 code of trickle, over a tap delay of each range. The coupling term
+    # appears only in the whole response.
+    def gain(frequency, codes, sign, range_bit, whole=False):
         frequency = np.asarray(frequency, float)
         total = coupling * np.exp(-2j * np.pi * frequency * 20e-12) if whole else 0.0
         for tap, code in enumerate(codes):
             polarity = -1 if tap == 1 and sign else 1
-            delay = LINE_DELAY + tap * tau
+            delay = LINE_DELAY + tap * TAUS[range_bit]
             total = total + polarity * (code + 0.5) * UNIT_GAINS[tap] * np.exp(-2j * np.pi * frequency * delay)
         return total
     return gain
 
 
+class FakeNgspice:
+    """Runs the trim's decks on a tap model, one line at a time."""
+
+    PART = re.compile(r"(real|imag)\((\w+)\[(\d+)\]\)")
+
+    def __init__(self, gain):
+        self.gain = gain
+        self.decks = []
+
+    def __call__(self, cond, name, text, timeout=1800):
+        self.decks.append((name, text))
+        cond.folder.mkdir(parents=True, exist_ok=True)
+        whole = "wrdata" in text
+        pins, vectors, log = {}, {}, []
+        for line in control_lines(text, keep=bool):
+            words = line.split()
+            if words[0] == "alter":
+                pins[words[1][1:]] = float(words[2].removeprefix("dc=")) > 0
+            elif words[:2] == ["ac", "lin"]:
+                frequencies = np.linspace(float(words[3]), float(words[4]), int(words[2]))
+                codes = tuple(sum(pins[f"c{tap}_{bit}"] << bit for bit in range(spice.BITS)) for tap in (0, 1, 2))
+                output = self.gain(frequencies, codes, int(pins["s1"]), int(pins["range"]), whole)
+                vectors = {"frequency": frequencies + 0j, "output": output}
+            elif words[0] == "let":
+                vectors[words[1]] = self.evaluate(" ".join(words[3:]), vectors)
+            elif words[0] == "echo":
+                log.append(" ".join(repr(vectors[word[2:]]) if word.startswith("$&") else word for word in words[1:]))
+            elif words[0] == "wrdata":
+                self.write(cond.folder / words[1], vectors, words[2:])
+            elif line not in ("destroy all", "set wr_singlescale", "set wr_vecnames"):
+                raise AssertionError(f"the fake ngspice cannot run '{line}'")
+        return "\n".join(log) + "\n"
+
+    def evaluate(self, expression, vectors):
+        # Drive vin of 1 with the iin of a constant reflection
+        fixed = {"v(outp) - v(outn)": lambda: vectors["output"],
+                 "2 * (v(outp) - v(outn))": lambda: 2 * vectors["output"],
+                 "v(inp) - v(inn)": lambda: np.ones_like(vectors["output"]),
+                 "((v(sp) - v(inp)) - (v(sn) - v(inn))) / 100":
+                     lambda: np.full_like(vectors["output"], (1 - REFLECTION) / (1 + REFLECTION) / 100)}
+        if expression in fixed:
+            return fixed[expression]()
+        part, vector, index = self.PART.fullmatch(expression).groups()
+        value = vectors[vector][int(index)]
+        return float(value.real if part == "real" else value.imag)
+
+    def write(self, path, vectors, names):
+        columns = [vectors["frequency"].real]
+        for name in names:
+            columns += [vectors[name].real, vectors[name].imag]
+        header = " ".join(["frequency"] + [name for name in names for _ in (0, 1)])
+        rows = [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+        path.write_text("\n".join([header] + rows) + "\n")
+
+    def names(self):
+        return [name for name, _ in self.decks]
+
+
 def fake_simulator(monkeypatch, gain):
-    def tap_gains(cond, points, target_hz, name):
-        return {label: (complex(gain(target_hz, codes, sign)), complex(gain(trim.REFERENCE_HZ, codes, sign)))
-                for label, codes, sign, _ in points}
-
-    def response(cond, codes, sign, range_bit, name):
-        frequencies = np.linspace(*trim.SWEEP)
-        return frequencies, 2 * gain(frequencies, codes, sign, whole=True), np.full(frequencies.size, 0.1 + 0j)
-
-    monkeypatch.setattr(trim, "tap_gains", tap_gains)
-    monkeypatch.setattr(trim, "response", response)
+    ngspice = FakeNgspice(gain)
+    monkeypatch.setattr(spice, "run", ngspice)
+    return ngspice
 
 
-def expected_codes(gain, target_hz, tau):
+def expected_codes(gain, target_hz):
     # Search 3 codes either side of the ideal real weights, largest tap at full code
-    weight1 = centre_weight(target_hz, tau)
+    range_bit = trim.range_of(target_hz)
+    weight1 = centre_weight(target_hz, TAUS[range_bit])
     share = np.array([1 / UNIT_GAINS[0], abs(weight1) / UNIT_GAINS[1], 1 / UNIT_GAINS[2]])
     ideal = (trim.FULL + 0.5) * share / share.max() - 0.5
     sign = int(weight1 < 0)
     cube = [range(max(0, round(code) - 3), min(trim.FULL, round(code) + 3) + 1) for code in ideal]
     codes = min(itertools.product(*cube),
-                key=lambda codes: abs(gain(target_hz, codes, sign, True) / gain(trim.REFERENCE_HZ, codes, sign, True)))
+                key=lambda codes: abs(gain(target_hz, codes, sign, range_bit, True)
+                                      / gain(trim.REFERENCE_HZ, codes, sign, range_bit, True)))
     return codes, sign
 
 
-@pytest.mark.parametrize("target_hz, tau", [(2.2e9, 50e-12), (2.4e9, 50e-12), (5.0e9, 52e-12), (5.9e9, 52e-12)])
-def test_trim_on_linear_taps(monkeypatch, target_hz, tau):
-    gain = tap_model(tau)
+@pytest.mark.parametrize("target_hz", [2.2e9, 2.4e9, 5.0e9, 5.9e9])
+def test_trim_on_linear_taps(monkeypatch, tmp_path, target_hz):
+    gain = tap_model()
     fake_simulator(monkeypatch, gain)
-    result = trim.trim(None, target_hz, log=lambda text: None)
+    result = trim.trim(condition(tmp_path), target_hz, log=lambda text: None)
 
-    codes, sign = expected_codes(gain, target_hz, tau)
+    codes, sign = expected_codes(gain, target_hz)
     assert result.codes == codes
     assert result.sign == sign
     assert result.range_bit == trim.range_of(target_hz)
     assert result.steps == 1
     assert abs(result.notch["freq_error_hz"]) <= trim.CORRECT_HZ
-    assert result.s11_db == pytest.approx(-20.0)
+    assert result.s11_db == pytest.approx(20 * math.log10(REFLECTION))
 
     # Read the band-edge gains off the checked response
     for edge in trim.BAND_EDGES_HZ:
-        assert result.edges_db[edge] == pytest.approx(20 * math.log10(abs(2 * gain(edge, codes, sign, True))),
-                                                      abs=0.05)
+        whole = gain(edge, codes, sign, result.range_bit, True)
+        assert result.edges_db[edge] == pytest.approx(20 * math.log10(abs(2 * whole)), abs=0.05)
 
 
-@pytest.mark.parametrize("target_hz, tau", [(2.4e9, 50e-12), (5.9e9, 52e-12)])
+@pytest.mark.parametrize("target_hz", [2.4e9, 5.9e9])
 @pytest.mark.parametrize("coupling", [0.02, -0.02])
-def test_trim_corrects_coupling_seen_in_whole_response(monkeypatch, target_hz, tau, coupling):
-    gain = tap_model(tau, coupling)
-    fake_simulator(monkeypatch, gain)
+def test_trim_corrects_coupling_seen_in_whole_response(monkeypatch, tmp_path, target_hz, coupling):
+    gain = tap_model(coupling)
+    ngspice = fake_simulator(monkeypatch, gain)
     lines = []
-    result = trim.trim(None, target_hz, log=lines.append)
+    result = trim.trim(condition(tmp_path), target_hz, log=lines.append)
 
     # Miss the tolerance at step 1, then land after the correction
     assert result.steps == 2
     assert "step 1" in lines[1] and "step 2" in lines[2]
-    codes, _ = expected_codes(gain, target_hz, tau)
+    codes, _ = expected_codes(gain, target_hz)
     assert result.codes == codes
     assert abs(result.notch["freq_error_hz"]) <= 2 * trim.CORRECT_HZ
+    assert ngspice.names() == ["trim_coarse", "trim_near", "trim_check1", "trim_check2"]
+
+
+# Batched trim of several targets
+
+@pytest.mark.parametrize("coupling", [0.0, 0.006, -0.006, 0.02, -0.02])
+def test_trims_give_the_codes_of_each_target_alone(monkeypatch, tmp_path, coupling):
+    gain = tap_model(coupling)
+    fake_simulator(monkeypatch, gain)
+    print(f"trimming {len(SIX)} targets together, coupling {coupling}")
+    together = trim.trims(condition(tmp_path / "together"), SIX, log=lambda text: None)
+    assert list(together) == list(SIX)
+
+    # Trim each target alone on the same model
+    for target_hz in SIX:
+        print(f"trimming {target_hz / 1e9:g} GHz alone")
+        alone = trim.trim(condition(tmp_path / f"{target_hz:.0f}"), target_hz, log=lambda text: None)
+        result = together[target_hz]
+        assert result.target_hz == target_hz
+        assert (result.codes, result.sign, result.range_bit, result.steps) == \
+            (alone.codes, alone.sign, alone.range_bit, alone.steps)
+        assert result.notch == pytest.approx(alone.notch, abs=1e-6)
+        assert result.s11_db == pytest.approx(alone.s11_db)
+        assert result.edges_db == pytest.approx(alone.edges_db)
+        if coupling == 0.0:
+            assert result.codes == expected_codes(gain, target_hz)[0]
+
+
+def test_trims_run_each_stage_once_for_six_targets(monkeypatch, tmp_path):
+    ngspice = fake_simulator(monkeypatch, tap_model())
+    lines = []
+    trim.trims(condition(tmp_path), SIX, log=lines.append)
+    assert ngspice.names() == ["trim_coarse", "trim_near", "trim_check1"]
+    decks = dict(ngspice.decks)
+
+    # Run the 19 coarse points of each range on that range's grid
+    coarse = decks["trim_coarse"]
+    assert coarse.count("ac lin ") == 2 * (1 + 3 * len(trim.COARSE))
+    assert coarse.count("ac lin 10 2200000000.0 4000000000.0") == 1 + 3 * len(trim.COARSE)
+    assert coarse.count("ac lin 39 4000000000.0 5900000000.0") == 1 + 3 * len(trim.COARSE)
+
+    # Run every window point once, fewer than the targets would alone
+    near = decks["trim_near"]
+    labels = [line.split()[2] for line in near.splitlines() if line.startswith("echo point ")]
+    assert len(labels) == len(set(labels)) == near.count("ac lin ")
+    assert len(labels) < len(SIX) * (1 + 3 * (2 * trim.WINDOW + 1))
+    assert {label[:2] for label in labels} == {"r0", "r1"}
+
+    # Check every target whole in one run, and log each
+    assert decks["trim_check1"].count(f"ac lin {trim.SWEEP[2]} ") == len(SIX)
+    assert sum("step 1" in line for line in lines) == len(SIX)
+
+
+@pytest.mark.parametrize("coupling", [0.006, -0.006])
+def test_trims_correct_only_the_targets_that_miss(monkeypatch, tmp_path, coupling):
+    ngspice = fake_simulator(monkeypatch, tap_model(coupling))
+    results = trim.trims(condition(tmp_path), SIX, log=lambda text: None)
+    assert ngspice.names() == ["trim_coarse", "trim_near", "trim_check1", "trim_check2"]
+
+    # Check again only the targets that missed by more than 10 MHz
+    missed = [target_hz for target_hz, result in results.items() if result.steps == 2]
+    assert 0 < len(missed) < len(SIX)
+    check = dict(ngspice.decks)["trim_check2"]
+    assert check.count("ac lin ") == len(missed)
+    assert [line.split()[1] for line in check.splitlines() if line.startswith("wrdata ")] == \
+        [f"trim_{target_hz / 1e6:.0f}_check2.txt" for target_hz in missed]
+
+
+def test_trims_of_one_range_leave_the_other_out(monkeypatch, tmp_path):
+    ngspice = fake_simulator(monkeypatch, tap_model())
+    trim.trims(condition(tmp_path), (5.0e9, 5.9e9), log=lambda text: None)
+    coarse = dict(ngspice.decks)["trim_coarse"]
+    assert coarse.count("ac lin ") == coarse.count("ac lin 20 4000000000.0 5900000000.0") == 19
+    assert "alter vrange dc=0" not in coarse
+
+
+def test_trims_outside_ranges_fail_before_simulation(tmp_path, monkeypatch):
+    def no_run(*args, **kwargs):
+        raise AssertionError("ngspice was started")
+
+    monkeypatch.setattr(spice, "run", no_run)
+    with pytest.raises(TrimError, match="target 6.3 GHz is outside"):
+        trim.trims(condition(tmp_path), (2.4e9, 5.9e9, 6.3e9))
 
 
 # Pin levels

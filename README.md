@@ -73,7 +73,7 @@ The output common mode is vcc minus the drop D of the drain-line termination, wh
 
 ## Trim
 
-`strand/trim.py` measures each tap alone at the operating condition on six codes, solves the notch equation for real weights, scales them until the first tap reaches full code, maps the weights to codes through the measured curves, and measures seven codes around each estimate. It then picks the code set with the deepest modelled notch relative to the 4 GHz gain, checks it with all taps on, and takes one correction step when the notch misses the target by more than 10 MHz. Every operating point of one condition runs in one ngspice process. A target that no code set reaches, a non-finite gain or a weight outside the DAC range stops the trim with an error that names the target.
+`strand/trim.py` measures each tap alone at the operating condition on six codes, solves the notch equation for real weights, scales them until the first tap reaches full code, maps the weights to codes through the measured curves, and measures seven codes around each estimate. It then picks the code set with the deepest modelled notch relative to the 4 GHz gain, checks it with all taps on, and takes one correction step when the notch misses the target by more than 10 MHz. The targets of one condition share their simulations, because the coarse points of every target in a range are the same operating points. One ngspice process measures the coarse codes of every range in use, one the codes around every estimate, one checks every target whole, and one more takes the correction steps. Each point runs one AC sweep on a linear grid that holds the targets of its range and 4 GHz exactly. Targets on a 5 MHz raster always fit, and a set of targets whose grid would need more than 401 points is refused before any simulation. A target that no code set reaches, a non-finite gain or a weight outside the DAC range stops the trim with an error that names the target.
 
 ## Files
 
