@@ -16,18 +16,23 @@ def run():
     warm = dataclasses.replace(cond, temp=TRIM_C)
     results = bench.trims(warm, name="drift")
 
-    # hold each target's codes and sweep temperature
+    # hold every target's codes and sweep temperature, one run a temperature
+    notches = {target: {} for target in results}
+    for temp in TEMPERATURES:
+        here = dataclasses.replace(cond, temp=temp)
+        settings = {f"drift_{target / 1e6:.0f}_{temp:+.0f}": (result.codes, result.sign, result.range_bit)
+                    for target, result in results.items()}
+        swept = trim.responses(here, settings, f"drift_{temp:+.0f}")
+        for target, (frequencies, gain, _) in zip(results, swept.values()):
+            notches[target][temp] = measure.notch(frequencies, gain, target, span_hz=400e6)["freq_hz"]
+        bench.say(f"  {temp:+.0f} C: {len(settings)} held responses swept")
+
+    # report the spread of each target
     spread = {}
     for target, result in results.items():
-        notches = {}
-        for temp in TEMPERATURES:
-            here = dataclasses.replace(cond, temp=temp)
-            frequencies, gain, _ = trim.response(here, result.codes, result.sign, result.range_bit,
-                                                 f"drift_{target / 1e6:.0f}_{temp:+.0f}")
-            notches[temp] = measure.notch(frequencies, gain, target, span_hz=400e6)["freq_hz"]
-        spread[f"{target / 1e9:g} GHz"] = (max(notches.values()) - min(notches.values())) / 1e6
+        spread[f"{target / 1e9:g} GHz"] = (max(notches[target].values()) - min(notches[target].values())) / 1e6
         bench.say(f"  {target / 1e9:g} GHz codes {result.codes}: " +
-                  ", ".join(f"{temp:+.0f} C {hz / 1e9:.4f}" for temp, hz in notches.items()) +
+                  ", ".join(f"{temp:+.0f} C {hz / 1e9:.4f}" for temp, hz in notches[target].items()) +
                   f" GHz, spread {spread[f'{target / 1e9:g} GHz']:.1f} MHz")
     worst = measure.worst(spread, "max")
     bench.say(f"  largest spread at {worst[0]}")
