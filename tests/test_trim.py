@@ -27,6 +27,14 @@ def centre_weight(target_hz, tau):
     return -2.0 * math.cos(2.0 * math.pi * target_hz * tau)
 
 
+@pytest.fixture
+def no_ngspice(monkeypatch):
+    def run(*args, **kwargs):
+        raise AssertionError("ngspice was started")
+
+    monkeypatch.setattr(spice, "run", run)
+
+
 def tap_set(target_hz, tau, scales, signs=(1, 1, 1)):
     omega = 2.0 * math.pi * target_hz
     return [sign * scale * cmath.exp(-1j * omega * tap * tau)
@@ -46,11 +54,7 @@ def test_target_outside_ranges_fails(target_hz):
         trim.range_of(target_hz)
 
 
-def test_target_outside_ranges_fails_before_simulation(tmp_path, monkeypatch):
-    def no_run(*args, **kwargs):
-        raise AssertionError("ngspice was started")
-
-    monkeypatch.setattr(spice, "run", no_run)
+def test_target_outside_ranges_fails_before_simulation(tmp_path, no_ngspice):
     with pytest.raises(TrimError, match="target 1.9 GHz is outside"):
         trim.trim(condition(tmp_path), 1.9e9)
 
@@ -397,11 +401,7 @@ def test_ac_grid_refuses_frequencies_that_fit_no_grid(frequencies, reason):
         trim.ac_grid(frequencies)
 
 
-def test_targets_that_fit_no_grid_fail_before_simulation(tmp_path, monkeypatch):
-    def no_run(*args, **kwargs):
-        raise AssertionError("ngspice was started")
-
-    monkeypatch.setattr(spice, "run", no_run)
+def test_targets_that_fit_no_grid_fail_before_simulation(tmp_path, no_ngspice):
     with pytest.raises(TrimError, match=r"frequencies 2\.2, 2\.2000001, 4 GHz fit no AC grid"):
         trim.trims(condition(tmp_path), (2.2e9, 2.2000001e9))
 
@@ -617,11 +617,7 @@ def test_trims_of_one_range_leave_the_other_out(monkeypatch, tmp_path):
     assert "alter vrange dc=0" not in coarse
 
 
-def test_trims_outside_ranges_fail_before_simulation(tmp_path, monkeypatch):
-    def no_run(*args, **kwargs):
-        raise AssertionError("ngspice was started")
-
-    monkeypatch.setattr(spice, "run", no_run)
+def test_trims_outside_ranges_fail_before_simulation(tmp_path, no_ngspice):
     with pytest.raises(TrimError, match="target 6.3 GHz is outside"):
         trim.trims(condition(tmp_path), (2.4e9, 5.9e9, 6.3e9))
 
