@@ -131,7 +131,8 @@ def point_gains(cond, points, targets, name):
 
     targets maps each range bit in use to its targets. Every point runs one ac on the grid of its range.
     """
-    grids = {range_bit: ac_grid([*group, REFERENCE_HZ]) for range_bit, group in targets.items()}
+    frequencies = {range_bit: sorted({*group, REFERENCE_HZ}) for range_bit, group in targets.items()}
+    grids = {range_bit: ac_grid(wanted) for range_bit, wanted in frequencies.items()}
     points = list(dict.fromkeys(points))
     labels = [label for label, *_ in points]
     if len(set(labels)) < len(labels):
@@ -140,8 +141,7 @@ def point_gains(cond, points, targets, name):
     # run one ac a point and print its gain at the targets of its range and at 4 GHz
     lines = []
     for label, codes, sign, range_bit in points:
-        frequencies = sorted({*targets[range_bit], REFERENCE_HZ})
-        lines += _point_lines(cond, label, codes, sign, range_bit, grids[range_bit], frequencies)
+        lines += _point_lines(cond, label, codes, sign, range_bit, grids[range_bit], frequencies[range_bit])
     log = spice.run(cond, name, spice.circuit(cond) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
     printed = _read_points(log, name)
 
@@ -152,7 +152,7 @@ def point_gains(cond, points, targets, name):
             missing.append(label)
             continue
         found[label] = {}
-        for frequency in sorted({*targets[range_bit], REFERENCE_HZ}):
+        for frequency in frequencies[range_bit]:
             near = [value for at, value in printed[label].items() if abs(at - frequency) <= 1e-5 * frequency]
             if near:
                 found[label][frequency] = near[0]
