@@ -13,6 +13,7 @@ WINDOW = 3
 REFERENCE_HZ = 4e9
 RANGES_HZ = ((2.2e9, 2.6e9), (5.0e9, 5.9e9))
 CORRECT_HZ = 10e6
+REFINE_DB = 40.0
 SWEEP = (1.8e9, 6.5e9, 941)
 BAND_EDGES_HZ = (3.1e9, 6e9)
 GRID_POINTS = 401
@@ -343,6 +344,8 @@ def trims(cond, targets, name="trim", log=print):
         if not pending:
             break
 
+    _refine(cond, [search for search in searches.values() if search.notch["depth_db"] < REFINE_DB], name, log)
+
     results = {}
     for target_hz, search in searches.items():
         frequencies, gain, gamma = search.response
@@ -351,6 +354,46 @@ def trims(cond, targets, name="trim", log=print):
         results[target_hz] = Trim(target_hz, search.codes, search.sign, search.range_bit, search.notch, s11,
                                   search.step, edges)
     return results
+
+
+def _refine(cond, shallow, name, log):
+    """Try every code set one step from each shallow notch on the whole circuit, and keep a deeper one.
+
+    The code windows add up the taps measured alone, which misses how the taps load each other, so a
+    neighbour of the chosen set can be several dB deeper.
+    """
+    if not shallow:
+        return
+    groups, points, around = {}, [], {}
+    for search in shallow:
+        groups.setdefault(search.range_bit, []).append(search.target_hz)
+        around[search.target_hz] = list(itertools.product(
+            *(range(max(0, code - 1), min(FULL, code + 1) + 1) for code in search.codes)))
+        points += [_point(codes, search.sign, search.range_bit) for codes in around[search.target_hz]]
+    whole = point_gains(cond, points, groups, f"{name}_refine")
+
+    # pick the deepest measured set, and check it over the sweep
+    trials = {}
+    for search in shallow:
+        def figure(codes, search=search):
+            at_target, at_reference = whole[_label(codes, search.sign, search.range_bit)][search.target_hz]
+            return abs(at_target) / abs(at_reference)
+        best = min(around[search.target_hz], key=figure)
+        if best != search.codes:
+            trials[f"{name}_{search.target_hz / 1e6:.0f}_refine"] = (search, best)
+    if not trials:
+        return
+    checked = responses(cond, {label: (codes, search.sign, search.range_bit)
+                               for label, (search, codes) in trials.items()}, f"{name}_refine_check")
+    for label, (search, codes) in trials.items():
+        frequencies, gain, gamma = checked[label]
+        notch = measure.notch(frequencies, gain, search.target_hz)
+        kept = notch["depth_db"] > search.notch["depth_db"]
+        log(f"  {search.target_hz / 1e9:g} GHz refined: codes {codes}, notch {notch['freq_hz'] / 1e9:.4f} GHz, "
+            f"depth {notch['depth_db']:.1f} dB, {'kept' if kept else 'not kept'}")
+        if kept:
+            search.codes, search.notch, search.response = codes, notch, (frequencies, gain, gamma)
+            search.step += 1
 
 
 def _best_codes(windows, gains, base):

@@ -441,7 +441,6 @@ class FakeNgspice:
     def __call__(self, cond, name, text, timeout=1800):
         self.decks.append((name, text))
         cond.folder.mkdir(parents=True, exist_ok=True)
-        whole = "wrdata" in text
         pins, vectors, log = {}, {}, []
         for line in control_lines(text, keep=bool):
             words = line.split()
@@ -450,6 +449,8 @@ class FakeNgspice:
             elif words[:2] == ["ac", "lin"]:
                 frequencies = np.linspace(float(words[3]), float(words[4]), int(words[2]))
                 codes = tuple(sum(pins[f"c{tap}_{bit}"] << bit for bit in range(spice.BITS)) for tap in (0, 1, 2))
+                # Count a point with two taps or more on as the whole filter, where the taps load each other
+                whole = sum(code > 0 for code in codes) > 1
                 output = self.gain(frequencies, codes, int(pins["s1"]), int(pins["range"]), whole)
                 vectors = {"frequency": frequencies + 0j, "output": output}
             elif words[0] == "let":
@@ -597,16 +598,88 @@ def test_trims_run_each_stage_once_for_six_targets(monkeypatch, tmp_path):
 @pytest.mark.parametrize("coupling", [0.006, -0.006])
 def test_trims_correct_only_the_targets_that_miss(monkeypatch, tmp_path, coupling):
     ngspice = fake_simulator(monkeypatch, tap_model(coupling))
-    results = trim.trims(condition(tmp_path), SIX, log=lambda text: None)
-    assert ngspice.names() == ["trim_coarse", "trim_near", "trim_check1", "trim_check2"]
+    lines = []
+    trim.trims(condition(tmp_path), SIX, log=lines.append)
+    assert ngspice.names()[:4] == ["trim_coarse", "trim_near", "trim_check1", "trim_check2"]
+    assert set(ngspice.names()[4:]) <= {"trim_refine", "trim_refine_check"}
 
-    # Check again only the targets that missed by more than 10 MHz
-    missed = [target_hz for target_hz, result in results.items() if result.steps == 2]
+    # Check again only the targets whose first check missed by more than 10 MHz
+    missed = []
+    for line in lines:
+        match = re.match(r"\s+([\d.]+) GHz step 1: .* notch ([\d.]+) GHz", line)
+        if match and abs(float(match[2]) - float(match[1])) * 1e9 > trim.CORRECT_HZ:
+            missed.append(float(match[1]) * 1e9)
     assert 0 < len(missed) < len(SIX)
     check = dict(ngspice.decks)["trim_check2"]
     assert check.count("ac lin ") == len(missed)
     assert [line.split()[1] for line in check.splitlines() if line.startswith("wrdata ")] == \
         [f"trim_{target_hz / 1e6:.0f}_check2.txt" for target_hz in missed]
+
+
+def loaded_model(share, tap):
+    # Give one tap a share more gain, with 15 ps more delay, whenever other taps are on too
+    linear = tap_model()
+
+    def gain(frequency, codes, sign, range_bit, whole=False):
+        total = linear(frequency, codes, sign, range_bit, whole)
+        if whole:
+            delay = LINE_DELAY + tap * TAUS[range_bit] + 15e-12
+            total = total + share * (codes[tap] + 0.5) * UNIT_GAINS[tap] * np.exp(-2j * np.pi * frequency * delay)
+        return total
+    return gain
+
+
+@pytest.mark.parametrize("model, kept", [(tap_model(0.006), None), (tap_model(-0.006), None),
+                                         (tap_model(0.01), None), (loaded_model(0.02, 0), True),
+                                         (loaded_model(-0.02, 0), True)])
+def test_refine_takes_the_deepest_neighbour_of_shallow_notches(monkeypatch, tmp_path, model, kept):
+    gain = model
+    print("trimming without the refinement")
+    monkeypatch.setattr(trim, "REFINE_DB", -math.inf)
+    fake_simulator(monkeypatch, gain)
+    before = trim.trims(condition(tmp_path / "before"), SIX, log=lambda text: None)
+    shallow = [target_hz for target_hz, result in before.items() if result.notch["depth_db"] < 40.0]
+    assert shallow
+
+    print("trimming with the refinement")
+    monkeypatch.setattr(trim, "REFINE_DB", 40.0)
+    ngspice = fake_simulator(monkeypatch, gain)
+    after = trim.trims(condition(tmp_path / "after"), SIX, log=lambda text: None)
+
+    # Measure one code either side of every tap of the shallow targets only
+    def cube(codes):
+        return itertools.product(*(range(max(0, code - 1), min(trim.FULL, code + 1) + 1) for code in codes))
+
+    refine = dict(ngspice.decks)["trim_refine"]
+    assert refine.count("ac lin ") == len({(before[target_hz].range_bit, before[target_hz].sign, codes)
+                                           for target_hz in shallow for codes in cube(before[target_hz].codes)})
+    for target_hz, result in after.items():
+        old = before[target_hz]
+        if target_hz not in shallow:
+            assert (result.codes, result.steps) == (old.codes, old.steps)
+            continue
+
+        # Keep the deepest whole set of the cube when its sweep is deeper, else the old codes
+        best = min(cube(old.codes), key=lambda codes: abs(gain(target_hz, codes, old.sign, old.range_bit, True)
+                                                          / gain(trim.REFERENCE_HZ, codes, old.sign, old.range_bit,
+                                                                 True)))
+        if result.codes == old.codes:
+            assert best == old.codes or result.steps == old.steps
+        else:
+            assert result.codes == best
+            assert result.steps == old.steps + 1
+            assert result.notch["depth_db"] > old.notch["depth_db"]
+
+    # Deepen at least one target where the taps load each other
+    if kept:
+        assert any(after[target_hz].codes != before[target_hz].codes for target_hz in shallow)
+
+
+def test_refine_skips_deep_notches(monkeypatch, tmp_path):
+    ngspice = fake_simulator(monkeypatch, tap_model())
+    results = trim.trims(condition(tmp_path), (2.4e9,), log=lambda text: None)
+    assert results[2.4e9].notch["depth_db"] >= trim.REFINE_DB
+    assert "trim_refine" not in ngspice.names()
 
 
 def test_trims_of_one_range_leave_the_other_out(monkeypatch, tmp_path):
