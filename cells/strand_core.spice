@@ -7,9 +7,11 @@
 + vsh vsl qa1 qb1 tail0 tail1 tail2 vcx vef gnd
 
 * taps, centre at 1.5 times the device area
-xtap0 gp0 gn0 dp0 dn0 vsh vsl tail0 vcx vef gnd strand_tap nq=4
-xtap1 gp1 gn1 dp1 dn1 qa1 qb1 tail1 vcx vef gnd strand_tap nq=6
-xtap2 gp2 gn2 dp2 dn2 vsh vsl tail2 vcx vef gnd strand_tap nq=4
+* The degeneration resistors are also in the table of layout/strand_core.py.
+* The centre tap's are 1.5 times as wide, so gm R is the same in every tap.
+xtap0 gp0 gn0 dp0 dn0 vsh vsl tail0 vcx vef gnd strand_tap nq=4 rw=2u rl=1u
+xtap1 gp1 gn1 dp1 dn1 qa1 qb1 tail1 vcx vef gnd strand_tap nq=6 rw=3u rl=1u
+xtap2 gp2 gn2 dp2 dn2 vsh vsl tail2 vcx vef gnd strand_tap nq=4 rw=2u rl=1u
 
 * gate line capacitors, 495 fF
 xcgp0 gp0 gnd cap_cmim w=18.11u l=18.11u

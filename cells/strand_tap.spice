@@ -2,15 +2,13 @@
 * nq is the Nx of each of the two parallel HBTs at every pair and quad
 * position: 4 for the outer taps (Nx 8 in all), 6 for the centre tap, so the
 * centre tap runs at the same current density as the outer taps.
-.subckt strand_tap gp gn dp dn qa qb tail vcx vef gnd nq=4
-
-* follower base wiring, estimated
-lwfp gp wfp 50p
-lwfn gn wfn 50p
+* rw and rl size the emitter degeneration of the input pair, one rsil per
+* device.
+.subckt strand_tap gp gn dp dn qa qb tail vcx vef gnd nq=4 rw=2u rl=1u
 
 * base stoppers, 40 ohm against the follower's negative input resistance
-xrsp wfp bfp gnd rppd w=5u l=0.5u
-xrsn wfn bfn gnd rppd w=5u l=0.5u
+xrsp gp bfp gnd rppd w=5u l=0.5u
+xrsn gn bfn gnd rppd w=5u l=0.5u
 
 * emitter followers, 1.3 mA on Nx 2 (0.65 mA per Nx, near peak fT)
 xqfp vcx bfp efp gnd npn13G2 Nx=2
@@ -21,26 +19,28 @@ xmfp efp vef gnd gnd sg13_hv_nmos w=20u l=1u ng=10
 xmfn efn vef gnd gnd sg13_hv_nmos w=20u l=1u ng=10
 
 * input pair, two separate devices per side for independent mismatch
-xq1a c1 efp tail gnd npn13G2 Nx={nq}
-xq1b c1 efp tail gnd npn13G2 Nx={nq}
-xq2a c2 efn tail gnd npn13G2 Nx={nq}
-xq2b c2 efn tail gnd npn13G2 Nx={nq}
+xq1a c1 efp e1a gnd npn13G2 Nx={nq}
+xq1b c1 efp e1b gnd npn13G2 Nx={nq}
+xq2a c2 efn e2a gnd npn13G2 Nx={nq}
+xq2b c2 efn e2b gnd npn13G2 Nx={nq}
 
-* quad base wiring, estimated, behind the local decoupling
-lwqa qa wqa 50p
-lwqb qb wqb 50p
+* emitter degeneration, sized in strand_core
+xre1a e1a tail gnd rsil w={rw} l={rl}
+xre1b e1b tail gnd rsil w={rw} l={rl}
+xre2a e2a tail gnd rsil w={rw} l={rl}
+xre2b e2b tail gnd rsil w={rw} l={rl}
 
 * quad base stoppers, one a device
-* Without them the outer quads, whose bases see only the 50 pH of wiring
-* ahead of the decoupling, oscillated near 110 GHz at ff, 3.6 V, -40 C.
-xrb3a wqa bq3a gnd rppd w=5u l=0.5u
-xrb3b wqa bq3b gnd rppd w=5u l=0.5u
-xrb5a wqa bq5a gnd rppd w=5u l=0.5u
-xrb5b wqa bq5b gnd rppd w=5u l=0.5u
-xrb4a wqb bq4a gnd rppd w=5u l=0.5u
-xrb4b wqb bq4b gnd rppd w=5u l=0.5u
-xrb6a wqb bq6a gnd rppd w=5u l=0.5u
-xrb6b wqb bq6b gnd rppd w=5u l=0.5u
+* Without them the outer quads, whose bases see about 50 pH of wiring ahead
+* of the decoupling, oscillated near 110 GHz at ff, 3.6 V, -40 C.
+xrb3a qa bq3a gnd rppd w=5u l=0.5u
+xrb3b qa bq3b gnd rppd w=5u l=0.5u
+xrb5a qa bq5a gnd rppd w=5u l=0.5u
+xrb5b qa bq5b gnd rppd w=5u l=0.5u
+xrb4a qb bq4a gnd rppd w=5u l=0.5u
+xrb4b qb bq4b gnd rppd w=5u l=0.5u
+xrb6a qb bq6a gnd rppd w=5u l=0.5u
+xrb6b qb bq6b gnd rppd w=5u l=0.5u
 
 * steering quad, qa high passes gp to dp without inversion
 xq3a dn bq3a c1 gnd npn13G2 Nx={nq}
@@ -58,13 +58,4 @@ xcqb qb gnd cap_cmim w=26u l=26u
 
 * local follower collector decoupling
 xcvx vcx gnd cap_cmim w=26u l=26u
-
-* wire capacitance, estimated
-cwefp efp gnd 6f
-cwefn efn gnd 6f
-cwc1 c1 gnd 5f
-cwc2 c2 gnd 5f
-cwtail tail gnd 10f
-cwdp dp gnd 8f
-cwdn dn gnd 8f
 .ends strand_tap
