@@ -100,11 +100,20 @@ def test_hbt_follower_and_pair_nodes(hbts):
     assert base == "xdut.xcore.xtap1.bfp"
     assert emitter == "xdut.xcore.xtap1.efp"
 
-    # The pair hangs off the follower and the centre tail
+    # The pair hangs off the follower and reaches the tail through its own rsil
     collector, base, emitter, _ = hbts["xdut.xcore.xtap1.xq1a"]
-    assert (collector, base, emitter) == ("xdut.xcore.xtap1.c1", "xdut.xcore.xtap1.efp", "xdut.tail1")
+    assert (collector, base, emitter) == ("xdut.xcore.xtap1.c1", "xdut.xcore.xtap1.efp", "xdut.xcore.xtap1.e1a")
     collector, base, emitter, _ = hbts["xdut.xcore.xtap2.xq2b"]
-    assert (collector, base, emitter) == ("xdut.xcore.xtap2.c2", "xdut.xcore.xtap2.efn", "xdut.tail2")
+    assert (collector, base, emitter) == ("xdut.xcore.xtap2.c2", "xdut.xcore.xtap2.efn", "xdut.xcore.xtap2.e2b")
+
+
+def test_pair_emitters_degenerated(hbts):
+    resistors = {device.nodes[0]: device for device in netlist.strand_devices() if device.cell == "rsil"}
+    assert len(resistors) == 12
+    for tap in (0, 1, 2):
+        for device in ("xq1a", "xq1b", "xq2a", "xq2b"):
+            emitter = hbts[f"xdut.xcore.xtap{tap}.{device}"][2]
+            assert resistors[emitter].nodes[1] == f"xdut.tail{tap}"
 
 
 def test_hbt_quad_drives_its_drain_node(hbts):
@@ -115,11 +124,11 @@ def test_hbt_quad_drives_its_drain_node(hbts):
 
 def test_quad_bases_have_own_stoppers(hbts):
     stoppers = {(device.nodes[0], device.nodes[1]) for device in netlist.strand_devices() if device.cell == "rppd"}
-    for tap in ("xtap0", "xtap1", "xtap2"):
-        for device, net in (("xq3a", "wqa"), ("xq3b", "wqa"), ("xq5a", "wqa"), ("xq5b", "wqa"),
-                            ("xq4a", "wqb"), ("xq4b", "wqb"), ("xq6a", "wqb"), ("xq6b", "wqb")):
+    for tap, (on, off) in (("xtap0", ("vsh", "vsl")), ("xtap1", ("qa1", "qb1")), ("xtap2", ("vsh", "vsl"))):
+        for device, net in (("xq3a", on), ("xq3b", on), ("xq5a", on), ("xq5b", on),
+                            ("xq4a", off), ("xq4b", off), ("xq6a", off), ("xq6b", off)):
             base = hbts[f"xdut.xcore.{tap}.{device}"][1]
-            assert (f"xdut.xcore.{tap}.{net}", base) in stoppers
+            assert (f"xdut.{net}", base) in stoppers
     bases = [hbts[f"xdut.xcore.xtap0.{device}"][1] for device in ("xq3a", "xq3b", "xq5a", "xq5b")]
     assert len(set(bases)) == 4
 
