@@ -3,12 +3,18 @@ BENCH ?= notch
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all trim check test signoff pending sim tables clean
+.PHONY: all trim layout picture check test signoff pending sim tables clean
 
 all: trim
 
 trim:
 	$(PYTHON) -m strand --build build
+
+layout:
+	$(PYTHON) layout/strand_core.py
+
+picture: layout
+	$(PYTHON) layout/picture.py build/gds/strand_core.gds doc/strand_core_layout.png
 
 check: test
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
@@ -17,7 +23,7 @@ check: test
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \
