@@ -94,3 +94,127 @@ The quad and follower base currents flow through the replica string, about
 vsh and vsl cannot be buffered by a follower, because they sit within 0.2 V
 of vcc at the lowest codes. The sag is open and is seen in the bias bench's
 collector-base figures.
+
+Layout of the core
+==================
+
+``layout/strand_core.py`` draws ``strand_core`` with gdstk. ``make layout``
+writes ``build/gds/strand_core.gds`` and first makes every kit PCell that the
+script needs (npn13G2, rsil, rppd, cap_cmim, sg13_hv_nmos) into
+``build/pcells``, one KLayout process each. ``make picture`` renders
+``doc/strand_core_layout.png``. You sign the core off with
+``signoff run signoff/strand_core.toml``, which runs drc, lvs, pex and the
+layout fault in about 10 s. The rsil sizes stand in the table at the top of
+the script and in ``cells/strand_core.spice``, and you must change both.
+
+The core is 380 um by 80 um. The three taps sit in a row along the lines, and
+the centre tap has the same floor plan with its Nx 6 devices, so it is 127 um
+wide against 112 um for an outer tap. The P half of each tap lies above the
+line axis and the N half is its mirror image. From the axis outward a half
+holds the tail bus with the rsil resistors, the pair, the quad base stoppers,
+the quad, the drain bar and the follower with its stopper and sink. The pair
+is a common-centroid cross (q1a upper right, q1b lower left). Each quad row
+feeds one drain node, so dp and dn see mirrored neighbours, and its qa devices
+sit toward cqa on the left and its qb devices toward cqb on the right. The
+pair collectors and the follower emitters reach the far half of the cross
+through a corridor on the tap's centre line, where each net of a differential
+pair takes an L-shaped path of the same length and layers. cqa, cqb and cvx
+lie across the axis, and the line caps sit in the corners of the tap.
+
+=================================  ================================================
+Ports                              Where
+=================================  ================================================
+gp0 to gp2, dp0 to dp2             TopMetal1 pads on the top edge
+gn0 to gn2, dn0 to dn2             TopMetal1 pads on the bottom edge
+tail0, tail1, vsh, vsl, qa1        TopMetal2 tracks along the axis, left edge
+tail2, vsh, vsl, qb1               TopMetal2 tracks along the axis, right edge
+vcx, vef, gnd                      TopMetal2 buses along both halves, both edges
+=================================  ================================================
+
+The tails and the drain nodes run on wide metal: the tail bus on Metal2 and
+Metal3 (2.4 um each) with two drops a tap, the drain bars on Metal5 and
+TopMetal1 (about 4 um each), and the crossing collectors on 2.5 um of Metal3
+and Metal4. The substrate is tapped only by ``gnd``.
+
+The extraction (``signoff extract signoff/strand_core.toml strand_core``)
+gives these wiring capacitances, P side then N side:
+
+======  ===========  ===========  ===========  ===========
+Tap     gp/gn (fF)   dp/dn (fF)   efp/efn (fF) c1/c2 (fF)
+======  ===========  ===========  ===========  ===========
+0       15.9/15.8    45.6/44.9    26.9/27.9    54.7/54.1
+1       17.0/16.7    56.0/56.3    28.9/30.4    69.2/69.1
+2       15.6/16.1    44.9/45.5    26.9/27.9    54.7/54.2
+======  ===========  ===========  ===========  ===========
+
+Note that a drain node carries about 45 fF of wiring (56 fF at the centre
+tap) against the 8 fF that the schematic estimated, and a gate node about
+16 fF against none. The line caps in ``cells/strand_core.spice`` are still
+sized for the estimate, so they must shrink by about that much to keep 0.5 pF
+a node.
+
+The wire from a gate node's cap to the follower stopper is 31 um in an outer
+tap and 38 um in the centre tap, mostly 2 um wide TopMetal1, and 3 um of
+Metal1 follow from the stopper to the base. From a quad decoupling cap to a
+quad base the wire is 8 um for the nearest base and 17 um (outer) or 20 um
+(centre) for the farthest, of which 3 um lie behind the stopper. Both stay
+below the 50 pH estimate at the usual 1 pH or so per um of wire.
+
+In the extracted netlist the nets and devices take the schematic's names
+where Netgen matched them one to one, with ``x1/n`` written ``x1_n``
+(``xtap0_bfp``, ``Xtap0_xqfp``). The a and b devices of one pair or quad
+position are interchangeable, so those HBTs, their stoppers and rsil keep
+Magic's names (``X123``, ``well_70_36_15_28``, ``emitter_____``). A bench can
+probe the follower of tap 0 as ``@q.xdut.xcore.xtap0_xqfp.qnpn13g2[ic]``, but
+not a pair or quad HBT by name.
+
+Tap schematic outside the core's files
+--------------------------------------
+
+With ``schematic = "cells/strand_core.spice"`` alone, lvs stopped because
+signoff found no ``.subckt strand_tap``. signoff takes subcircuits only from
+the cell's own files, another listed cell or the kit. The configuration now
+lists both files for the one cell, which keeps ``strand_tap`` out of the
+drawn checks.
+
+Via arrays off the grid
+-----------------------
+
+The first drc run reported 212 Via2 and 144 Via3 squares of the wrong size.
+The arrays started at a centred position off the 5 nm grid, and snapping
+each corner on its own made some vias 0.185 um and others 0.195 um wide. The
+script now snaps the origin and the pitch of an array and adds the exact via
+size.
+
+Contact arrays in the substrate taps
+------------------------------------
+
+Cnt.b1 asks for 0.20 um between contacts in an array of more than four rows
+and four columns. The substrate taps used 0.18 um and now use 0.21 um.
+
+Top via enclosures
+------------------
+
+TopVia1 needs 0.42 um of TopMetal1 around it and TopVia2 0.5 um of either top
+metal. The quad base drops and the vef strap at the left end first broke
+these (TV1.d, TV2.c). The via stack helper now sizes every metal for the vias
+above and below it, and straps that end on a via reach past it.
+
+Gate node shorted to a follower emitter
+---------------------------------------
+
+The first extraction found gn0 and gn2 joined to efn in the outer taps, but
+not in the centre tap. The Metal4 drop from the gate strap to the follower
+stopper lay on the column of the riser that carries efn across the axis, and
+the narrower Nx 4 columns put the two on top of each other in the N half.
+The drop now sits clear of both crossing risers for either tap width.
+``signoff extract`` found this in 2 s, which is why every change was extracted
+before drc was run.
+
+Spec check without a row
+------------------------
+
+``signoff/strand_core.toml`` has no ``[[spec]]`` row yet, and signoff reports
+that as an error of the spec check, not as nothing to judge. The row
+``strand_core:spec`` in ``signoff/pending`` keeps the run open until the tap 2
+gain row and its bench land.

@@ -82,7 +82,8 @@ The output common mode is vcc minus the drop D of the drain-line termination, wh
 | `cells/` | the blocks as hand-written SPICE subcircuits: `strand_tap`, `strand_core`, `strand_dac`, `strand_bias`, `strand_sign`, `strand_coil` and the top `strand` |
 | `strand/` | the trim, the measurements, the ngspice runner and the netlist walk |
 | `benches/` | the command benches notch, drift, tone, bias and stability |
-| `signoff/` | `strand.toml`, the locked limits it includes, and `pending` |
-| `tests/` | unit tests of the measurements, the trim and the netlist walk, with their inputs in `tests/cases/` |
+| `layout/` | the gdstk script that draws `strand_core` (`make layout`), the kit PCell export it calls, and the picture script (`make picture`) |
+| `signoff/` | `strand.toml`, the locked limits it includes, `strand_core.toml` for the drawn core, and `pending` |
+| `tests/` | unit tests of the measurements, the trim and the netlist walk, with their inputs in `tests/cases/`, and the planted layout fault in `tests/faults/` |
 | `tools/` | the generator of the HBT bias and fT tables |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes, and the core layout picture made by `make picture` |
