@@ -96,7 +96,7 @@ of vcc at the lowest codes. The sag is open and is seen in the bias bench's
 collector-base figures.
 
 Layout of the core
-==================
+------------------
 
 ``layout/strand_core.py`` draws ``strand_core`` with gdstk. ``make layout``
 writes ``build/gds/strand_core.gds`` and first makes every kit PCell that the
@@ -105,11 +105,12 @@ script needs (npn13G2, rsil, rppd, cap_cmim, sg13_hv_nmos) into
 ``doc/strand_core_layout.png``. You sign the core off with
 ``signoff run signoff/strand_core.toml``, which runs drc, lvs, pex and the
 layout fault in about 10 s. The rsil sizes stand in the table at the top of
-the script and in ``cells/strand_core.spice``, and you must change both.
+the script and in ``cells/strand_core.spice``. You must change both, and lvs
+reports any difference between them.
 
 The core is 380 um by 80 um. The three taps sit in a row along the lines, and
-the centre tap has the same floor plan with its Nx 6 devices, so it is 127 um
-wide against 112 um for an outer tap. The P half of each tap lies above the
+the centre tap has the same floor plan with its Nx 6 devices, so it is 133 um
+wide against 118 um for an outer tap. The P half of each tap lies above the
 line axis and the N half is its mirror image. From the axis outward a half
 holds the tail bus with the rsil resistors, the pair, the quad base stoppers,
 the quad, the drain bar and the follower with its stopper and sink. The pair
@@ -139,13 +140,13 @@ and Metal4. The substrate is tapped only by ``gnd``.
 The extraction (``signoff extract signoff/strand_core.toml strand_core``)
 gives these wiring capacitances, P side then N side:
 
-======  ===========  ===========  ===========  ===========
-Tap     gp/gn (fF)   dp/dn (fF)   efp/efn (fF) c1/c2 (fF)
-======  ===========  ===========  ===========  ===========
-0       15.9/15.8    45.6/44.9    26.9/27.9    54.7/54.1
-1       17.0/16.7    56.0/56.3    28.9/30.4    69.2/69.1
-2       15.6/16.1    44.9/45.5    26.9/27.9    54.7/54.2
-======  ===========  ===========  ===========  ===========
+======  =============  =============  =============  =============
+Tap     gp/gn (fF)     dp/dn (fF)     efp/efn (fF)   c1/c2 (fF)
+======  =============  =============  =============  =============
+0       15.9/15.8      45.6/44.9      26.9/27.9      54.7/54.1
+1       17.0/16.7      56.0/56.3      28.9/30.4      69.2/69.1
+2       15.6/16.1      44.9/45.5      26.9/27.9      54.7/54.2
+======  =============  =============  =============  =============
 
 Note that a drain node carries about 45 fF of wiring (56 fF at the centre
 tap) against the 8 fF that the schematic estimated, and a gate node about
@@ -169,7 +170,7 @@ probe the follower of tap 0 as ``@q.xdut.xcore.xtap0_xqfp.qnpn13g2[ic]``, but
 not a pair or quad HBT by name.
 
 Tap schematic outside the core's files
---------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With ``schematic = "cells/strand_core.spice"`` alone, lvs stopped because
 signoff found no ``.subckt strand_tap``. signoff takes subcircuits only from
@@ -178,7 +179,7 @@ lists both files for the one cell, which keeps ``strand_tap`` out of the
 drawn checks.
 
 Via arrays off the grid
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 The first drc run reported 212 Via2 and 144 Via3 squares of the wrong size.
 The arrays started at a centred position off the 5 nm grid, and snapping
@@ -187,13 +188,13 @@ script now snaps the origin and the pitch of an array and adds the exact via
 size.
 
 Contact arrays in the substrate taps
-------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Cnt.b1 asks for 0.20 um between contacts in an array of more than four rows
 and four columns. The substrate taps used 0.18 um and now use 0.21 um.
 
 Top via enclosures
-------------------
+~~~~~~~~~~~~~~~~~~
 
 TopVia1 needs 0.42 um of TopMetal1 around it and TopVia2 0.5 um of either top
 metal. The quad base drops and the vef strap at the left end first broke
@@ -201,7 +202,7 @@ these (TV1.d, TV2.c). The via stack helper now sizes every metal for the vias
 above and below it, and straps that end on a via reach past it.
 
 Gate node shorted to a follower emitter
----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first extraction found gn0 and gn2 joined to efn in the outer taps, but
 not in the centre tap. The Metal4 drop from the gate strap to the follower
@@ -212,7 +213,7 @@ The drop now sits clear of both crossing risers for either tap width.
 before drc was run.
 
 Spec check without a row
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff/strand_core.toml`` has no ``[[spec]]`` row yet, and signoff reports
 that as an error of the spec check, not as nothing to judge. The row
