@@ -41,7 +41,7 @@ def operating_point(cond, name, codes, sign, range_bit, hbts):
 
 def run():
     cond, began = bench.start("bias")
-    hbts = netlist.hbts()
+    hbts = netlist.hbts(netlist.strand_devices(cond.netlist))
     bench.say(f"  {len(hbts)} HBTs")
     vce, vcb, density, common = {}, {}, {}, {}
     for code, sign, range_bit in itertools.product((1, 63), (0, 1), (0, 1)):

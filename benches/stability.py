@@ -9,49 +9,55 @@ from strand import bench, measure, netlist, spice  # noqa: E402
 RANGE_ENDS = (2.2e9, 2.6e9, 5.0e9, 5.9e9)
 KICK_AT = 0.1e-9
 KICK_STOP = KICK_AT + 2.1e-9
-KICK_NODES = ("bfp", "bfn", "bq3a", "bq4a")
+CORES = {"core as handed": False, "schematic core with 50 pH wiring": True}
 
 
-def two_port(cond, name, codes, sign, range_bit):
-    """S-parameters from one run driving each port in turn."""
-    lines = ["set wr_singlescale", "set wr_vecnames"] + spice.pin_levels(codes, sign, range_bit, cond.vdd)
+def two_ports(cond, name, settings, wired):
+    """S-parameters of every {label: (codes, sign, range)} setting, driving each port in turn, in one run."""
+    lines = ["set wr_singlescale", "set wr_vecnames"]
     probes = ["let v1 = v(inp) - v(inn)",
               "let i1 = ((v(sp) - v(inp)) - (v(sn) - v(inn))) / 100",
               "let v2 = v(outp) - v(outn)",
               "let i2 = (v(port2) - v(outp)) / 100"]
-    for port in (1, 2):
-        if port == 2:
-            lines += ["alter vsp acmag=0", "alter vsn acmag=0", "alter vport2 acmag=1"]
-        lines += ["ac dec 40 0.1e9 40e9"] + probes + [f"wrdata {name}_port{port}.txt v1 i1 v2 i2", "destroy all"]
-    spice.run(cond, name, spice.circuit(cond) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
-    drives = [measure.read_wrdata(cond.folder / f"{name}_port{port}.txt") for port in (1, 2)]
-    frequencies = drives[0]["frequency"]
-    return frequencies, measure.s_parameters(*drives)
+    for index, (codes, sign, range_bit) in enumerate(settings.values()):
+        lines += spice.pin_levels(codes, sign, range_bit, cond.vdd)
+        for port in (1, 2):
+            (cond.folder / f"{name}{index}_port{port}.txt").unlink(missing_ok=True)
+            source, load = (0.5, 0) if port == 1 else (0, 1)
+            lines += [f"alter vsp acmag={source}", f"alter vsn acmag={-source}", f"alter vport2 acmag={load}",
+                      "ac dec 40 0.1e9 40e9"] + probes + [f"wrdata {name}{index}_port{port}.txt v1 i1 v2 i2",
+                                                          "destroy all"]
+    spice.run(cond, name, spice.circuit(cond, wired=wired) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+
+    found = {}
+    for index, label in enumerate(settings):
+        drives = [measure.read_wrdata(cond.folder / f"{name}{index}_port{port}.txt") for port in (1, 2)]
+        found[label] = (drives[0]["frequency"], measure.s_parameters(*drives))
+    return found
 
 
-def kicks(cond, codes, sign, range_bit):
+def kicks(cond, name, codes, sign, range_bit, wired):
     """Ring-down after a 1 mA, 2 ps current kick at each follower base and at one base of each quad half.
 
     The four quad devices of a half share their base net ahead of their own
     stoppers and are identical, so one base stands for the four.
     """
-    taps = sorted({device.path.rsplit(".", 1)[0] for device in netlist.strand_devices()
-                   if device.path.split(".")[-1].startswith("xq3a")})
-    nodes = [f"{tap}.{node}" for tap in taps for node in KICK_NODES]
+    nodes = netlist.kick_nodes(netlist.strand_devices(cond.netlist, wired))
     sources = "\n".join(f"ikick{index} 0 {node} dc 0 pulse(0 0 {KICK_AT} 0.5p 0.5p 1.5p 1)"
-                        for index, node in enumerate(nodes))
+                        for index, node in enumerate(nodes.values()))
     lines = ["set wr_singlescale", "set wr_vecnames"] + spice.pin_levels(codes, sign, range_bit, cond.vdd)
-    for index, node in enumerate(nodes):
+    for index, node in enumerate(nodes.values()):
+        (cond.folder / f"{name}{index}.txt").unlink(missing_ok=True)
         if index:
             lines.append(f"alter @ikick{index - 1}[pulse] = [ 0 0 {KICK_AT} 0.5p 0.5p 1.5p 1 ]")
         lines += [f"alter @ikick{index}[pulse] = [ 0 1m {KICK_AT} 0.5p 0.5p 1.5p 1 ]",
-                  f"tran 0.5p {KICK_STOP} 0 1p", f"wrdata kick{index}.txt v({node})", "destroy all"]
-    deck = spice.circuit(cond, extra=sources)
-    spice.run(cond, "kicks", deck + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+                  f"tran 0.5p {KICK_STOP} 0 1p", f"wrdata {name}{index}.txt v({node})", "destroy all"]
+    deck = spice.circuit(cond, extra=sources, wired=wired)
+    spice.run(cond, name, deck + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
     decay = {}
-    for index, node in enumerate(nodes):
-        data = measure.read_wrdata(cond.folder / f"kick{index}.txt")
-        decay[node] = measure.kick_decay_db(data["time"], data[f"v({node})"], KICK_AT)
+    for index, (label, node) in enumerate(nodes.items()):
+        data = measure.read_wrdata(cond.folder / f"{name}{index}.txt")
+        decay[f"{label} ({node})"] = measure.kick_decay_db(data["time"], data[f"v({node})"], KICK_AT)
     return decay
 
 
@@ -63,15 +69,19 @@ def run():
     settings["all codes 63, sign 0"] = ((63, 63, 63), 0, 0)
     settings["all codes 63, sign 1"] = ((63, 63, 63), 1, 1)
 
-    mu = {}
-    for index, (label, (codes, sign, range_bit)) in enumerate(settings.items()):
-        frequencies, s = two_port(cond, f"sparameters{index}", codes, sign, range_bit)
-        mu[label] = measure.mu_min(frequencies, s)
-        bench.say(f"  {label}: codes {codes} sign {sign} range {range_bit}, least mu {mu[label]:.3f}")
+    # Run the core that signoff hands over, then the schematic core with its estimated wiring, because
+    # extraction gives capacitance only and the stoppers were sized for the wiring inductance.
+    mu, decay = {}, {}
+    for number, (core, wired) in enumerate(CORES.items()):
+        for label, (frequencies, s) in two_ports(cond, f"sparameters{number}_", settings, wired).items():
+            mu[f"{core}, {label}"] = measure.mu_min(frequencies, s)
+            codes, sign, range_bit = settings[label]
+            bench.say(f"  {core}, {label}: codes {codes} sign {sign} range {range_bit}, least mu "
+                      f"{mu[f'{core}, {label}']:.3f}")
+        for node, value in kicks(cond, f"kick{number}_", (63, 63, 63), 0, 0, wired).items():
+            decay[f"{core}, {node}"] = value
+            bench.say(f"  {core}, kick at {node}: {value:.1f} dB")
 
-    decay = kicks(cond, (63, 63, 63), 0, 0)
-    for node, value in decay.items():
-        bench.say(f"  kick at {node}: {value:.1f} dB")
     worst_mu = measure.worst(mu, "min")
     worst_kick = measure.worst(decay, "max")
     bench.say(f"  least mu at {worst_mu[0]}, slowest ring-down at {worst_kick[0]}")

@@ -7,8 +7,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-LEAVES = ("strand_tap", "strand_dac", "strand_bias", "strand_sign")
-PARENTS = ("strand_coil", "strand_core", "strand")
+# cells of the netlist that a bench is handed, and the levels that the decks add
+LEAVES = ("strand_tap", "strand_core", "strand_dac", "strand_bias", "strand_sign")
+PARENTS = ("strand_coil", "strand")
+WIRED = ROOT / "benches" / "strand_core_wired.spice"
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
                     r"singular matrix|unable to open|no such command|undefined parameter|"
                     r"could not find a valid modelname|unknown subckt")
@@ -88,9 +90,26 @@ AC_SOURCE = """vsp sp 0 dc 0 ac 0.5
 vsn sn 0 dc 0 ac -0.5"""
 
 
-def circuit(cond, source=AC_SOURCE, extra="", load_ff=50.0):
-    """The filter in its bench: supply, PTAT bias current, code pins, 100 ohm ports, and a bench's own lines."""
+def wired_top():
+    """The top cell around the schematic core with estimated wiring, named strand_wired."""
+    text = (ROOT / "cells" / "strand.spice").read_text()
+    swaps = ((".subckt strand ", ".subckt strand_wired "), (" strand_core\n", " strand_core_wired\n"),
+             (".ends strand\n", ".ends strand_wired\n"))
+    for old, new in swaps:
+        if text.count(old) != 1:
+            raise SimulationError(f"cells/strand.spice holds '{old.strip()}' {text.count(old)} times, not once")
+        text = text.replace(old, new)
+    return text
+
+
+def circuit(cond, source=AC_SOURCE, extra="", load_ff=50.0, wired=False):
+    """The filter in its bench: supply, PTAT bias current, code pins, 100 ohm ports, and a bench's own lines.
+
+    wired puts the schematic core with its estimated wiring in place of the core that the netlist holds.
+    """
     parents = "\n".join(f'.include "{ROOT / "cells" / (name + ".spice")}"' for name in PARENTS)
+    if wired:
+        parents += f'\n.include "{WIRED}"\n{wired_top()}'
     pins = [f"c{tap}_{bit}" for tap in (0, 2, 1) for bit in range(BITS - 1, -1, -1)] + ["s1", "range"]
     sources = "\n".join(f"v{pin} {pin} 0 dc 0" for pin in pins)
     return f"""* strand bench
@@ -121,7 +140,7 @@ vport2 port2 outn dc 0 ac 0
 cloadp outp 0 {load_ff}f
 cloadn outn 0 {load_ff}f
 {extra}
-xdut vcc 0 inp inn outp outn {' '.join(pins[:-2])} s1 range ibias strand
+xdut vcc 0 inp inn outp outn {' '.join(pins[:-2])} s1 range ibias {'strand_wired' if wired else 'strand'}
 """
 
 

@@ -78,7 +78,8 @@ def test_devices_leaf_default_and_prefix(cells):
 
 @pytest.fixture(scope="module")
 def hbts():
-    return {path: (collector, base, emitter, nx) for path, collector, base, emitter, nx in netlist.hbts()}
+    found = netlist.hbts(netlist.strand_devices())
+    return {path: (collector, base, emitter, nx) for path, collector, base, emitter, nx in found}
 
 
 def test_hbt_count(hbts):
@@ -148,3 +149,115 @@ def test_bench_pins_follow_strand_ports(tmp_path):
     # The walk names top nodes after the ports, so the bench must wire them that way
     ports = netlist.read([(spice.ROOT / "cells" / "strand.spice").read_text()])["strand"][0]
     assert words[1:-1] == ["0" if port == "gnd" else port for port in ports]
+
+
+# Walk of an extracted core
+
+EXTRACTED = CASES / "extracted_core.spice"
+KICKS = {
+    "tap0 follower p": "xdut.xcore.xtap0_bfp", "tap0 follower n": "xdut.xcore.xtap0_bfn",
+    "tap0 quad a": "xdut.xcore.well_50_46_15_28", "tap0 quad b": "xdut.xcore.well_70_36_n17_31",
+    "tap1 follower p": "xdut.xcore.xtap1_bfp", "tap1 follower n": "xdut.xcore.xtap1_bfn",
+    "tap1 quad a": "xdut.xcore.well_172_56_15_28", "tap1 quad b": "xdut.xcore.well_212_76_15_28",
+    "tap2 follower p": "xdut.xcore.xtap2_bfp", "tap2 follower n": "xdut.xcore.xtap2_bfn",
+    "tap2 quad a": "xdut.xcore.well_289_16_n17_31", "tap2 quad b": "xdut.xcore.well_334_86_15_28",
+}
+
+
+def test_extracted_hbts_keep_flat_names():
+    found = {path: rest for path, *rest in netlist.hbts(netlist.strand_devices(EXTRACTED))}
+    assert len(found) == 13
+    assert found["xdut.xcore.xtap0_xqfp"] == ["xdut.vcx", "xdut.xcore.xtap0_bfp", "xdut.xcore.xtap0_efp", 2.0]
+    assert found["xdut.xcore.x4"] == ["xdut.dn0", "xdut.xcore.well_50_46_15_28", "xdut.xcore.xtap0_c1", 4.0]
+    assert found["xdut.xcore.x12"][3] == 6.0
+
+
+def test_extracted_kick_nodes():
+    assert netlist.kick_nodes(netlist.strand_devices(EXTRACTED)) == KICKS
+
+
+def test_schematic_kick_nodes():
+    nodes = netlist.kick_nodes(netlist.strand_devices())
+    for tap in (0, 1, 2):
+        prefix = f"xdut.xcore.xtap{tap}."
+        assert [nodes[f"tap{tap} {kind}"] for kind in ("follower p", "follower n", "quad a", "quad b")] == \
+            [prefix + node for node in ("bfp", "bfn", "bq3a", "bq4a")]
+
+
+def test_wired_kick_nodes_behind_the_wiring():
+    # The stoppers hang behind 50 pH, so the walk must cross the inductors to find the line and bias nets
+    nodes = netlist.kick_nodes(netlist.strand_devices(wired=True))
+    assert nodes["tap1 follower n"] == "xdut.xcore.xtap1.bfn"
+    assert nodes["tap2 quad b"] == "xdut.xcore.xtap2.bq4a"
+
+
+@pytest.mark.parametrize("cut, missing", [
+    ("Xtap1_xqfn vcx xtap1_bfn xtap1_efn gnd npn13g2 nx=2", "tap1 follower n"),
+    ("X11 qb1 well_212_76_15_28 gnd rppd l=0.5u w=5u b=0", "tap1 quad b"),
+    ("X2 well_50_46_15_28 vsh gnd rppd l=0.5u w=5u b=0", "tap0 quad a"),
+    ("X14 gp2 xtap2_bfp gnd rppd l=0.5u w=5u b=0", "tap2 follower p"),
+])
+def test_extracted_kick_node_missing_fails(tmp_path, cut, missing):
+    text = EXTRACTED.read_text()
+    assert cut in text
+    (tmp_path / "core.spice").write_text(text.replace(cut, ""))
+    with pytest.raises(spice.SimulationError, match=f"no kick node for {missing}$"):
+        netlist.kick_nodes(netlist.strand_devices(tmp_path / "core.spice"))
+
+
+def test_walk_without_hbts_fails(tmp_path):
+    text = "\n".join(line for line in EXTRACTED.read_text().splitlines() if "npn13g2" not in line)
+    (tmp_path / "core.spice").write_text(text)
+    with pytest.raises(spice.SimulationError, match="found no npn13G2"):
+        netlist.hbts(netlist.strand_devices(tmp_path / "core.spice"))
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        netlist.strand_devices(tmp_path / "absent.spice")
+
+
+# Schematic core with estimated wiring
+
+def instances(path, cell):
+    return netlist.read([path.read_text()])[cell]
+
+
+def test_wired_tap_has_the_devices_of_the_drawn_tap():
+    ports, defaults, drawn = instances(spice.ROOT / "cells" / "strand_tap.spice", "strand_tap")
+    wired_ports, wired_defaults, wired = instances(spice.WIRED, "strand_tap_wired")
+    assert wired_ports == ports
+    assert {key: value for key, value in wired_defaults.items() if key in defaults} == defaults
+
+    # Every kit device alike, with the stoppers moved behind the wiring
+    behind = {"wfp": "gp", "wfn": "gn", "wqa": "qa", "wqb": "qb"}
+    devices = [(name, [behind.get(node, node) for node in nodes], cell, parameters)
+               for name, nodes, cell, parameters in wired if cell != "inductor"]
+    assert sorted(devices) == sorted(drawn)
+    wiring = {name: nodes for name, nodes, cell, _ in wired if cell == "inductor"}
+    assert wiring == {"lwfp": ["gp", "wfp"], "lwfn": ["gn", "wfn"], "lwqa": ["qa", "wqa"], "lwqb": ["qb", "wqb"]}
+
+
+def test_wired_core_has_the_devices_of_the_drawn_core():
+    ports, _, drawn = instances(spice.ROOT / "cells" / "strand_core.spice", "strand_core")
+    wired_ports, _, wired = instances(spice.WIRED, "strand_core_wired")
+    assert wired_ports == ports
+    renamed = [(name, nodes, "strand_tap" if cell == "strand_tap_wired" else cell,
+                {key: value for key, value in parameters.items() if key not in ("cc", "ct", "cd")})
+               for name, nodes, cell, parameters in wired]
+    assert renamed == drawn
+
+
+def test_wired_bench_names_its_own_top(tmp_path):
+    cond = spice.Condition("tt", "tt", 3.3, 27.0, "typ", "typ", "typ", "",
+                           tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    plain, wired = spice.circuit(cond), spice.circuit(cond, wired=True)
+
+    # Only the wired deck holds the copy, under its own names, and no deck includes the drawn core
+    for text in (plain, wired):
+        assert "cells/strand_core.spice" not in text
+    assert str(spice.WIRED) not in plain
+    assert f'.include "{spice.WIRED}"' in wired
+    assert ".subckt strand_wired " in wired and " strand_core_wired\n" in wired
+    assert [line.split()[-1] for line in wired.splitlines() if line.startswith("xdut ")] == ["strand_wired"]
+    assert [line.split()[-1] for line in plain.splitlines() if line.startswith("xdut ")] == ["strand"]
