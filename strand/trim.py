@@ -14,6 +14,7 @@ REFERENCE_HZ = 4e9
 RANGES_HZ = ((2.2e9, 2.6e9), (5.0e9, 5.9e9))
 CORRECT_HZ = 10e6
 REFINE_DB = 40.0
+REFINE_ROUNDS = 3
 SWEEP = (1.8e9, 6.5e9, 941)
 BAND_EDGES_HZ = (3.1e9, 6e9)
 GRID_POINTS = 401
@@ -344,7 +345,7 @@ def trims(cond, targets, name="trim", log=print):
         if not pending:
             break
 
-    _refine(cond, [search for search in searches.values() if search.notch["depth_db"] < REFINE_DB], name, log)
+    _refine(cond, list(searches.values()), name, log)
 
     results = {}
     for target_hz, search in searches.items():
@@ -356,44 +357,59 @@ def trims(cond, targets, name="trim", log=print):
     return results
 
 
-def _refine(cond, shallow, name, log):
-    """Try every code set one step from each shallow notch on the whole circuit, and keep a deeper one.
+def _refine(cond, searches, name, log):
+    """Step each shallow notch to the deepest code set one code away on any tap, measured on the whole
+    circuit, while that deepens it, then sweep the sets that moved.
 
-    The code windows add up the taps measured alone, which misses how the taps load each other, so a
-    neighbour of the chosen set can be several dB deeper.
+    The code windows add up the taps measured alone, which misses how the taps load each other, so the
+    deepest whole set can lie several codes from the modelled one, outside its window.
     """
-    if not shallow:
-        return
-    groups, points, around = {}, [], {}
-    for search in shallow:
-        groups.setdefault(search.range_bit, []).append(search.target_hz)
-        around[search.target_hz] = list(itertools.product(
-            *(range(max(0, code - 1), min(FULL, code + 1) + 1) for code in search.codes)))
-        points += [_point(codes, search.sign, search.range_bit) for codes in around[search.target_hz]]
-    whole = point_gains(cond, points, groups, f"{name}_refine")
+    depth = {search.target_hz: search.notch["depth_db"] for search in searches}
+    moved = set()
+    for attempt in range(1, REFINE_ROUNDS + 1):
+        shallow = [search for search in searches if depth[search.target_hz] < REFINE_DB]
+        if not shallow:
+            break
 
-    # pick the deepest measured set, and check it over the sweep
-    trials = {}
-    for search in shallow:
-        def figure(codes, search=search):
-            at_target, at_reference = whole[_label(codes, search.sign, search.range_bit)][search.target_hz]
-            return abs(at_target) / abs(at_reference)
-        best = min(around[search.target_hz], key=figure)
-        if best != search.codes:
-            trials[f"{name}_{search.target_hz / 1e6:.0f}_refine"] = (search, best)
-    if not trials:
+        # measure the cube about every shallow set, its centre too
+        groups, points, around = {}, [], {}
+        for search in shallow:
+            groups.setdefault(search.range_bit, []).append(search.target_hz)
+            around[search.target_hz] = list(itertools.product(
+                *(range(max(0, code - 1), min(FULL, code + 1) + 1) for code in search.codes)))
+            points += [_point(codes, search.sign, search.range_bit) for codes in around[search.target_hz]]
+        whole = point_gains(cond, points, groups, f"{name}_refine{attempt}")
+
+        # step to the deepest set of each cube
+        stepped = False
+        for search in shallow:
+            def figure(codes, search=search):
+                at_target, at_reference = whole[_label(codes, search.sign, search.range_bit)][search.target_hz]
+                return abs(at_target) / abs(at_reference)
+            best = min(around[search.target_hz], key=figure)
+            if best == search.codes:
+                continue
+            search.codes, depth[search.target_hz] = best, -20 * math.log10(figure(best))
+            moved.add(search.target_hz)
+            stepped = True
+            log(f"  {search.target_hz / 1e9:g} GHz refine {attempt}: codes {best}, "
+                f"depth {depth[search.target_hz]:.1f} dB")
+        if not stepped:
+            break
+
+    # sweep the sets that moved
+    if not moved:
         return
-    checked = responses(cond, {label: (codes, search.sign, search.range_bit)
-                               for label, (search, codes) in trials.items()}, f"{name}_refine_check")
-    for label, (search, codes) in trials.items():
-        frequencies, gain, gamma = checked[label]
-        notch = measure.notch(frequencies, gain, search.target_hz)
-        kept = notch["depth_db"] > search.notch["depth_db"]
-        log(f"  {search.target_hz / 1e9:g} GHz refined: codes {codes}, notch {notch['freq_hz'] / 1e9:.4f} GHz, "
-            f"depth {notch['depth_db']:.1f} dB, {'kept' if kept else 'not kept'}")
-        if kept:
-            search.codes, search.notch, search.response = codes, notch, (frequencies, gain, gamma)
-            search.step += 1
+    stepped = {f"{name}_{search.target_hz / 1e6:.0f}_refined": search for search in searches
+               if search.target_hz in moved}
+    checked = responses(cond, {label: (search.codes, search.sign, search.range_bit)
+                               for label, search in stepped.items()}, f"{name}_refined")
+    for label, search in stepped.items():
+        search.response = checked[label]
+        search.notch = measure.notch(search.response[0], search.response[1], search.target_hz)
+        search.step += 1
+        log(f"  {search.target_hz / 1e9:g} GHz refined: codes {search.codes}, notch "
+            f"{search.notch['freq_hz'] / 1e9:.4f} GHz, depth {search.notch['depth_db']:.1f} dB")
 
 
 def _best_codes(windows, gains, base):

@@ -601,7 +601,8 @@ def test_trims_correct_only_the_targets_that_miss(monkeypatch, tmp_path, couplin
     lines = []
     trim.trims(condition(tmp_path), SIX, log=lines.append)
     assert ngspice.names()[:4] == ["trim_coarse", "trim_near", "trim_check1", "trim_check2"]
-    assert set(ngspice.names()[4:]) <= {"trim_refine", "trim_refine_check"}
+    assert set(ngspice.names()[4:]) <= {f"trim_refine{attempt}" for attempt in range(1, trim.REFINE_ROUNDS + 1)} | \
+        {"trim_refined"}
 
     # Check again only the targets whose first check missed by more than 10 MHz
     missed = []
@@ -641,8 +642,9 @@ def test_refine_takes_the_deepest_neighbour_of_shallow_notches(monkeypatch, tmp_
     shallow = [target_hz for target_hz, result in before.items() if result.notch["depth_db"] < 40.0]
     assert shallow
 
-    print("trimming with the refinement")
+    print("trimming with one round of refinement")
     monkeypatch.setattr(trim, "REFINE_DB", 40.0)
+    monkeypatch.setattr(trim, "REFINE_ROUNDS", 1)
     ngspice = fake_simulator(monkeypatch, gain)
     after = trim.trims(condition(tmp_path / "after"), SIX, log=lambda text: None)
 
@@ -650,7 +652,7 @@ def test_refine_takes_the_deepest_neighbour_of_shallow_notches(monkeypatch, tmp_
     def cube(codes):
         return itertools.product(*(range(max(0, code - 1), min(trim.FULL, code + 1) + 1) for code in codes))
 
-    refine = dict(ngspice.decks)["trim_refine"]
+    refine = dict(ngspice.decks)["trim_refine1"]
     assert refine.count("ac lin ") == len({(before[target_hz].range_bit, before[target_hz].sign, codes)
                                            for target_hz in shallow for codes in cube(before[target_hz].codes)})
     for target_hz, result in after.items():
@@ -675,11 +677,42 @@ def test_refine_takes_the_deepest_neighbour_of_shallow_notches(monkeypatch, tmp_
         assert any(after[target_hz].codes != before[target_hz].codes for target_hz in shallow)
 
 
+@pytest.mark.parametrize("share, tap", [(0.02, 0), (-0.02, 0), (0.04, 2)])
+def test_refine_rounds_step_on_while_they_deepen(monkeypatch, tmp_path, share, tap):
+    gain = loaded_model(share, tap)
+    depths = {}
+    for rounds in (1, trim.REFINE_ROUNDS):
+        print(f"trimming with {rounds} rounds of refinement")
+        monkeypatch.setattr(trim, "REFINE_ROUNDS", rounds)
+        ngspice = fake_simulator(monkeypatch, gain)
+        lines = []
+        results = trim.trims(condition(tmp_path / f"rounds{rounds}"), SIX, log=lines.append)
+        depths[rounds] = {target_hz: result.notch["depth_db"] for target_hz, result in results.items()}
+
+        # Run a round only after one that deepened a notch, and only for notches still shallow
+        attempts = [name for name in ngspice.names() if re.fullmatch(r"trim_refine\d", name)]
+        assert attempts == [f"trim_refine{attempt}" for attempt in range(1, len(attempts) + 1)]
+        assert len(attempts) <= rounds
+        for attempt in range(1, len(attempts)):
+            assert any(f"refine {attempt}:" in line for line in lines)
+
+        # Sweep once at the end, and only the targets that moved
+        moved = {line.split()[0] for line in lines if " refine " in line}
+        assert ngspice.names().count("trim_refined") == (1 if moved else 0)
+        if moved:
+            swept = dict(ngspice.decks)["trim_refined"]
+            assert swept.count("ac lin ") == len(moved)
+
+    # More rounds never leave a notch shallower
+    for target_hz in SIX:
+        assert depths[trim.REFINE_ROUNDS][target_hz] >= depths[1][target_hz] - 1e-9
+
+
 def test_refine_skips_deep_notches(monkeypatch, tmp_path):
     ngspice = fake_simulator(monkeypatch, tap_model())
     results = trim.trims(condition(tmp_path), (2.4e9,), log=lambda text: None)
     assert results[2.4e9].notch["depth_db"] >= trim.REFINE_DB
-    assert "trim_refine" not in ngspice.names()
+    assert not any(name.startswith("trim_refine") for name in ngspice.names())
 
 
 def test_trims_of_one_range_leave_the_other_out(monkeypatch, tmp_path):
