@@ -67,6 +67,7 @@ def run():
     bench.figure("vce_max_v", high[1])
     bench.figure("vcb_min_v", low[1])
     bench.figure("ic_per_nx_max_ma", dense[1])
+    bench.figure("cell_vcb_min_v", cell_low[1])
     bench.finish(began)
 
 

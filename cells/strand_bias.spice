@@ -1,6 +1,6 @@
 * strand bias
 
-.subckt strand_bias ibias range vcx vef vsh vsl vgl iref0 iref1 iref2 vcc gnd
+.subckt strand_bias ibias range vcx vef vrep vsh vsl vgl iref0 iref1 iref2 vcc gnd
 
 * ibias input and nmos mirror
 xn_input ibias ibias gnd gnd sg13_hv_nmos w=20u l=4u ng=2           $ l=4u so the string sink holds its ratio while vsl moves
@@ -27,13 +27,17 @@ xs_high high range iref1 gnd sg13_hv_nmos w=10u l=0.45u ng=2        $ same as th
 xn_follower vef vef gnd gnd sg13_hv_nmos w=2u l=1u ng=1             $ one tenth of the tap sink (20u/1u, ng=10)
 
 * replica string for vsh, vgl and vsl
-* The DAC rep pins pull 1/16 of every tail out of vsh, so 440 ohm would copy
+* The DAC rep pins pull 1/16 of every tail out of vrep, so 440 ohm would copy
 * 16 x (25 ohm plus 2.5 ohm of coil at the far tap). The replica is 2% lower
 * because the quad base current (tails/beta, beta near 770 at tt) flows in it
 * too. The string current is 11 uA short of 0.15 V / 430 ohm to leave room
-* for the follower base current that also flows in the upper two resistors.
-xr_replica vcc vsh gnd rppd w=10u l=16.29u                          $ 430 ohm, carries up to 2 mA at full codes
-xr_gate vsh vgl gnd rppd w=10u l=16.29u                             $ 430 ohm, 0.15 V with the string and follower base current
+* for the follower base current that also flows in the upper resistors.
+* vsh sits 50 ohm of string below the replica, about 13 mV at -40 C, which
+* lifts the quad's collector-base voltage at full codes to 0.1 V at ff and
+* takes the same from the pair's, whose margin is larger there.
+xr_replica vcc vrep gnd rppd w=10u l=16.29u                         $ 430 ohm, carries up to 2 mA at full codes
+xr_shift vrep vsh gnd rppd w=10u l=1.65u                            $ 50 ohm, string and quad base current
+xr_gate vsh vgl gnd rppd w=10u l=14.35u                             $ 380 ohm, keeps vgl where 430 ohm put it
 xr_low vgl vsl gnd rppd w=10u l=28.1u                               $ 737 ohm, 0.25 V at the string current
 
 * follower collector supply
