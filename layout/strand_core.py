@@ -55,7 +55,13 @@ Y_QUAD = 17.75          # quad HBT origin
 Y_FOLLOW = 25.4         # follower HBT origin
 Y_SINK = 23.2           # follower sink active, bottom edge
 Y_LINE_CAP = 15.9       # line capacitors, bottom edge
+Y_DRAIN = 22.6          # drain bars, top edge
 Y_TOP = 40.0            # top edge of the core
+GATE_RUN = (29.6, 31.6) # gate node from its cap to the follower stopper
+SHIELD = (24.9, 27.9)   # grounded TopMetal1 between the gate run and the drain bar
+NOTCH = 1.3             # half width of the Metal5 notches over the emitter risers
+NECK = (18.4, 22.9)     # emitter risers narrowed to NECK_WIDTH under the drain bar
+NECK_WIDTH = 0.4
 CROSS_A = (1.5, 4.0)    # c1 crossing track on Metal3 (c2 mirrored)
 CROSS_X = (1.5, 4.5)    # crossing risers, inner and outer
 CROSS_W = 2.5
@@ -304,9 +310,18 @@ def half_tap(name, tap, devices):
         middle = (npn.collector[0] + npn.collector[2]) / 2
         for x in (middle - 1.0, middle + 1.0):
             stack(cell, (x - 0.4, npn.collector[1], x + 0.4, top), "M3", "M5", metal_low=False, metal_high=False)
-    rect(cell, "M5", -block, row[0].collector[1], block + 1.0, 23.2)
-    rect(cell, "TM1", -block, 19.3, block + 4.0, 23.2)
-    vias(cell, "TV1", 0.42, 0.42, -block + 0.5, 19.8, block - 0.5, 22.7)
+
+    # Lay the drain bars clear of the gate cap, notched over the emitter risers
+    # Each half cuts the notches of both halves to keep dp and dn alike.
+    start = centre[0] + 3.0
+    rect(cell, "TM1", start, 19.3, block + 4.0, Y_DRAIN)
+    edges = [centre[0] - 1.6]
+    for x in (centre[1] - 3.0, centre[1] + 3.0, centre[2] + 3.0):
+        edges += [x - NOTCH, x + NOTCH]
+    edges.append(block + 1.0)
+    for x0, x1 in zip(edges[::2], edges[1::2]):
+        rect(cell, "M5", x0, row[0].collector[1], x1, Y_DRAIN)
+        vias(cell, "TV1", 0.42, 0.42, max(x0, start) + 0.5, 19.8, min(x1, block) - 0.5, Y_DRAIN - 0.5)
 
     # Place the emitter follower and its base stopper
     follower = Npn(cell, devices.npn(2), 0.0, Y_FOLLOW)
@@ -316,8 +331,8 @@ def half_tap(name, tap, devices):
     cell.add(gdstk.Reference(rsp, (-9.8, 23.5)))
     rect(cell, "M1", -4.9, follower.base[1], follower.base[0] + 0.2, follower.base[3])
     stack(cell, (-6.0, 23.07, -5.0, 23.37), "M1", "M4", metal_low=False)
-    rect(cell, "M4", -6.0, 23.07, -5.0, 28.0)
-    stack(cell, (-6.0, 27.0, -5.0, 28.0), "M4", "TM1", metal_low=False)
+    rect(cell, "M4", -6.0, 23.07, -5.0, GATE_RUN[1] - 0.5)
+    stack(cell, (-6.0, GATE_RUN[0] + 0.5, -5.0, GATE_RUN[1] - 0.5), "M4", "TM1", metal_low=False)
 
     # Wire the follower emitter to the near pair base
     efp = (24.3, 26.1)
@@ -327,7 +342,7 @@ def half_tap(name, tap, devices):
     x = centre[2] + 3.0
     land = (x - 0.4, right.base[1] - 0.43, x + 0.4, right.base[3] - 0.07)
     stack(cell, land, "M2", "M4", metal_low=False)
-    rect(cell, "M4", x - 0.5, land[1], x + 0.5, efp[1])
+    riser(cell, x, land[1], efp[1])
     vias(cell, "V3", 0.19, 0.29, x - 0.45, efp[0] + 0.05, x + 0.45, efp[1] - 0.05)
 
     # Place the follower sink with its gate strap
@@ -389,13 +404,32 @@ def half_tap(name, tap, devices):
 
     # Run the gate node to the follower stopper
     plate = cap_plate(gate, -block - CAP_GAP - CGATE, Y_LINE_CAP)
-    rect(cell, "TM1", plate[2] - 1.0, 26.5, -5.0, 28.5)
+    rect(cell, "TM1", plate[2] - 1.0, GATE_RUN[0], -5.0, GATE_RUN[1])
+
+    # Shield the gate run from the drain bar
+    # A fF or two from drain to gate takes mu below 1 near the line cut-off.
+    # The Metal5 part joins the gate cap's bottom plate, which is ground.
+    rect(cell, "M5", -block - CAP_GAP, Y_DRAIN + 0.3, -3.0, SHIELD[1])
+    rect(cell, "TM1", plate[2] + 1.7, SHIELD[0], -3.0, SHIELD[1])
+    vias(cell, "TV1", 0.42, 0.42, plate[2] + 2.2, SHIELD[0] + 0.5, -3.5, SHIELD[1] - 0.5)
 
     # Feed the follower collector from the cap on the axis
     rect(cell, "TM1", -1.5, 12.0, 1.5, 17.6)
     vias(cell, "TV2", 0.9, 1.06, -0.45, 16.2, 0.45, 17.1)
     rect(cell, "TM2", -1.5, 15.7, 1.5, BUSES["vcx"][0] + 0.5)
     return cell
+
+
+def riser(cell, x, y0, y1):
+    """A follower emitter riser on Metal4, with a neck where it passes under a drain bar."""
+    cuts = [y0]
+    for low, high in (NECK, (-NECK[1], -NECK[0])):
+        if y0 < low and high < y1:
+            cuts += [low, high]
+    cuts = sorted(cuts) + [y1]
+    for n, (low, high) in enumerate(zip(cuts, cuts[1:])):
+        width = 1.0 if n % 2 == 0 else NECK_WIDTH
+        rect(cell, "M4", x - width / 2, low, x + width / 2, high)
 
 
 def cap_side(cap):
@@ -461,7 +495,7 @@ def tap_cell(name, tap, devices, tail_y):
         y0, y1 = sorted((sign * (base[0] - 0.43), sign * (base[1] - 0.07)))
         stack(cell, (x - 0.4, y0, x + 0.4, y1), "M2", "M4", metal_low=False)
         far = -sign * efp[1]
-        rect(cell, "M4", x - 0.5, min(y0, far), x + 0.5, max(y1, far))
+        riser(cell, x, min(y0, far), max(y1, far))
         y0, y1 = sorted((-sign * efp[0], -sign * efp[1]))
         vias(cell, "V3", 0.19, 0.29, x - 0.45, y0 + 0.05, x + 0.45, y1 - 0.05)
     return cell, block
