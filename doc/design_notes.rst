@@ -125,7 +125,9 @@ sit toward cqa on the left and its qb devices toward cqb on the right. The
 pair collectors and the follower emitters reach the far half of the cross
 through a corridor on the tap's centre line, where each net of a differential
 pair takes an L-shaped path of the same length and layers. cqa, cqb and cvx
-lie across the axis, and the line caps sit in the corners of the tap.
+lie across the axis, and the line caps sit in the corners of the tap. The
+gate node reaches the follower stopper on TopMetal1 near the top edge of the
+half, above a grounded shield that keeps it away from the drain bar.
 
 =================================  ================================================
 Ports                              Where
@@ -139,7 +141,7 @@ vcx, vef, gnd                      TopMetal2 buses along both halves, both edges
 
 The tails and the drain nodes run on wide metal: the tail bus on Metal2 and
 Metal3 (2.4 um each) with two drops a tap, the drain bars on Metal5 and
-TopMetal1 (about 4 um each), and the crossing collectors on 2.5 um of Metal3
+TopMetal1 (3.8 um and 3.3 um), and the crossing collectors on 2.5 um of Metal3
 and Metal4. The substrate is tapped only by ``gnd``.
 
 The extraction (``signoff extract signoff/strand_core.toml strand_core``)
@@ -148,19 +150,19 @@ gives these wiring capacitances, P side then N side:
 ======  =============  =============  =============  =============
 Tap     gp/gn (fF)     dp/dn (fF)     efp/efn (fF)   c1/c2 (fF)
 ======  =============  =============  =============  =============
-0       15.9/15.8      45.6/44.9      26.9/27.9      54.7/54.1
-1       17.0/16.7      56.0/56.3      28.9/30.4      69.2/69.1
-2       15.6/16.1      44.9/45.5      26.9/27.9      54.7/54.2
+0       17.8/17.7      44.7/44.1      26.3/27.2      54.6/54.0
+1       19.2/18.9      54.7/54.9      28.2/29.8      69.0/68.9
+2       17.5/18.0      44.1/44.7      26.4/27.4      54.6/54.0
 ======  =============  =============  =============  =============
 
 Note that a drain node carries about 45 fF of wiring (56 fF at the centre
 tap) against the 8 fF that the schematic estimated, and a gate node about
-16 fF against none. The line caps in ``cells/strand_core.spice`` are still
+18 fF against none. The line caps in ``cells/strand_core.spice`` are still
 sized for the estimate, so they must shrink by about that much to keep 0.5 pF
 a node.
 
-The wire from a gate node's cap to the follower stopper is 31 um in an outer
-tap and 38 um in the centre tap, mostly 2 um wide TopMetal1, and 3 um of
+The wire from a gate node's cap to the follower stopper is 35 um in an outer
+tap and 42 um in the centre tap, mostly 2 um wide TopMetal1, and 3 um of
 Metal1 follow from the stopper to the base. From a quad decoupling cap to a
 quad base the wire is 8 um for the nearest base and 17 um (outer) or 20 um
 (centre) for the farthest, of which 3 um lie behind the stopper. Both stay
@@ -216,6 +218,47 @@ the narrower Nx 4 columns put the two on top of each other in the N half.
 The drop now sits clear of both crossing risers for either tap width.
 ``signoff extract`` found this in 2 s, which is why every change was extracted
 before drc was run.
+
+Drain-to-gate coupling
+~~~~~~~~~~~~~~~~~~~~~~
+
+On the first extracted core the least mu from 0.1 to 40 GHz fell to 0.695
+at tt with all codes 63, against 1.0067 on the schematic.
+
+Cause: each gate node coupled 1.7 fF (2.1 fF in the centre tap) to the drain
+node of its own half. Near the lines' cut-off at 12 to 14 GHz the filter has
+about 14 dB of forward gain and both ports reflect about 0.9, so this reverse
+path alone takes mu below 1. Most of it came from the TopMetal1 run from the
+gate cap to the follower stopper, which lay 3.3 um above the TopMetal1 drain
+bar for about 25 um. The rest came from the drain bar's end beside the gate
+cap and from the stopper's Metal4 drop at the bar's top edge. Each follower
+emitter also coupled 3.3 fF to its drain node, mostly where its two Metal4
+risers pass under the Metal5 drain bar.
+
+Fix: the gate run now lies at 29.6 um, and the space between it and the
+drain bar is filled by a grounded Metal5 and TopMetal1 shield. The Metal5
+part joins the gate cap's bottom plate. The drain bars no longer reach the
+edge of the block beside the gate cap. Metal5 starts at the collector straps
+of the outer quad device and TopMetal1 4.6 um further in, and both end
+0.6 um lower, at 22.6 um. The Metal5 bar has a 2.6 um notch over every
+emitter riser, and the riser narrows to 0.4 um where it passes under the
+bar. The figures below are from ``/tmp/mu_check.py`` on the extracted core
+at tt, all codes 63.
+
+=============================  ==============  ==============
+Item                           Before          After
+=============================  ==============  ==============
+dp to gp, outer taps (fF)      1.70            0.113
+dp to gp, centre tap (fF)      2.06            0.118
+dp to efp, outer taps (fF)     3.28            1.73
+dp to efp, centre tap (fF)     3.46            1.86
+Least mu, sign 0               0.6948          1.0063
+Least mu, sign 1               0.9594          1.0063
+=============================  ==============  ==============
+
+The N side matches the P side within 0.01 fF. The shield adds 1.7 to 2.0 fF
+to every gate node, and the shorter drain bars take 0.8 to 1.3 fF off every
+drain node, so the line caps in ``cells/strand_core.spice`` keep their sizes.
 
 Spec check without a row
 ~~~~~~~~~~~~~~~~~~~~~~~~
