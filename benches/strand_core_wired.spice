@@ -7,10 +7,10 @@
 + vsh vsl qa1 qb1 tail0 tail1 tail2 vcx vef gnd
 
 * taps, centre with the larger wire loads of its wider block
-xtap0 gp0 gn0 dp0 dn0 vsh vsl tail0 vcx vef gnd strand_tap_wired nq=4 rw=2u rl=2u
-xtap1 gp1 gn1 dp1 dn1 qa1 qb1 tail1 vcx vef gnd strand_tap_wired nq=6 rw=3u rl=1.5u
+xtap0 gp0 gn0 dp0 dn0 vsh vsl tail0 vcx vef gnd strand_tap_wired nq=4 rw=2u rl=3u
+xtap1 gp1 gn1 dp1 dn1 qa1 qb1 tail1 vcx vef gnd strand_tap_wired nq=6 rw=3u rl=2.2u
 + cc=69f ct=57f cd=56f
-xtap2 gp2 gn2 dp2 dn2 vsh vsl tail2 vcx vef gnd strand_tap_wired nq=4 rw=3u rl=1.5u
+xtap2 gp2 gn2 dp2 dn2 vsh vsl tail2 vcx vef gnd strand_tap_wired nq=4 rw=3u rl=2.2u
 
 * gate line capacitors
 xcgp0 gp0 gnd cap_cmim w=17.82u l=17.82u

@@ -11,9 +11,9 @@
 * Tap 0 sees the tone ahead of the gate line's loss, so it carries about
 * twice the degeneration of the others (11.5 ohm a device against 6.5 ohm),
 * which makes the three taps compress alike at the 2.4 GHz codes.
-xtap0 gp0 gn0 dp0 dn0 vsh vsl tail0 vcx vef gnd strand_tap nq=4 rw=2u rl=2u
-xtap1 gp1 gn1 dp1 dn1 qa1 qb1 tail1 vcx vef gnd strand_tap nq=6 rw=3u rl=1.5u
-xtap2 gp2 gn2 dp2 dn2 vsh vsl tail2 vcx vef gnd strand_tap nq=4 rw=3u rl=1.5u
+xtap0 gp0 gn0 dp0 dn0 vsh vsl tail0 vcx vef gnd strand_tap nq=4 rw=2u rl=3u
+xtap1 gp1 gn1 dp1 dn1 qa1 qb1 tail1 vcx vef gnd strand_tap nq=6 rw=3u rl=2.2u
+xtap2 gp2 gn2 dp2 dn2 vsh vsl tail2 vcx vef gnd strand_tap nq=4 rw=3u rl=2.2u
 
 * gate line capacitors, 479 fF
 xcgp0 gp0 gnd cap_cmim w=17.82u l=17.82u

@@ -13,9 +13,9 @@ OUT = ROOT / "build" / "gds" / "strand_core.gds"
 # the degeneration rsil, side of the drain line cap_cmim, all in um. Keep rw,
 # rl and the cap sides equal to those in cells/strand_core.spice.
 TAPS = [
-    {"nq": 4, "rw": 2.0, "rl": 2.0, "cdrain": 16.58},
-    {"nq": 6, "rw": 3.0, "rl": 1.5, "cdrain": 15.99},
-    {"nq": 4, "rw": 3.0, "rl": 1.5, "cdrain": 16.58},
+    {"nq": 4, "rw": 2.0, "rl": 3.0, "cdrain": 16.58},
+    {"nq": 6, "rw": 3.0, "rl": 2.2, "cdrain": 15.99},
+    {"nq": 4, "rw": 3.0, "rl": 2.2, "cdrain": 16.58},
 ]
 CGATE = 17.82
 CDECOUPLE = 26.0
