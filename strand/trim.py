@@ -15,6 +15,7 @@ RANGES_HZ = ((2.2e9, 2.6e9), (5.0e9, 5.9e9))
 CORRECT_HZ = 10e6
 REFINE_DB = 40.0
 REFINE_ROUNDS = 3
+STEP_BOX = 4
 SWEEP = (1.8e9, 6.5e9, 941)
 BAND_EDGES_HZ = (3.1e9, 6e9)
 GRID_POINTS = 401
@@ -358,58 +359,97 @@ def trims(cond, targets, name="trim", log=print):
 
 
 def _refine(cond, searches, name, log):
-    """Step each shallow notch to the deepest code set one code away on any tap, measured on the whole
-    circuit, while that deepens it, then sweep the sets that moved.
+    """Move each shallow notch to a deeper code set found on the whole circuit, then sweep the sets that moved.
 
     The code windows add up the taps measured alone, which misses how the taps load each other, so the
-    deepest whole set can lie several codes from the modelled one, outside its window.
+    deepest whole set can lie several codes from the modelled one, outside its window. Each round
+    measures the whole circuit at a set and one code either side on every tap, keeps the deepest set
+    measured so far, and fits the step of each tap from the same points to propose the next set.
     """
-    depth = {search.target_hz: search.notch["depth_db"] for search in searches}
-    moved = set()
+    best = {search.target_hz: (search.codes, 10 ** (-search.notch["depth_db"] / 20)) for search in searches}
+    centre = {search.target_hz: search.codes for search in searches
+              if search.notch["depth_db"] < REFINE_DB}
     for attempt in range(1, REFINE_ROUNDS + 1):
-        shallow = [search for search in searches if depth[search.target_hz] < REFINE_DB]
-        if not shallow:
+        active = [search for search in searches if search.target_hz in centre]
+        if not active:
             break
 
-        # measure the cube about every shallow set, its centre too
-        groups, points, around = {}, [], {}
-        for search in shallow:
+        # measure every set one code from each centre, the centre too
+        groups, points, stencils = {}, [], {}
+        for search in active:
             groups.setdefault(search.range_bit, []).append(search.target_hz)
-            around[search.target_hz] = list(itertools.product(
-                *(range(max(0, code - 1), min(FULL, code + 1) + 1) for code in search.codes)))
-            points += [_point(codes, search.sign, search.range_bit) for codes in around[search.target_hz]]
+            stencils[search.target_hz] = _stencil(centre[search.target_hz])
+            points += [_point(codes, search.sign, search.range_bit) for codes in stencils[search.target_hz]]
         whole = point_gains(cond, points, groups, f"{name}_refine{attempt}")
 
-        # step to the deepest set of each cube
-        stepped = False
-        for search in shallow:
-            def figure(codes, search=search):
-                at_target, at_reference = whole[_label(codes, search.sign, search.range_bit)][search.target_hz]
-                return abs(at_target) / abs(at_reference)
-            best = min(around[search.target_hz], key=figure)
-            if best == search.codes:
-                continue
-            search.codes, depth[search.target_hz] = best, -20 * math.log10(figure(best))
-            moved.add(search.target_hz)
-            stepped = True
-            log(f"  {search.target_hz / 1e9:g} GHz refine {attempt}: codes {best}, "
-                f"depth {depth[search.target_hz]:.1f} dB")
-        if not stepped:
-            break
+        for search in active:
+            target_hz = search.target_hz
+            measured = {codes: np.array(whole[_label(codes, search.sign, search.range_bit)][target_hz])
+                        for codes in stencils[target_hz]}
+            ratios = {codes: abs(pair[0]) / abs(pair[1]) for codes, pair in measured.items()}
+            deepest = min(ratios, key=ratios.get)
+            if ratios[deepest] < best[target_hz][1]:
+                best[target_hz] = (deepest, ratios[deepest])
+                log(f"  {target_hz / 1e9:g} GHz refine {attempt}: codes {deepest}, "
+                    f"depth {-20 * math.log10(ratios[deepest]):.1f} dB")
+
+            # propose the next centre from the fitted steps, unless it was measured already
+            proposal = _proposal(centre[target_hz], measured)
+            if best[target_hz][1] < 10 ** (-REFINE_DB / 20) or proposal in measured:
+                del centre[target_hz]
+            else:
+                centre[target_hz] = proposal
 
     # sweep the sets that moved
+    moved = {f"{name}_{search.target_hz / 1e6:.0f}_refined": search for search in searches
+             if best[search.target_hz][0] != search.codes}
     if not moved:
         return
-    stepped = {f"{name}_{search.target_hz / 1e6:.0f}_refined": search for search in searches
-               if search.target_hz in moved}
-    checked = responses(cond, {label: (search.codes, search.sign, search.range_bit)
-                               for label, search in stepped.items()}, f"{name}_refined")
-    for label, search in stepped.items():
+    checked = responses(cond, {label: (best[search.target_hz][0], search.sign, search.range_bit)
+                               for label, search in moved.items()}, f"{name}_refined")
+    for label, search in moved.items():
+        search.codes = best[search.target_hz][0]
         search.response = checked[label]
         search.notch = measure.notch(search.response[0], search.response[1], search.target_hz)
         search.step += 1
         log(f"  {search.target_hz / 1e9:g} GHz refined: codes {search.codes}, notch "
             f"{search.notch['freq_hz'] / 1e9:.4f} GHz, depth {search.notch['depth_db']:.1f} dB")
+
+
+def _stencil(codes):
+    """A code set and the sets one code from it on each tap, within the DAC range."""
+    found = [tuple(codes)]
+    for tap in (0, 1, 2):
+        for step in (-1, 1):
+            moved = list(codes)
+            moved[tap] += step
+            if 0 <= moved[tap] <= FULL:
+                found.append(tuple(moved))
+    return found
+
+
+def _proposal(centre, measured):
+    """The set within STEP_BOX codes of the centre with the deepest notch in a model linear in the codes,
+    whose step for each tap is fitted from the measured stencil."""
+    origin = measured[tuple(centre)]
+    steps = []
+    for tap in range(3):
+        below, above = list(centre), list(centre)
+        below[tap] -= 1
+        above[tap] += 1
+        low, high = measured.get(tuple(below)), measured.get(tuple(above))
+        if low is not None and high is not None:
+            steps.append((high - low) / 2)
+        else:
+            steps.append(high - origin if high is not None else origin - low)
+    boxes = [range(max(0, code - STEP_BOX), min(FULL, code + STEP_BOX) + 1) for code in centre]
+    best, chosen = math.inf, tuple(centre)
+    for codes in itertools.product(*boxes):
+        total = origin + sum(steps[tap] * (codes[tap] - centre[tap]) for tap in range(3))
+        figure = abs(total[0]) / abs(total[1])
+        if figure < best:
+            best, chosen = figure, codes
+    return chosen
 
 
 def _best_codes(windows, gains, base):

@@ -630,82 +630,98 @@ def loaded_model(share, tap):
     return gain
 
 
-@pytest.mark.parametrize("model, kept", [(tap_model(0.006), None), (tap_model(-0.006), None),
-                                         (tap_model(0.01), None), (loaded_model(0.02, 0), True),
-                                         (loaded_model(-0.02, 0), True)])
-def test_refine_takes_the_deepest_neighbour_of_shallow_notches(monkeypatch, tmp_path, model, kept):
-    gain = model
+def whole_ratio(gain, target_hz, codes, sign, range_bit):
+    return abs(gain(target_hz, codes, sign, range_bit, True) / gain(trim.REFERENCE_HZ, codes, sign, range_bit, True))
+
+
+def stencil(codes):
+    found = {tuple(codes)}
+    for tap in range(3):
+        for step in (-1, 1):
+            moved = list(codes)
+            moved[tap] += step
+            if 0 <= moved[tap] <= trim.FULL:
+                found.add(tuple(moved))
+    return found
+
+
+def unrefined(monkeypatch, tmp_path, gain):
     print("trimming without the refinement")
     monkeypatch.setattr(trim, "REFINE_DB", -math.inf)
     fake_simulator(monkeypatch, gain)
     before = trim.trims(condition(tmp_path / "before"), SIX, log=lambda text: None)
+    monkeypatch.setattr(trim, "REFINE_DB", 40.0)
+    return before
+
+
+@pytest.mark.parametrize("model, moves", [(tap_model(0.006), None), (tap_model(-0.006), None),
+                                          (tap_model(0.01), None), (loaded_model(0.02, 0), True),
+                                          (loaded_model(-0.02, 0), True)])
+def test_refine_round_keeps_the_deepest_set_of_its_stencil(monkeypatch, tmp_path, model, moves):
+    gain = model
+    before = unrefined(monkeypatch, tmp_path, gain)
     shallow = [target_hz for target_hz, result in before.items() if result.notch["depth_db"] < 40.0]
     assert shallow
 
     print("trimming with one round of refinement")
-    monkeypatch.setattr(trim, "REFINE_DB", 40.0)
     monkeypatch.setattr(trim, "REFINE_ROUNDS", 1)
     ngspice = fake_simulator(monkeypatch, gain)
     after = trim.trims(condition(tmp_path / "after"), SIX, log=lambda text: None)
 
-    # Measure one code either side of every tap of the shallow targets only
-    def cube(codes):
-        return itertools.product(*(range(max(0, code - 1), min(trim.FULL, code + 1) + 1) for code in codes))
-
+    # Measure the set and one code either side of every tap, for the shallow targets only
     refine = dict(ngspice.decks)["trim_refine1"]
     assert refine.count("ac lin ") == len({(before[target_hz].range_bit, before[target_hz].sign, codes)
-                                           for target_hz in shallow for codes in cube(before[target_hz].codes)})
+                                           for target_hz in shallow for codes in stencil(before[target_hz].codes)})
     for target_hz, result in after.items():
         old = before[target_hz]
         if target_hz not in shallow:
             assert (result.codes, result.steps) == (old.codes, old.steps)
             continue
 
-        # Keep the deepest whole set of the cube when its sweep is deeper, else the old codes
-        best = min(cube(old.codes), key=lambda codes: abs(gain(target_hz, codes, old.sign, old.range_bit, True)
-                                                          / gain(trim.REFERENCE_HZ, codes, old.sign, old.range_bit,
-                                                                 True)))
-        if result.codes == old.codes:
-            assert best == old.codes or result.steps == old.steps
-        else:
-            assert result.codes == best
+        # Keep the deepest whole set of the stencil, which holds the old codes
+        best = min(stencil(old.codes), key=lambda codes: whole_ratio(gain, target_hz, codes, old.sign, old.range_bit))
+        assert result.codes == best
+        if best != old.codes:
             assert result.steps == old.steps + 1
             assert result.notch["depth_db"] > old.notch["depth_db"]
 
     # Deepen at least one target where the taps load each other
-    if kept:
+    if moves:
         assert any(after[target_hz].codes != before[target_hz].codes for target_hz in shallow)
 
 
-@pytest.mark.parametrize("share, tap", [(0.02, 0), (-0.02, 0), (0.04, 2)])
-def test_refine_rounds_step_on_while_they_deepen(monkeypatch, tmp_path, share, tap):
+@pytest.mark.parametrize("share, tap", [(0.02, 0), (-0.02, 0), (0.04, 2), (0.03, 1)])
+def test_refine_rounds_reach_the_deepest_set_of_a_linear_circuit(monkeypatch, tmp_path, share, tap):
+    # The loaded model is linear in the codes, so the steps fitted on one stencil are exact
     gain = loaded_model(share, tap)
-    depths = {}
-    for rounds in (1, trim.REFINE_ROUNDS):
-        print(f"trimming with {rounds} rounds of refinement")
-        monkeypatch.setattr(trim, "REFINE_ROUNDS", rounds)
-        ngspice = fake_simulator(monkeypatch, gain)
-        lines = []
-        results = trim.trims(condition(tmp_path / f"rounds{rounds}"), SIX, log=lines.append)
-        depths[rounds] = {target_hz: result.notch["depth_db"] for target_hz, result in results.items()}
+    before = unrefined(monkeypatch, tmp_path, gain)
+    ngspice = fake_simulator(monkeypatch, gain)
+    lines = []
+    after = trim.trims(condition(tmp_path / "after"), SIX, log=lines.append)
 
-        # Run a round only after one that deepened a notch, and only for notches still shallow
-        attempts = [name for name in ngspice.names() if re.fullmatch(r"trim_refine\d", name)]
-        assert attempts == [f"trim_refine{attempt}" for attempt in range(1, len(attempts) + 1)]
-        assert len(attempts) <= rounds
-        for attempt in range(1, len(attempts)):
-            assert any(f"refine {attempt}:" in line for line in lines)
+    for target_hz, result in after.items():
+        old = before[target_hz]
+        if old.notch["depth_db"] >= 40.0:
+            assert result.codes == old.codes
+            continue
+        box = itertools.product(*(range(max(0, code - trim.STEP_BOX), min(trim.FULL, code + trim.STEP_BOX) + 1)
+                                  for code in old.codes))
+        best = min(box, key=lambda codes: whole_ratio(gain, target_hz, codes, old.sign, old.range_bit))
+        depth = -20 * math.log10(whole_ratio(gain, target_hz, best, old.sign, old.range_bit))
+        print(f"{target_hz / 1e9:g} GHz: {old.codes} {old.notch['depth_db']:.1f} dB to {result.codes} "
+              f"{result.notch['depth_db']:.1f} dB, deepest of the box {best} {depth:.1f} dB")
+        if depth < 40.0:
+            assert result.codes == best
+        assert result.notch["depth_db"] >= min(depth, 40.0) - 1e-6
 
-        # Sweep once at the end, and only the targets that moved
-        moved = {line.split()[0] for line in lines if " refine " in line}
-        assert ngspice.names().count("trim_refined") == (1 if moved else 0)
-        if moved:
-            swept = dict(ngspice.decks)["trim_refined"]
-            assert swept.count("ac lin ") == len(moved)
-
-    # More rounds never leave a notch shallower
-    for target_hz in SIX:
-        assert depths[trim.REFINE_ROUNDS][target_hz] >= depths[1][target_hz] - 1e-9
+    # Number the rounds from 1, stop within the limit, and sweep once, only the targets that moved
+    attempts = [name for name in ngspice.names() if re.fullmatch(r"trim_refine\d", name)]
+    assert attempts == [f"trim_refine{attempt}" for attempt in range(1, len(attempts) + 1)]
+    assert 0 < len(attempts) <= trim.REFINE_ROUNDS
+    moved = [target_hz for target_hz in SIX if after[target_hz].codes != before[target_hz].codes]
+    assert ngspice.names().count("trim_refined") == (1 if moved else 0)
+    if moved:
+        assert dict(ngspice.decks)["trim_refined"].count("ac lin ") == len(moved)
 
 
 def test_refine_skips_deep_notches(monkeypatch, tmp_path):
