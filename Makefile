@@ -3,7 +3,7 @@ BENCH ?= notch
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all trim layout picture check test signoff pending sim tables clean
+.PHONY: all trim layout picture check test signoff pending sim crossed tables clean
 
 all: trim
 
@@ -34,6 +34,9 @@ pending:
 
 sim:
 	signoff sim signoff/strand.toml $(BENCH) --corner $(CORNER) --samples 0
+
+crossed: layout
+	$(PYTHON) tools/crossed.py
 
 tables:
 	$(PYTHON) tools/hbt_tables.py
