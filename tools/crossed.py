@@ -37,9 +37,11 @@ def main():
     jobs += [("strand", "tone", corner) for corner in COLD]
 
     # run the benches four at a time, each in its own folder
+    paths = {name: config(name) for name, _ in RUNS}
+
     def run(job):
         name, bench, corner = job
-        command = ["signoff", "sim", str(config(name).relative_to(ROOT)), bench, "--corner", corner,
+        command = ["signoff", "sim", str(paths[name].relative_to(ROOT)), bench, "--corner", corner,
                    "--out", str((OUT / f"{bench}_{corner}").relative_to(ROOT))]
         if name == "strand":
             command += ["--samples", "0"]
@@ -47,8 +49,6 @@ def main():
         print(f"{bench} at {corner}, exit {done.returncode}\n{done.stdout}{done.stderr}", end="", flush=True)
         return done.returncode
 
-    for name, _ in RUNS:
-        config(name)
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         codes = list(pool.map(run, jobs))
     failed = [f"{bench} at {corner}" for (name, bench, corner), code in zip(jobs, codes) if code]
