@@ -1,8 +1,11 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor-level cut of Strand
-was built, with its cause and the fix. Figures name the run that made them.
+Each entry is a failure met while Strand was built, first on the schematic
+and then with the drawn core, with its cause and the fix. Figures name the run
+that made them and say whether the schematic or the extracted core was
+simulated. Runs named as variants were made on copies of the cells with the
+one change described, and those copies were not kept.
 
 Follower collector-emitter voltage at the hot corner
 ----------------------------------------------------
@@ -100,6 +103,140 @@ vsh and vsl cannot be buffered by a follower, because they sit within 0.2 V
 of vcc at the lowest codes. The sag is open and is seen in the bias bench's
 collector-base figures.
 
+Linearity of the taps
+---------------------
+
+In the first cut the tone bench at ff_3v6_m40 printed
+``rejection_db = 27.01`` (schematic, CI 9eaf3d9), 2 dB above the limit. Each
+tap alone compressed by 1.49, 1.20 and 0.94 dB under the 50 mV tone, and the
+difference of the two runs held 7.7 mV of third harmonic at 7.2 GHz against
+2.6 mV of residual tone.
+
+Budget. A differential pair with emitter resistance R a side (re and any
+degeneration) and r_d = VT/(I/2) compresses at a peak input A by about
+(A/4VT)^2 (r_d/(r_d + R))^3. What is left of the tone behind a notch is
+set by how much the taps differ, not by how much they compress together,
+
+    residual / a0 = abs((d0 - d1) + (d2 - d1) e^-j2ωτ),
+
+where dk is tap k's fractional compression and a0 = a2. The 4 GHz gain is
+0.87 a0 with the 2.4 GHz codes, so 32 dB of rejection needs the residual
+below 0.022 a0. With the first cut's compressions this formula gives 27.4 dB
+against the 27.0 dB measured. Uniform degeneration that widens the input
+range by F costs 20 log F of gain. Cutting the spread to 60% of its value
+that way needs F of about 1.2 (1.5 dB) in theory, which the gain margin
+(-0.53 dB worst, against a -4 dB design target) allows without more tail
+current, so power (83 mW at tt) and the follower collector-emitter voltage
+(1.416 V, set by D) stay where they were. The degeneration drop, I/2 R, is
+under 20 mV, against the 0.1 V of tail headroom above the DAC's 0.35 V at
+3.0 V and -40 C.
+
+Runs. Uniform rsil degeneration of 4.0, 5.75 and 7.5 ohm a side (variants,
+schematic, tone bench at ff_3v6_m40) gave 27.6, 29.2 and 27.9 dB. Tap 0
+fell from 1.49 to 1.05, 0.91 and 0.81 dB, but tap 2 fell in the same ratio
+(0.55, 0.45 and 0.37 dB), because tap 2 runs at 50% more current than tap 0
+there (codes 63 against 42) to make up the line loss. Part of tap 0's
+compression does not shrink with R at all and scales as 1/I. Degeneration
+sized tap by tap closes the spread instead. With 7, 3 and 3 ohm a side of
+rsil for taps 0, 1 and 2 the three taps compressed by 0.650, 0.661 and 0.621
+dB at ff_3v6_m40 (spread 0.040 dB, 41.5 dB of rejection). The same cells
+gave only 32.8 dB at ss_3v0_m40, where tap 0 compressed by 0.31 dB and tap 2
+by 0.55 dB. Two things move the balance between corners. The rsil rises by
+3100 ppm/K, and the ratio of tap 0's gain to tap 2's swings by about 30%
+between ss and ff, because the gate and drain lines tilt differently (at
+2.4 GHz the gate voltage at tap 0 is 0.49 at ss_3v0_m40 and 0.53 at
+ff_3v6_m40 of the incident wave, against 0.49 and 0.46 at tap 2, first
+cut). rppd degeneration, whose resistance barely moves with temperature,
+gave 39.4 dB at ff_3v6_m40, 34.0 dB at ss_3v0_m40, 44.3 dB at tt and 42.2 dB
+at ss_3v0_125 (5.5, 2.5 and 2.4 ohm a side). An rppd of 5 ohm, though, is
+20 to 40 um wide, which does not fit under the pair in the drawn tap, so the
+degeneration stays rsil and its sizes were set for the two cold corners,
+where the tone compresses most.
+
+Fix: each pair device has its own rsil to the tail, 2 um by 3 um (15 ohm) in
+tap 0 and 3 um by 2.2 um (8.1 ohm) in taps 1 and 2. On the extracted core
+the tone bench gave 35.2 dB at ff_3v6_m40 and 39.5 dB at ss_3v0_m40, with
+the worst 4 GHz gain at -3.0 dB (ss_3v0_125, notch bench), both from
+``signoff sim`` on commit 32d0d60. The whole CI run gave the figures in
+``README.md`` (CI {{CI}}). The first extracted split, 11.5 and 6.5 ohm a
+device, gave 32.5 dB at ff_3v6_m40, where tap 0 ran at code 49 on the
+extracted core against 54 on the schematic. The compression spread of R1
+stays above 0.1 dB at the ss and ff corners, and is listed in
+``signoff/pending``.
+
+Floor of the tone fit
+---------------------
+
+With the taps balanced, the tone bench at ff_3v6_m40 found 442 uV of
+residual tone against a fit floor of 354 uV (variant with 7, 3 and 3 ohm a
+side, schematic). The floor was three times the white-noise error of a sine
+fit, taken from the rms of everything the 2.4 GHz fit leaves. That rms was
+7.5 mV, made of the tone's third harmonic and of tone-monocycle products
+spread over 7 to 12 GHz, none of which is noise. A better balanced filter
+would have failed the bench with its residual below the floor.
+
+Fix: the residual tone is fitted together with its second and third
+harmonics, so neither leaks into it, and the floor is three times the rms of
+the same fit made at twelve neighbouring frequencies, 1 to 7 cycles of the
+16 ns window away from the tone. Every fourth of those offsets is skipped,
+because the monocycle repeats four times in the window and its products with
+the tone fall there. On the same records the floor became 147 uV with the
+residual unchanged at 447 uV. ``tests/test_measure.py`` holds a case with
+5 mV of third harmonic beside 0.1 mV of residual tone, which the old floor
+(about 0.12 mV) would have refused, and keeps the cases of a missing tone,
+a tone in both runs, a cut run and a residual of pure noise, which must all
+still fail.
+
+Shallow notches after the correction step
+-----------------------------------------
+
+The trim's depth at the target came out between 34 and 52 dB on the
+schematic, and the tone's rejection followed it where compression was not
+the limit. Two variants showed it plainly: 34.6 dB at ff_3v6_m40 with the
+notch 24 MHz low, and 36.9 dB at tt with the notch 12 MHz high. The
+correction step chose the same codes both times. On the extracted core the
+5.0 GHz target reached only 28.2 dB at tt (notch bench, commit 73dbcb1).
+
+Cause: the windows add up the taps measured alone. The taps load each other
+through the lines and share the bias string, so the whole circuit's best set
+can lie several codes from the modelled one. At 5.0 GHz on the extracted
+core it lay six codes below tap 2's window.
+
+Fix: a notch still shallower than 40 dB is refined on the whole circuit. A
+first version stepped through the 27 sets one code from the chosen one. It
+took the two variants to 42.0 and 43.6 dB, and the 5.0 GHz target to 48.3 dB
+in three rounds, but those rounds cost about 150 s of the notch bench's 220 s
+at ff_3v6_m40. Each round now measures only the set and one code either side
+on every tap, fits each tap's step from those seven points and jumps to the
+deepest set of that linear model within four codes. The same 5.0 GHz target
+at ff_3v6_m40 went from 26.1 to 42.4 dB in two rounds, and 5.9 GHz from 32.2
+to 56.6 dB (local trim on the netlist that the notch bench was handed at
+commit 32d0d60). ``tests/test_trim.py`` checks that a round keeps the deepest set
+of its stencil, and that on a circuit linear in the codes the rounds reach
+the deepest set within four codes.
+
+Collector-base margin of the quad at the fast cold corner
+---------------------------------------------------------
+
+The least pair or quad collector-base voltage was 0.094 V at ff_3v6_m40,
+-40 C, 3.6 V, all codes 63 (bias bench, CI 9eaf3d9), against the 0.1 V of
+design review R3.
+
+Cause: the string offsets are the PTAT string current times rppd, so the
+0.15 V of 27 C shrinks to 0.113 V at -40 C and by 10% more with bcs
+resistors, while the drain-line drop D that the replica copies does not
+shrink with it. The pair's margin is larger there (0.120 V) and the
+follower's collector-emitter voltage, which peaks at 1.416 V at 125 C, leaves
+no room to lower vgl.
+
+Fix: the DAC replicas now draw from a node vrep above vsh, and vsh hangs
+50 ohm of string below it, with the gate resistor 50 ohm shorter so that vgl
+stays where it was. vsh falls by about 13 mV at -40 C, which the quad gains
+and the pair loses. A local bias run at 3.6 V, -40 C, all codes 63 gave
+0.106 V for the quad and 0.109 V for the pair at ff, and the follower's
+highest collector-emitter voltage rose by 5 mV to 1.421 V at ss, 125 C. The
+whole CI run printed ``cell_vcb_min_v`` of {{CELLVCB}} V (CI {{CI}}).
+
 Layout of the core
 ------------------
 
@@ -157,9 +294,10 @@ Tap     gp/gn (fF)     dp/dn (fF)     efp/efn (fF)   c1/c2 (fF)
 
 Note that a drain node carries about 45 fF of wiring (56 fF at the centre
 tap) against the 8 fF that the schematic estimated, and a gate node about
-18 fF against none. The line caps in ``cells/strand_core.spice`` are still
-sized for the estimate, so they must shrink by about that much to keep 0.5 pF
-a node.
+18 fF against none. The line caps in ``cells/strand_core.spice`` were
+shrunk by that much (gate caps from 495 to 479 fF, outer drain caps from 452
+to 415 fF and the centre pair from 434 to 386 fF), which keeps 0.5 pF a node
+on the extracted core.
 
 The wire from a gate node's cap to the follower stopper is 35 um in an outer
 tap and 42 um in the centre tap, mostly 2 um wide TopMetal1, and 3 um of
@@ -242,8 +380,9 @@ edge of the block beside the gate cap. Metal5 starts at the collector straps
 of the outer quad device and TopMetal1 4.6 um further in, and both end
 0.6 um lower, at 22.6 um. The Metal5 bar has a 2.6 um notch over every
 emitter riser, and the riser narrows to 0.4 um where it passes under the
-bar. The figures below are from ``/tmp/mu_check.py`` on the extracted core
-at tt, all codes 63.
+bar. The figures below are from a local run of the stability bench's
+two-port measurement on the extracted core at tt, all codes 63, with the
+DACs, bias and sign switches as schematics.
 
 =============================  ==============  ==============
 Item                           Before          After
@@ -263,7 +402,65 @@ drain node, so the line caps in ``cells/strand_core.spice`` keep their sizes.
 Spec check without a row
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff/strand_core.toml`` has no ``[[spec]]`` row yet, and signoff reports
-that as an error of the spec check, not as nothing to judge. The row
-``strand_core:spec`` in ``signoff/pending`` keeps the run open until the tap 2
-gain row and its bench land.
+Before the tap 2 gain row was written, signoff reported the empty
+``[[spec]]`` list of ``signoff/strand_core.toml`` as an error of the spec
+check, not as nothing to judge. The row ``tap2_gain`` and its bench
+``core_gain`` now stand in the configuration.
+
+Crossed corners
+---------------
+
+The locked corners move process, supply, temperature and passives together.
+``make crossed`` runs each block's shortest bench at six corners that cross
+them: core_gain for the drawn core, bias for the DACs, bias block and sign
+switches, and notch for the trimmed filter, with the tone bench added at the
+two cold crossings and at ff_3v6_125. The figures below are from
+``make crossed`` on commit 4ee9235, on the extracted core with the DACs,
+bias and sign switches as schematics. The bias bench runs at 3.6 V, -40 and
+125 C at every corner, as the hbt_vce row asks, so its figures cross process
+and passives only.
+
+===============  ==============================================  =========  ========  =========  =========  =========  ========
+Corner           Process, supply, temperature, passives, HBT     tap2_gain  vce_max   cell_vcb   depth      gain_4ghz  tone
+===============  ==============================================  =========  ========  =========  =========  =========  ========
+ss_3v0_m40_bcs   ss, 3.0 V, -40 C, bcs, bcs                      2.23 dB    1.216 V   0.106 V    40.3 dB    -2.27 dB   34.7 dB
+ff_3v0_125_wcs   ff, 3.0 V, 125 C, wcs, wcs                      0.72 dB    1.418 V   0.135 V    44.4 dB    -2.96 dB   not run
+ff_3v6_125       ff, 3.6 V, 125 C, bcs, bcs                      1.17 dB    1.214 V   0.106 V    41.9 dB    -3.30 dB   43.8 dB
+ss_3v6_m40       ss, 3.6 V, -40 C, wcs, wcs                      1.81 dB    1.421 V   0.134 V    44.0 dB    -1.23 dB   40.2 dB
+tt_passives_wcs  tt, 3.3 V, 27 C, wcs, typical                   1.88 dB    1.357 V   0.131 V    44.2 dB    -1.53 dB   not run
+tt_passives_bcs  tt, 3.3 V, 27 C, bcs, typical                   1.32 dB    1.251 V   0.109 V    42.7 dB    -3.13 dB   not run
+===============  ==============================================  =========  ========  =========  =========  =========  ========
+
+No block stopped working and no row that holds at every corner was missed.
+The notch frequency stayed within 12 MHz and S11 below -16.6 dB. The lowest
+4 GHz gain, -3.30 dB at ff_3v6_125, and the lowest tap 2 gain, 0.72 dB at
+ff_3v0_125_wcs, both come from hot corners, where the rsil degeneration is
+30% higher. The run of ``make crossed`` stopped with a failure of the power
+row at ff_3v6_125, which printed 128.6 mW. That row holds at the typical
+corner only, so ``tools/crossed.py`` now judges only the rows that hold at
+every corner and prints the others. Drift and stability were not run at the
+crossed corners, because they are not the shortest benches of their blocks.
+
+CI time
+-------
+
+The clean-clone CI of the first cut took 936 s, of which the benches took
+102 CPU-minutes (notch 46 over 24 runs, tone 22, stability 20, drift 12,
+bias 2). The drawn core made every bench slower. An extracted core of 767
+wire capacitors and flat device names took one trim of six targets from
+about 25 s to 60 to 110 s at one corner, and the stability bench now runs
+each of its measurements twice, on the extracted core and on the schematic
+core with its wiring (S1). Three cuts came first, none of which removed a
+case:
+
+- the targets of one condition share their trim runs, three to five
+  ngspice processes where there were 18 to 24, which halved the notch bench
+  on the schematic (53 s to 20 to 27 s at tt);
+- the drift bench holds every target's codes in one run a temperature, five
+  processes where there were thirty;
+- the refinement of shallow notches measures seven points a round, not 27,
+  which took a notch run at ff_3v6_m40 from 220 s to about 70 s.
+
+Measured on CI {{CI}}, the benches took {{BENCHMIN}} CPU-minutes
+({{BENCHSPLIT}}), and drc, lvs, pex and the layout fault of the core about
+{{CORESEC}} s. The whole run took {{WALL}} s of wall time on 8 cores.

@@ -3,8 +3,10 @@ Design review
 
 The plan of Strand was reviewed against the specification before design
 work, by working concrete failing cases through it. A second review of the
-plan added two cases (S1 and S2). This table keeps each finding, its fix and
-the bench or test that covers it. Rows of the specification are named as in
+plan added two cases (S1 and S2). The review of the first cut asked for four
+repairs (L1 to L4), and the review of the plan for the next stage found N1 to
+N5. This table keeps each finding, its fix and the bench or test that covers
+it. Rows of the specification are named as in
 ``signoff/strand.limits.toml``. Where a figure is quoted, the run that made
 it is named.
 
@@ -25,11 +27,10 @@ it is named.
      - The centre tap's pair and quad use two Nx 6 devices per position
        against two Nx 4 in the outer taps, so every tap runs at the same
        current density. The compression of the three taps must agree within
-       0.1 dB at 50 mV. This is not met. The tone bench printed
-       ``compression_spread_db`` of 0.195 dB at tt and 0.544 dB at
-       ff_3v6_m40 (CI 9eaf3d9), because tap 2 runs at a higher code than tap
-       0 to make up the line loss and sees a smaller signal. It is listed in
-       ``signoff/pending``. tone_rejection is met with 27.0 dB at ff_3v6_m40.
+       0.1 dB at 50 mV. Per-tap degeneration (L1) brought the spread from
+       0.544 dB to {{SPREAD}} (CI {{CI}}), which is still above 0.1 dB where
+       the line tilt moves tap 0's current against tap 2's. It is listed in
+       ``signoff/pending``.
      - drift bench, notch_drift, every corner. tone bench, tone_rejection
        and tone_rejection_tt, every corner, with compression_spread_db
        printed.
@@ -38,24 +39,22 @@ it is named.
        3.5 mA tail on Nx 4, once re is counted.
      - high
      - Outer full scale 5 mA on Nx 8 (two Nx 4 devices), gain computed with
-       re. The drawn core's own row on tap 2 (at least +2 dB) waits for the
-       layout.
-     - notch bench, gain_4ghz, every corner (schematic). The core's row is
-       listed in ``signoff/pending``.
+       re. The drawn core's own row holds tap 2 alone at full code to -1 dB
+       or more (N2).
+     - notch bench, gain_4ghz, every corner (extracted core).
+       ``signoff/strand_core.toml``, tap2_gain, every corner.
    * - R3
      - With vsh and vgl fixed below vcc, Q1 and Q2 sit at -21 to -28 mV
        collector-base, and the drain-line drop D reaches 0.6 V hot at all
        codes 63.
      - medium
      - vsh, vgl and vsl hang from a replica of the termination drop: every
-       DAC sinks 1/16 of its tail from vsh through a 430 ohm rppd. The
-       follower collectors sit on vcx, 0.45 V below vcc. The least pair or
-       quad VCB is 0.094 V at ff_3v6_m40, -40 C, all codes 63 (CI 9eaf3d9),
-       just short of the 0.1 V budget, because the string current moves
-       with the rppd corner while ibias does not. It is listed in
-       ``signoff/pending``.
+       DAC sinks 1/16 of its tail through a 430 ohm rppd. The follower
+       collectors sit on vcx, 0.45 V below vcc. vsh sits a further 50 ohm
+       of string below the replica node (L2), so the least pair or quad
+       collector-base voltage is {{CELLVCB}} V (CI {{CI}}).
      - bias bench, hbt_vce, at 3.6 V, -40 and 125 C at every corner, with
-       vcb_min_v printed and the least pair or quad VCB in its log.
+       vcb_min_v and cell_vcb_min_v printed.
    * - R4
      - The 5.9 GHz target needs a1/a0 of +0.70 to +0.87 (and about 1.4 at
        ss) once the ladder's dispersion is counted, which the first ratio
@@ -72,10 +71,10 @@ it is named.
        -12 to -24 ohm near 120 to 170 GHz, which mu cannot see.
      - medium
      - A 40 ohm rppd stopper at every follower base and at every quad device
-       base, 1 pF of decoupling on each quad base net, and 50 pH of estimated
-       wiring at every follower and quad base net in the schematic. The quad
-       stoppers were added after the outer quads oscillated near 110 GHz at
-       ff_3v6_m40 with mu still at 1.007.
+       base, and 1 pF of decoupling on each quad base net. The quad stoppers
+       were added after the outer quads oscillated near 110 GHz at
+       ff_3v6_m40 with mu still at 1.007. The 50 pH of estimated wiring
+       stays in the schematic core that S1 runs.
      - stability bench, stability_internal, every corner: a 1 mA, 2 ps kick
        at each follower base and at one device base of each quad half, all
        codes 63.
@@ -101,25 +100,27 @@ it is named.
      - Faults and per-code AC runs push CI far past its budget.
      - medium
      - Mismatch runs at tt only. Per-code gains come from one ngspice process
-       a condition that loops over codes. Faults are not built yet and must
-       aim at short benches.
+       a condition that loops over codes. The layout fault reruns lvs only.
+       The circuit faults are not built yet and must aim at short benches.
      - The CI wall time is recorded in ``README.md``.
    * - R9
      - At -40 C, Vbe of 1.0 V (2.5 mA per Nx) is outside the model's range.
      - low
-     - Every HBT carries at most 0.52 mA per Nx at -40 C and 0.87 mA per Nx
-       at 125 C (bias bench, CI 9eaf3d9).
+     - Every HBT carries at most {{ICCOLD}} mA per Nx at -40 C and
+       {{ICHOT}} mA per Nx at 125 C (bias bench, CI {{CI}}).
      - bias bench, ic_per_nx_max_ma printed at -40 and 125 C, every corner.
    * - S1
      - Once the core is drawn, the extracted netlist loses the 50 pH at each
        follower and quad base, so a stopper cut to 5 ohm would pass
        stability_internal while the silicon could oscillate.
      - high
-     - Not built yet. When the core is drawn, the stability bench must also
-       run the schematic core with its 50 pH and estimated wire capacitance
-       at every corner and print the worse of the two results. The rule is
-       in the pending row of the drawn core.
-     - ``signoff/pending``, strand_core.
+     - The stability bench runs twice at every corner: on the extracted core
+       and on ``strand_core_wired``, a copy of the schematic core with 50 pH
+       at every follower and quad base and the extracted wire loads, under
+       its own subcircuit names. It prints the worse result of the two.
+     - stability bench, stability and stability_internal, every corner.
+       ``tests/test_netlist.py`` checks that the copy holds the drawn tap's
+       devices and that no deck runs it under the top's name.
    * - S2
      - The output common mode is vcc - D, not vcc - 0.3 V, and moves with
        code and temperature, which a DC-coupled correlator would see.
@@ -129,3 +130,96 @@ it is named.
        cost more area than the core.
      - bias bench, which prints the output common mode at codes 1 and 63,
        -40 and 125 C, 3.6 V, at every corner.
+   * - L1
+     - At ff_3v6_m40 the tone bench printed 27.0 dB, with the taps
+       compressing by 1.49, 1.20 and 0.94 dB and 7.7 mV of third harmonic
+       at the output against 2.6 mV of residual tone.
+     - high
+     - Each pair device has its own rsil to the tail: 15 ohm in tap 0, which
+       sees the tone ahead of the gate line's loss, and 8.1 ohm in taps 1
+       and 2. The split came from a budget of the tap compressions and the
+       runs in ``doc/design_notes.rst``. The tone bench prints the third
+       harmonic (harmonic_db) and fits it beside the tone.
+     - tone bench, tone_rejection ({{TONEWORST}}, CI {{CI}}),
+       every corner, with harmonic_db and compression_spread_db printed.
+       notch bench, gain_4ghz. ``tests/test_measure.py`` (harmonic and
+       floor cases).
+   * - L2
+     - The least pair or quad collector-base voltage was 0.094 V at
+       ff_3v6_m40, -40 C, all codes 63, against the 0.1 V of R3.
+     - low
+     - vsh hangs 50 ohm of string below the replica node, which moves about
+       13 mV at -40 C from the pair's margin to the quad's.
+     - bias bench at every corner, cell_vcb_min_v printed ({{CELLVCB}} V,
+       CI {{CI}}).
+   * - L3
+     - Asked for 1.9 or 6.3 GHz, the trim ran a whole trim and stopped only
+       when the notch window fell off the sweep, naming the window.
+     - medium
+     - The trim refuses a target outside 2.2 to 2.6 GHz and 5.0 to 5.9 GHz
+       before any simulation, with an error that names the target and both
+       ranges. ``python3 -m strand --target 1.9`` exits non-zero with it.
+     - ``tests/test_trim.py``: both sides of each range edge, the command
+       line, and no ngspice run before the error.
+   * - L4
+     - Three taps 50 ps apart tilt the passband: with the 2.4 GHz codes
+       S21 runs from -6.6 dB at 3.1 GHz to +10.6 dB at 6 GHz, which the
+       correlator must know.
+     - low
+     - The notch bench prints the gain at 3.1 and 6 GHz beside the 4 GHz
+       gain for every target, and ``README.md`` states the tilt of each
+       range.
+     - notch bench, every corner. ``tests/test_trim.py`` checks the printed
+       band-edge gains against a known response.
+   * - N1
+     - Plain degeneration that holds tap 0 to 0.3 dB costs tap 2 about
+       5.8 dB and takes the filter gain to -6.4 dB, and buying it back with
+       tail current breaks hbt_vce and the DAC headroom.
+     - high
+     - No per-tap compression target. Degeneration is sized tap by tap (L1)
+       with no added current, for at least 32 dB of tone rejection at every
+       corner and a 4 GHz gain of -4 dB or better.
+     - tone bench, tone_rejection, every corner. notch bench, gain_4ghz
+       ({{GAINWORST}}, CI {{CI}}). tone bench, power ({{POWER}} mW at tt,
+       CI {{CI}}).
+   * - N2
+     - A core row of at least +2 dB on tap 2 would fail a core that meets
+       every row of the specification once the taps are linearized.
+     - high
+     - The core's row tap2_gain takes its bound from the filter budget:
+       the -6 dB limit less tap 2's largest drop to a trimmed code (about
+       0.9 dB) and abs(H)/a0 at the 5.0 GHz notch (about 4.1 dB) gives
+       -1 dB, written beside the row.
+     - ``signoff/strand_core.toml``, core_gain bench, tap2_gain, every
+       corner ({{TAP2WORST}} dB, CI {{CI}}).
+   * - N3
+     - A fault planted in the tap is not simulated once the core is drawn,
+       and a model that re-measures every code learns a DAC slip.
+     - medium
+     - Both circuit faults must go into blocks that stay schematic (DAC,
+       bias, sign), and the model's code law must be the designed binary
+       weighting. Neither the faults nor the model is built yet.
+     - ``signoff/pending``, rows fault_circuit_bias, fault_circuit_model
+       and model.
+   * - N4
+     - The decks included cells/strand_core.spice after the handed
+       netlist, which would define a second strand_core, and built the kick
+       nodes from schematic names that the flat extracted core does not
+       have.
+     - medium
+     - No deck includes the core's file. Every probe name (the bias bench's
+       HBT walk, the kick nodes) comes from a walk of the netlist that
+       signoff hands the bench, which finds the taps by the line nodes and
+       the quad halves by the bias nets, and fails when it finds no HBT or
+       no kick node. The schematic core of S1 has its own names.
+     - ``tests/test_netlist.py``: a hand-written extracted-style core, a
+       missing node of each kind, no HBT at all, and the decks' includes.
+   * - N5
+     - The drawn core, the model bench and the faults would take CI past
+       30 minutes.
+     - medium
+     - The targets of one condition share their trim runs (three to five
+       processes, not 18 to 24), the drift bench holds one run a
+       temperature, and the refinement measures seven points a round. The
+       budget is in ``doc/design_notes.rst``.
+     - ``README.md`` records the CI wall time ({{WALL}} s, CI {{CI}}).

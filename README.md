@@ -1,6 +1,6 @@
 # Strand
 
-Strand is a tunable three-tap distributed transversal notch filter for the receiver of an impulse-radio UWB localization chip on IHP SG13G2. It sits between the LNA and the correlator, passes 3.1 to 6 GHz, and places one notch of at least 25 dB on a narrow-band interferer in a low range (2.2 to 2.6 GHz) or a high range (5.0 to 5.9 GHz). Each tap is an emitter-follower buffer driving an npn13G2 Gilbert cell whose tail comes from a 6-bit DAC. The taps sit between two lumped LC lines of 25 ps a section, so the response is H = a0 + a1 e^-jωτ + a2 e^-j2ωτ with τ = 50 ps, and the notch falls where a1/a0 = -2 cos(ωτ). The codes are trimmed per part by Python from the tap responses measured at the operating condition.
+Strand is a tunable three-tap distributed transversal notch filter for the receiver of an impulse-radio UWB localization chip on IHP SG13G2. It sits between the LNA and the correlator, passes 3.1 to 6 GHz, and places one notch of at least 25 dB on a narrow-band interferer in a low range (2.2 to 2.6 GHz) or a high range (5.0 to 5.9 GHz). Each tap is an emitter-follower buffer driving an npn13G2 Gilbert cell with emitter degeneration, whose tail comes from a 6-bit DAC. The taps sit between two lumped LC lines of 25 ps a section, so the response is H = a0 + a1 e^-jωτ + a2 e^-j2ωτ with τ = 50 ps, and the notch falls where a1/a0 = -2 cos(ωτ). The codes are trimmed per part by Python from the tap responses measured at the operating condition.
 
 ```
            gate line (25 ps a section, 50 ohm a side)
@@ -17,28 +17,33 @@ Strand is a tunable three-tap distributed transversal notch filter for the recei
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 9eaf3d9, named CI 9eaf3d9 in the table. The run took 1027 s of wall time on 8 cores and ended with `SIGNOFF OPEN`. Every row is met on the schematic except model_agreement, because the model is not built yet. That row stands in `signoff/pending` with the other parts still to come, which are the drawn core, the model, the datasheet and the planted faults. No figure comes from an extracted layout yet. Rows are judged at tt, ss_3v0_m40, ss_3v0_125 and ff_3v6_m40 unless they name fewer corners, and notch_depth_mismatch is judged at tt with 20 fixed-seed samples.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit {{CI}}, named CI {{CI}} in the tables. The run took {{WALL}} s of wall time on 8 cores and ended with `SIGNOFF OPEN`. The drawn core (`strand_core`) is simulated from its extraction (Magic, capacitance only) in every bench, with the DACs, the bias block and the sign switches as schematics, so every row of the filter comes from the extracted core. model_agreement is open in `signoff/pending` because the model is not built yet. Rows are judged at tt, ss_3v0_m40, ss_3v0_125 and ff_3v6_m40 unless they name fewer corners, and notch_depth_mismatch is judged at tt with 20 fixed-seed samples.
 
 | Row | Limit | Worst | Corner | From | Run |
 |---|---|---|---|---|---|
-| notch_depth | at least 25 dB | 42.19 dB | tt | schematic | CI 9eaf3d9 |
-| notch_depth_mismatch | at least 25 dB | 36.47 dB | tt, sample 8 of 20 | schematic | CI 9eaf3d9 |
-| notch_frequency | at most 50 MHz | 14.25 MHz | tt | schematic | CI 9eaf3d9 |
-| notch_drift | at most 100 MHz | 44.39 MHz | ss_3v0_m40 and ss_3v0_125 | schematic | CI 9eaf3d9 |
-| gain_4ghz | at least -6 dB | -0.53 dB | ff_3v6_m40 | schematic | CI 9eaf3d9 |
-| s11 | at most -8 dB | -16.66 dB | ss_3v0_125 | schematic | CI 9eaf3d9 |
-| tone_rejection | at least 25 dB | 27.01 dB | ff_3v6_m40 | schematic | CI 9eaf3d9 |
-| tone_rejection_tt | at least 25 dB | 36.93 dB | tt | schematic | CI 9eaf3d9 |
-| power | at most 110 mW | 82.98 mW | tt | schematic | CI 9eaf3d9 |
-| hbt_vce | at most 1.5 V | 1.416 V | ss corners at 3.6 V, 125 C | schematic | CI 9eaf3d9 |
-| stability | at least 1.0 | 1.0066 | tt | schematic | CI 9eaf3d9 |
-| stability_internal | at most -40 dB | -52.62 dB | ff_3v6_m40 | schematic | CI 9eaf3d9 |
-| model_agreement | at most 40 MHz | not measured | the model is not built yet (pending) | none | CI 9eaf3d9 |
-| notch_depth_stretch | at least 35 dB (stretch) | 42.19 dB | tt | schematic | CI 9eaf3d9 |
+{{ROWS}}
+
+The stability bench runs twice at every corner: on the extracted core, and on the schematic core with 50 pH of estimated wiring at every follower and quad base (`benches/strand_core_wired.spice`), because extraction gives no inductance. It prints the worse of the two.
+
+The benches also print figures that no row judges:
+
+| Figure | Bench | Meaning | Worst | Corner | Run |
+|---|---|---|---|---|---|
+{{PRINTED}}
+
+### Passband tilt
+
+The three taps lie 50 ps apart, so the passband tilts with the codes. The notch bench prints the gain at 3.1 and 6 GHz beside the 4 GHz gain for every target. At tt (extracted core, CI {{CI}}) it gave:
+
+| Target | 3.1 GHz | 4 GHz | 6 GHz |
+|---|---|---|---|
+{{TILT}}
+
+In the low range the gain therefore rises by about {{LOWTILT}} dB from 3.1 to 6 GHz, and in the high range it falls toward the notch, so a correlator should equalize the band for the range in use.
 
 ## Setting up
 
-Strand needs ngspice with the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. On a fresh Debian machine:
+Strand needs ngspice with the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with the packages in `requirements.txt` (gdstk draws the core, and the klayout module makes the kit's PCells), and the sign-off command `signoff`, which is installed on the project's machines with KLayout, Magic and Netgen and is not part of this repository. On a fresh Debian machine:
 
 ```
 apt-get install -y ngspice make
@@ -54,6 +59,9 @@ python3 -m pip install -r requirements.txt
 | `make` | Trims for a 2.4 GHz notch at the typical corner, prints the codes, notch frequency, depth and 4 GHz gain, and writes the response to `build/response.csv`. `python3 -m strand --target 5.45` trims for another target. |
 | `make check` | Runs the unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. This is the CI's test command. |
 | `make sim BENCH=notch CORNER=ss_3v0_125` | Runs one bench at one corner without mismatch samples. |
+| `make layout` | Draws the core into `build/gds/strand_core.gds`. `make check` does this first. |
+| `make picture` | Renders the core layout to `doc/strand_core_layout.png`. |
+| `make crossed` | Runs the core gain, bias and notch benches, and the tone bench at the cold crossings, at six corners outside the locked ones (`tools/crossed_corners.toml`). It takes about {{CROSSED_MIN}} minutes on four workers and is not part of CI. |
 | `make tables` | Prints the npn13G2 bias and fT tables that the HBTs were sized from. |
 
 ## Ports of strand
@@ -62,28 +70,32 @@ python3 -m pip install -r requirements.txt
 |---|---|---|---|
 | vcc, gnd | supply | 3.0 to 3.6 V | single supply |
 | inp, inn | input | 100 ohm differential, DC-blocked on chip (10 pF) | RF input from the LNA |
-| outp, outn | output | 100 ohm differential, DC-coupled, common mode vcc - 0.01 V to vcc - 0.72 V | RF output to the correlator |
+| outp, outn | output | 100 ohm differential, DC-coupled, common mode {{CM}} | RF output to the correlator |
 | c0[5:0], c2[5:0] | input | CMOS, vcc and gnd | outer tap weights (a0, a2) |
 | c1[5:0] | input | CMOS, vcc and gnd | centre tap weight (abs(a1)) |
 | s1 | input | CMOS | centre tap sign, 1 makes a1 negative |
 | range | input | CMOS | 0 selects the low range (centre full scale 1.6 a0), 1 the high range (0.6 a0) |
 | ibias | input | 100 uA at 27 C into the pin, proportional to absolute temperature | reference current |
 
-The output common mode is vcc minus the drop D of the drain-line termination, which carries half of every tail. D grows with the codes and with temperature. The bias bench (CI 9eaf3d9) measured vcc - 0.006 V at all codes 1 and vcc - 0.717 V at all codes 63 and 125 C at the ss corners, so a DC-coupled load must accept that whole range.
+The output common mode is vcc minus the drop D of the drain-line termination, which carries half of every tail. D grows with the codes and with temperature. The bias bench (CI {{CI}}) measured {{CMTEXT}}, so a DC-coupled load must accept that whole range.
 
 ## Trim
 
-`strand/trim.py` measures each tap alone at the operating condition on six codes, solves the notch equation for real weights, scales them until the first tap reaches full code, maps the weights to codes through the measured curves, and measures seven codes around each estimate. It then picks the code set with the deepest modelled notch relative to the 4 GHz gain, checks it with all taps on, and takes one correction step when the notch misses the target by more than 10 MHz. The targets of one condition share their simulations, because the coarse points of every target in a range are the same operating points. One ngspice process measures the coarse codes of every range in use, one the codes around every estimate, one checks every target whole, and one more takes the correction steps. Each point runs one AC sweep on a linear grid that holds the targets of its range and 4 GHz exactly. Targets on a 5 MHz raster always fit, and a set of targets whose grid would need more than 401 points is refused before any simulation. A target that no code set reaches, a non-finite gain or a weight outside the DAC range stops the trim with an error that names the target.
+`strand/trim.py` refuses a target outside 2.2 to 2.6 GHz and 5.0 to 5.9 GHz before any simulation, with an error that names the target and both ranges. It then measures each tap alone at the operating condition on six codes, solves the notch equation for real weights, scales them until the first tap reaches full code, maps the weights to codes through the measured curves, and measures seven codes around each estimate. It picks the code set with the deepest modelled notch relative to the 4 GHz gain, checks it with all taps on, and takes one correction step when the notch misses the target by more than 10 MHz.
+
+A notch that is still shallower than 40 dB at its target is then refined on the whole circuit, because the taps load each other and the model that adds them up can miss the deepest set by several codes. Each round measures the filter at the set and one code either side on every tap, keeps the deepest set measured, and fits each tap's step from the same points to propose the next set within four codes. At most three rounds run, and a set that moved is swept once more at the end.
+
+The targets of one condition share their simulations, because the coarse points of every target in a range are the same operating points. One ngspice process measures the coarse codes of every range in use, one the codes around every estimate, one checks every target whole, one takes the correction steps, and one each refinement round. Each point runs one AC sweep on a linear grid that holds the targets of its range and 4 GHz exactly. Targets on a 5 MHz raster always fit, and a set of targets whose grid would need more than 401 points is refused before any simulation. A target that no code set reaches, a non-finite gain or a weight outside the DAC range stops the trim with an error that names the target.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | the blocks as hand-written SPICE subcircuits: `strand_tap`, `strand_core`, `strand_dac`, `strand_bias`, `strand_sign`, `strand_coil` and the top `strand` |
-| `strand/` | the trim, the measurements, the ngspice runner and the netlist walk |
-| `benches/` | the command benches notch, drift, tone, bias and stability |
 | `layout/` | the gdstk script that draws `strand_core` (`make layout`), the kit PCell export it calls, and the picture script (`make picture`) |
-| `signoff/` | `strand.toml`, the locked limits it includes, `strand_core.toml` for the drawn core, and `pending` |
+| `strand/` | the trim, the measurements, the ngspice runner and the netlist walk, which takes every probe name from the netlist that a bench is handed |
+| `benches/` | the command benches notch, drift, tone, bias, stability and core_gain, and the schematic core with estimated wiring that only the stability bench uses |
+| `signoff/` | `strand.toml`, the locked limits it includes, `strand_core.toml` for the drawn core with its tap 2 gain row and layout fault, and `pending` |
 | `tests/` | unit tests of the measurements, the trim and the netlist walk, with their inputs in `tests/cases/`, and the planted layout fault in `tests/faults/` |
-| `tools/` | the generator of the HBT bias and fT tables |
+| `tools/` | the generator of the HBT bias and fT tables, and the crossed corners run |
 | `doc/` | the design review table, the design notes, and the core layout picture made by `make picture` |
