@@ -157,12 +157,19 @@ Fix: each pair device has its own rsil to the tail, 2 um by 3 um (15 ohm) in
 tap 0 and 3 um by 2.2 um (8.1 ohm) in taps 1 and 2. On the extracted core
 the tone bench gave 35.2 dB at ff_3v6_m40 and 39.5 dB at ss_3v0_m40, with
 the worst 4 GHz gain at -3.0 dB (ss_3v0_125, notch bench), both from
-``signoff sim`` on commit 32d0d60. The whole CI run gave the figures in
-``README.md`` (CI {{CI}}). The first extracted split, 11.5 and 6.5 ohm a
+``signoff sim`` on commit 32d0d60. The whole CI run (CI e374e9d) met the
+budget's targets on the extracted core: at least 35.2 dB of tone rejection
+at every corner, a 4 GHz gain of -3.00 dB at worst and 88.2 mW at tt. The
+first extracted split, 11.5 and 6.5 ohm a
 device, gave 32.5 dB at ff_3v6_m40, where tap 0 ran at code 49 on the
 extracted core against 54 on the schematic. The compression spread of R1
 stays above 0.1 dB at the ss and ff corners, and is listed in
 ``signoff/pending``.
+
+The rsil's temperature coefficient has a cost. Tap 0 carries more of it
+than the others, so a1/a0 moves with temperature, and the drift bench
+printed 78.0 MHz at 2.2 GHz at ss_3v0_m40 (CI e374e9d) against 44.4 MHz in
+the first cut, inside the 100 MHz limit.
 
 Floor of the tone fit
 ---------------------
@@ -235,7 +242,7 @@ stays where it was. vsh falls by about 13 mV at -40 C, which the quad gains
 and the pair loses. A local bias run at 3.6 V, -40 C, all codes 63 gave
 0.106 V for the quad and 0.109 V for the pair at ff, and the follower's
 highest collector-emitter voltage rose by 5 mV to 1.421 V at ss, 125 C. The
-whole CI run printed ``cell_vcb_min_v`` of {{CELLVCB}} V (CI {{CI}}).
+whole CI run printed ``cell_vcb_min_v`` of 0.106 V (CI e374e9d).
 
 Layout of the core
 ------------------
@@ -458,9 +465,13 @@ case:
   on the schematic (53 s to 20 to 27 s at tt);
 - the drift bench holds every target's codes in one run a temperature, five
   processes where there were thirty;
-- the refinement of shallow notches measures seven points a round, not 27,
-  which took a notch run at ff_3v6_m40 from 220 s to about 70 s.
+- the refinement of shallow notches measures seven points a round, not 27.
+  Its first version spent about 150 s of a 220 s notch run at ff_3v6_m40
+  in three rounds (commit 32d0d60), and the stencil needs two rounds for the
+  same targets.
 
-Measured on CI {{CI}}, the benches took {{BENCHMIN}} CPU-minutes
-({{BENCHSPLIT}}), and drc, lvs, pex and the layout fault of the core about
-{{CORESEC}} s. The whole run took {{WALL}} s of wall time on 8 cores.
+Measured on CI e374e9d, the benches took 64 CPU-minutes (notch 18 over 24
+runs, stability 20, drift 12, tone 11, bias 2), and drc, lvs, pex and the
+layout fault of the core about 15 s. The whole run took 660 s of wall time
+on 8 cores, which leaves about 19 minutes of the 30 for the model bench and
+the two circuit faults.
