@@ -257,6 +257,15 @@ layout fault in about 10 s. The rsil sizes stand in the table at the top of
 the script and in ``cells/strand_core.spice``. You must change both, and lvs
 reports any difference between them.
 
+Before the core was drawn, one npn13G2 of Nx 4 from the kit's PCell was
+placed alone in a scratch cell with a one-device schematic and run through
+``signoff extract`` and drc. Netgen kept it as one device with ``nx=4``
+(Magic finds a single unconnected emitter and exchanges le and we, which
+signoff mends before the match), so the core uses the PCell devices and a
+schematic with Nx as a parameter. An rppd, an rsil and a cap_cmim matched as
+one device each, and an hv nmos of ng=10 came out as ten 2 um fingers that
+Netgen merges for the match.
+
 The core is 380 um by 80 um. The three taps sit in a row along the lines, and
 the centre tap has the same floor plan with its Nx 6 devices, so it is 133 um
 wide against 118 um for an outer tap. The P half of each tap lies above the
