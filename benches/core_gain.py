@@ -19,8 +19,7 @@ def run():
 
     # add the schematic DACs, bias and sign switches to the handed netlist
     netlist = cond.folder / "core_and_feeding.spice"
-    netlist.write_text("\n".join([cond.netlist.read_text()] +
-                                 [(spice.ROOT / "cells" / f"{name}.spice").read_text() for name in FEEDING]))
+    netlist.write_text(cond.netlist.read_text() + "\n" + spice.cell_texts(FEEDING))
     cond = dataclasses.replace(cond, netlist=netlist)
 
     # take tap 2 alone against every tap at code 0, at 4 GHz

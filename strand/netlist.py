@@ -84,11 +84,8 @@ def strand_devices(leaves=None, wired=False):
     leaves is the netlist file of the leaf cells that a bench is handed (an extracted core among them), or
     None for the schematic cells. wired walks the schematic core with estimated wiring instead.
     """
-    if leaves is None:
-        texts = [(spice.ROOT / "cells" / f"{name}.spice").read_text() for name in spice.LEAVES]
-    else:
-        texts = [Path(leaves).read_text()]
-    texts += [(spice.ROOT / "cells" / f"{name}.spice").read_text() for name in spice.PARENTS]
+    texts = [spice.cell_texts(spice.LEAVES) if leaves is None else Path(leaves).read_text(),
+             spice.cell_texts(spice.PARENTS)]
     if wired:
         texts += [spice.WIRED.read_text(), spice.wired_top()]
     return devices(read(texts), top="strand_wired" if wired else "strand")

@@ -59,6 +59,11 @@ def condition(folder=None):
     return local_condition(folder)
 
 
+def cell_texts(names):
+    """The schematics of the named cells, one after another."""
+    return "\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in names)
+
+
 def local_condition(folder, corner="tt", process="tt", vdd=3.3, temp=27.0, part="typ"):
     """Write a header and netlist like the ones signoff writes, for runs outside signoff."""
     models = KIT / "libs.tech/ngspice/models"
@@ -75,7 +80,7 @@ def local_condition(folder, corner="tt", process="tt", vdd=3.3, temp=27.0, part=
         f".include {models}/sg13g2_bondpad.lib",
         ".option seed=1", f".temp {temp}", f".param vdd={vdd}", ""]))
     netlist = folder / "cells.spice"
-    netlist.write_text("\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in LEAVES))
+    netlist.write_text(cell_texts(LEAVES))
     write_spiceinit(folder)
     return Condition(corner, process, vdd, temp, part, part, part, "", header, netlist, folder)
 

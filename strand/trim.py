@@ -265,7 +265,8 @@ def trims(cond, targets, name="trim", log=print):
     """Codes that put the notch on each target at this condition, as {target: Trim}.
 
     The targets share their runs: one for the coarse codes of every range in use, one for the code
-    windows of every target, one for the whole checks and one for the correction steps.
+    windows of every target, one for the whole checks, one for the correction steps, and one for each
+    round of refinement with a last sweep of the sets it moved.
     """
     ranges = {target_hz: range_of(target_hz) for target_hz in targets}
     groups = {}

@@ -51,11 +51,11 @@ def main():
         print(f"{bench} at {corner}, exit {done.returncode}\n{done.stdout}{done.stderr}", end="", flush=True)
 
         # judge only the rows that hold at every corner, since a row of named corners has no limit here
-        missed = [line for line in done.stdout.splitlines() if line.startswith("row ") and ", missed" in line
-                  and line.split()[1].rstrip(",") not in local]
-        if done.returncode and not missed and not any(", missed" in line for line in done.stdout.splitlines()):
+        missed = [line for line in done.stdout.splitlines() if line.startswith("row ") and ", missed" in line]
+        judged = [line for line in missed if line.split()[1].rstrip(",") not in local]
+        if done.returncode and not missed:
             return f"{bench} at {corner} exited {done.returncode}"
-        return "; ".join(missed)
+        return "; ".join(judged)
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         failed = [result for result in pool.map(run, jobs) if result]
