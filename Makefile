@@ -3,7 +3,7 @@ BENCH ?= notch
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all trim layout picture check test signoff pending sim crossed tables clean
+.PHONY: all trim layout picture check test signoff pending sim crossed codes tables clean
 
 all: trim
 
@@ -37,6 +37,9 @@ sim:
 
 crossed: layout
 	$(PYTHON) tools/crossed.py
+
+codes: layout
+	$(PYTHON) tools/codes.py
 
 tables:
 	$(PYTHON) tools/hbt_tables.py

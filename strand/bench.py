@@ -6,6 +6,13 @@ from strand import measure, spice, trim
 
 TARGETS = (2.2e9, 2.4e9, 2.6e9, 5.0e9, 5.45e9, 5.9e9)
 
+# code table targets and columns
+TABLE_STEP_MHZ = 50
+TABLE_TARGETS = tuple(mhz * 1e6 for low, high in trim.RANGES_HZ
+                      for mhz in range(round(low / 1e6), round(high / 1e6) + 1, TABLE_STEP_MHZ))
+TABLE_COLUMNS = ("target_ghz", "c0", "c1", "c2", "s1", "range", "notch_ghz", "error_mhz", "depth_db",
+                 "gain_4ghz_db", "s11_db")
+
 
 def say(text):
     print(text, flush=True)

@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""Code tables: trim every 50 MHz of both ranges"""
+import csv
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from strand import bench, measure  # noqa: E402
+
+
+def run():
+    cond, began = bench.start("codes")
+    results = bench.trims(cond, bench.TABLE_TARGETS, name="codes")
+
+    # report each target
+    rows = []
+    for target, result in sorted(results.items()):
+        notch = result.notch
+        rows.append({"target_ghz": f"{target / 1e9:.2f}", "c0": result.codes[0], "c1": result.codes[1],
+                     "c2": result.codes[2], "s1": result.sign, "range": result.range_bit,
+                     "notch_ghz": f"{notch['freq_hz'] / 1e9:.5f}",
+                     "error_mhz": f"{notch['freq_error_hz'] / 1e6:.2f}",
+                     "depth_db": f"{notch['depth_db']:.2f}", "gain_4ghz_db": f"{notch['gain_ref_db']:.2f}",
+                     "s11_db": f"{result.s11_db:.2f}"})
+        bench.say(f"  {target / 1e9:.2f} GHz: codes {result.codes} sign {result.sign} range {result.range_bit}, "
+                  f"notch {notch['freq_hz'] / 1e9:.4f} GHz, depth {notch['depth_db']:.1f} dB, "
+                  f"4 GHz gain {notch['gain_ref_db']:.2f} dB, S11 {result.s11_db:.1f} dB")
+
+    # write the table into the run folder
+    path = cond.folder / "codes.csv"
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, bench.TABLE_COLUMNS)
+        writer.writeheader()
+        writer.writerows(rows)
+    bench.say(f"wrote {path}")
+
+    # print the worst of each figure
+    error = measure.worst({f"{t:g}": abs(r.notch["freq_error_hz"]) / 1e6 for t, r in results.items()}, "max")
+    depth = measure.worst({f"{t:g}": r.notch["depth_db"] for t, r in results.items()}, "min")
+    gain = measure.worst({f"{t:g}": r.notch["gain_ref_db"] for t, r in results.items()}, "min")
+    s11 = measure.worst({f"{t:g}": r.s11_db for t, r in results.items()}, "max")
+    bench.figure("worst_error_mhz", error[1])
+    bench.figure("worst_depth_db", depth[1])
+    bench.figure("worst_gain_4ghz_db", gain[1])
+    bench.figure("worst_s11_db", s11[1])
+    bench.finish(began)
+
+
+if __name__ == "__main__":
+    bench.main(run)
