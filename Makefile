@@ -3,7 +3,7 @@ BENCH ?= notch
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all trim layout picture check test signoff pending sim crossed codes tables clean
+.PHONY: all trim layout model picture check test signoff pending sim crossed codes tables clean
 
 all: trim
 
@@ -12,6 +12,12 @@ trim:
 
 layout:
 	$(PYTHON) layout/strand_core.py
+
+model: build/model/strand_tap.osdi
+
+build/model/strand_tap.osdi: model/strand_tap.va
+	mkdir -p build/model
+	openvaf model/strand_tap.va -o $@
 
 picture: layout
 	$(PYTHON) layout/picture.py build/gds/strand_core.gds doc/strand_core_layout.png
@@ -23,7 +29,7 @@ check: test
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -32,7 +38,7 @@ signoff: layout
 pending:
 	@echo "signoff/pending, the open items:"; cat signoff/pending
 
-sim:
+sim: model
 	signoff sim signoff/strand.toml $(BENCH) --corner $(CORNER) --samples 0
 
 crossed: layout

@@ -18,6 +18,14 @@ def run():
                   f"4 GHz gain {result.notch['gain_ref_db']:.2f} dB, S11 {result.s11_db:.1f} dB")
         bench.say(f"  {target / 1e9:g} GHz passband: " +
                   ", ".join(f"{edge / 1e9:g} GHz {value:.2f} dB" for edge, value in result.edges_db.items()))
+    # record the trimmed codes and the file of each final sweep
+    with open(cond.folder / "trimmed.csv", "w") as handle:
+        handle.write("target_ghz,code0,code1,code2,sign,range,notch_ghz,depth_db,gain_4ghz_db,s11_db,response\n")
+        for target, result in results.items():
+            handle.write(f"{target / 1e9:g},{','.join(str(code) for code in result.codes)},{result.sign},"
+                         f"{result.range_bit},{result.notch['freq_hz'] / 1e9:.5f},{result.notch['depth_db']:.2f},"
+                         f"{result.notch['gain_ref_db']:.3f},{result.s11_db:.2f},{result.response_file}\n")
+
     depth = measure.worst({f"{t:g}": r.notch["depth_db"] for t, r in results.items()}, "min")
     error = measure.worst({f"{t:g}": abs(r.notch["freq_error_hz"]) / 1e6 for t, r in results.items()}, "max")
     gain = measure.worst({f"{t:g}": r.notch["gain_ref_db"] for t, r in results.items()}, "min")

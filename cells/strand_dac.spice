@@ -2,17 +2,19 @@
 
 .subckt strand_dac out rep iref b5 b4 b3 b2 b1 b0 vcc gnd scale=1
 
-* Mirror devices are cut from one 4.5u x 12u finger, 32 fingers per unit
+* Mirror devices are cut from one 9u x 6u finger, 32 fingers per unit
 * (80 uA at 100 uA iref), so even the 1/32 unit replica trickle has the same
-* finger as the main legs. The 12u length is what holds the output within 1%
-* from 1 V down to 0.35 V at -40 C, and 12 squares per unit keep the legs in
-* moderate inversion so 0.55 V is enough at 125 C with 1.5 x iref.
+* finger as the main legs. The tails of the low-range codes sit at 0.25 to
+* 0.37 V at ss, 3.0 V, 125 C, where a 4.5u x 12u finger of the same area
+* left saturation (4.3% low at 0.35 V, 15.6% at 0.25 V with 1.5 x iref). The
+* wider, shorter finger is 3% low at 0.25 V there, and its lower output
+* resistance costs 1.1% from 1 V down to 0.55 V at -40 C.
 *
 * Each leg is one multi-finger instance. The mismatch model scales its sigma
 * with the total w x l of the instance, whereas m= copies would share one draw.
 * as/ad/ps/pd are left at 0 so the PDK derives them from w and ng.
-.param wf = {4.5u*scale}
-.param lm = 12u
+.param wf = {9u*scale}
+.param lm = 6u
 
 * reference and trickle
 xref iref iref gnd gnd sg13_hv_nmos w={40*wf} l={lm} ng=40  $ 1.25 unit, sets unit = 0.8 x iref

@@ -2,7 +2,7 @@
 import sys
 import time
 
-from strand import measure, spice, trim
+from strand import measure, model, spice, trim
 
 TARGETS = (2.2e9, 2.4e9, 2.6e9, 5.0e9, 5.45e9, 5.9e9)
 
@@ -43,6 +43,6 @@ def main(body):
     """Run a bench body; any failure exits non-zero with its reason."""
     try:
         body()
-    except (spice.SimulationError, trim.TrimError, measure.MeasureError, ValueError) as error:
+    except (spice.SimulationError, trim.TrimError, measure.MeasureError, model.ModelError, ValueError) as error:
         say(f"bench failed: {error}")
         sys.exit(1)

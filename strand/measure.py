@@ -160,6 +160,40 @@ def _band_values(freqs, values, f_low, f_high):
 
 # Notch
 
+def _parabola_minimum(freqs, h, index):
+    """Frequency of the minimum of a parabola in dB through a sample and its two neighbours."""
+    # The magnitude is floored at 1e-30 so that an exact zero stays finite.
+    points = [index - 1, index, index + 1]
+    x0, x1, x2 = freqs[points]
+    y0, y1, y2 = 20.0 * np.log10(np.maximum(np.abs(h[points]), 1e-30))
+    denominator = (x1 - x0) * (y1 - y2) - (x1 - x2) * (y1 - y0)
+    if denominator == 0.0:
+        return float(x1)
+    numerator = (x1 - x0) ** 2 * (y1 - y2) - (x1 - x2) ** 2 * (y1 - y0)
+    return float(min(max(x1 - 0.5 * numerator / denominator, x0), x2))
+
+
+def deepest_notch(freqs, h, low_hz, high_hz, f_ref_hz=4e9):
+    """The deepest minimum of the response between two frequencies, or None where the lowest sample
+    there sits at an edge of the band, so that no notch lies inside it."""
+    freqs = _grid("frequency", freqs)
+    h = _finite_array("response", h, dtype=complex)
+    _same_length(("frequency", freqs), ("response", h))
+    _covers(freqs, low_hz, high_hz, "notch search band")
+    _covers(freqs, f_ref_hz, f_ref_hz, "reference frequency")
+    band = np.flatnonzero((freqs >= low_hz) & (freqs <= high_hz))
+    if band.size < 3:
+        raise MeasureError(f"only {band.size} samples in the notch search band")
+    lowest = int(np.argmin(np.abs(h[band])))
+    if lowest in (0, band.size - 1):
+        return None
+    gain_ref = abs(interpolate(freqs, h, f_ref_hz))
+    if gain_ref == 0.0:
+        raise MeasureError(f"zero response at the reference {f_ref_hz / 1e9:.4g} GHz")
+    return {"freq_hz": _parabola_minimum(freqs, h, band[lowest]),
+            "depth_db": _db(gain_ref / max(abs(h[band[lowest]]), 1e-30))}
+
+
 def notch(freqs, h, target_hz, f_ref_hz=4e9, span_hz=300e6):
     freqs = _grid("frequency", freqs)
     h = _finite_array("response", h, dtype=complex)
@@ -180,17 +214,7 @@ def notch(freqs, h, target_hz, f_ref_hz=4e9, span_hz=300e6):
             f"no notch between {low / 1e9:.4g} and {high / 1e9:.4g} GHz, "
             f"the minimum sits at the {edge} edge")
 
-    # Refine with a parabola in dB
-    # The magnitude is floored at 1e-30 so that an exact zero stays finite.
-    points = window[lowest - 1:lowest + 2]
-    x0, x1, x2 = freqs[points]
-    y0, y1, y2 = 20.0 * np.log10(np.maximum(np.abs(h[points]), 1e-30))
-    denominator = (x1 - x0) * (y1 - y2) - (x1 - x2) * (y1 - y0)
-    if denominator == 0.0:
-        freq_hz = x1
-    else:
-        numerator = (x1 - x0) ** 2 * (y1 - y2) - (x1 - x2) ** 2 * (y1 - y0)
-        freq_hz = min(max(x1 - 0.5 * numerator / denominator, x0), x2)
+    freq_hz = _parabola_minimum(freqs, h, window[lowest])
 
     # Measure depth at the target
     gain_ref = abs(interpolate(freqs, h, f_ref_hz))

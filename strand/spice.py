@@ -11,6 +11,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 LEAVES = ("strand_tap", "strand_core", "strand_dac", "strand_bias", "strand_sign")
 PARENTS = ("strand_coil", "strand")
 WIRED = ROOT / "benches" / "strand_core_wired.spice"
+MODEL = ROOT / "build" / "model" / "strand_tap.osdi"
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
                     r"singular matrix|unable to open|no such command|undefined parameter|"
                     r"could not find a valid modelname|unknown subckt")
@@ -34,6 +35,8 @@ class Condition:
     header: Path
     netlist: Path
     folder: Path
+    top: str = "strand"
+    includes: tuple = ()
 
     def __str__(self):
         sample = f", sample {self.seed}" if self.seed else ""
@@ -88,6 +91,8 @@ def local_condition(folder, corner="tt", process="tt", vdd=3.3, temp=27.0, part=
 def write_spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi {path}" for path in sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))]
+    if MODEL.exists():
+        lines.append(f"osdi {MODEL}")
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
@@ -115,6 +120,7 @@ def circuit(cond, source=AC_SOURCE, extra="", load_ff=50.0, wired=False):
     parents = "\n".join(f'.include "{ROOT / "cells" / (name + ".spice")}"' for name in PARENTS)
     if wired:
         parents += f'\n.include "{WIRED}"\n{wired_top()}'
+    parents += "".join(f'\n.include "{path}"' for path in cond.includes)
     pins = [f"c{tap}_{bit}" for tap in (0, 2, 1) for bit in range(BITS - 1, -1, -1)] + ["s1", "range"]
     sources = "\n".join(f"v{pin} {pin} 0 dc 0" for pin in pins)
     return f"""* strand bench
@@ -145,7 +151,7 @@ vport2 port2 outn dc 0 ac 0
 cloadp outp 0 {load_ff}f
 cloadn outn 0 {load_ff}f
 {extra}
-xdut vcc 0 inp inn outp outn {' '.join(pins[:-2])} s1 range ibias {'strand_wired' if wired else 'strand'}
+xdut vcc 0 inp inn outp outn {' '.join(pins[:-2])} s1 range ibias {'strand_wired' if wired else cond.top}
 """
 
 

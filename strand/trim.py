@@ -36,6 +36,7 @@ class Trim:
     s11_db: float
     steps: int
     edges_db: dict
+    response_file: str = ""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -61,6 +62,7 @@ class _Search:
     step: int = 0
     notch: dict = None
     response: tuple = None
+    label: str = ""
 
     def window_points(self):
         return {(tap, code): _point(_alone(tap, code), self.sign if tap == 1 else 0, self.range_bit)
@@ -328,9 +330,9 @@ def trims(cond, targets, name="trim", log=print):
         checked = responses(cond, settings, f"{name}_check{step}")
 
         missed = []
-        for search, (frequencies, gain, gamma) in zip(pending, checked.values()):
+        for search, (label, (frequencies, gain, gamma)) in zip(pending, checked.items()):
             target_hz = search.target_hz
-            search.step, search.response = step, (frequencies, gain, gamma)
+            search.step, search.response, search.label = step, (frequencies, gain, gamma), label
             search.notch = measure.notch(frequencies, gain, target_hz)
             log(f"  {target_hz / 1e9:g} GHz step {step}: codes {search.codes} sign {search.sign}, notch "
                 f"{search.notch['freq_hz'] / 1e9:.4f} GHz, depth {search.notch['depth_db']:.1f} dB")
@@ -355,7 +357,7 @@ def trims(cond, targets, name="trim", log=print):
         s11 = measure.worst_s11_db(frequencies, gamma)
         edges = {edge: 20 * math.log10(abs(measure.interpolate(frequencies, gain, edge))) for edge in BAND_EDGES_HZ}
         results[target_hz] = Trim(target_hz, search.codes, search.sign, search.range_bit, search.notch, s11,
-                                  search.step, edges)
+                                  search.step, edges, f"{search.label}.txt")
     return results
 
 
@@ -410,7 +412,7 @@ def _refine(cond, searches, name, log):
                                for label, search in moved.items()}, f"{name}_refined")
     for label, search in moved.items():
         search.codes = best[search.target_hz][0]
-        search.response = checked[label]
+        search.response, search.label = checked[label], label
         search.notch = measure.notch(search.response[0], search.response[1], search.target_hz)
         search.step += 1
         log(f"  {search.target_hz / 1e9:g} GHz refined: codes {search.codes}, notch "

@@ -1,0 +1,97 @@
+* Strand taps without their lines
+* The filter of cells/strand.spice with the coils, DC blocks and terminations
+* taken out, for the model bench's block runs. Each line node is reached at
+* AC through the a* pins and fed its DC through a 1 mH choke from a copy of
+* the lines' DC path, so the taps sit at the operating point of the filter.
+* The vf* sources in the feeds step the gate DC and carry the drain currents.
+* Blocks and decoupling must stay those of cells/strand.spice.
+.subckt strand_taps vcc gnd
++ agp0 agn0 agp1 agn1 agp2 agn2 adp0 adn0 adp1 adn1 adp2 adn2
++ c0_5 c0_4 c0_3 c0_2 c0_1 c0_0
++ c2_5 c2_4 c2_3 c2_2 c2_1 c2_0
++ c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
++ s1 range ibias
+
+* AC couplings, 1 F
+cagp0 agp0 gp0 1
+cagn0 agn0 gn0 1
+cagp1 agp1 gp1 1
+cagn1 agn1 gn1 1
+cagp2 agp2 gp2 1
+cagn2 agn2 gn2 1
+cadp0 adp0 dp0 1
+cadn0 adn0 dn0 1
+cadp1 adp1 dp1 1
+cadn1 adn1 dn1 1
+cadp2 adp2 dp2 1
+cadn2 adn2 dn2 1
+
+* gate line DC path, coil loss of 1.571 ohm a half section
+xrgtp fgtp vgl gnd rppd w=10u l=1.65u
+xrgtn fgtn vgl gnd rppd w=10u l=1.65u
+rfgp2 fgtp fgp2 1.571
+rfgp1 fgp2 fgp1 3.142
+rfgp0 fgp1 fgp0 3.142
+rfgn2 fgtn fgn2 1.571
+rfgn1 fgn2 fgn1 3.142
+rfgn0 fgn1 fgn0 3.142
+vfgp0 fgp0 hgp0 dc 0
+lfgp0 hgp0 gp0 1m
+vfgn0 fgn0 hgn0 dc 0
+lfgn0 hgn0 gn0 1m
+vfgp1 fgp1 hgp1 dc 0
+lfgp1 hgp1 gp1 1m
+vfgn1 fgn1 hgn1 dc 0
+lfgn1 hgn1 gn1 1m
+vfgp2 fgp2 hgp2 dc 0
+lfgp2 hgp2 gp2 1m
+vfgn2 fgn2 hgn2 dc 0
+lfgn2 hgn2 gn2 1m
+
+* drain line DC path, load across the output end
+xrdtp fdtp vcc gnd rppd w=10u l=1.65u
+xrdtn fdtn vcc gnd rppd w=10u l=1.65u
+rfdp2 fdtp fdp2 1.571
+rfdp1 fdp2 fdp1 3.142
+rfdp0 fdp1 fdp0 3.142
+rfoutp fdp0 foutp 1.571
+rfdn2 fdtn fdn2 1.571
+rfdn1 fdn2 fdn1 3.142
+rfdn0 fdn1 fdn0 3.142
+rfoutn fdn0 foutn 1.571
+rfload foutp foutn 100
+vfdp0 fdp0 hdp0 dc 0
+lfdp0 hdp0 dp0 1m
+vfdn0 fdn0 hdn0 dc 0
+lfdn0 hdn0 dn0 1m
+vfdp1 fdp1 hdp1 dc 0
+lfdp1 hdp1 dp1 1m
+vfdn1 fdn1 hdn1 dc 0
+lfdn1 hdn1 dn1 1m
+vfdp2 fdp2 hdp2 dc 0
+lfdp2 hdp2 dp2 1m
+vfdn2 fdn2 hdn2 dc 0
+lfdn2 hdn2 dn2 1m
+
+* core
+xcore gp0 gn0 gp1 gn1 gp2 gn2 dp0 dn0 dp1 dn1 dp2 dn2
++ vsh vsl qa1 qb1 tail0 tail1 tail2 vcx vef gnd strand_core
+
+* weight DACs
+xdac0 tail0 vrep iref0 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 vcc gnd strand_dac scale=1
+xdac1 tail1 vrep iref1 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 vcc gnd strand_dac scale=1.5
+xdac2 tail2 vrep iref2 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 vcc gnd strand_dac scale=1
+
+* centre sign
+xsign qa1 qb1 vsh vsl s1 vcc gnd strand_sign
+
+* bias
+xbias ibias range vcx vef vrep vsh vsl vgl iref0 iref1 iref2 vcc gnd strand_bias
+
+* decoupling
+xcdvgl vgl gnd cap_cmim w=82u l=82u
+xcdvsh vsh gnd cap_cmim w=100u l=100u
+xcdvsl vsl gnd cap_cmim w=100u l=100u
+xcdvcx vcx gnd cap_cmim w=82u l=82u
+xcdvcc vcc gnd cap_cmim w=82u l=82u
+.ends strand_taps

@@ -1,0 +1,89 @@
+// Strand tap model
+`include "constants.vams"
+`include "disciplines.vams"
+
+module strand_tap(gp, gn, dp, dn, b5, b4, b3, b2, b1, b0, s, range, vcc, gnd);
+    inout gp, gn, dp, dn, b5, b4, b3, b2, b1, b0, s, range, vcc, gnd;
+    electrical gp, gn, dp, dn, b5, b4, b3, b2, b1, b0, s, range, vcc, gnd;
+    electrical delayed;
+
+    // DAC law
+    parameter real trickle = 0.5 from [0:inf);
+    parameter integer steered = 0 from [0:1];
+
+    // gain at full code and its degeneration knee, low and high range
+    parameter real gain_low = 0.05 from (0:inf);
+    parameter real knee_low = 50 from (0:inf);
+    parameter real gain_high = 0.05 from (0:inf);
+    parameter real knee_high = 50 from (0:inf);
+
+    // delay network, tau = fixed + first / x + second / x^2
+    parameter real pole_low_fixed = 4p;
+    parameter real pole_low_first = 0;
+    parameter real pole_low_second = 0;
+    parameter real zero_low_fixed = 2p;
+    parameter real zero_low_first = 0;
+    parameter real zero_low_second = 0;
+    parameter real pole_high_fixed = 4p;
+    parameter real pole_high_first = 0;
+    parameter real pole_high_second = 0;
+    parameter real zero_high_fixed = 2p;
+    parameter real zero_high_first = 0;
+    parameter real zero_high_second = 0;
+    parameter real delay_floor = 1.5 from (0:inf);
+
+    // compression, output current limit at full code
+    parameter real limit_low = 5m from (0:inf);
+    parameter real limit_high = 5m from (0:inf);
+
+    // port admittances, y = s c + s^2 k, output capacitance linear in x
+    parameter real cin = 20f from [0:inf);
+    parameter real kin = 0;
+    parameter real cout_full = 80f from [0:inf);
+    parameter real cout_slope = 0;
+    parameter real kout = 0;
+
+    real code, full, x, xd, high, polarity;
+    real gain, knee, limit, tau_pole, tau_zero, g, i_max, cout, vin, vd;
+
+    analog begin
+        // code from the pins, by the designed binary weights
+        code = 32 * (V(b5, gnd) > V(vcc, gnd) / 2) + 16 * (V(b4, gnd) > V(vcc, gnd) / 2)
+             + 8 * (V(b3, gnd) > V(vcc, gnd) / 2) + 4 * (V(b2, gnd) > V(vcc, gnd) / 2)
+             + 2 * (V(b1, gnd) > V(vcc, gnd) / 2) + (V(b0, gnd) > V(vcc, gnd) / 2);
+        full = 63 + trickle;
+        x = code + trickle;
+        xd = max(x, delay_floor);
+        high = V(range, gnd) > V(vcc, gnd) / 2;
+        polarity = (steered && V(s, gnd) > V(vcc, gnd) / 2) ? -1 : 1;
+
+        // range selects the calibrated law
+        gain = high ? gain_high : gain_low;
+        knee = high ? knee_high : knee_low;
+        limit = high ? limit_high : limit_low;
+        tau_pole = high ? pole_high_fixed + pole_high_first / xd + pole_high_second / (xd * xd)
+                        : pole_low_fixed + pole_low_first / xd + pole_low_second / (xd * xd);
+        tau_zero = high ? zero_high_fixed + zero_high_first / xd + zero_high_second / (xd * xd)
+                        : zero_low_fixed + zero_low_first / xd + zero_low_second / (xd * xd);
+
+        // degenerated pair: g = gain x (full + knee) / (full (x + knee))
+        g = gain * x * (full + knee) / (full * (x + knee));
+        i_max = limit * x / full;
+        cout = cout_full + cout_slope * (full - x) / full;
+
+        // delay, (1 - s tau_zero) / (1 + s tau_pole)
+        vin = V(gp, gn);
+        I(delayed) <+ V(delayed) + tau_pole * ddt(V(delayed)) - vin + tau_zero * ddt(vin);
+        vd = V(delayed);
+
+        // steered output current, tanh compression
+        I(dp, gnd) <+ -0.5 * polarity * i_max * tanh(g * vd / i_max);
+        I(dn, gnd) <+ 0.5 * polarity * i_max * tanh(g * vd / i_max);
+
+        // port admittances
+        I(gp, gnd) <+ ddt(cin * V(gp, gnd) + kin * ddt(V(gp, gnd)));
+        I(gn, gnd) <+ ddt(cin * V(gn, gnd) + kin * ddt(V(gn, gnd)));
+        I(dp, gnd) <+ ddt(cout * V(dp, gnd) + kout * ddt(V(dp, gnd)));
+        I(dn, gnd) <+ ddt(cout * V(dn, gnd) + kout * ddt(V(dn, gnd)));
+    end
+endmodule
