@@ -8,6 +8,7 @@ import pytest
 
 from strand.measure import (
     MeasureError,
+    deepest_notch,
     interpolate,
     kick_decay_db,
     mu_factor,
@@ -202,6 +203,74 @@ def test_notch_non_finite_fails():
     response[100] = complex("nan")
     with pytest.raises(MeasureError, match="NaN"):
         notch(NOTCH_GRID, response, F_NOTCH)
+
+
+# Deepest notch
+
+# Place 4 GHz on the 30 MHz grid and 2.4 GHz a third of a step above a sample
+COARSE_STEP = 30e6
+COARSE_GRID = np.arange(1.0e9, 6.01e9, COARSE_STEP)
+
+
+def shallow_dip(freqs, dip_hz, depth=0.3, width=100e6):
+    offset = np.asarray(freqs) - dip_hz
+    return (offset + 1j * depth * width) / (offset + 1j * width)
+
+
+@pytest.mark.parametrize("dip_hz", [1.8e9, 3.0e9])
+def test_deepest_notch_passes_shallow_dip(dip_hz):
+    response = three_tap(COARSE_GRID) * shallow_dip(COARSE_GRID, dip_hz)
+    result = deepest_notch(COARSE_GRID, response, 1.2e9, 3.6e9)
+    assert abs(result["freq_hz"] - F_NOTCH) < 0.25 * COARSE_STEP
+
+    # Take the depth from the nearest sample, 2.41 GHz, against 4 GHz
+    nearest = abs(three_tap(2.41e9) * shallow_dip(2.41e9, dip_hz))
+    depth_db = 20.0 * math.log10(abs(three_tap(4e9) * shallow_dip(4e9, dip_hz)) / nearest)
+    assert result["depth_db"] == pytest.approx(depth_db, abs=1e-6)
+
+
+@pytest.mark.parametrize("dip_hz", [1.8e9, 3.0e9])
+def test_deepest_notch_refines_between_samples(dip_hz):
+    dense = np.arange(2.3e9, 2.6e9, 1e3)
+    true_min = dense[np.argmin(np.abs(three_tap(dense, a2=1.05) * shallow_dip(dense, dip_hz)))]
+    response = three_tap(COARSE_GRID, a2=1.05) * shallow_dip(COARSE_GRID, dip_hz)
+    result = deepest_notch(COARSE_GRID, response, 1.2e9, 3.6e9)
+    assert abs(result["freq_hz"] - true_min) < 0.05 * COARSE_STEP
+
+
+@pytest.mark.parametrize("low, high", [(2.6e9, 3.0e9), (1.6e9, 2.2e9)])
+def test_deepest_notch_at_band_edge_is_none(low, high):
+    assert deepest_notch(COARSE_GRID, three_tap(COARSE_GRID), low, high) is None
+
+
+def test_deepest_notch_agrees_with_notch():
+    response = three_tap(NOTCH_GRID, f_notch=2.5e9)
+    found = notch(NOTCH_GRID, response, F_NOTCH)
+    deepest = deepest_notch(NOTCH_GRID, response, F_NOTCH - 300e6, F_NOTCH + 300e6)
+    assert deepest["freq_hz"] == found["freq_hz"]
+
+
+@pytest.mark.parametrize("low, high, reference", [
+    (0.9e9, 3.6e9, 4e9),
+    (1.2e9, 6.1e9, 4e9),
+    (1.2e9, 3.6e9, 6.5e9),
+])
+def test_deepest_notch_outside_data_fails(low, high, reference):
+    with pytest.raises(MeasureError, match="outside the data"):
+        deepest_notch(COARSE_GRID, three_tap(COARSE_GRID), low, high, reference)
+
+
+def test_deepest_notch_garbled_response_fails():
+    response = three_tap(COARSE_GRID)
+    response[40] = complex("nan")
+    with pytest.raises(MeasureError, match="NaN"):
+        deepest_notch(COARSE_GRID, response, 1.2e9, 3.6e9)
+    with pytest.raises(MeasureError, match="length mismatch"):
+        deepest_notch(COARSE_GRID, three_tap(COARSE_GRID)[:-1], 1.2e9, 3.6e9)
+    with pytest.raises(MeasureError, match="not numeric"):
+        deepest_notch(COARSE_GRID, ["garbled"] * COARSE_GRID.size, 1.2e9, 3.6e9)
+    with pytest.raises(MeasureError, match="samples in the notch search band"):
+        deepest_notch(COARSE_GRID, three_tap(COARSE_GRID), 2.4e9, 2.45e9)
 
 
 # Input match

@@ -1,0 +1,303 @@
+"""Strand model checks."""
+
+import math
+import re
+
+import numpy as np
+import pytest
+
+from strand import model
+from strand.model import CALIBRATION, FULL, HELD, RANGES, TAPS, Law, ModelError, x_of
+
+AC_GRID = np.linspace(*model.AC_SWEEP[1:], model.AC_SWEEP[0])
+DC_GRID = np.linspace(-model.DC_SPAN, model.DC_SPAN, 21)
+LOW = CALIBRATION[1]
+
+TEXT_REASON = "model fits pass numpy's ValueError or TypeError through for non-numeric input, not ModelError"
+MISSING_REASON = "fit_knee, fit_delay and cards raise KeyError for a missing code or law, not ModelError"
+
+
+def near(value, rel=1e-9):
+    # Compare relative only, because the default absolute 1e-12 of approx would pass any ps or fF value
+    return pytest.approx(value, rel=rel, abs=0)
+
+
+# Tail current
+
+@pytest.mark.parametrize("code, x", [(0, 0.5), (3, 3.5), (16, 16.5), (63, 63.5)])
+def test_x_of_adds_trickle(code, x):
+    assert x_of(code) == x
+
+
+# Calibration settings
+
+def test_calibration_settings_cover_every_tap_code_and_range():
+    settings = model.calibration_settings()
+    assert len(settings) == len(RANGES) * len(TAPS) * len(CALIBRATION)
+    assert len({label for label, *_ in settings}) == len(settings)
+    assert {(range_bit, tap, codes[tap]) for _, codes, range_bit, tap, _ in settings} == {
+        (range_bit, tap, code) for range_bit in RANGES for tap in TAPS for code in CALIBRATION}
+
+    # Check the held taps, the labels and the swept runs
+    for label, codes, range_bit, tap, swept in settings:
+        assert label == f"r{range_bit}t{tap}c{codes[tap]}"
+        assert [code for index, code in enumerate(codes) if index != tap] == [HELD, HELD]
+        assert swept == (codes[tap] == FULL)
+
+
+# Pole-zero fit
+
+G0 = 43.7e-3
+TAU_POLE = 4.2e-12
+TAU_ZERO = 2.5e-12
+
+
+def pole_zero(frequencies, gain=G0, pole=TAU_POLE, zero=TAU_ZERO):
+    s = 2j * np.pi * np.asarray(frequencies)
+    return gain * (1 - s * zero) / (1 + s * pole)
+
+
+@pytest.mark.parametrize("pole, zero", [(TAU_POLE, TAU_ZERO), (TAU_ZERO, TAU_POLE)])
+def test_fit_pole_zero_recovers_known_terms(pole, zero):
+    gain, fitted_pole, fitted_zero = model.fit_pole_zero(AC_GRID, pole_zero(AC_GRID, pole=pole, zero=zero))
+    assert gain == near(G0, 1e-3)
+    assert fitted_pole == near(pole, 1e-3)
+    assert fitted_zero == near(zero, 1e-3)
+
+
+def nan_at(values, index):
+    values = np.array(values)
+    values[index] = np.nan
+    return values
+
+
+@pytest.mark.parametrize("frequencies, values", [
+    (AC_GRID, -pole_zero(AC_GRID)),
+    (AC_GRID, nan_at(pole_zero(AC_GRID), 4)),
+    (nan_at(AC_GRID, 4), pole_zero(AC_GRID)),
+    (AC_GRID, pole_zero(AC_GRID)[:-1]),
+    (AC_GRID[:2], pole_zero(AC_GRID[:2])),
+    ([], []),
+    (None, None),
+])
+def test_fit_pole_zero_rejects_bad_input(frequencies, values):
+    with pytest.raises(ModelError):
+        model.fit_pole_zero(frequencies, values)
+
+
+# Degeneration knee
+
+def degenerated(gain, knee):
+    full = x_of(FULL)
+    return {code: gain * x_of(code) * (full + knee) / (full * (x_of(code) + knee))
+            for code in CALIBRATION}
+
+
+@pytest.mark.parametrize("knee", [2.0, 12.0, 150.0])
+def test_fit_knee_recovers_known_knee(knee):
+    assert model.fit_knee(degenerated(0.05, knee)) == near(knee)
+
+
+def test_fit_knee_rejects_gain_rising_faster_than_current():
+    with pytest.raises(ModelError, match="fit no degenerated pair"):
+        model.fit_knee({code: 1e-4 * x_of(code) ** 1.5 for code in CALIBRATION})
+
+
+def test_fit_knee_rejects_gain_falling_with_code():
+    gains = degenerated(0.05, 12.0)
+    gains[FULL], gains[LOW] = gains[LOW], gains[FULL]
+    with pytest.raises(ModelError, match="fit no degenerated pair"):
+        model.fit_knee(gains)
+
+
+@pytest.mark.parametrize("gains", [
+    degenerated(0.05, 12.0) | {LOW: math.nan},
+    pytest.param({code: -gain for code, gain in degenerated(0.05, 12.0).items()},
+                 marks=pytest.mark.xfail(strict=True, reason="fit_knee returns a knee for negative gains")),
+    pytest.param({FULL: 0.05, 3: 0.01}, marks=pytest.mark.xfail(strict=True, reason=MISSING_REASON)),
+])
+def test_fit_knee_rejects_bad_gains(gains):
+    with pytest.raises(ModelError):
+        model.fit_knee(gains)
+
+
+# Delay law
+
+FIXED, FIRST, SECOND = 4.2e-12, 21.0e-12, -6.5e-12
+
+
+def delays(fixed=FIXED, first=FIRST, second=SECOND):
+    # Give the codes in rising order, the reverse of CALIBRATION
+    return {code: fixed + first / x_of(code) + second / x_of(code) ** 2 for code in sorted(CALIBRATION)}
+
+
+def test_fit_delay_passes_through_known_law():
+    assert model.fit_delay(delays()) == near((FIXED, FIRST, SECOND))
+
+    # Exchange the terms so that a mix-up shows
+    assert model.fit_delay(delays(SECOND, FIXED, FIRST)) == near((SECOND, FIXED, FIRST))
+
+
+@pytest.mark.parametrize("values", [
+    pytest.param(delays() | {LOW: math.nan},
+                 marks=pytest.mark.xfail(strict=True, reason="fit_delay returns NaN terms for a NaN delay")),
+    pytest.param({FULL: FIXED, LOW: FIXED}, marks=pytest.mark.xfail(strict=True, reason=MISSING_REASON)),
+])
+def test_fit_delay_rejects_bad_delays(values):
+    with pytest.raises(ModelError):
+        model.fit_delay(values)
+
+
+# Compression limit
+
+SLOPE = 43.7e-3
+OFFSET = 0.3e-3
+
+
+def compressed(scale, volts=DC_GRID, slope=SLOPE):
+    return slope * scale * np.tanh(volts / scale) + OFFSET
+
+
+@pytest.mark.parametrize("volts", [DC_GRID, DC_GRID[4:]])
+@pytest.mark.parametrize("scale", [0.02, 0.035, 0.06])
+def test_fit_limit_recovers_slope_and_scale(scale, volts):
+    slope, fitted = model.fit_limit(volts, compressed(scale, volts))
+    assert slope == near(SLOPE, 1e-3)
+    assert fitted == near(scale, 1e-3)
+
+
+@pytest.mark.parametrize("volts, amps, message", [
+    (DC_GRID, SLOPE * 0.035 * np.sinh(DC_GRID / 0.035), "no compression"),
+    (DC_GRID, SLOPE * DC_GRID + OFFSET, "no compression"),
+    (DC_GRID, 1e-3 * np.sign(DC_GRID), "limited over the whole sweep"),
+    (DC_GRID + 0.11, compressed(0.035), "through zero"),
+    (DC_GRID - 0.11, compressed(0.035), "through zero"),
+    (DC_GRID[::-1], compressed(0.035), "rising sweep"),
+    (DC_GRID, compressed(0.035, slope=-SLOPE), "falls with its input"),
+    (DC_GRID, nan_at(compressed(0.035), 7), "finite points"),
+    (DC_GRID, compressed(0.035)[:-1], "equal length"),
+    (DC_GRID[8:12], compressed(0.035, DC_GRID[8:12]), "five or more"),
+])
+def test_fit_limit_rejects_bad_transfer(volts, amps, message):
+    with pytest.raises(ModelError, match=message):
+        model.fit_limit(volts, amps)
+
+
+# Port admittance
+
+CAPACITANCE = 23.4e-15
+SQUARE = 3.1e-26
+
+
+@pytest.mark.parametrize("square", [SQUARE, -SQUARE])
+def test_fit_admittance_recovers_known_terms(square):
+    s = 2j * np.pi * AC_GRID
+    capacitance, fitted = model.fit_admittance(AC_GRID, s * CAPACITANCE + s ** 2 * square)
+    assert capacitance == near(CAPACITANCE)
+    assert fitted == near(square)
+
+
+@pytest.mark.parametrize("frequencies, values", [
+    (AC_GRID, nan_at(2j * np.pi * AC_GRID * CAPACITANCE, 3)),
+    (AC_GRID, 2j * np.pi * AC_GRID[1:] * CAPACITANCE),
+    (AC_GRID[:1], 2j * np.pi * AC_GRID[:1] * CAPACITANCE),
+    (None, None),
+])
+def test_fit_admittance_rejects_bad_input(frequencies, values):
+    with pytest.raises(ModelError):
+        model.fit_admittance(frequencies, values)
+
+
+# Non-numeric input
+
+@pytest.mark.xfail(strict=True, reason=TEXT_REASON)
+@pytest.mark.parametrize("fit, volts_or_frequencies, values", [
+    (model.fit_pole_zero, AC_GRID, ["garbled"] * AC_GRID.size),
+    (model.fit_admittance, AC_GRID, ["garbled"] * AC_GRID.size),
+    (model.fit_limit, DC_GRID, ["garbled"] * DC_GRID.size),
+])
+def test_fits_reject_text(fit, volts_or_frequencies, values):
+    with pytest.raises(ModelError):
+        fit(volts_or_frequencies, values)
+
+
+# Model cards
+
+def tap_law(tap, range_bit):
+    # Make every term differ between taps and ranges so that a swap shows
+    offset = tap + 3 * range_bit
+    return Law(gain=degenerated(0.040 + 0.002 * offset, 8.0 + offset),
+               pole=delays(4e-12 + 0.1e-12 * offset, 20e-12, -5e-12),
+               zero=delays(2e-12, 10e-12 + 1e-12 * offset, 1e-12),
+               limit=5e-3 + 0.2e-3 * offset)
+
+
+def tap_admittances(tap, range_bit, code):
+    return (20e-15 + 1e-15 * tap + 7e-15 * range_bit, (1 + tap + 5 * range_bit) * 1e-27,
+            80e-15 + 0.2e-15 * (FULL - code) + 2e-15 * tap + 9e-15 * range_bit, (2 + tap + 5 * range_bit) * 1e-27)
+
+
+LAWS = {(tap, range_bit): tap_law(tap, range_bit) for tap in TAPS for range_bit in RANGES}
+ADMITTANCES = {(tap, range_bit, code): tap_admittances(tap, range_bit, code)
+               for tap in TAPS for range_bit in RANGES for code in CALIBRATION}
+
+
+def parse_cards(text):
+    cards = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\.model (\S+) (\S+) (.*)", line)
+        assert match, line
+        values = dict(pair.split("=") for pair in match.group(3).split())
+        cards[match.group(1)] = (match.group(2), {key: float(value) for key, value in values.items()})
+    return cards
+
+
+def test_cards_carry_given_laws_and_admittances():
+    text = model.cards(LAWS, ADMITTANCES)
+    assert text.endswith("\n")
+    cards = parse_cards(text)
+    assert list(cards) == ["strand_tap0", "strand_tap1", "strand_tap2"]
+
+    for tap in TAPS:
+        kind, values = cards[f"strand_tap{tap}"]
+        assert kind == "strand_tap"
+        assert values["steered"] == (1 if tap == 1 else 0)
+        assert values["trickle"] == model.TRICKLE
+
+        # Check the law of each range
+        for range_bit, word in zip(RANGES, ("low", "high")):
+            offset = tap + 3 * range_bit
+            assert values[f"gain_{word}"] == near(0.040 + 0.002 * offset, 1e-5)
+            assert values[f"knee_{word}"] == near(8.0 + offset, 1e-5)
+            assert values[f"limit_{word}"] == near(5e-3 + 0.2e-3 * offset, 1e-5)
+            assert values[f"pole_{word}_fixed"] == near(4e-12 + 0.1e-12 * offset, 1e-5)
+            assert values[f"pole_{word}_first"] == near(20e-12, 1e-5)
+            assert values[f"pole_{word}_second"] == near(-5e-12, 1e-5)
+            assert values[f"zero_{word}_fixed"] == near(2e-12, 1e-5)
+            assert values[f"zero_{word}_first"] == near(10e-12 + 1e-12 * offset, 1e-5)
+            assert values[f"zero_{word}_second"] == near(1e-12, 1e-5)
+
+        # Check the low-range admittances, the output capacitance linear in x
+        cin, kin, cout_full, kout = tap_admittances(tap, 0, FULL)
+        assert values["cin"] == near(cin, 1e-5)
+        assert values["kin"] == near(kin, 1e-5)
+        assert values["cout_full"] == near(cout_full, 1e-5)
+        assert values["kout"] == near(kout, 1e-5)
+        full, low = x_of(FULL), x_of(LOW)
+        cout_low = values["cout_full"] + values["cout_slope"] * (full - low) / full
+        assert cout_low == near(tap_admittances(tap, 0, LOW)[2], 1e-5)
+
+
+@pytest.mark.xfail(strict=True, reason=MISSING_REASON)
+def test_cards_without_a_law_fail():
+    laws = {key: law for key, law in LAWS.items() if key != (2, 1)}
+    with pytest.raises(ModelError):
+        model.cards(laws, ADMITTANCES)
+
+
+@pytest.mark.xfail(strict=True, reason="cards writes limit=nan for a law whose compression was never fitted")
+def test_cards_without_a_limit_fail():
+    laws = dict(LAWS)
+    laws[1, 0] = Law(LAWS[1, 0].gain, LAWS[1, 0].pole, LAWS[1, 0].zero, math.nan)
+    with pytest.raises(ModelError):
+        model.cards(laws, ADMITTANCES)
