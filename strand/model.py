@@ -41,9 +41,27 @@ def x_of(code):
     return code + TRICKLE
 
 
+def _array(values, kind, what):
+    try:
+        return np.asarray(values, kind)
+    except (TypeError, ValueError):
+        raise ModelError(f"{what} was given values that are not numbers") from None
+
+
+def _calibrated(values, what):
+    """The values at the calibration codes, finite, or an error that names the missing code."""
+    missing = [code for code in CALIBRATION if code not in values]
+    if missing:
+        raise ModelError(f"{what} has no value at code {missing[0]}")
+    found = {code: float(values[code]) for code in CALIBRATION}
+    if not all(math.isfinite(value) for value in found.values()):
+        raise ModelError(f"{what} has a value that is not finite")
+    return found
+
+
 def _spectrum(frequencies, values, least, what):
-    frequencies = np.asarray(frequencies, float)
-    values = np.asarray(values, complex)
+    frequencies = _array(frequencies, float, what)
+    values = _array(values, complex, what)
     if frequencies.ndim != 1 or frequencies.shape != values.shape or len(frequencies) < least:
         raise ModelError(f"{what} needs {least} or more points of equal length")
     if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(values))):
@@ -68,6 +86,9 @@ def fit_pole_zero(frequencies, values):
 
 def fit_knee(gains):
     """The knee k of g = gain x (full + k) / (full (x + k)), from the full code and one lower code."""
+    gains = _calibrated(gains, "the gain law")
+    if min(gains.values()) <= 0:
+        raise ModelError("the gain law has a gain that is not positive")
     full, low = x_of(FULL), x_of(CALIBRATION[1])
     ratio = gains[FULL] / gains[CALIBRATION[1]] * low / full
     if not low / full < ratio < 1:
@@ -78,6 +99,7 @@ def fit_knee(gains):
 
 def fit_delay(values):
     """fixed, first and second of tau = fixed + first / x + second / x^2 through the calibration codes."""
+    values = _calibrated(values, "the delay law")
     matrix = np.array([[1, 1 / x_of(code), 1 / x_of(code) ** 2] for code in CALIBRATION])
     return tuple(np.linalg.solve(matrix, [values[code] for code in CALIBRATION]))
 
@@ -88,8 +110,8 @@ def fit_limit(volts, amps):
     The DC slope differs from the RF gain by the devices' self-heating, so the model keeps only the
     scale u from this fit and takes its slope from the AC runs.
     """
-    volts, amps = np.asarray(volts, float), np.asarray(amps, float)
-    if volts.shape != amps.shape or len(volts) < 5 or not (np.all(np.isfinite(volts)) and np.all(np.isfinite(amps))):
+    volts, amps = _array(volts, float, "a compression fit"), _array(amps, float, "a compression fit")
+    if volts.ndim != 1 or volts.shape != amps.shape or len(volts) < 5 or not (np.all(np.isfinite(volts)) and np.all(np.isfinite(amps))):
         raise ModelError("a compression fit needs five or more finite points of equal length")
     if not np.all(np.diff(volts) > 0) or volts[0] >= 0 or volts[-1] <= 0:
         raise ModelError("a compression fit needs a rising sweep through zero")
@@ -175,7 +197,7 @@ def block_lines(cond, settings):
 
 
 def calibration_settings():
-    """Each tap at each calibration code with the other taps held at HELD, the centre tap in both ranges."""
+    """Each tap at each calibration code with the other taps held at HELD, in both ranges."""
     settings = []
     for range_bit in RANGES:
         for tap in TAPS:
@@ -224,7 +246,11 @@ def cards(laws, admittances):
     for tap in TAPS:
         values = {"steered": 1 if tap == 1 else 0, "trickle": TRICKLE}
         for range_bit, word in zip(RANGES, ("low", "high")):
-            law = laws[tap, range_bit]
+            law = laws.get((tap, range_bit))
+            if law is None:
+                raise ModelError(f"tap {tap} has no law in range {range_bit}")
+            if not (math.isfinite(law.limit) and law.limit > 0):
+                raise ModelError(f"tap {tap} in range {range_bit} has no compression limit")
             values[f"gain_{word}"] = law.gain[FULL]
             values[f"knee_{word}"] = fit_knee(law.gain)
             values[f"limit_{word}"] = law.limit
@@ -235,6 +261,9 @@ def cards(laws, admittances):
                 values[f"{kind}_{word}_second"] = second
 
         # admittances of the low range, the output capacitance linear in x
+        for code in (FULL, CALIBRATION[1]):
+            if (tap, 0, code) not in admittances:
+                raise ModelError(f"tap {tap} has no admittances at code {code}")
         cin, kin, cout_full, kout = admittances[tap, 0, FULL]
         cout_low = admittances[tap, 0, CALIBRATION[1]][2]
         values.update(cin=cin, kin=kin, cout_full=cout_full, kout=kout,

@@ -13,9 +13,6 @@ AC_GRID = np.linspace(*model.AC_SWEEP[1:], model.AC_SWEEP[0])
 DC_GRID = np.linspace(-model.DC_SPAN, model.DC_SPAN, 21)
 LOW = CALIBRATION[1]
 
-TEXT_REASON = "model fits pass numpy's ValueError or TypeError through for non-numeric input, not ModelError"
-MISSING_REASON = "fit_knee, fit_delay and cards raise KeyError for a missing code or law, not ModelError"
-
 
 def near(value, rel=1e-9):
     # Compare relative only, because the default absolute 1e-12 of approx would pass any ps or fF value
@@ -112,9 +109,8 @@ def test_fit_knee_rejects_gain_falling_with_code():
 
 @pytest.mark.parametrize("gains", [
     degenerated(0.05, 12.0) | {LOW: math.nan},
-    pytest.param({code: -gain for code, gain in degenerated(0.05, 12.0).items()},
-                 marks=pytest.mark.xfail(strict=True, reason="fit_knee returns a knee for negative gains")),
-    pytest.param({FULL: 0.05, 3: 0.01}, marks=pytest.mark.xfail(strict=True, reason=MISSING_REASON)),
+    {code: -gain for code, gain in degenerated(0.05, 12.0).items()},
+    {FULL: 0.05, 3: 0.01},
 ])
 def test_fit_knee_rejects_bad_gains(gains):
     with pytest.raises(ModelError):
@@ -139,9 +135,8 @@ def test_fit_delay_passes_through_known_law():
 
 
 @pytest.mark.parametrize("values", [
-    pytest.param(delays() | {LOW: math.nan},
-                 marks=pytest.mark.xfail(strict=True, reason="fit_delay returns NaN terms for a NaN delay")),
-    pytest.param({FULL: FIXED, LOW: FIXED}, marks=pytest.mark.xfail(strict=True, reason=MISSING_REASON)),
+    delays() | {LOW: math.nan},
+    {FULL: FIXED, LOW: FIXED},
 ])
 def test_fit_delay_rejects_bad_delays(values):
     with pytest.raises(ModelError):
@@ -210,7 +205,6 @@ def test_fit_admittance_rejects_bad_input(frequencies, values):
 
 # Non-numeric input
 
-@pytest.mark.xfail(strict=True, reason=TEXT_REASON)
 @pytest.mark.parametrize("fit, volts_or_frequencies, values", [
     (model.fit_pole_zero, AC_GRID, ["garbled"] * AC_GRID.size),
     (model.fit_admittance, AC_GRID, ["garbled"] * AC_GRID.size),
@@ -288,14 +282,12 @@ def test_cards_carry_given_laws_and_admittances():
         assert cout_low == near(tap_admittances(tap, 0, LOW)[2], 1e-5)
 
 
-@pytest.mark.xfail(strict=True, reason=MISSING_REASON)
 def test_cards_without_a_law_fail():
     laws = {key: law for key, law in LAWS.items() if key != (2, 1)}
     with pytest.raises(ModelError):
         model.cards(laws, ADMITTANCES)
 
 
-@pytest.mark.xfail(strict=True, reason="cards writes limit=nan for a law whose compression was never fitted")
 def test_cards_without_a_limit_fail():
     laws = dict(LAWS)
     laws[1, 0] = Law(LAWS[1, 0].gain, LAWS[1, 0].pole, LAWS[1, 0].zero, math.nan)
