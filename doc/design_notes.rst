@@ -85,12 +85,44 @@ match it to the grid within 10 ppm.
 DAC compliance and area
 -----------------------
 
-The output of each weight DAC must stay within 1% from 1 V down to 0.35 V at
--40 C. With plain mirror legs this needs 12 um channels, so the outer DAC
-holds about 0.12 mm2 of gate and the centre DAC about 0.18 mm2. Standalone
-runs of the DAC at the four corners gave 0.9908 against 0.990 at -40 C. The large gates also put about 2.8 pF
-on the tail node and slow a code change to about 10 us, which the static
-codes allow. A shared cascode on the summed drains would shrink the legs and
+The output of each weight DAC must hold its current while the tail node
+moves with the codes. The first legs were 4.5 um by 12 um fingers, which held
+the output within 1% from 1 V down to 0.35 V at -40 C (0.9908 in standalone
+runs at the four corners) with about 0.12 mm2 of gate in the outer DAC and
+0.18 mm2 in the centre DAC. The large gates put about 2.8 pF on the tail
+node and slow a code change to about 10 us, which the static codes allow.
+
+That finger failed at the hot corner, which the model bench found (see
+"Model agreement at the hot corner" below). The fingers are now 9 um by 6 um,
+with the same gate area. A standalone run of the centre DAC at all codes 63
+with 1.5 times iref gave these losses against the current at 1 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finger
+     - ss, 3.0 V, 125 C, 0.25 V
+     - ss, 3.0 V, 125 C, 0.35 V
+     - ss, 3.0 V, -40 C, 0.35 V
+     - ff, 3.6 V, -40 C, 0.55 V
+   * - 4.5 um by 12 um
+     - 15.6%
+     - 4.3%
+     - 0.9%
+     - 0.5%
+   * - 9 um by 6 um
+     - 3.1%
+     - 1.4%
+     - 1.8%
+     - 1.1%
+   * - 13.5 um by 4 um
+     - 2.9%
+     - 1.9%
+     - 3.0%
+     - 1.9%
+
+The 9 um by 6 um finger trades 1% of output resistance at the cold corners
+for the hot corner. A shared cascode on the summed drains would give both and
 make the replica ratio near exact. It is not built in this cut.
 
 Base-current sag of the bias levels
@@ -484,3 +516,54 @@ runs, stability 20, drift 12, tone 11, bias 2), and drc, lvs, pex and the
 layout fault of the core about 15 s. The whole run took 660 s of wall time
 on 8 cores, which leaves about 19 minutes of the 30 for the model bench and
 the two circuit faults.
+
+Model agreement at the hot corner
+---------------------------------
+
+The model bench fits each tap's law at the calibration codes 63, 16 and 3.
+Its first version set all three taps to the same calibration code, and with
+the 4.5 um by 12 um DAC fingers it printed ``agreement_mhz = 70.328`` at
+ss_3v0_125 (2.6 GHz target), against 5.7 to 6.5 MHz at the other three
+corners (``signoff sim signoff/strand.toml model --corner ss_3v0_125`` on the
+cells of commit bc6478f).
+
+Cause: at ss, 3.0 V, 125 C the tails of the low-range codes sat at 0.2 to
+0.37 V, below the 0.55 V that the DAC needed there. The main legs left
+saturation while their replica legs, which sit at vrep, did not, so the
+replica string pulled vsh and vgl lower still and every tail fell with the
+codes of the other taps. With all taps at code 63 the block run put the
+tails at 0.20 V, and tap 0's gain at code 57 with the trimmed codes of the
+other taps (33.6 mS) was higher than at code 63 with all taps at 63
+(31.1 mS). No law of one tap's own code can follow that.
+
+Three attempts were recorded, each with the model bench at ss_3v0_125:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - DAC finger
+     - Other taps during calibration
+     - agreement_mhz
+   * - 1
+     - 4.5 um by 12 um
+     - at the same code, then held at 40, then at 52
+     - 70.3, 48.2, 71.2
+   * - 2
+     - 9 um and 18 um by 12 um (two and four times the area)
+     - held at 52
+     - 40.8, 20.0
+   * - 3
+     - 9 um by 6 um and 13.5 um by 4 um (the same area)
+     - held at 52
+     - 24.4, 16.8
+
+Fix: the 9 um by 6 um finger, which costs no area, and a calibration that
+holds the other taps at code 40 while it steps one tap, so the drain line
+and the bias string carry about the load of the trimmed codes. Code 40 was
+chosen from runs at ss_3v0_125, which gave 11.9 MHz at 40, 24.4 MHz at 52 and
+34.7 MHz at 60 with the new finger. The same bench then printed 7.5 MHz at
+tt, 7.6 MHz at ss_3v0_m40, 11.9 MHz at ss_3v0_125 and 7.8 MHz at ff_3v6_m40.
+The model still assumes that each tail follows its own code, so the hot
+corner keeps the largest difference.
+

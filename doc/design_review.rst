@@ -100,8 +100,8 @@ it is named.
      - Faults and per-code AC runs push CI far past its budget.
      - medium
      - Mismatch runs at tt only. Per-code gains come from one ngspice process
-       a condition that loops over codes. The layout fault reruns lvs only.
-       The circuit faults are not built yet and must aim at short benches.
+       a condition that loops over codes. The layout fault reruns lvs only,
+       the bias fault the bias bench and the DAC fault the model bench.
      - The CI wall time is recorded in ``README.md``.
    * - R9
      - At -40 C, Vbe of 1.0 V (2.5 mA per Nx) is outside the model's range.
@@ -196,11 +196,16 @@ it is named.
      - A fault planted in the tap is not simulated once the core is drawn,
        and a model that re-measures every code learns a DAC slip.
      - medium
-     - Both circuit faults must go into blocks that stay schematic (DAC,
-       bias, sign), and the model's code law must be the designed binary
-       weighting. Neither the faults nor the model is built yet.
-     - ``signoff/pending``, rows fault_circuit_bias, fault_circuit_model
-       and model.
+     - Both circuit faults are in blocks that stay schematic. The model's
+       code law is the designed binary weighting, fitted at codes 63, 16
+       and 3, whose bits 3 and 2 are equal, so the DAC fault with those
+       legs exchanged leaves the calibration alone. It moved agreement_mhz
+       from 7.5 to 168.0 MHz at tt and from 11.9 to 124.0 MHz at
+       ss_3v0_125 (model bench on a patched copy of commit b30fc6a).
+     - ``signoff/strand.toml``: the fault dac_exchanged_legs, which must
+       fail model_agreement, and bias_wide_follower_reference, which must
+       fail hbt_vce (1.59 to 1.84 V at 125 C, bias bench at each corner
+       on a patched copy of commit bc6478f).
    * - N4
      - The decks included cells/strand_core.spice after the handed
        netlist, which would define a second strand_core, and built the kick

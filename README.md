@@ -87,6 +87,10 @@ python3 -m pip install -r requirements.txt
 | `make picture` | Renders the core layout to `doc/strand_core_layout.png`. |
 | `make crossed` | Runs the core gain, bias and notch benches, and the tone bench at the cold crossings, at six corners outside the locked ones (`tools/crossed_corners.toml`). It takes about 8 minutes on four workers and is not part of CI. |
 | `make tables` | Prints the npn13G2 bias and fT tables that the HBTs were sized from. |
+| `make model` | Compiles the Verilog-A tap model. `make check` does this first. |
+| `make codes` | Trims the transistors for every 50 MHz of both ranges at the four corners and writes `doc/codes.csv` and `doc/codes.rst`. It takes about 8 minutes on four workers and is not part of CI. |
+| `make records` | Runs the tone records that are too long for CI on the model and writes `doc/records.csv` and `doc/records.rst`. |
+| `make datasheet` | Makes the datasheet's plots and tables from the last whole sign-off run in `build/signoff`. |
 
 ## Ports of strand
 
@@ -111,15 +115,41 @@ A notch that is still shallower than 40 dB at its target is then refined on the 
 
 The targets of one condition share their simulations, because the coarse points of every target in a range are the same operating points. One ngspice process measures the coarse codes of every range in use, one the codes around every estimate, one checks every target whole, one takes the correction steps, and one each refinement round. Each point runs one AC sweep on a linear grid that holds the targets of its range and 4 GHz exactly. Targets on a 5 MHz raster always fit, and a set of targets whose grid would need more than 401 points is refused before any simulation. A target that no code set reaches, a non-finite gain or a weight outside the DAC range stops the trim with an error that names the target.
 
+## Model
+
+`model/strand_tap.va` is a behavioural tap for OpenVAF (`make model` compiles it to `build/model/strand_tap.osdi`, which `signoff/strand.toml` loads). It has the drawn tap's signal ports (gp, gn, dp, dn) and takes the tap's code, the sign and the range as pins, because it stands for the tap together with its DAC, bias and sign switch. It reads the code through the designed binary weights, x = code + 0.5 (the trickle), and sets:
+
+- the transconductance of a degenerated pair whose tail follows x, g = gain x (63.5 + knee) / (63.5 (x + knee)), negated by the sign on the centre tap;
+- a delay network (1 - s tau_zero) / (1 + s tau_pole), written with ddt, whose time constants follow fixed + first / x + second / x^2 because the devices charge slower at low current;
+- compression as limit x / 63.5 times tanh of the small-signal current over that limit;
+- port admittances s c + s^2 k at the gate and drain nodes, whose real part holds the follower's negative input conductance, with the drain capacitance linear in x.
+
+Each law has one set of values for each range. `model/strand_model.spice` places the three taps between the same coils, line capacitors, terminations and DC blocks as `cells/strand.spice`, with the ports of `strand`, so the trim runs it as it runs the transistors.
+
+The model bench (`benches/model.py`) takes the parameters at each corner from block runs of the extracted core with its DACs, bias and sign switches (`benches/strand_taps.spice`, the filter without its lines, each line node reached through a 1 F coupling and fed its DC through a 1 mH choke). One ngspice process steps each tap through the calibration codes 63, 16 and 3 in both ranges with the other taps held at code 40, drives the tap's gate pair and drain pair in turn from 1 to 6 GHz, and sweeps its gate at DC at full code. The gain and delay laws are fitted through those codes, the admittances less the kit line capacitor of the same run, and the compression from the DC sweep's shape. The bench then trims the model for the six targets of the notch bench, runs the transistors at the model's codes, and prints agreement_mhz, the largest difference of the two notch frequencies. It also sweeps every centre code with both signs in both ranges on the model, the outer taps at their 2.4 and 5.45 GHz codes, and writes `sweep.csv` and `agreement.csv` into its run folder for the datasheet. It takes about 35 s a corner.
+
+The model keeps the designed binary weights between the calibration codes, so a DAC that does not follow them moves agreement_mhz (see the planted faults). It also assumes that every tail follows its own code, which is why the hot corner, where the tails sit closest to the DAC's compliance, shows the largest difference (`doc/design_notes.rst`).
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project. Strand has no logic, because the codes, sign and range are static pins, so no OpenROAD flow or logic fault applies.
+
+| Fault | Patch | Slip | Caught by |
+|---|---|---|---|
+| layout_crossed_emitter | `tests/faults/layout_crossed_emitter.patch` | both follower emitter risers drawn for the P side, so one pair device of every tap has an open base | lvs of `strand_core` |
+| bias_wide_follower_reference | `tests/faults/bias_wide_follower_reference.patch` | the follower sink reference drawn as wide as a whole tap sink, so the followers run at a tenth of their current and vcx rises | hbt_vce (bias bench), at 125 C at every corner |
+| dac_exchanged_legs | `tests/faults/dac_exchanged_legs.patch` | the gates of the 8-unit and 4-unit DAC legs exchanged | model_agreement (model bench), which the model's designed weights expose |
+
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | the blocks as hand-written SPICE subcircuits: `strand_tap`, `strand_core`, `strand_dac`, `strand_bias`, `strand_sign`, `strand_coil` and the top `strand` |
 | `layout/` | the gdstk script that draws `strand_core` (`make layout`), the kit PCell export it calls, and the picture script (`make picture`) |
-| `strand/` | the trim, the measurements, the ngspice runner and the netlist walk, which takes every probe name from the netlist that a bench is handed |
-| `benches/` | the command benches notch, drift, tone, bias, stability and core_gain, and the schematic core with estimated wiring that only the stability bench uses |
+| `model/` | the Verilog-A tap and the behavioural filter around it |
+| `strand/` | the trim, the measurements, the model fits, the ngspice runner and the netlist walk, which takes every probe name from the netlist that a bench is handed |
+| `benches/` | the command benches notch, drift, tone, bias, stability, model and core_gain, the codes and records benches of `make codes` and `make records`, the schematic core with estimated wiring that only the stability bench uses, and the taps without their lines that the model bench calibrates on |
 | `signoff/` | `strand.toml`, the locked limits it includes, `strand_core.toml` for the drawn core with its tap 2 gain row and layout fault, and `pending` |
-| `tests/` | unit tests of the measurements, the trim and the netlist walk, with their inputs in `tests/cases/`, and the planted layout fault in `tests/faults/` |
-| `tools/` | the generator of the HBT bias and fT tables, and the crossed corners run |
-| `doc/` | the design review table, the design notes, and the core layout picture made by `make picture` |
+| `tests/` | unit tests of the measurements, the trim, the model fits, the netlist walk and the table tools, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tools/` | the generator of the HBT bias and fT tables, the crossed corners run, and the generators of the code tables, the records and the datasheet's plots and tables |
+| `doc/` | the datasheet, the design review table, the design notes, the generated code tables and records, and the pictures made by `make picture` and `make datasheet` |
