@@ -67,7 +67,7 @@ In the low range the gain therefore rises by 15 to 19 dB from 3.1 to 6 GHz. In t
 
 ## Setting up
 
-Strand needs ngspice with the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with the packages in `requirements.txt` (gdstk draws the core, and the klayout module makes the kit's PCells), and the sign-off command `signoff`, which is installed on the project's machines with KLayout, Magic and Netgen and is not part of this repository. On a fresh Debian machine:
+Strand needs ngspice with the IHP SG13G2 PDK under `PDK_ROOT`, OpenVAF for the tap model, Python 3 with the packages in `requirements.txt` (gdstk draws the core, the klayout module makes the kit's PCells, and matplotlib draws the datasheet's plots), and the sign-off command `signoff`, which is installed on the project's machines with KLayout, Magic and Netgen and is not part of this repository. On a fresh Debian machine:
 
 ```
 apt-get install -y ngspice make
