@@ -3,7 +3,7 @@ BENCH ?= notch
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all trim layout model picture check test signoff pending sim crossed codes tables clean
+.PHONY: all trim layout model picture check test signoff pending sim crossed codes records tables clean
 
 all: trim
 
@@ -46,6 +46,9 @@ crossed: layout
 
 codes: layout
 	$(PYTHON) tools/codes.py
+
+records: layout model
+	$(PYTHON) tools/records.py
 
 tables:
 	$(PYTHON) tools/hbt_tables.py

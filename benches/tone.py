@@ -7,42 +7,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from strand import bench, measure, spice, trim  # noqa: E402
+from strand import bench, measure, trim  # noqa: E402
+from strand.tone import FIT, MONOCYCLE_V, STOP, TONE_HZ, TONE_V, transient  # noqa: E402
 
-TONE_HZ = 2.4e9
-TONE_V = 0.05
-MONOCYCLE_V = 0.1
-SIGMA = 35e-12
-PERIOD = 4e-9
-STOP = 20e-9
-FIT = 16e-9
-STEP = 2e-12
 COMPRESSION_STOP = 6e-9
-
-
-def source(tone, monocycle):
-    """Differential EMF of twice the incident wave, split over the two sides."""
-    pulses = " + ".join(
-        f"((time-{start:.3e})/{SIGMA})*exp(0.5-((time-{start:.3e})/{SIGMA})^2/2)"
-        for start in np.arange(1e-9, STOP, PERIOD))
-    emf = f"2*({monocycle}*({pulses}) + {tone}*sin({2 * math.pi * TONE_HZ}*time))"
-    return f"bsp sp 0 v=0.5*({emf})\nbsn sn 0 v=-0.5*({emf})"
-
-
-def transient(cond, result, name, tone, monocycle, codes=None, stop=STOP):
-    codes = codes or result.codes
-    lines = ["set wr_singlescale", "set wr_vecnames"]
-    lines += spice.pin_levels(codes, result.sign, result.range_bit, cond.vdd)
-    lines += [f"tran {STEP} {stop} 0 {STEP}",
-              "let vin = v(inp) - v(inn)",
-              "let iin = ((v(sp) - v(inp)) - (v(sn) - v(inn))) / 100",
-              "let incident = (vin + 100 * iin) / 2",
-              "let out = v(outp) - v(outn)",
-              "let supply = -i(vcc)",
-              f"wrdata {name}.txt incident out supply"]
-    deck = spice.circuit(cond, source(tone, monocycle), extra=".options method=gear reltol=1e-4")
-    spice.run(cond, name, deck + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
-    return measure.read_wrdata(cond.folder / f"{name}.txt")
 
 
 def compression(cond, result, tap, small_gain):

@@ -2,7 +2,7 @@
 import sys
 import time
 
-from strand import measure, model, spice, trim
+from strand import measure, model, spice, tone, trim
 
 TARGETS = (2.2e9, 2.4e9, 2.6e9, 5.0e9, 5.45e9, 5.9e9)
 
@@ -12,6 +12,14 @@ TABLE_TARGETS = tuple(mhz * 1e6 for low, high in trim.RANGES_HZ
                       for mhz in range(round(low / 1e6), round(high / 1e6) + 1, TABLE_STEP_MHZ))
 TABLE_COLUMNS = ("target_ghz", "c0", "c1", "c2", "s1", "range", "notch_ghz", "error_mhz", "depth_db",
                  "gain_4ghz_db", "s11_db")
+
+# linearity record tones and columns
+RECORD_LEVELS_V = (0.01, 0.02, 0.03, 0.05, 0.07, 0.1)
+RECORD_FREQUENCIES_HZ = (2.2e9, 2.6e9, 5.0e9, 5.45e9, 5.9e9)
+RECORDS = (tuple(("level", level, tone.TONE_HZ) for level in RECORD_LEVELS_V) +
+           tuple(("frequency", tone.TONE_V, frequency) for frequency in RECORD_FREQUENCIES_HZ))
+RECORD_COLUMNS = ("record", "tone_mv", "tone_ghz", "c0", "c1", "c2", "s1", "range", "rejection_db", "harmonic_db",
+                  "error")
 
 
 def say(text):
