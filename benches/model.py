@@ -65,14 +65,7 @@ def run():
     cond, began = bench.start("model")
 
     # fit the tap cards from the blocks at the calibration codes
-    laws, admittances = model.block_runs(cond)
-    for (tap, range_bit), law in sorted(laws.items()):
-        bench.say(f"  tap {tap} range {range_bit}: " +
-                  ", ".join(f"code {code} {law.gain[code] * 1e3:.3f} mS" for code in model.CALIBRATION) +
-                  f", limit {law.limit * 1e3:.3f} mA")
-    cards = cond.folder / "strand_tap_cards.spice"
-    cards.write_text(model.cards(laws, admittances))
-    modelled = model.condition(cond, cards)
+    modelled = model.fitted(cond, bench.say)
 
     # trim the model, then run the transistors at its codes
     trims = trim.trims(modelled, bench.TARGETS, name="model_trim", log=bench.say)

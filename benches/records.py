@@ -7,33 +7,15 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from strand import bench, measure, model, spice, tone  # noqa: E402
 
-# Run at a quarter of the tone bench's step, because at 2 ps the integration error of the lines alone
-# holds a 5.45 GHz notch of the model to about 43 dB in the time domain.
+# Run at a quarter of the tone bench's step. On the model at tt with a 1 mV tone, 2 ps read a 5.45 GHz
+# notch of 42.0 dB (AC) as 47.3 dB and 0.5 ps as 42.4 dB.
 STEP = 0.5e-12
-
-# The model's derivative terms compile into implicit equations whose states are time derivatives of nodes
-# near the supply. In the first femtoseconds of a transient the truncation-error control follows their
-# round-off and cuts the step until ngspice gives up, so the model runs with a looser trtol. Every step is
-# still capped at STEP.
-OPTIONS = f"{tone.OPTIONS} trtol=200"
-
-
-def modelled(cond):
-    """The model condition, with tap cards fitted from the block runs at this corner."""
-    laws, admittances = model.block_runs(cond)
-    for (tap, range_bit), law in sorted(laws.items()):
-        bench.say(f"  tap {tap} range {range_bit}: {law.gain[model.FULL] * 1e3:.3f} mS at full code, "
-                  f"limit {law.limit * 1e3:.3f} mA")
-    cards = cond.folder / "strand_tap_cards.spice"
-    cards.write_text(model.cards(laws, admittances))
-    bench.say(f"  wrote {cards}")
-    return model.condition(cond, cards)
 
 
 def rejection(cond, result, tone_v, tone_hz, mono):
     """Rejection and third harmonic of one tone, against the monocycle alone at the same codes."""
     name = f"tone_{tone_hz / 1e6:.0f}mhz_{tone_v * 1e3:.0f}mv"
-    data = tone.transient(cond, result, name, tone_v, tone.MONOCYCLE_V, tone_hz=tone_hz, step=STEP, options=OPTIONS)
+    data = tone.transient(cond, result, name, tone_v, tone.MONOCYCLE_V, tone_hz=tone_hz, step=STEP)
     gain = 10 ** (result.notch["gain_ref_db"] / 20)
     return measure.tone_rejection(data["time"], data["incident"], data["out"],
                                   mono["time"], mono["incident"], mono["out"], gain,
@@ -44,7 +26,7 @@ def run():
     cond, began = bench.start("records")
 
     # fit the cards, then trim the model for every tone frequency
-    cond = modelled(cond)
+    cond = model.fitted(cond, bench.say)
     frequencies = sorted({tone_hz for _, _, tone_hz in bench.RECORDS})
     trims = bench.trims(cond, frequencies, "records_trim")
 
@@ -59,7 +41,7 @@ def run():
         try:
             if tone_hz not in monocycles:
                 monocycles[tone_hz] = tone.transient(cond, result, f"monocycle_{tone_hz / 1e6:.0f}mhz", 0.0,
-                                                     tone.MONOCYCLE_V, tone_hz=tone_hz, step=STEP, options=OPTIONS)
+                                                     tone.MONOCYCLE_V, tone_hz=tone_hz, step=STEP)
             found = rejection(cond, result, tone_v, tone_hz, monocycles[tone_hz])
         except (spice.SimulationError, measure.MeasureError) as error:
             row["error"] = " ".join(str(error).split())

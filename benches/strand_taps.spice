@@ -1,9 +1,11 @@
 * Strand taps without their lines
 * The filter of cells/strand.spice with the coils, DC blocks and terminations
-* taken out, for the model bench's block runs. Each line node is reached at
-* AC through the a* pins and fed its DC through a 1 mH choke from a copy of
-* the lines' DC path, so the taps sit at the operating point of the filter.
-* The vf* sources in the feeds step the gate DC and carry the drain currents.
+* taken out, for the model bench's block runs. strand_taps reaches each line
+* node at AC through the a* pins and feeds its DC through a 1 mH choke from a
+* copy of the lines' DC path, so the taps sit at the operating point of the
+* filter. The vf* sources in the feeds step the gate DC and carry the drain
+* currents. strand_blocks holds the blocks alone, for transient runs that
+* drive the line nodes directly, since the 1 F couplings stall a transient.
 * Blocks and decoupling must stay those of cells/strand.spice.
 .subckt strand_taps vcc gnd
 + agp0 agn0 agp1 agn1 agp2 agn2 adp0 adn0 adp1 adn1 adp2 adn2
@@ -73,6 +75,20 @@ lfdp2 hdp2 dp2 1m
 vfdn2 fdn2 hdn2 dc 0
 lfdn2 hdn2 dn2 1m
 
+* blocks
+xblocks gp0 gn0 gp1 gn1 gp2 gn2 dp0 dn0 dp1 dn1 dp2 dn2
++ c0_5 c0_4 c0_3 c0_2 c0_1 c0_0
++ c2_5 c2_4 c2_3 c2_2 c2_1 c2_0
++ c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
++ s1 range ibias vgl vcc gnd strand_blocks
+.ends strand_taps
+
+.subckt strand_blocks gp0 gn0 gp1 gn1 gp2 gn2 dp0 dn0 dp1 dn1 dp2 dn2
++ c0_5 c0_4 c0_3 c0_2 c0_1 c0_0
++ c2_5 c2_4 c2_3 c2_2 c2_1 c2_0
++ c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
++ s1 range ibias vgl vcc gnd
+
 * core
 xcore gp0 gn0 gp1 gn1 gp2 gn2 dp0 dn0 dp1 dn1 dp2 dn2
 + vsh vsl qa1 qb1 tail0 tail1 tail2 vcx vef gnd strand_core
@@ -94,4 +110,4 @@ xcdvsh vsh gnd cap_cmim w=100u l=100u
 xcdvsl vsl gnd cap_cmim w=100u l=100u
 xcdvcx vcx gnd cap_cmim w=82u l=82u
 xcdvcc vcc gnd cap_cmim w=82u l=82u
-.ends strand_taps
+.ends strand_blocks

@@ -36,12 +36,10 @@ module strand_tap(gp, gn, dp, dn, b5, b4, b3, b2, b1, b0, s, range, vcc, gnd);
     parameter real limit_low = 5m from (0:inf);
     parameter real limit_high = 5m from (0:inf);
 
-    // port admittances, y = s c + s^2 k, output capacitance linear in x
+    // port capacitances, the output's linear in x
     parameter real cin = 20f from [0:inf);
-    parameter real kin = 0;
     parameter real cout_full = 80f from [0:inf);
     parameter real cout_slope = 0;
-    parameter real kout = 0;
 
     real code, full, x, xd, high, polarity;
     real gain, knee, limit, tau_pole, tau_zero, g, i_max, cout, vin, vd;
@@ -73,17 +71,17 @@ module strand_tap(gp, gn, dp, dn, b5, b4, b3, b2, b1, b0, s, range, vcc, gnd);
 
         // delay, (1 - s tau_zero) / (1 + s tau_pole)
         vin = V(gp, gn);
-        I(delayed) <+ V(delayed) + tau_pole * ddt(V(delayed)) - vin + tau_zero * ddt(vin);
+        I(delayed) <+ V(delayed) - vin + ddt(tau_pole * V(delayed) + tau_zero * vin);
         vd = V(delayed);
 
         // steered output current, tanh compression
         I(dp, gnd) <+ -0.5 * polarity * i_max * tanh(g * vd / i_max);
         I(dn, gnd) <+ 0.5 * polarity * i_max * tanh(g * vd / i_max);
 
-        // port admittances
-        I(gp, gnd) <+ ddt(cin * V(gp, gnd) + kin * ddt(V(gp, gnd)));
-        I(gn, gnd) <+ ddt(cin * V(gn, gnd) + kin * ddt(V(gn, gnd)));
-        I(dp, gnd) <+ ddt(cout * V(dp, gnd) + kout * ddt(V(dp, gnd)));
-        I(dn, gnd) <+ ddt(cout * V(dn, gnd) + kout * ddt(V(dn, gnd)));
+        // port capacitances
+        I(gp, gnd) <+ ddt(cin * V(gp, gnd));
+        I(gn, gnd) <+ ddt(cin * V(gn, gnd));
+        I(dp, gnd) <+ ddt(cout * V(dp, gnd));
+        I(dn, gnd) <+ ddt(cout * V(dn, gnd));
     end
 endmodule

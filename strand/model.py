@@ -15,8 +15,11 @@ HELD = 40
 TAPS = (0, 1, 2)
 RANGES = (0, 1)
 AC_SWEEP = (11, 1e9, 6e9)
-DC_STEP = 0.01
-DC_SPAN = 0.1
+TONE_HZ = 2.4e9
+TONE_LEVELS = (0.005, 0.05)
+TONE_STEP = 2e-12
+TONE_STOP = 1.25e-9
+TONE_FIT = 0.42e-9
 LINE_NODES = ("gp0", "gn0", "gp1", "gn1", "gp2", "gn2", "dp0", "dn0", "dp1", "dn1", "dp2", "dn2")
 
 # kit capacitors of the lines, which the model filter carries itself
@@ -104,48 +107,45 @@ def fit_delay(values):
     return tuple(np.linalg.solve(matrix, [values[code] for code in CALIBRATION]))
 
 
-def fit_limit(volts, amps):
-    """Slope g and voltage scale u of g u tanh(v / u) that fit a swept differential transfer.
+def tanh_fundamental(amplitude, scale):
+    """Fundamental of scale tanh(amplitude sin(theta) / scale) over amplitude."""
+    theta = (np.arange(256) + 0.5) * np.pi / 256
+    return float(2 * np.mean(scale * np.tanh(amplitude * np.sin(theta) / scale) * np.sin(theta)) / amplitude)
 
-    The DC slope differs from the RF gain by the devices' self-heating, so the model keeps only the
-    scale u from this fit and takes its slope from the AC runs.
+
+def fit_scale(amplitude, ratio):
+    """The voltage scale u of u tanh(v / u) whose fundamental at a sine of this amplitude falls to ratio
+    of its small-signal value."""
+    try:
+        amplitude, ratio = float(amplitude), float(ratio)
+    except (TypeError, ValueError):
+        raise ModelError("a compression fit was given values that are not numbers") from None
+    if not (math.isfinite(amplitude) and amplitude > 0):
+        raise ModelError(f"a compression fit needs a positive amplitude, not {amplitude}")
+    if not (math.isfinite(ratio) and 0.5 < ratio < 0.9999):
+        raise ModelError(f"a fundamental ratio of {ratio} shows no compression that a tanh can fit")
+
+    # bisect on the log of the scale, since the ratio rises with it
+    low, high = math.log(amplitude / 10), math.log(amplitude * 1e3)
+    for _ in range(80):
+        middle = (low + high) / 2
+        if tanh_fundamental(amplitude, math.exp(middle)) < ratio:
+            low = middle
+        else:
+            high = middle
+    return math.exp((low + high) / 2)
+
+
+def fit_capacitance(frequencies, values):
+    """c of y = s c, least squares on the imaginary part.
+
+    The real part, the follower's negative input conductance of about -40 uS at 5 GHz, is left out.
+    Kept as s^2 k it moved no notch by more than 0.6 MHz and gave an unbounded negative conductance
+    in transient runs.
     """
-    volts, amps = _array(volts, float, "a compression fit"), _array(amps, float, "a compression fit")
-    if volts.ndim != 1 or volts.shape != amps.shape or len(volts) < 5 or not (np.all(np.isfinite(volts)) and np.all(np.isfinite(amps))):
-        raise ModelError("a compression fit needs five or more finite points of equal length")
-    if not np.all(np.diff(volts) > 0) or volts[0] >= 0 or volts[-1] <= 0:
-        raise ModelError("a compression fit needs a rising sweep through zero")
-
-    # take out the offset at zero input
-    amps = amps - np.interp(0.0, volts, amps)
-
-    # search the scale on a log grid, the slope by least squares at each
-    def fitted(scale):
-        shape = scale * np.tanh(volts / scale)
-        slope = float(np.dot(shape, amps) / np.dot(shape, shape))
-        return float(np.sum((slope * shape - amps) ** 2)), slope
-    span = np.max(np.abs(volts))
-    grid = span * np.logspace(-1.5, 3, 451)
-    best = grid[np.argmin([fitted(scale)[0] for scale in grid])]
-    if best >= grid[-2]:
-        raise ModelError("the swept transfer shows no compression to fit")
-    if best <= grid[1]:
-        raise ModelError("the swept transfer is limited over the whole sweep")
-    fine = best * np.linspace(0.97, 1.03, 121)
-    best = fine[np.argmin([fitted(scale)[0] for scale in fine])]
-    slope = fitted(best)[1]
-    if slope <= 0:
-        raise ModelError(f"the swept transfer falls with its input (slope {slope:.4g} S)")
-    return slope, best
-
-
-def fit_admittance(frequencies, values):
-    """c and k of y = s c + s^2 k, least squares on the imaginary and the real part."""
-    frequencies, values = _spectrum(frequencies, values, 2, "an admittance fit")
+    frequencies, values = _spectrum(frequencies, values, 2, "a capacitance fit")
     omega = 2 * np.pi * frequencies
-    capacitance = float(np.dot(omega, values.imag) / np.dot(omega, omega))
-    square = -omega ** 2
-    return capacitance, float(np.dot(square, values.real) / np.dot(square, square))
+    return float(np.dot(omega, values.imag) / np.dot(omega, omega))
 
 
 def _read_admittances(path):
@@ -153,18 +153,23 @@ def _read_admittances(path):
     return data["frequency"], {node: -data[f"i(va{node})"] for node in LINE_NODES}, data
 
 
+def _block_deck(cond):
+    """The includes, supply, bias current and code pins of a block deck, and the pin names."""
+    deck = [f".include \"{cond.header}\"", f".include \"{cond.netlist}\"", f".include \"{FIXTURE}\"",
+            f".temp {cond.temp:g}", ".option noopiter",
+            "vcc vcc 0 dc {vdd}", "bibias vcc ibias i=100u*(temper+273.15)/300.15"]
+    pins = [f"c{tap}_{bit}" for tap in (0, 2, 1) for bit in range(spice.BITS - 1, -1, -1)] + ["s1", "range"]
+    return deck + [f"v{pin} {pin} 0 dc 0" for pin in pins], pins
+
+
 def block_lines(cond, settings):
     """The block deck of the taps with their DACs, bias and sign, and its control lines.
 
     Each setting is (label, codes, range, tap, swept). The tap's gate pair and then its drain pair
     are driven differentially and the AC currents of every line node are written. Where swept is
-    set, the tap's gate is also stepped at DC for its compression.
+    set, the line levels of the operating point are printed for the tone runs.
     """
-    deck = [f".include \"{cond.header}\"", f".include \"{cond.netlist}\"", f".include \"{FIXTURE}\"",
-            f".temp {cond.temp:g}", ".option noopiter",
-            "vcc vcc 0 dc {vdd}", "bibias vcc ibias i=100u*(temper+273.15)/300.15"]
-    pins = [f"c{tap}_{bit}" for tap in (0, 2, 1) for bit in range(spice.BITS - 1, -1, -1)] + ["s1", "range"]
-    deck += [f"v{pin} {pin} 0 dc 0" for pin in pins]
+    deck, pins = _block_deck(cond)
     deck += [f"va{node} a{node} 0 dc 0 ac 0" for node in LINE_NODES]
 
     # kit line capacitors alone, to take out of the node admittances
@@ -188,11 +193,10 @@ def block_lines(cond, settings):
                         f"wrdata {label}_{side}.txt {currents}", "destroy all",
                         f"alter @va{side}p{tap}[acmag]=0", f"alter @va{side}n{tap}[acmag]=0"]
 
-        # step the gate for the transfer
+        # print the line levels for the tone runs
         if swept:
-            (cond.folder / f"{label}_dc.txt").unlink(missing_ok=True)
-            control += [f"dc v.xdut.vfgp{tap} {-DC_SPAN} {DC_SPAN} {DC_STEP}",
-                        f"wrdata {label}_dc.txt i(v.xdut.vfdp{tap}) i(v.xdut.vfdn{tap})", "destroy all"]
+            control += ["op"] + [f"echo level {label} {node} $&v(xdut.{node})" for node in LINE_NODES]
+            control.append("destroy all")
     return "* strand taps\n" + "\n".join(deck) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
@@ -208,11 +212,65 @@ def calibration_settings():
     return settings
 
 
+def tone_lines(cond, settings, levels):
+    """The deck of the blocks alone with every line node held by a source at its operating level,
+    and a tone on the gate pair of each swept setting's tap at each of TONE_LEVELS."""
+    deck, pins = _block_deck(cond)
+    deck += [f"vl{node} {node} 0 dc 0 sin(0 0 {TONE_HZ:g})" for node in LINE_NODES]
+    deck.append("xblocks " + " ".join(LINE_NODES) + " " + " ".join(pins) + " ibias vgl vcc 0 strand_blocks")
+
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for label, codes, range_bit, tap, swept in settings:
+        if not swept:
+            continue
+        control += spice.pin_levels(codes, 0, range_bit, cond.vdd)
+        for level in TONE_LEVELS:
+            name = f"{label}_tone{level * 1e3:g}"
+            (cond.folder / f"{name}.txt").unlink(missing_ok=True)
+            for node in LINE_NODES:
+                swing = {f"gp{tap}": level / 2, f"gn{tap}": -level / 2}.get(node, 0)
+                control += [f"alter vl{node} dc={levels[label][node]}",
+                            f"alter @vl{node}[sin] = [ {levels[label][node]} {swing:g} {TONE_HZ:g} ]"]
+            control += [f"tran {TONE_STEP:g} {TONE_STOP:g} 0 {TONE_STEP:g}",
+                        f"wrdata {name}.txt i(vldp{tap}) i(vldn{tap}) v(gp{tap}) v(gn{tap})", "destroy all"]
+    return "* strand blocks under a tone\n" + "\n".join(deck) + "\n.control\n" + "\n".join(control) + \
+        "\n.endc\n.end\n"
+
+
+def _levels(log, settings):
+    """Line levels printed as 'level LABEL NODE VALUE', for every swept setting and line node."""
+    levels = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["level"]:
+            try:
+                levels.setdefault(words[1], {})[words[2]] = float(words[3])
+            except (IndexError, ValueError):
+                raise ModelError(f"cannot read the line '{line.strip()}'") from None
+    for label, *_, swept in settings:
+        if swept and set(levels.get(label, {})) != set(LINE_NODES):
+            raise ModelError(f"no line levels printed for {label}")
+    return levels
+
+
+def _tone_gain(path, tap):
+    """Fundamental of the tap's differential drain current over that of its gate voltage."""
+    data = measure.read_wrdata(path)
+    current = data[f"i(vldn{tap})"] - data[f"i(vldp{tap})"]
+    voltage = data[f"v(gp{tap})"] - data[f"v(gn{tap})"]
+    fits = [measure.sine_fit(data["time"], wave, TONE_HZ, TONE_FIT, TONE_STOP) for wave in (current, voltage)]
+    return fits[0]["amplitude"] / fits[1]["amplitude"]
+
+
 def block_runs(cond, name="blocks"):
     """Run the blocks at the calibration codes; the laws of every tap by (tap, range), and the
     admittances by (tap, range, code)."""
     settings = calibration_settings()
-    spice.run(cond, name, block_lines(cond, settings))
+    log = spice.run(cond, name, block_lines(cond, settings))
+    levels = _levels(log, settings)
+
+    # drive each tap at full code with a small and the specification's tone
+    spice.run(cond, f"{name}_tone", tone_lines(cond, settings, levels))
 
     laws, admittances = {}, {}
     for label, codes, range_bit, tap, swept in settings:
@@ -228,15 +286,14 @@ def block_runs(cond, name="blocks"):
         line_drain = -drain_data["i(vlinecentre)" if tap == 1 else "i(vlinedrain)"]
         inward = gate[f"gp{tap}"] - gate[f"gn{tap}"] - line_gate
         outward = drain[f"dp{tap}"] - drain[f"dn{tap}"] - line_drain
-        admittances[tap, range_bit, code] = (*fit_admittance(frequencies, inward),
-                                             *fit_admittance(frequencies, outward))
+        admittances[tap, range_bit, code] = (fit_capacitance(frequencies, inward),
+                                             fit_capacitance(frequencies, outward))
 
-        # compression from the DC transfer at full code
+        # compression from the fundamental under the tone against the small tone
         if swept:
-            data = measure.read_wrdata(cond.folder / f"{label}_dc.txt")
-            volts = data[next(iter(data))]
-            amps = data[f"i(v.xdut.vfdp{tap})"] - data[f"i(v.xdut.vfdn{tap})"]
-            law.limit = fit_limit(volts, amps)[1] * gain
+            small, large = (_tone_gain(cond.folder / f"{label}_tone{level * 1e3:g}.txt", tap)
+                            for level in TONE_LEVELS)
+            law.limit = fit_scale(TONE_LEVELS[1], large / small) * gain
     return laws, admittances
 
 
@@ -264,9 +321,9 @@ def cards(laws, admittances):
         for code in (FULL, CALIBRATION[1]):
             if (tap, 0, code) not in admittances:
                 raise ModelError(f"tap {tap} has no admittances at code {code}")
-        cin, kin, cout_full, kout = admittances[tap, 0, FULL]
-        cout_low = admittances[tap, 0, CALIBRATION[1]][2]
-        values.update(cin=cin, kin=kin, cout_full=cout_full, kout=kout,
+        cin, cout_full = admittances[tap, 0, FULL]
+        cout_low = admittances[tap, 0, CALIBRATION[1]][1]
+        values.update(cin=cin, cout_full=cout_full,
                       cout_slope=(cout_low - cout_full) * x_of(FULL) / (x_of(FULL) - x_of(CALIBRATION[1])))
         body = " ".join(f"{key}={value:.6g}" for key, value in values.items())
         lines.append(f".model strand_tap{tap} strand_tap {body}")
@@ -276,3 +333,18 @@ def cards(laws, admittances):
 def condition(cond, cards_path):
     """The condition that simulates the model filter in place of the transistors."""
     return dataclasses.replace(cond, top="strand_model", includes=(FILTER, cards_path))
+
+
+def fitted(cond, log=print):
+    """Fit the tap cards from the block runs at this condition, write them into its folder, and return
+    the condition that simulates the model filter with them."""
+    laws, admittances = block_runs(cond)
+    for (tap, range_bit), law in sorted(laws.items()):
+        log(f"  tap {tap} range {range_bit}: " +
+            ", ".join(f"code {code} {law.gain[code] * 1e3:.3f} mS" for code in CALIBRATION) +
+            f", limit {law.limit * 1e3:.3f} mA")
+    path = cond.folder / "strand_tap_cards.spice"
+    path.write_text(cards(laws, admittances))
+    log(f"  wrote {path}")
+    return condition(cond, path)
+

@@ -10,7 +10,6 @@ from strand import model
 from strand.model import CALIBRATION, FULL, HELD, RANGES, TAPS, Law, ModelError, x_of
 
 AC_GRID = np.linspace(*model.AC_SWEEP[1:], model.AC_SWEEP[0])
-DC_GRID = np.linspace(-model.DC_SPAN, model.DC_SPAN, 21)
 LOW = CALIBRATION[1]
 
 
@@ -143,39 +142,42 @@ def test_fit_delay_rejects_bad_delays(values):
         model.fit_delay(values)
 
 
-# Compression limit
+# Compression under a tone
 
-SLOPE = 43.7e-3
-OFFSET = 0.3e-3
-
-
-def compressed(scale, volts=DC_GRID, slope=SLOPE):
-    return slope * scale * np.tanh(volts / scale) + OFFSET
+TONE = 0.05
 
 
-@pytest.mark.parametrize("volts", [DC_GRID, DC_GRID[4:]])
-@pytest.mark.parametrize("scale", [0.02, 0.035, 0.06])
-def test_fit_limit_recovers_slope_and_scale(scale, volts):
-    slope, fitted = model.fit_limit(volts, compressed(scale, volts))
-    assert slope == near(SLOPE, 1e-3)
-    assert fitted == near(scale, 1e-3)
+@pytest.mark.parametrize("scale", [0.5, 1.0])
+def test_tanh_fundamental_follows_the_cubic_term_at_small_amplitude(scale):
+    amplitude = 0.01 * scale
+    assert model.tanh_fundamental(amplitude, scale) == near(1 - amplitude ** 2 / (4 * scale ** 2), 1e-6)
 
 
-@pytest.mark.parametrize("volts, amps, message", [
-    (DC_GRID, SLOPE * 0.035 * np.sinh(DC_GRID / 0.035), "no compression"),
-    (DC_GRID, SLOPE * DC_GRID + OFFSET, "no compression"),
-    (DC_GRID, 1e-3 * np.sign(DC_GRID), "limited over the whole sweep"),
-    (DC_GRID + 0.11, compressed(0.035), "through zero"),
-    (DC_GRID - 0.11, compressed(0.035), "through zero"),
-    (DC_GRID[::-1], compressed(0.035), "rising sweep"),
-    (DC_GRID, compressed(0.035, slope=-SLOPE), "falls with its input"),
-    (DC_GRID, nan_at(compressed(0.035), 7), "finite points"),
-    (DC_GRID, compressed(0.035)[:-1], "equal length"),
-    (DC_GRID[8:12], compressed(0.035, DC_GRID[8:12]), "five or more"),
+def test_tanh_fundamental_limits_to_a_square_wave():
+    assert model.tanh_fundamental(1.0, 1e-4) == near(4 * 1e-4 / np.pi, 1e-3)
+
+
+@pytest.mark.parametrize("scale", [0.06, 0.15, 0.4])
+def test_fit_scale_recovers_a_known_scale(scale):
+    ratio = model.tanh_fundamental(TONE, scale)
+    assert model.fit_scale(TONE, ratio) == near(scale, 1e-6)
+    assert model.fit_scale(TONE, model.tanh_fundamental(TONE, 2 * scale)) == near(2 * scale, 1e-6)
+
+
+@pytest.mark.parametrize("amplitude, ratio, message", [
+    (TONE, 1.0, "no compression"),
+    (TONE, 1.02, "no compression"),
+    (TONE, 0.3, "no compression"),
+    (TONE, math.nan, "no compression"),
+    (-TONE, 0.98, "positive amplitude"),
+    (0.0, 0.98, "positive amplitude"),
+    (math.inf, 0.98, "positive amplitude"),
+    ("garbled", 0.98, "not numbers"),
+    (TONE, None, "not numbers"),
 ])
-def test_fit_limit_rejects_bad_transfer(volts, amps, message):
+def test_fit_scale_rejects_bad_ratios(amplitude, ratio, message):
     with pytest.raises(ModelError, match=message):
-        model.fit_limit(volts, amps)
+        model.fit_scale(amplitude, ratio)
 
 
 # Port admittance
@@ -185,11 +187,10 @@ SQUARE = 3.1e-26
 
 
 @pytest.mark.parametrize("square", [SQUARE, -SQUARE])
-def test_fit_admittance_recovers_known_terms(square):
+def test_fit_capacitance_recovers_a_known_capacitance(square):
     s = 2j * np.pi * AC_GRID
-    capacitance, fitted = model.fit_admittance(AC_GRID, s * CAPACITANCE + s ** 2 * square)
-    assert capacitance == near(CAPACITANCE)
-    assert fitted == near(square)
+    assert model.fit_capacitance(AC_GRID, s * CAPACITANCE + s ** 2 * square) == near(CAPACITANCE)
+    assert model.fit_capacitance(AC_GRID, s * 2 * CAPACITANCE) == near(2 * CAPACITANCE)
 
 
 @pytest.mark.parametrize("frequencies, values", [
@@ -198,17 +199,16 @@ def test_fit_admittance_recovers_known_terms(square):
     (AC_GRID[:1], 2j * np.pi * AC_GRID[:1] * CAPACITANCE),
     (None, None),
 ])
-def test_fit_admittance_rejects_bad_input(frequencies, values):
+def test_fit_capacitance_rejects_bad_input(frequencies, values):
     with pytest.raises(ModelError):
-        model.fit_admittance(frequencies, values)
+        model.fit_capacitance(frequencies, values)
 
 
 # Non-numeric input
 
 @pytest.mark.parametrize("fit, volts_or_frequencies, values", [
     (model.fit_pole_zero, AC_GRID, ["garbled"] * AC_GRID.size),
-    (model.fit_admittance, AC_GRID, ["garbled"] * AC_GRID.size),
-    (model.fit_limit, DC_GRID, ["garbled"] * DC_GRID.size),
+    (model.fit_capacitance, AC_GRID, ["garbled"] * AC_GRID.size),
 ])
 def test_fits_reject_text(fit, volts_or_frequencies, values):
     with pytest.raises(ModelError):
@@ -227,8 +227,8 @@ def tap_law(tap, range_bit):
 
 
 def tap_admittances(tap, range_bit, code):
-    return (20e-15 + 1e-15 * tap + 7e-15 * range_bit, (1 + tap + 5 * range_bit) * 1e-27,
-            80e-15 + 0.2e-15 * (FULL - code) + 2e-15 * tap + 9e-15 * range_bit, (2 + tap + 5 * range_bit) * 1e-27)
+    return (20e-15 + 1e-15 * tap + 7e-15 * range_bit,
+            80e-15 + 0.2e-15 * (FULL - code) + 2e-15 * tap + 9e-15 * range_bit)
 
 
 LAWS = {(tap, range_bit): tap_law(tap, range_bit) for tap in TAPS for range_bit in RANGES}
@@ -272,14 +272,13 @@ def test_cards_carry_given_laws_and_admittances():
             assert values[f"zero_{word}_second"] == near(1e-12, 1e-5)
 
         # Check the low-range admittances, the output capacitance linear in x
-        cin, kin, cout_full, kout = tap_admittances(tap, 0, FULL)
+        cin, cout_full = tap_admittances(tap, 0, FULL)
         assert values["cin"] == near(cin, 1e-5)
-        assert values["kin"] == near(kin, 1e-5)
         assert values["cout_full"] == near(cout_full, 1e-5)
-        assert values["kout"] == near(kout, 1e-5)
+        assert "kin" not in values and "kout" not in values
         full, low = x_of(FULL), x_of(LOW)
         cout_low = values["cout_full"] + values["cout_slope"] * (full - low) / full
-        assert cout_low == near(tap_admittances(tap, 0, LOW)[2], 1e-5)
+        assert cout_low == near(tap_admittances(tap, 0, LOW)[1], 1e-5)
 
 
 def test_cards_without_a_law_fail():
