@@ -567,3 +567,48 @@ tt, 7.6 MHz at ss_3v0_m40, 11.9 MHz at ss_3v0_125 and 7.8 MHz at ff_3v6_m40.
 The model still assumes that each tail follows its own code, so the hot
 corner keeps the largest difference.
 
+Model in the time domain
+------------------------
+
+The first model ran in AC only. Every transient of it stopped within 20 fs
+with ``Timestep too small`` at an OpenVAF implicit equation
+(``n.xdut.ntap2#implicit_equation_0``, tone transient of the model filter
+at tt).
+
+Cause: the delay network multiplied ddt(V(delayed)) by a time constant that
+depends on the code pins. OpenVAF cannot write such a product as the
+derivative of a charge, so it adds an unknown for the derivative itself,
+whose truncation error ngspice cannot bound.
+
+Fix: the network is written as the derivative of a charge,
+ddt(tau_pole V(delayed) + tau_zero V(gp, gn)), which equals the same
+product because the codes are static. A 2 ns transient of the model filter
+then took 0.4 s. The s^2 k terms of the port admittances went at the same
+time. They nested one ddt in another, gave an unbounded negative conductance
+at high frequency, and moved agreement_mhz by no more than 0.6 MHz at tt,
+ss_3v0_125 and ff_3v6_m40 (7.2 against 7.5, 11.7 against 11.9 and 7.3
+against 7.8 MHz, model bench with and without them).
+
+Compression of the model
+------------------------
+
+The first model took its tanh limit from a DC sweep of each tap's gate over
++-0.1 V. Each tap alone at its 2.4 GHz code under the 50 mV tone (the tone
+bench's compression runs, repeated on the model at tt) then lost 0.317,
+0.338 and 0.431 dB on the model against 0.188, 0.197 and 0.235 dB on the
+transistors.
+
+Cause: a degenerated pair is flatter than a tanh near zero and sharper near
+its limit, so a tanh fitted over +-0.1 V overstates the loss at 50 mV. The
+DC transfer itself also compresses more than the tap does at 2.4 GHz. At tt,
+tap 0 at full code lost 3.3% of its DC slope at 50 mV, which for a cubic
+term is 2.5% of the fundamental, where a 2.4 GHz tone of 50 mV took 1.8%.
+
+Fits over +-0.05 V gave 0.257, 0.274 and 0.351 dB. The limit now comes from
+two short transients of the blocks at 2.4 GHz, 5 mV and 50 mV at the tap's
+gate pair with the line nodes held at their operating levels, and the tanh
+whose fundamental falls by the same ratio. The model then lost 0.176, 0.182
+and 0.226 dB. The transients run on the blocks without the AC couplings of
+the block runs, because a transient through 1 F and 1 mH did not reach
+1.5 ns in five minutes.
+

@@ -120,13 +120,13 @@ The targets of one condition share their simulations, because the coarse points 
 `model/strand_tap.va` is a behavioural tap for OpenVAF (`make model` compiles it to `build/model/strand_tap.osdi`, which `signoff/strand.toml` loads). It has the drawn tap's signal ports (gp, gn, dp, dn) and takes the tap's code, the sign and the range as pins, because it stands for the tap together with its DAC, bias and sign switch. It reads the code through the designed binary weights, x = code + 0.5 (the trickle), and sets:
 
 - the transconductance of a degenerated pair whose tail follows x, g = gain x (63.5 + knee) / (63.5 (x + knee)), negated by the sign on the centre tap;
-- a delay network (1 - s tau_zero) / (1 + s tau_pole), written with ddt, whose time constants follow fixed + first / x + second / x^2 because the devices charge slower at low current;
+- a delay network (1 - s tau_zero) / (1 + s tau_pole), written with ddt of charges, whose time constants follow fixed + first / x + second / x^2 because the devices charge slower at low current;
 - compression as limit x / 63.5 times tanh of the small-signal current over that limit;
-- port admittances s c + s^2 k at the gate and drain nodes, whose real part holds the follower's negative input conductance, with the drain capacitance linear in x.
+- port capacitances at the gate and drain nodes, the drain's linear in x.
 
 Each law has one set of values for each range. `model/strand_model.spice` places the three taps between the same coils, line capacitors, terminations and DC blocks as `cells/strand.spice`, with the ports of `strand`, so the trim runs it as it runs the transistors.
 
-The model bench (`benches/model.py`) takes the parameters at each corner from block runs of the extracted core with its DACs, bias and sign switches (`benches/strand_taps.spice`, the filter without its lines, each line node reached through a 1 F coupling and fed its DC through a 1 mH choke). One ngspice process steps each tap through the calibration codes 63, 16 and 3 in both ranges with the other taps held at code 40, drives the tap's gate pair and drain pair in turn from 1 to 6 GHz, and sweeps its gate at DC at full code. The gain and delay laws are fitted through those codes, the admittances less the kit line capacitor of the same run, and the compression from the DC sweep's shape. The bench then trims the model for the six targets of the notch bench, runs the transistors at the model's codes, and prints agreement_mhz, the largest difference of the two notch frequencies. It also sweeps every centre code with both signs in both ranges on the model, the outer taps at their 2.4 and 5.45 GHz codes, and writes `sweep.csv` and `agreement.csv` into its run folder for the datasheet. It takes about 35 s a corner.
+The model bench (`benches/model.py`) takes the parameters at each corner from block runs of the extracted core with its DACs, bias and sign switches (`benches/strand_taps.spice`, the filter without its lines, each line node reached through a 1 F coupling and fed its DC through a 1 mH choke). One ngspice process steps each tap through the calibration codes 63, 16 and 3 in both ranges with the other taps held at code 40 and drives the tap's gate pair and drain pair in turn from 1 to 6 GHz. A second drives each tap at full code with a 2.4 GHz tone of 5 mV and of 50 mV at its gate pair, the line nodes held at their operating levels. The gain and delay laws are fitted through the calibration codes, the port capacitances less the kit line capacitor of the same run, and the tanh limit from the fall of the fundamental at 50 mV. The bench then trims the model for the six targets of the notch bench, runs the transistors at the model's codes, and prints agreement_mhz, the largest difference of the two notch frequencies. It also sweeps every centre code with both signs in both ranges on the model, the outer taps at their 2.4 and 5.45 GHz codes, and writes `sweep.csv` and `agreement.csv` into its run folder for the datasheet. It takes about two minutes a corner.
 
 The model keeps the designed binary weights between the calibration codes, so a DAC that does not follow them moves agreement_mhz (see the planted faults). It also assumes that every tail follows its own code, which is why the hot corner, where the tails sit closest to the DAC's compliance, shows the largest difference (`doc/design_notes.rst`).
 
