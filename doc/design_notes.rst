@@ -195,13 +195,16 @@ at every corner, a 4 GHz gain of -3.00 dB at worst and 88.2 mW at tt. The
 first extracted split, 11.5 and 6.5 ohm a
 device, gave 32.5 dB at ff_3v6_m40, where tap 0 ran at code 49 on the
 extracted core against 54 on the schematic. The compression spread of R1
-stays above 0.1 dB at the ss and ff corners, and is listed in
+stays above 0.1 dB at ss_3v0_m40 (0.140 dB in CI 1300029, after the DAC
+finger change, against 0.093 dB at ff_3v6_m40), and is listed in
 ``signoff/pending``.
 
 The rsil's temperature coefficient has a cost. Tap 0 carries more of it
 than the others, so a1/a0 moves with temperature, and the drift bench
 printed 78.0 MHz at 2.2 GHz at ss_3v0_m40 (CI e374e9d) against 44.4 MHz in
-the first cut, inside the 100 MHz limit.
+the first cut, inside the 100 MHz limit. With the 9 um by 6 um DAC fingers,
+whose tails no longer fall out of compliance at 125 C, it printed 69.2 MHz at
+ff_3v6_m40 and 59.5 MHz at ss_3v0_m40 (CI 1300029).
 
 Floor of the tone fit
 ---------------------
@@ -517,6 +520,14 @@ layout fault of the core about 15 s. The whole run took 660 s of wall time
 on 8 cores, which leaves about 19 minutes of the 30 for the model bench and
 the two circuit faults.
 
+The clean-clone CI of commit 1300029, with the model bench and both circuit
+faults, took 1404 s. Its benches ran 121 CPU-minutes (stability 36, notch 33
+over 24 runs, drift 21, tone 20, model 7, bias 3) and the faults 127 s of
+wall time. Each run took longer than in CI e374e9d (a stability run 546 s
+against about 300 s). The runs shared the eight cores with the model bench,
+which is the likely cause, but no run measured it. The stability runs set
+the wall time, so they are the first to shorten if CI must.
+
 Model agreement at the hot corner
 ---------------------------------
 
@@ -563,9 +574,10 @@ holds the other taps at code 40 while it steps one tap, so the drain line
 and the bias string carry about the load of the trimmed codes. Code 40 was
 chosen from runs at ss_3v0_125, which gave 11.9 MHz at 40, 24.4 MHz at 52 and
 34.7 MHz at 60 with the new finger. The same bench then printed 7.5 MHz at
-tt, 7.6 MHz at ss_3v0_m40, 11.9 MHz at ss_3v0_125 and 7.8 MHz at ff_3v6_m40.
-The model still assumes that each tail follows its own code, so the hot
-corner keeps the largest difference.
+tt, 7.6 MHz at ss_3v0_m40, 11.9 MHz at ss_3v0_125 and 7.8 MHz at ff_3v6_m40,
+and the whole CI run of commit 1300029 printed 7.18, 7.23, 11.73 and
+7.28 MHz. The model still assumes that each tail follows its own code, so
+the hot corner keeps the largest difference.
 
 Model in the time domain
 ------------------------

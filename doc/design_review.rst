@@ -28,8 +28,9 @@ it is named.
        against two Nx 4 in the outer taps, so every tap runs at the same
        current density. The compression of the three taps must agree within
        0.1 dB at 50 mV. Per-tap degeneration (L1) brought the spread from
-       0.544 dB to 0.162 dB at ss_3v0_m40 and 0.109 dB at ff_3v6_m40 (CI e374e9d), which is still above 0.1 dB where
-       the line tilt moves tap 0's current against tap 2's. It is listed in
+       0.544 dB to 0.140 dB at ss_3v0_m40 and 0.093 dB at ff_3v6_m40
+       (CI 1300029), which is still above 0.1 dB at ss_3v0_m40, where the
+       line tilt moves tap 0's current against tap 2's. It is listed in
        ``signoff/pending``.
      - drift bench, notch_drift, every corner. tone bench, tone_rejection
        and tone_rejection_tt, every corner, with compression_spread_db
@@ -52,7 +53,7 @@ it is named.
        DAC sinks 1/16 of its tail through a 430 ohm rppd. The follower
        collectors sit on vcx, 0.45 V below vcc. vsh sits a further 50 ohm
        of string below the replica node (L2), so the least pair or quad
-       collector-base voltage is 0.106 V (CI e374e9d).
+       collector-base voltage is 0.108 V (CI 1300029).
      - bias bench, hbt_vce, at 3.6 V, -40 and 125 C at every corner, with
        vcb_min_v and cell_vcb_min_v printed.
    * - R4
@@ -107,7 +108,7 @@ it is named.
      - At -40 C, Vbe of 1.0 V (2.5 mA per Nx) is outside the model's range.
      - low
      - Every HBT carries at most 0.52 mA per Nx at -40 C and
-       0.87 mA per Nx at 125 C (bias bench, CI e374e9d).
+       0.87 mA per Nx at 125 C (bias bench, CI 1300029).
      - bias bench, ic_per_nx_max_ma printed at -40 and 125 C, every corner.
    * - S1
      - Once the core is drawn, the extracted netlist loses the 50 pH at each
@@ -140,7 +141,7 @@ it is named.
        and 2. The split came from a budget of the tap compressions and the
        runs in ``doc/design_notes.rst``. The tone bench prints the third
        harmonic (harmonic_db) and fits it beside the tone.
-     - tone bench, tone_rejection (35.2 dB at ff_3v6_m40, CI e374e9d),
+     - tone bench, tone_rejection (36.8 dB at ff_3v6_m40, CI 1300029),
        every corner, with harmonic_db and compression_spread_db printed.
        notch bench, gain_4ghz. ``tests/test_measure.py`` (harmonic and
        floor cases).
@@ -150,8 +151,8 @@ it is named.
      - low
      - vsh hangs 50 ohm of string below the replica node, which moves about
        13 mV at -40 C from the pair's margin to the quad's.
-     - bias bench at every corner, cell_vcb_min_v printed (0.106 V,
-       CI e374e9d).
+     - bias bench at every corner, cell_vcb_min_v printed (0.108 V,
+       CI 1300029).
    * - L3
      - Asked for 1.9 or 6.3 GHz, the trim ran a whole trim and stopped only
        when the notch window fell off the sweep, naming the window.
@@ -180,8 +181,8 @@ it is named.
        with no added current, for at least 32 dB of tone rejection at every
        corner and a 4 GHz gain of -4 dB or better.
      - tone bench, tone_rejection, every corner. notch bench, gain_4ghz
-       (-3.00 dB at ss_3v0_125, CI e374e9d). tone bench, power (88.2 mW at tt,
-       CI e374e9d).
+       (-2.99 dB at ss_3v0_125, CI 1300029). tone bench, power (88.4 mW at tt,
+       CI 1300029).
    * - N2
      - A core row of at least +2 dB on tap 2 would fail a core that meets
        every row of the specification once the taps are linearized.
@@ -191,7 +192,7 @@ it is named.
        0.9 dB) and abs(H)/a0 at the 5.0 GHz notch (about 4.1 dB) gives
        -1 dB, written beside the row.
      - ``signoff/strand_core.toml``, core_gain bench, tap2_gain, every
-       corner (0.69 dB, CI e374e9d).
+       corner (0.70 dB, CI 1300029).
    * - N3
      - A fault planted in the tap is not simulated once the core is drawn,
        and a model that re-measures every code learns a DAC slip.
@@ -226,5 +227,8 @@ it is named.
      - The targets of one condition share their trim runs (three to five
        processes, not 18 to 24), the drift bench holds one run a
        temperature, and the refinement measures seven points a round. The
-       budget is in ``doc/design_notes.rst``.
-     - ``README.md`` records the CI wall time (660 s, CI e374e9d).
+       model bench takes its laws from three codes a tap and two short tone
+       runs, and each circuit fault reruns one bench. The budget is in
+       ``doc/design_notes.rst``.
+     - ``README.md`` records the CI wall time (1404 s with the model bench
+       and both circuit faults, CI 1300029).

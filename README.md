@@ -17,25 +17,27 @@ Strand is a tunable three-tap distributed transversal notch filter for the recei
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit e374e9d, named CI e374e9d in the tables. The run took 660 s of wall time on 8 cores and ended with `SIGNOFF OPEN`. The drawn core (`strand_core`) is simulated from its extraction (Magic, capacitance only) in every bench, with the DACs, the bias block and the sign switches as schematics, so every row of the filter comes from the extracted core. signoff's own table calls these rows "met on the schematic", because the DACs, bias block and sign switches stay schematic by design, and its notes name the three blocks that have no layout. model_agreement is open in `signoff/pending` because the model is not built yet. Rows are judged at tt, ss_3v0_m40, ss_3v0_125 and ff_3v6_m40 unless they name fewer corners, and notch_depth_mismatch is judged at tt with 20 fixed-seed samples.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 1300029, named CI 1300029 in the tables. The run took 1404 s of wall time on 8 cores and ended with `SIGNOFF PASS` for both `signoff/strand.toml` and `signoff/strand_core.toml`. The drawn core (`strand_core`) is simulated from its extraction (Magic, capacitance only) in every bench, with the DACs, the bias block and the sign switches as schematics, so every row of the filter comes from the extracted core. signoff's own table calls these rows "met on the schematic", because the DACs, bias block and sign switches stay schematic by design, and its notes name the three blocks that have no layout. Rows are judged at tt, ss_3v0_m40, ss_3v0_125 and ff_3v6_m40 unless they name fewer corners, and notch_depth_mismatch is judged at tt with 20 fixed-seed samples. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
 | Row | Limit | Worst | Corner | From | Run |
 |---|---|---|---|---|---|
-| notch_depth | at least 25 dB | 40.50 dB | tt | extracted core | CI e374e9d |
-| notch_depth_mismatch | at least 25 dB | 40.11 dB | tt, sample 17 of 20 | extracted core | CI e374e9d |
-| notch_frequency | at most 50 MHz | 9.52 MHz | ss_3v0_m40 | extracted core | CI e374e9d |
-| notch_drift | at most 100 MHz | 77.98 MHz | ss_3v0_m40, 2.2 GHz | extracted core | CI e374e9d |
-| gain_4ghz | at least -6 dB | -3.00 dB | ss_3v0_125, 5.0 GHz codes | extracted core | CI e374e9d |
-| s11 | at most -8 dB | -16.60 dB | ss_3v0_125 | extracted core | CI e374e9d |
-| tone_rejection | at least 25 dB | 35.20 dB | ff_3v6_m40 | extracted core | CI e374e9d |
-| tone_rejection_tt | at least 25 dB | 51.73 dB | tt | extracted core | CI e374e9d |
-| power | at most 110 mW | 88.19 mW | tt | extracted core | CI e374e9d |
-| hbt_vce | at most 1.5 V | 1.4205 V | ss corners at 3.6 V, 125 C | extracted core | CI e374e9d |
-| stability | at least 1.0 | 1.0062 | ff_3v6_m40 | extracted core and schematic core with 50 pH | CI e374e9d |
-| stability_internal | at most -40 dB | -49.66 dB | ff_3v6_m40 | extracted core and schematic core with 50 pH | CI e374e9d |
-| model_agreement | at most 40 MHz | not measured | the model is not built yet (pending) | none | CI e374e9d |
-| notch_depth_stretch | at least 35 dB (stretch) | 40.50 dB | tt | extracted core | CI e374e9d |
-| tap2_gain (`strand_core.toml`) | at least -1 dB | 0.69 dB | ss_3v0_125 | extracted core | CI e374e9d |
+| notch_depth | at least 25 dB | 40.06 dB | ss_3v0_m40 | extracted core | CI 1300029 |
+| notch_depth_mismatch | at least 25 dB | 40.06 dB | tt, sample 7 of 20 | extracted core | CI 1300029 |
+| notch_frequency | at most 50 MHz | 9.96 MHz | ff_3v6_m40 | extracted core | CI 1300029 |
+| notch_drift | at most 100 MHz | 69.21 MHz | ff_3v6_m40, 2.2 GHz | extracted core | CI 1300029 |
+| gain_4ghz | at least -6 dB | -2.99 dB | ss_3v0_125, 5.0 GHz codes | extracted core | CI 1300029 |
+| s11 | at most -8 dB | -16.60 dB | ss_3v0_125 | extracted core | CI 1300029 |
+| tone_rejection | at least 25 dB | 36.82 dB | ff_3v6_m40 | extracted core | CI 1300029 |
+| tone_rejection_tt | at least 25 dB | 54.15 dB | tt | extracted core | CI 1300029 |
+| power | at most 110 mW | 88.42 mW | tt | extracted core | CI 1300029 |
+| hbt_vce | at most 1.5 V | 1.4306 V | ss corners at 3.6 V, 125 C | extracted core | CI 1300029 |
+| stability | at least 1.0 | 1.0062 | ff_3v6_m40 | extracted core and schematic core with 50 pH | CI 1300029 |
+| stability_internal | at most -40 dB | -49.60 dB | ss_3v0_125 | extracted core and schematic core with 50 pH | CI 1300029 |
+| model_agreement | at most 40 MHz | 11.73 MHz | ss_3v0_125, 2.2 GHz | model against the extracted core | CI 1300029 |
+| notch_depth_stretch | at least 35 dB (stretch) | 40.32 dB | tt | extracted core | CI 1300029 |
+| tap2_gain (`strand_core.toml`) | at least -1 dB | 0.70 dB | ss_3v0_125 | extracted core | CI 1300029 |
+
+The three planted faults were caught in the same run: bias_wide_follower_reference took hbt_vce to 1.8504 V (ss_3v0_m40 at 3.6 V, 125 C, outside the limit at all four corners), dac_exchanged_legs took model_agreement to 196.78 MHz (ss_3v0_m40, outside the limit at all four corners), and layout_crossed_emitter failed lvs.
 
 The stability bench runs twice at every corner: on the extracted core, and on the schematic core with 50 pH of estimated wiring at every follower and quad base (`benches/strand_core_wired.spice`), because extraction gives no inductance. It prints the worse of the two.
 
@@ -43,27 +45,29 @@ The benches also print figures that no row judges:
 
 | Figure | Bench | Meaning | Worst | Corner | Run |
 |---|---|---|---|---|---|
-| harmonic_db | tone | third harmonic of the tone at the output against the incident tone times the 4 GHz gain | -23.44 dB | ff_3v6_m40 | CI e374e9d |
-| compression_spread_db | tone | largest difference of the taps' compression under the 50 mV tone, each alone at its 2.4 GHz code | 0.162 dB | ss_3v0_m40 | CI e374e9d |
-| cell_vcb_min_v | bias | least collector-base voltage of a pair or quad device | 0.106 V | ff_3v6_m40, -40 C | CI e374e9d |
-| vcb_min_v | bias | least collector-base voltage of any biased HBT (a follower) | -0.178 V | ff_3v6_m40, 125 C | CI e374e9d |
-| ic_per_nx_max_ma | bias | highest collector current per emitter | 0.524 mA at -40 C, 0.868 mA at 125 C | ff_3v6_m40 | CI e374e9d |
-| strand_core.area_um2 | signoff lvs | area of the drawn core, 380 um by 80 um, pictured in `doc/strand_core_layout.png` | 30400 um2 | | CI e374e9d |
+| harmonic_db | tone | third harmonic of the tone at the output against the incident tone times the 4 GHz gain | -26.14 dB | ff_3v6_m40 | CI 1300029 |
+| compression_spread_db | tone | largest difference of the taps' compression under the 50 mV tone, each alone at its 2.4 GHz code | 0.140 dB | ss_3v0_m40 | CI 1300029 |
+| cell_vcb_min_v | bias | least collector-base voltage of a pair or quad device | 0.108 V | ff_3v6_m40, -40 C | CI 1300029 |
+| vcb_min_v | bias | least collector-base voltage of any biased HBT (a follower) | -0.182 V | tt, 125 C | CI 1300029 |
+| ic_per_nx_max_ma | bias | highest collector current per emitter | 0.524 mA at -40 C, 0.868 mA at 125 C | ff_3v6_m40 | CI 1300029 |
+| strand_core.area_um2 | signoff lvs | area of the drawn core, 380 um by 80 um, pictured in `doc/strand_core_layout.png` | 30400 um2 | | CI 1300029 |
+
+The benches took 121 CPU-minutes in that run (summed over their runs: stability 36, notch 33 over 24 runs, drift 21, tone 20, model 7, bias 3), and the two circuit faults 127 s of wall time.
 
 ### Passband tilt
 
-The three taps lie 50 ps apart, so the passband tilts with the codes. The notch bench prints the gain at 3.1 and 6 GHz beside the 4 GHz gain for every target. At tt (extracted core, CI e374e9d) it gave:
+The three taps lie 50 ps apart, so the passband tilts with the codes. The notch bench prints the gain at 3.1 and 6 GHz beside the 4 GHz gain for every target. At tt (extracted core, CI 1300029) it gave:
 
 | Target | 3.1 GHz | 4 GHz | 6 GHz |
 |---|---|---|---|
-| 2.2 GHz | -6.63 dB | 0.55 dB | 8.84 dB |
-| 2.4 GHz | -8.54 dB | -0.20 dB | 8.60 dB |
-| 2.6 GHz | -10.96 dB | -0.98 dB | 8.39 dB |
-| 5.0 GHz | 2.93 dB | -1.88 dB | -1.14 dB |
-| 5.45 GHz | 5.14 dB | 1.64 dB | -6.23 dB |
-| 5.9 GHz | 5.07 dB | 2.34 dB | -23.36 dB |
+| 2.2 GHz | -6.61 dB | 0.57 dB | 8.85 dB |
+| 2.4 GHz | -8.54 dB | -0.18 dB | 8.61 dB |
+| 2.6 GHz | -10.95 dB | -0.96 dB | 8.40 dB |
+| 5.0 GHz | 2.75 dB | -2.13 dB | -1.13 dB |
+| 5.45 GHz | 5.11 dB | 1.59 dB | -6.04 dB |
+| 5.9 GHz | 5.27 dB | 2.53 dB | -21.98 dB |
 
-In the low range the gain therefore rises by 15 to 19 dB from 3.1 to 6 GHz. In the high range it falls from 3.1 GHz toward the notch, by 4 dB at the 5.0 GHz codes and by 28 dB at the 5.9 GHz codes, whose notch lies just below 6 GHz. A correlator should equalize the band for the range in use.
+In the low range the gain therefore rises by 15 to 19 dB from 3.1 to 6 GHz. In the high range it falls from 3.1 GHz toward the notch, by 4 dB at the 5.0 GHz codes and by 27 dB at the 5.9 GHz codes, whose notch lies just below 6 GHz. A correlator should equalize the band for the range in use.
 
 ## Setting up
 
@@ -98,14 +102,14 @@ python3 -m pip install -r requirements.txt
 |---|---|---|---|
 | vcc, gnd | supply | 3.0 to 3.6 V | single supply |
 | inp, inn | input | 100 ohm differential, DC-blocked on chip (10 pF) | RF input from the LNA |
-| outp, outn | output | 100 ohm differential, DC-coupled, common mode vcc - 0.006 V to vcc - 0.716 V | RF output to the correlator |
+| outp, outn | output | 100 ohm differential, DC-coupled, common mode vcc - 0.006 V to vcc - 0.718 V | RF output to the correlator |
 | c0[5:0], c2[5:0] | input | CMOS, vcc and gnd | outer tap weights (a0, a2) |
 | c1[5:0] | input | CMOS, vcc and gnd | centre tap weight (abs(a1)) |
 | s1 | input | CMOS | centre tap sign, 1 makes a1 negative |
 | range | input | CMOS | 0 selects the low range (centre full scale 1.6 a0), 1 the high range (0.6 a0) |
 | ibias | input | 100 uA at 27 C into the pin, proportional to absolute temperature | reference current |
 
-The output common mode is vcc minus the drop D of the drain-line termination, which carries half of every tail. D grows with the codes and with temperature. The bias bench (CI e374e9d) measured vcc - 0.006 V at all codes 1 and vcc - 0.716 V at all codes 63 and 125 C at the ss corners, so a DC-coupled load must accept that whole range.
+The output common mode is vcc minus the drop D of the drain-line termination, which carries half of every tail. D grows with the codes and with temperature. The bias bench (CI 1300029) measured vcc - 0.006 V at all codes 1 and vcc - 0.718 V at all codes 63 and 125 C at the ss corners, so a DC-coupled load must accept that whole range.
 
 ## Trim
 
