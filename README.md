@@ -141,7 +141,7 @@ Each fault is a patch that signoff applies to a copy of the project. Strand has 
 | Fault | Patch | Slip | Caught by |
 |---|---|---|---|
 | layout_crossed_emitter | `tests/faults/layout_crossed_emitter.patch` | both follower emitter risers drawn for the P side, so one pair device of every tap has an open base | lvs of `strand_core` |
-| bias_wide_follower_reference | `tests/faults/bias_wide_follower_reference.patch` | the follower sink reference drawn as wide as a whole tap sink, so the followers run at a tenth of their current and vcx rises | hbt_vce (bias bench), at 125 C at every corner |
+| bias_wide_follower_reference | `tests/faults/bias_wide_follower_reference.patch` | the follower sink reference drawn as wide as a whole tap sink, so the tap sinks copy it one to one, the followers lose most of their current and vcx rises | hbt_vce (bias bench), at 125 C at every corner |
 | dac_exchanged_legs | `tests/faults/dac_exchanged_legs.patch` | the gates of the 8-unit and 4-unit DAC legs exchanged | model_agreement (model bench), which the model's designed weights expose |
 
 ## Files
