@@ -292,3 +292,48 @@ def test_cards_without_a_limit_fail():
     laws[1, 0] = Law(LAWS[1, 0].gain, LAWS[1, 0].pole, LAWS[1, 0].zero, math.nan)
     with pytest.raises(ModelError):
         model.cards(laws, ADMITTANCES)
+
+
+# Tone runs of the blocks
+
+SWEPT = [setting for setting in model.calibration_settings() if setting[-1]]
+
+
+def printed_levels(settings=SWEPT, skip=None):
+    lines = []
+    for label, *_ in settings:
+        for number, node in enumerate(model.LINE_NODES):
+            if (label, node) != skip:
+                lines.append(f"level {label} {node} {2.5 + number * 0.01:.5f}")
+    return "\n".join(["Note: gmin stepping", *lines, "done"])
+
+
+def test_levels_read_every_swept_setting():
+    levels = model._levels(printed_levels(), model.calibration_settings())
+    assert set(levels) == {label for label, *_ in SWEPT}
+    assert levels[SWEPT[0][0]]["dp0"] == near(2.5 + 0.01 * model.LINE_NODES.index("dp0"))
+
+
+@pytest.mark.parametrize("log", [
+    printed_levels(skip=(SWEPT[-1][0], "gn2")),
+    printed_levels(SWEPT[:-1]),
+    printed_levels() + "\nlevel r0t0c63 dp0 garbled",
+    printed_levels() + "\nlevel r0t0c63",
+])
+def test_levels_fail_on_missing_or_garbled_lines(log):
+    with pytest.raises(ModelError):
+        model._levels(log, model.calibration_settings())
+
+
+@pytest.mark.parametrize("tap, ratio", [(0, 0.0437), (2, 0.0215)])
+def test_tone_gain_is_current_over_voltage_fundamental(tmp_path, tap, ratio):
+    time = np.arange(0, model.TONE_STOP + 1e-15, model.TONE_STEP)
+    wave = np.sin(2 * np.pi * model.TONE_HZ * time)
+    harmonic = 0.01 * np.sin(6 * np.pi * model.TONE_HZ * time)
+    columns = {"time": time, f"i(vldp{tap})": -0.5 * ratio * 0.05 * (wave + harmonic),
+               f"i(vldn{tap})": 0.5 * ratio * 0.05 * (wave + harmonic),
+               f"v(gp{tap})": 1.2 + 0.025 * wave, f"v(gn{tap})": 1.2 - 0.025 * wave}
+    path = tmp_path / "tone.txt"
+    path.write_text(" ".join(columns) + "\n" + "\n".join(
+        " ".join(f"{columns[name][row]:.12e}" for name in columns) for row in range(len(time))) + "\n")
+    assert model._tone_gain(path, tap) == near(ratio, 1e-6)
