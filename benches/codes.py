@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from strand import bench, measure  # noqa: E402
+from strand import bench  # noqa: E402
 
 
 def run():
@@ -35,14 +35,11 @@ def run():
     bench.say(f"wrote {path}")
 
     # print the worst of each figure
-    error = measure.worst({f"{t:g}": abs(r.notch["freq_error_hz"]) / 1e6 for t, r in results.items()}, "max")
-    depth = measure.worst({f"{t:g}": r.notch["depth_db"] for t, r in results.items()}, "min")
-    gain = measure.worst({f"{t:g}": r.notch["gain_ref_db"] for t, r in results.items()}, "min")
-    s11 = measure.worst({f"{t:g}": r.s11_db for t, r in results.items()}, "max")
-    bench.figure("worst_error_mhz", error[1])
-    bench.figure("worst_depth_db", depth[1])
-    bench.figure("worst_gain_4ghz_db", gain[1])
-    bench.figure("worst_s11_db", s11[1])
+    worst = bench.worst_notch(results)
+    bench.figure("worst_error_mhz", worst["error_mhz"])
+    bench.figure("worst_depth_db", worst["depth_db"])
+    bench.figure("worst_gain_4ghz_db", worst["gain_4ghz_db"])
+    bench.figure("worst_s11_db", worst["s11_db"])
     bench.finish(began)
 
 

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from strand import bench, measure  # noqa: E402
+from strand import bench  # noqa: E402
 
 
 def run():
@@ -26,14 +26,11 @@ def run():
                          f"{result.range_bit},{result.notch['freq_hz'] / 1e9:.5f},{result.notch['depth_db']:.2f},"
                          f"{result.notch['gain_ref_db']:.3f},{result.s11_db:.2f},{result.response_file}\n")
 
-    depth = measure.worst({f"{t:g}": r.notch["depth_db"] for t, r in results.items()}, "min")
-    error = measure.worst({f"{t:g}": abs(r.notch["freq_error_hz"]) / 1e6 for t, r in results.items()}, "max")
-    gain = measure.worst({f"{t:g}": r.notch["gain_ref_db"] for t, r in results.items()}, "min")
-    s11 = measure.worst({f"{t:g}": r.s11_db for t, r in results.items()}, "max")
-    bench.figure("depth_db", depth[1])
-    bench.figure("freq_error_mhz", error[1])
-    bench.figure("gain_4ghz_db", gain[1])
-    bench.figure("s11_db", s11[1])
+    worst = bench.worst_notch(results)
+    bench.figure("depth_db", worst["depth_db"])
+    bench.figure("freq_error_mhz", worst["error_mhz"])
+    bench.figure("gain_4ghz_db", worst["gain_4ghz_db"])
+    bench.figure("s11_db", worst["s11_db"])
     bench.finish(began)
 
 

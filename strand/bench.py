@@ -43,6 +43,16 @@ def trims(cond, targets=TARGETS, name="trim"):
     return trim.trims(cond, targets, name=name, log=say)
 
 
+def worst_notch(results):
+    """The worst notch depth, frequency error, 4 GHz gain and S11 of {target: Trim}, each a value."""
+    picks = {"depth_db": ("min", lambda result: result.notch["depth_db"]),
+             "error_mhz": ("max", lambda result: abs(result.notch["freq_error_hz"]) / 1e6),
+             "gain_4ghz_db": ("min", lambda result: result.notch["gain_ref_db"]),
+             "s11_db": ("max", lambda result: result.s11_db)}
+    return {name: measure.worst({f"{target:g}": value(result) for target, result in results.items()}, pick)[1]
+            for name, (pick, value) in picks.items()}
+
+
 def finish(began):
     say(f"bench done in {time.monotonic() - began:.0f} s")
 

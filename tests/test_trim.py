@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from strand import spice, trim
+from strand import bench, spice, trim
 from strand.spice import SimulationError
 from strand.trim import TrimError
 
@@ -860,3 +860,16 @@ def test_local_condition_paths_are_absolute(tmp_path, monkeypatch):
         assert path.is_absolute()
     assert sum(line.startswith(".lib ") for line in cond.header.read_text().splitlines()) == 6
     assert "strand_tap" in cond.netlist.read_text()
+
+
+def _trimmed(target_hz, depth, error_hz, gain, s11):
+    notch = {"freq_hz": target_hz + error_hz, "depth_db": depth, "gain_ref_db": gain, "freq_error_hz": error_hz}
+    return trim.Trim(target_hz, (60, 50, 61), 1, trim.range_of(target_hz), notch, s11, 1, {})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_notch_picks_each_figure_from_its_own_target(order):
+    results = dict(list({2.4e9: _trimmed(2.4e9, 44.0, -12e6, -0.2, -19.0),
+                         5.45e9: _trimmed(5.45e9, 41.0, 3e6, -2.5, -16.5)}.items())[::order])
+    assert bench.worst_notch(results) == {"depth_db": 41.0, "error_mhz": 12.0, "gain_4ghz_db": -2.5,
+                                          "s11_db": -16.5}

@@ -10,7 +10,6 @@ import io
 import itertools
 import json
 import math
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -20,6 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from strand import measure, trim  # noqa: E402
+from tools.runs import RunError, git  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "strand.toml"
 CORE_CONFIG = ROOT / "signoff" / "strand_core.toml"
@@ -67,7 +67,7 @@ TONE = bench_module("tone")
 MODEL = bench_module("model")
 
 
-class DatasheetError(RuntimeError):
+class DatasheetError(RunError):
     pass
 
 
@@ -441,13 +441,6 @@ def view(spec, netlist, kinds, run):
 
 
 # Provenance
-
-def git(*words):
-    done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode:
-        raise DatasheetError(f"git {' '.join(words)} failed: {done.stderr.strip()}")
-    return done.stdout.strip()
-
 
 def changed_inputs(report):
     """Recorded input files whose digest differs from this tree's copy."""
@@ -977,7 +970,7 @@ def main(arguments=None):
         text = tables_text(note, summaries, views, names, corners, responses, transistors, area, options.core)
         TABLES.write_text(text)
         say(f"wrote {shown(TABLES)}")
-    except DatasheetError as error:
+    except RunError as error:
         sys.exit(f"datasheet: {error}")
 
 
