@@ -10,7 +10,7 @@ from strand import bench, spice, trim  # noqa: E402
 
 # The drawn core is the only cell of its configuration, so the blocks that
 # feed it come from their schematics, as in the filter.
-FEEDING = ("strand_dac", "strand_bias", "strand_sign")
+FEEDING = ("strand_dac", "strand_dac_centre", "strand_dac_switch", "strand_bias", "strand_sign")
 FULL = (0, 0, trim.FULL)
 
 

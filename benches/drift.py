@@ -13,13 +13,13 @@ TEMPERATURES = (-40.0, 0.0, 27.0, 85.0, 125.0)
 
 def run():
     cond, began = bench.start("drift")
-    warm = dataclasses.replace(cond, temp=TRIM_C)
+    warm = bench.started(dataclasses.replace(cond, temp=TRIM_C))
     results = bench.trims(warm, name="drift")
 
     # hold every target's codes and sweep temperature, one run a temperature
     notches = {target: {} for target in results}
     for temp in TEMPERATURES:
-        here = dataclasses.replace(cond, temp=temp)
+        here = dataclasses.replace(warm, temp=temp)
         settings = {f"drift_{target / 1e6:.0f}_{temp:+.0f}": (result.codes, result.sign, result.range_bit)
                     for target, result in results.items()}
         swept = trim.responses(here, settings, f"drift_{temp:+.0f}")

@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
-"""Stability bench: mu from 0.1 to 40 GHz, and ringing after a kick at every follower and quad base"""
+"""Stability bench: mu from 0.1 to 40 GHz, and ringing after a kick at the follower and quad bases"""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from strand import bench, measure, netlist, spice  # noqa: E402
+from strand import bench, measure, netlist, spice, trim  # noqa: E402
 
 RANGE_ENDS = (2.2e9, 2.6e9, 5.0e9, 5.9e9)
 KICK_AT = 0.1e-9
 KICK_STOP = KICK_AT + 2.1e-9
+KICK_SETTING = ((63, 63, 63), 0, 0)
+CENTRE_TAP = 1
 CORES = {"core as handed": False, "schematic core with 50 pH wiring": True}
 
 
@@ -36,13 +38,22 @@ def two_ports(cond, name, settings, wired):
     return found
 
 
-def kicks(cond, name, codes, sign, range_bit, wired):
-    """Ring-down after a 1 mA, 2 ps current kick at each follower base and at one base of each quad half.
+def kick_nodes(cond, wired):
+    """One base of each quad half and the P follower base of every tap, and the N follower base of the
+    centre tap, as {label: node}.
 
-    The four quad devices of a half share their base net ahead of their own
-    stoppers and are identical, so one base stands for the four.
+    The four quad devices of a half share their base net ahead of their own stoppers and are identical, so
+    one base stands for the four. The P and N followers of a tap are mirrored and rang down within 0.01 dB
+    of each other at all four corners on both cores, so only the centre tap's N follower is kept as a check.
     """
     nodes = netlist.kick_nodes(netlist.strand_devices(cond.netlist, wired))
+    return {label: node for label, node in nodes.items()
+            if "follower n" not in label or label.startswith(f"tap{CENTRE_TAP} ")}
+
+
+def kicks(cond, name, nodes, setting, wired):
+    """Ring-down after a 1 mA, 2 ps current kick at each of the {label: node} bases."""
+    codes, sign, range_bit = setting
     sources = "\n".join(f"ikick{index} 0 {node} dc 0 pulse(0 0 {KICK_AT} 0.5p 0.5p 1.5p 1)"
                         for index, node in enumerate(nodes.values()))
     lines = ["set wr_singlescale", "set wr_vecnames"] + spice.pin_levels(codes, sign, range_bit, cond.vdd)
@@ -57,13 +68,22 @@ def kicks(cond, name, codes, sign, range_bit, wired):
     decay = {}
     for index, (label, node) in enumerate(nodes.items()):
         data = measure.read_wrdata(cond.folder / f"{name}{index}.txt")
-        decay[f"{label} ({node})"] = measure.kick_decay_db(data["time"], data[f"v({node})"], KICK_AT)
+        decay[label] = measure.kick_decay_db(data["time"], data[f"v({node})"], KICK_AT)
     return decay
 
 
 def run():
     cond, began = bench.start("stability")
-    results = bench.trims(cond, RANGE_ENDS, "stability")
+
+    # start every operating point of a core from its levels at the kick setting
+    conditions = {}
+    for number, (core, wired) in enumerate(CORES.items()):
+        conditions[wired] = bench.started(cond, f"operating{number}", KICK_SETTING, wired)
+        bench.say(f"  {core}: starting levels taken at codes {KICK_SETTING[0]} sign {KICK_SETTING[1]}")
+
+    # Skip the depth refinement, because mu does not follow the notch depth and moved by less than 1e-4
+    # with the few codes that the refinement changes.
+    results = trim.trims(conditions[False], RANGE_ENDS, name="stability", log=bench.say, refine=False)
     settings = {f"{target / 1e9:g} GHz trim": (result.codes, result.sign, result.range_bit)
                 for target, result in results.items()}
     settings["all codes 63, sign 0"] = ((63, 63, 63), 0, 0)
@@ -73,14 +93,20 @@ def run():
     # extraction gives capacitance only and the stoppers were sized for the wiring inductance.
     mu, decay = {}, {}
     for number, (core, wired) in enumerate(CORES.items()):
-        for label, (frequencies, s) in two_ports(cond, f"sparameters{number}_", settings, wired).items():
+        ports = two_ports(conditions[wired], f"sparameters{number}_", settings, wired)
+        for label, (frequencies, s) in ports.items():
             mu[f"{core}, {label}"] = measure.mu_min(frequencies, s)
             codes, sign, range_bit = settings[label]
             bench.say(f"  {core}, {label}: codes {codes} sign {sign} range {range_bit}, least mu "
                       f"{mu[f'{core}, {label}']:.3f}")
-        for node, value in kicks(cond, f"kick{number}_", (63, 63, 63), 0, 0, wired).items():
-            decay[f"{core}, {node}"] = value
-            bench.say(f"  {core}, kick at {node}: {value:.1f} dB")
+
+        nodes = kick_nodes(cond, wired)
+        rung = kicks(conditions[wired], f"kick{number}_", nodes, KICK_SETTING, wired)
+        for label, value in rung.items():
+            decay[f"{core}, {label} ({nodes[label]})"] = value
+            bench.say(f"  {core}, kick at {label} ({nodes[label]}): {value:.1f} dB")
+        mirror = rung[f"tap{CENTRE_TAP} follower p"] - rung[f"tap{CENTRE_TAP} follower n"]
+        bench.say(f"  {core}, tap{CENTRE_TAP} follower p minus n: {mirror:+.3f} dB")
 
     worst_mu = measure.worst(mu, "min")
     worst_kick = measure.worst(decay, "max")

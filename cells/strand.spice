@@ -39,10 +39,10 @@ xrdtn dtn vcc gnd rppd w=10u l=1.65u
 xcore gp0 gn0 gp1 gn1 gp2 gn2 dp0 dn0 dp1 dn1 dp2 dn2
 + vsh vsl qa1 qb1 tail0 tail1 tail2 vcx vef gnd strand_core
 
-* weight DACs, replicas into the top of the string
-xdac0 tail0 vrep iref0 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 vcc gnd strand_dac scale=1
-xdac1 tail1 vrep iref1 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 vcc gnd strand_dac scale=1.5
-xdac2 tail2 vrep iref2 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 vcc gnd strand_dac scale=1
+* weight DACs, replicas into the top of the string, cascodes on vsl
+xdac0 tail0 vrep iref0 vsl c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 vcc gnd strand_dac
+xdac1 tail1 vrep iref1 vsl c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 vcc gnd strand_dac_centre
+xdac2 tail2 vrep iref2 vsl c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 vcc gnd strand_dac
 
 * centre sign
 xsign qa1 qb1 vsh vsl s1 vcc gnd strand_sign

@@ -1,39 +1,44 @@
-* Strand tail current DAC
+* Strand outer tail current DAC
 
-.subckt strand_dac out rep iref b5 b4 b3 b2 b1 b0 vcc gnd scale=1
+.subckt strand_dac out rep iref vcas b5 b4 b3 b2 b1 b0 vcc gnd
 
-* Mirror devices are cut from one 9u x 6u finger, 32 fingers per unit
-* (80 uA at 100 uA iref), so even the 1/32 unit replica trickle has the same
-* finger as the main legs. The tails of the low-range codes sit at 0.25 to
-* 0.37 V at ss, 3.0 V, 125 C, where a 4.5u x 12u finger of the same area
-* left saturation (4.3% low at 0.35 V, 15.6% at 0.25 V with 1.5 x iref). The
-* wider, shorter finger is 3% low at 0.25 V there, and its lower output
-* resistance costs 1.1% from 1 V down to 0.55 V at -40 C.
-*
-* Each leg is one multi-finger instance. The mismatch model scales its sigma
-* with the total w x l of the instance, whereas m= copies would share one draw.
-* as/ad/ps/pd are left at 0 so the PDK derives them from w and ng.
-.param wf = {9u*scale}
-.param lm = 6u
+* A unit is 96u x 2u (80 uA at 100 uA iref), whose W/L of 48 keeps the
+* saturation voltage of the earlier 9u x 6u x 32 unit at a ninth of its gate
+* area. Each finger is a device of its own in the extraction, and every
+* device costs simulation time, so the binary legs are built from fingers of
+* two units and only bit 0 has a one-unit finger.
+* Each leg is one multi-finger instance, because m= copies would share one
+* mismatch draw.
 
 * reference and trickle
-xref iref iref gnd gnd sg13_hv_nmos w={40*wf} l={lm} ng=40  $ 1.25 unit, sets unit = 0.8 x iref
-xtrk out iref gnd gnd sg13_hv_nmos w={16*wf} l={lm} ng=16   $ 0.5 unit, keeps the quad alive at code 0
-xrtrk rep iref gnd gnd sg13_hv_nmos w={wf} l={lm} ng=1      $ 1/16 of the trickle
+xref iref iref gnd gnd sg13_hv_nmos w=120u l=2u ng=2      $ 1.25 unit, sets unit = 0.8 x iref
+xtrk out iref gnd gnd sg13_hv_nmos w=48u l=2u ng=1        $ half unit, keeps the quad alive at code 0
 
-* binary legs with replicas on the same gate
-xm5 out g5 gnd gnd sg13_hv_nmos w={1024*wf} l={lm} ng=1024  $ 32 units
-xr5 rep g5 gnd gnd sg13_hv_nmos w={64*wf} l={lm} ng=64      $ 2 units
-xm4 out g4 gnd gnd sg13_hv_nmos w={512*wf} l={lm} ng=512    $ 16 units
-xr4 rep g4 gnd gnd sg13_hv_nmos w={32*wf} l={lm} ng=32      $ 1 unit
-xm3 out g3 gnd gnd sg13_hv_nmos w={256*wf} l={lm} ng=256    $ 8 units
-xr3 rep g3 gnd gnd sg13_hv_nmos w={16*wf} l={lm} ng=16      $ 1/2 unit
-xm2 out g2 gnd gnd sg13_hv_nmos w={128*wf} l={lm} ng=128    $ 4 units
-xr2 rep g2 gnd gnd sg13_hv_nmos w={8*wf} l={lm} ng=8        $ 1/4 unit
-xm1 out g1 gnd gnd sg13_hv_nmos w={64*wf} l={lm} ng=64      $ 2 units
-xr1 rep g1 gnd gnd sg13_hv_nmos w={4*wf} l={lm} ng=4        $ 1/8 unit
-xm0 out g0 gnd gnd sg13_hv_nmos w={32*wf} l={lm} ng=32      $ 1 unit
-xr0 rep g0 gnd gnd sg13_hv_nmos w={2*wf} l={lm} ng=2        $ 1/16 unit
+* binary legs
+xm5 out g5 gnd gnd sg13_hv_nmos w=3072u l=2u ng=16        $ 32 units
+xm4 out g4 gnd gnd sg13_hv_nmos w=1536u l=2u ng=8         $ 16 units
+xm3 out g3 gnd gnd sg13_hv_nmos w=768u l=2u ng=4          $ 8 units
+xm2 out g2 gnd gnd sg13_hv_nmos w=384u l=2u ng=2          $ 4 units
+xm1 out g1 gnd gnd sg13_hv_nmos w=192u l=2u ng=1          $ 2 units
+xm0 out g0 gnd gnd sg13_hv_nmos w=96u l=2u ng=1           $ 1 unit
+
+* replica legs, 1/16 of each leg
+* Below two units the fingers are narrowed, not cut into pieces. Their
+* narrow-width error only touches the last 7% of the replica current.
+xr5 rc g5 gnd gnd sg13_hv_nmos w=192u l=2u ng=1           $ 2 units
+xr4 rc g4 gnd gnd sg13_hv_nmos w=96u l=2u ng=1            $ 1 unit
+xr3 rc g3 gnd gnd sg13_hv_nmos w=48u l=2u ng=1            $ 1/2 unit
+xr2 rc g2 gnd gnd sg13_hv_nmos w=24u l=2u ng=1            $ 1/4 unit
+xr1 rc g1 gnd gnd sg13_hv_nmos w=12u l=2u ng=1            $ 1/8 unit
+xr0 rc g0 gnd gnd sg13_hv_nmos w=6u l=2u ng=1             $ 1/16 unit
+xrtrk rc iref gnd gnd sg13_hv_nmos w=3u l=2u ng=1         $ 1/16 of the trickle
+
+* replica cascode
+* The 2 um legs lose 3 to 9% of their current a volt of drain voltage, more
+* when cold, so the replicas must sit near the tail, not at vrep 1.8 V above
+* it. With its gate on vsl the cascode holds rc at the tail at 125 C and
+* 0.3 V above it at -40 C, where the replica reads 3% high.
+xcas rep vcas rc gnd sg13_hv_nmos w=64u l=2u ng=1         $ rc at the tail hot, 0.3 V above it cold
 
 * gate switches
 xsw5 g5 iref b5 vcc gnd strand_dac_switch
@@ -44,20 +49,3 @@ xsw1 g1 iref b1 vcc gnd strand_dac_switch
 xsw0 g0 iref b0 vcc gnd strand_dac_switch
 
 .ends strand_dac
-
-* The switches carry no DC current and only pass the mirror gate level
-* (0.8 V to 1.2 V), so they are minimum length and small.
-.subckt strand_dac_switch leg mirror bit vcc gnd
-
-* bit complement
-xinvp bitn bit vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1  $ 2:1 for a near mid-rail threshold
-xinvn bitn bit gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
-
-* leg gate to mirror gate
-xtgn leg bit mirror gnd sg13_hv_nmos w=1u l=0.45u ng=1
-xtgp leg bitn mirror vcc sg13_hv_pmos w=1u l=0.45u ng=1
-
-* leg gate to ground
-xoff leg bitn gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
-
-.ends strand_dac_switch

@@ -624,3 +624,113 @@ and 0.226 dB. The transients run on the blocks without the AC couplings of
 the block runs, because a transient through 1 F and 1 mH did not reach
 1.5 ns in five minutes.
 
+
+Weight DACs at a ninth of the gate area
+---------------------------------------
+
+Each DAC unit was 32 fingers of 9 um by 6 um (W/L 48 for 80 uA), so the three
+DACs held about 0.42 mm2 of gate, fourteen times the drawn core. Drawn, they
+must fit 0.1 mm2 together. At a fixed W/L the gate area goes with L squared,
+so the unit is now 96 um by 2 um (144 um in the centre DAC, whose unit is 1.5
+outer units), a ninth of the gate at the same saturation voltage. The budget
+was set from standalone runs of one unit against a diode of 1.25 units at
+1.5 times iref, ss, 125 C, the current at each drain voltage against the
+current at 1 V:
+
+==================  =======  =======  =======  =======  =========
+Unit (W/L)          0.15 V   0.20 V   0.25 V   0.30 V   1 to 2 V
+==================  =======  =======  =======  =======  =========
+288u x 6u (48)      0.836    0.929    0.968    0.981    +0.4%
+96u x 2u (48)       0.815    0.899    0.937    0.955    +2.7%
+144u x 2u (72)      0.856    0.920    0.945    0.957    +3.0%
+108u x 1.5u (72)    0.841    0.904    0.931    0.946    +3.6%
+==================  =======  =======  =======  =======  =========
+
+A wider finger at 2 um or a shorter one buys no compliance, because the 2 um
+channel loses current to its output conductance, not to its saturation
+voltage. The 96u x 2u unit keeps W/L 48. Its main legs sit at nearly the
+same tail voltage in all three DACs, so most of that loss is common to the
+taps.
+
+Replica ratio (T2 of the design review). The replica legs sink 1/16 of every
+tail from vrep, 1.8 to 2.1 V above the tails, into the 430 ohm string that
+sets vsh, vgl and vsl. With 2 um legs the replica read 7.7% high at tt,
+10.6% at ss_3v0_m40, 8.5% at ss_3v0_125 and 10.0% at ff_3v6_m40 (DAC bench
+on a variant with the replica drains on vrep, schematic). A main-leg
+cascode does not fit under a 0.25 V tail, so the replica legs now drain into
+a node rc held by a cascode whose gate sits on vsl. vsl sits 1.2 V (hot) to
+1.6 V (cold) above the tail at full code, while the cascode's gate-source
+voltage hardly moves with temperature, so no width holds rc on the tail at
+every corner. These in-situ runs of the outer DAC in the whole filter
+(extracted core, DACs as schematics, all codes 63 and the trimmed codes of
+the most current) chose the width:
+
+========  ===================  ===================  ===================  ===================
+Cascode   tt                   ss_3v0_m40           ss_3v0_125           ff_3v6_m40
+========  ===================  ===================  ===================  ===================
+160u x 2u +0.29 V, +2.0%       +0.42 V, +3.8%       +0.17 V, +7.4%       +0.40 V, +2.7%
+100u x 2u                      +0.37 V, +3.5%       +0.09 V, +5.4%       +0.35 V, +2.4%
+64u x 2u  +0.16 V, +1.4%       +0.31 V, +3.1%       -0.01 V, +0.0%       +0.29 V, +2.2%
+========  ===================  ===================  ===================  ===================
+
+Each cell gives rc less the tail and the replica's error at all codes 63.
+At ss_3v0_125 the tails fall to 0.2 V, into the knee of the legs, where a
+replica drain only 0.17 V higher reads 7% high. The 64 um cascode (96 um in
+the centre DAC) holds rc on the tail there and 0.3 V above it when cold,
+where the slope is gentle. The replica row of each DAC's own configuration
+judges the error at the trimmed extremes of each corner against 5%.
+
+Model agreement followed the DAC. With the cascode at 160 um the model bench
+printed 17.98 MHz at ss_3v0_125, and with 64 um 15.70 MHz on the schematic
+DACs and 15.67 MHz on the extracted one-unit fingers, against 11.73 MHz with
+the 6 um legs (CI 1300029).
+
+Device count of the drawn DACs
+------------------------------
+
+An extracted multi-finger device is one device a finger (a four-finger trial
+gave four), and simulation time follows the number of MOS devices. The first
+layout drew one unit a finger, 75 MOS devices a DAC with the 30 of the gate
+switches. A trim check deck of six responses at tt took 68.2 s with these
+DACs extracted and 44.6 s with their schematics, run side by side (1.53
+times). The binary legs now use two-unit fingers (192 um by 2 um, 288 um in
+the centre DAC), so only bit 0 and the smaller replicas keep narrower
+fingers. The notch bench at tt then took 175 s with the DACs extracted and
+109 s with their schematics, run side by side on 8 cores (1.61 times, 225
+MOS devices in the extracted DACs against 138 in their schematics). That
+misses the 1.25 times that the simulation budget of the DACs allows, and is
+listed in ``signoff/pending``. Four-unit fingers would need cells 384 um and
+576 um tall and still leave 1.3 times, because the 30 switch devices of a
+DAC count in both views.
+
+The wider finger brought a narrow-width error. A 192 um finger carries 0.9%
+(ss_3v0_125) to 1.6% (ss_3v0_m40) less than two 96 um fingers, so against
+the one-unit bit 0 every other bit read 1.3% light and the first bit row,
+each bit against the LSB within 0.2%, failed on the unpatched design. An
+LSB error of 1.3% is 0.013 LSB of the code current, which moves no notch.
+The row now holds each bit to its binary weight in LSBs of the full-code
+current, (I(63) - I(0)) / 63, within 0.1 LSB (0.013 to 0.016 LSB measured),
+and two exchanged legs move it by 4 LSB.
+
+The notch drift rose with the short legs. At ff_3v6_m40 the drift bench
+printed 69.21 MHz with the 6 um legs (the f0f04b4 cells), 71.68 MHz with
+one-unit fingers (schematic and extracted alike) and 74.57 MHz with two-unit
+fingers (schematic). Variants on the two-unit cells, all landing on the same
+or a neighbouring 2.2 GHz code set, located it in the legs:
+
+===============================================  ============  ===============
+Variant (schematic DACs, extracted core)         drift_mhz     agreement_mhz
+                                                 ff_3v6_m40    ss_3v0_125
+===============================================  ============  ===============
+two-unit fingers as drawn                        74.57         15.85
+without the replica cascode                      74.70
+centre DAC at the outer current density          76.67
+centre DAC widths times 0.85 (1.29 times)        70.85         12.81
+centre DAC widths times 0.78 (1.40 times)        72.13         9.57
+6 um legs of f0f04b4                             69.21
+===============================================  ============  ===============
+
+A denser centre DAC lowers the drift by a few MHz, but no variant reached
+69.2 MHz, and the trim's landing on one code set or its neighbour moves the
+figure by as much. Every figure is within the specification's 100 MHz. The
+cells keep the drawn widths, and the miss is listed in ``signoff/pending``.

@@ -4,8 +4,10 @@ Design review
 The plan of Strand was reviewed against the specification before design
 work, by working concrete failing cases through it. A second review of the
 plan added two cases (S1 and S2). The review of the first cut asked for four
-repairs (L1 to L4), and the review of the plan for the next stage found N1 to
-N5. This table keeps each finding, its fix and the bench or test that covers
+repairs (L1 to L4), the review of the plan for the next stage found N1 to
+N5, and the review of the stage after the specification, which draws the
+rest of the IP and adds the receiver's figures, found T1 to T7. This table
+keeps each finding, its fix and the bench or test that covers
 it. Rows of the specification are named as in
 ``signoff/strand.limits.toml``. Where a figure is quoted, the run that made
 it is named.
@@ -77,8 +79,10 @@ it is named.
        ff_3v6_m40 with mu still at 1.007. The 50 pH of estimated wiring
        stays in the schematic core that S1 runs.
      - stability bench, stability_internal, every corner: a 1 mA, 2 ps kick
-       at each follower base and at one device base of each quad half, all
-       codes 63.
+       at the P follower base of each tap, the N follower base of the centre
+       tap (the P and N halves are mirrored and rang down within 0.01 dB at
+       all four corners), and one device base of each quad half, all codes
+       63.
    * - R6
      - The tone bench passes with no tone, with the tone in both runs, or
        with a transient that stalls.
@@ -232,3 +236,68 @@ it is named.
        ``doc/design_notes.rst``.
      - ``README.md`` records the CI wall time (1404 s with the model bench
        and both circuit faults, CI 1300029).
+   * - T1
+     - Once a block is drawn, every bench simulates its extraction, so a
+       circuit fault patched into its schematic alone is never simulated.
+     - high
+     - The DAC fault patches both DAC schematics and ``layout/strand_dac.py``
+       together and rebuilds with ``make layout``, so LVS still matches. Its
+       bit 3 then reads -4.0 LSB and bit 2 +4.0 LSB in the DAC bench. The
+       bias fault still patches ``cells/strand_bias.spice``, which is
+       simulated because the bias block is not drawn yet. It must move to the
+       layout with the bias block.
+     - ``signoff/strand.toml``: dac_exchanged_legs must fail
+       model_agreement. ``signoff/strand_dac.toml`` and
+       ``signoff/strand_dac_centre.toml``: the same patch must fail
+       bit_weights.
+   * - T2
+     - At L = 2 um the replica legs, 1.8 to 2.1 V above the tails, read about
+       9% high and pull vgl down.
+     - high
+     - A cascode on vsl in the replica branch of each DAC. The replica read
+       7.7 to 10.6% high without it (DAC bench, schematic variant) and at
+       most 3.80% with it (DAC bench, extracted outer DAC, ss_3v0_m40). The
+       runs are in ``doc/design_notes.rst`` (Weight DACs at a ninth of the
+       gate area).
+     - replica_ratio of each DAC's own configuration, every corner, at the
+       lowest and the highest trimmed tail; hbt_vce in
+       ``signoff/strand.toml``.
+   * - T3
+     - One drawn DAC cannot serve the outer and the 1.5 times centre scale.
+     - medium
+     - strand_dac_centre is a cell of its own, with its own layout,
+       configuration and rows.
+     - ``signoff/strand_dac_centre.toml``: drc, lvs, pex, bit_weights and
+       replica_ratio at every corner.
+   * - T4
+     - A notch anywhere from 2.2 to 5.9 GHz: a 4 GHz target collapses the AC
+       grid, and the depth below the band's highest gain counts tilt as
+       notch.
+     - medium
+     - Not built yet. The trim still refuses targets outside the two
+       ranges.
+     - None yet; listed in ``signoff/pending``.
+   * - T5
+     - The noise figure moves with the corner's temperature when the source
+       resistors sit at that temperature.
+     - low
+     - Not built yet. No noise figure is measured.
+     - None yet; listed in ``signoff/pending``.
+   * - T6
+     - The stability bench ran up to 1552 s a corner, near signoff's
+       30-minute limit on a slower machine.
+     - high
+     - The stability bench kicks one follower a tap and the centre tap's
+       second follower as a mirror check, skips the depth refinement, and
+       starts every operating point from the filter's levels. The notch,
+       drift and tone benches start from those levels too. Benches run
+       longest first, and those that could pass 30 minutes on a machine 2.5
+       times slower set ``minutes``.
+     - ``README.md`` and ``doc/design_notes.rst`` (CI time on a slower
+       machine) record the wall times and the machines.
+   * - T7
+     - The largest interferer, judged against the small-signal gain, hides
+       the monocycle's loss of gain under the tone.
+     - low
+     - Not built yet.
+     - None yet; listed in ``signoff/pending``.

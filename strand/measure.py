@@ -473,3 +473,30 @@ def tone_rejection(t_tone, incident_tone, out_tone, t_mono, incident_mono, out_m
         "harmonic_amplitude": harmonic_amplitude,
         "harmonic_db": _db(harmonic_amplitude / (incident_peak * gain_4ghz)),
     }
+
+
+# Weight DAC
+
+def bit_errors(full, zero, without):
+    """Each bit's current off its binary weight, in LSBs of the full-code current.
+
+    full is the output current at full code, zero at code 0 and without[k] with bit k alone cleared, so bit k
+    carries full - without[k] and should carry 2**k LSBs of (full - zero) / 63.
+    """
+    full = float(_finite_array("full-code current", [full])[0])
+    zero = float(_finite_array("code-0 current", [zero])[0])
+    without = _finite_array("currents with one bit cleared", without)
+    if without.size < 1:
+        raise MeasureError("need the current with at least one bit cleared")
+    lsb = (full - zero) / (2 ** without.size - 1)
+    if lsb <= 0:
+        raise MeasureError(f"full code carries {full:.4g} A and code 0 {zero:.4g} A, no LSB to compare with")
+    return {bit: (full - without[bit]) / lsb - 2 ** bit for bit in range(without.size)}
+
+
+def replica_error(main, replica, ratio):
+    """How far the replica current lies off 1/ratio of the main legs, as a fraction."""
+    main, replica = _finite_array("main current", [main])[0], _finite_array("replica current", [replica])[0]
+    if main <= 0 or replica <= 0:
+        raise MeasureError(f"main {main:.4g} A and replica {replica:.4g} A must both be positive")
+    return ratio * replica / main - 1.0

@@ -8,7 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 # cells of the netlist that a bench is handed, and the levels that the decks add
-LEAVES = ("strand_tap", "strand_core", "strand_dac", "strand_bias", "strand_sign")
+LEAVES = ("strand_tap", "strand_core", "strand_dac", "strand_dac_centre", "strand_dac_switch", "strand_bias",
+          "strand_sign")
 PARENTS = ("strand_coil", "strand")
 WIRED = ROOT / "benches" / "strand_core_wired.spice"
 MODEL = ROOT / "build" / "model" / "strand_tap.osdi"

@@ -263,12 +263,13 @@ def trim(cond, target_hz, name="trim", log=print):
     return trims(cond, (target_hz,), name, log)[target_hz]
 
 
-def trims(cond, targets, name="trim", log=print):
+def trims(cond, targets, name="trim", log=print, refine=True):
     """Codes that put the notch on each target at this condition, as {target: Trim}.
 
     The targets share their runs: one for the coarse codes of every range in use, one for the code
     windows of every target, one for the whole checks, one for the correction steps, and one for each
-    round of refinement with a last sweep of the sets it moved.
+    round of refinement with a last sweep of the sets it moved. refine=False keeps the codes of the
+    correction step and runs no refinement.
     """
     ranges = {target_hz: range_of(target_hz) for target_hz in targets}
     groups = {}
@@ -349,7 +350,8 @@ def trims(cond, targets, name="trim", log=print):
         if not pending:
             break
 
-    _refine(cond, list(searches.values()), name, log)
+    if refine:
+        _refine(cond, list(searches.values()), name, log)
 
     results = {}
     for target_hz, search in searches.items():

@@ -1,4 +1,4 @@
-"""Datasheet reduction checks"""
+"""Datasheet input checks"""
 
 import importlib.util
 import math
@@ -14,11 +14,13 @@ LOADER.loader.exec_module(datasheet)
 
 CORNERS = ["tt", "ss_3v0_m40", "ff_3v6_m40"]
 HEADER = "row,where,value,unit,netlist"
+TABLE_HEADER = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---" * 8 + "|"]
+DEPTH = "| Notch depth | at least 25 | 38.2 | dB | ff_3v6_m40 | 38.2 | 44.8 | met on the schematic |"
+POWER = "| Power at 3.3 V | at most 110 | 88.19 | mW | tt | 88.19 | 88.19 | met on the schematic |"
 
 
-def spec(name="depth", low=None, high=None, unit="dB", corners=CORNERS, samples=0, at=None):
-    return datasheet.Spec(name, f"notch.{name}", "Notch depth", unit, low, high, corners, samples, at or {},
-                          False, "strand")
+def spec(name="depth", low=None, high=None, unit="dB", about="Notch depth", samples=0):
+    return datasheet.Spec(name, f"notch.{name}", about, unit, low, high, samples, False, "strand")
 
 
 def values(tmp_path, lines):
@@ -27,103 +29,152 @@ def values(tmp_path, lines):
     return datasheet.read_values(path)
 
 
-# Typical and worst figures
+def table(tmp_path, lines, header=TABLE_HEADER):
+    path = tmp_path / "table.md"
+    path.write_text("\n".join([*header, *lines]) + "\n")
+    return datasheet.read_table(path)
+
+
+def summary(tmp_path, row, lines, value_lines):
+    rows = table(tmp_path, lines)
+    return datasheet.summarize(row, datasheet.judged_row(rows, tmp_path / "table.md", row),
+                               values(tmp_path, value_lines), CORNERS)
+
+
+DEPTH_VALUES = ["depth,tt,40.5,dB,schematic", "depth,ss_3v0_m40,44.8,dB,schematic",
+                "depth,ff_3v6_m40,38.2,dB,schematic"]
+
+
+# Rows as signoff's table prints them
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_min_row_takes_the_lowest_in_either_order(tmp_path, order):
-    lines = ["depth,tt,40.5,dB,schematic", "depth,ss_3v0_m40,44.8,dB,schematic",
-             "depth,ff_3v6_m40,38.2,dB,schematic"]
-    summary = datasheet.summarize(spec(low=25), values(tmp_path, lines[::order]), CORNERS)
-    assert summary.typical == "40.50 dB"
-    assert summary.worst == 38.2
-    assert summary.worst_at == ["ff_3v6_m40"]
-    assert summary.met
-    assert summary.cells == {"tt": "40.50", "ss_3v0_m40": "44.80", "ff_3v6_m40": "38.20"}
-    assert summary.mismatch == "no samples"
+def test_rows_are_taken_as_printed_in_either_order(tmp_path, order):
+    rows = table(tmp_path, [DEPTH, POWER][::order])
+    assert list(rows) == ["Notch depth", "Power at 3.3 V"][::order]
+    depth = datasheet.summarize(spec(low=25), rows["Notch depth"], values(tmp_path, DEPTH_VALUES[::order]), CORNERS)
+    assert depth.typical == "40.5 dB"
+    assert depth.worst == "38.2 dB"
+    assert depth.worst_at == "ff_3v6_m40"
+    assert depth.spread == "38.2 to 44.8"
+    assert depth.met
+    assert depth.cells == {"tt": "40.5", "ss_3v0_m40": "44.8", "ff_3v6_m40": "38.2"}
+    power = datasheet.summarize(spec("power", high=110, unit="mW", about="Power at 3.3 V"), rows["Power at 3.3 V"],
+                                values(tmp_path, ["power,tt,88.19,mW,schematic"]), CORNERS)
+    assert power.worst == "88.19 mW" and power.spread == "88.19"
+    assert power.cells == {"tt": "88.19", "ss_3v0_m40": "not judged", "ff_3v6_m40": "not judged"}
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_max_row_takes_the_highest_in_either_order(tmp_path, order):
-    lines = ["error,tt,8.46,MHz,schematic", "error,ss_3v0_m40,9.52,MHz,schematic",
-             "error,ff_3v6_m40,2.89,MHz,schematic"]
-    summary = datasheet.summarize(spec("error", high=50, unit="MHz"), values(tmp_path, lines[::order]), CORNERS)
-    assert summary.typical == "8.46 MHz"
-    assert summary.worst == 9.52
-    assert summary.worst_at == ["ss_3v0_m40"]
 
+def test_row_without_a_unit_keeps_its_empty_cell(tmp_path):
+    line = "| Least stability factor mu | at least 1 | 1.0063 |  | tt | 1.0063 | 1.0063 | met on the schematic |"
+    found = summary(tmp_path, spec("mu", low=1.0, unit="", about="Least stability factor mu"), [line],
+                    ["mu,tt,1.0063,,schematic"])
+    assert found.worst == "1.0063" and found.typical == "1.0063" and found.met
 
-def test_equal_worst_values_name_every_place(tmp_path):
-    lines = ["drift,tt,56.6,MHz,schematic", "drift,ss_3v0_m40,77.98,MHz,schematic",
-             "drift,ff_3v6_m40,77.98,MHz,schematic"]
-    summary = datasheet.summarize(spec("drift", high=100, unit="MHz"), values(tmp_path, lines), CORNERS)
-    assert summary.worst_at == ["ss_3v0_m40", "ff_3v6_m40"]
-
-
-def test_value_outside_the_limit_is_marked(tmp_path):
-    lines = ["depth,tt,40.5,dB,schematic", "depth,ss_3v0_m40,24.0,dB,schematic",
-             "depth,ff_3v6_m40,38.2,dB,schematic"]
-    summary = datasheet.summarize(spec(low=25), values(tmp_path, lines), CORNERS)
-    assert not summary.met
-    assert "(outside the limit)" in datasheet.characteristics_rows([summary], {"depth": "schematic"},
-                                                                    {"strand": "strand x"})[1][4]
+def test_status_is_taken_as_printed_not_judged_again(tmp_path):
+    line = "| Notch depth | at least 25 | 38.2 | dB | ff_3v6_m40 | 38.2 | 44.8 | missed |"
+    found = summary(tmp_path, spec(low=25), [line], DEPTH_VALUES)
+    assert not found.met
+    assert datasheet.characteristics_rows([found], {"depth": "schematic"}, {"strand": "strand x"})[1][4] == \
+        "38.2 dB (outside the limit)"
 
 
 def test_conditions_are_named_in_typical_and_worst(tmp_path):
-    at = {"vdd": 3.6, "temp": [-40, 125]}
+    row = spec("vce", high=1.5, unit="V", about="Highest Vce | at 3.6 V")
+    line = r"| Highest Vce \| at 3.6 V | at most 1.5 | 1.4 | V | ss_3v0_m40 temp=125 vdd=3.6 | 1 | 1.4 | met |"
     lines = [f"vce,{corner} temp={temp} vdd=3.6,{value},V,schematic"
-             for corner, base in (("tt", 1.1), ("ss_3v0_m40", 1.2), ("ff_3v6_m40", 1.0))
-             for temp, value in ((-40, base), (125, base + 0.2))]
-    summary = datasheet.summarize(spec("vce", high=1.5, unit="V", at=at), values(tmp_path, lines), CORNERS)
-    assert summary.typical == "1.300 V (125 C, 3.6 V)"
-    assert summary.worst == pytest.approx(1.4)
-    assert summary.worst_at == ["ss_3v0_m40, 125 C, 3.6 V"]
-    assert summary.cells["tt"] == "1.100 (-40 C, 3.6 V), 1.300 (125 C, 3.6 V)"
+             for corner, low, high in (("tt", 1.1, 1.3), ("ss_3v0_m40", 1.2, 1.4), ("ff_3v6_m40", 1.0, 1.2))
+             for temp, value in ((-40, low), (125, high))]
+    found = summary(tmp_path, row, [line], lines)
+    assert found.typical == "1.1 V (-40 C, 3.6 V), 1.3 V (125 C, 3.6 V)"
+    assert found.worst == "1.4 V"
+    assert found.worst_at == "ss_3v0_m40, 125 C, 3.6 V"
+    assert found.cells["tt"] == "1.1 (-40 C, 3.6 V), 1.3 (125 C, 3.6 V)"
 
 
-def test_samples_give_the_worst_sample_and_a_mean(tmp_path):
-    lines = [f"depth,tt sample {number},{value},dB,schematic" for number, value in ((1, 42.0), (2, 40.0), (3, 41.0))]
-    summary = datasheet.summarize(spec(low=25, corners=["tt"], samples=3), values(tmp_path, lines), CORNERS)
-    assert summary.typical == "41.00 dB (mean of 3 samples)"
-    assert summary.worst_at == ["tt, sample 2 of 3"]
-    assert summary.mismatch == "40.00 (tt, sample 2 of 3)"
-    assert summary.cells == {"tt": "samples only", "ss_3v0_m40": "not judged", "ff_3v6_m40": "not judged"}
+def test_samples_give_the_printed_worst_sample_and_spread(tmp_path):
+    line = "| Notch depth | at least 25 | 40.063 | dB | tt sample 2 | 40.063 | 42 | met |"
+    lines = [f"depth,tt sample {number},{value},dB,schematic" for number, value in ((1, 42), (2, 40.063), (3, 41))]
+    found = summary(tmp_path, spec(low=25, samples=3), [line], lines)
+    assert found.typical is None
+    assert found.worst_at == "tt, sample 2 of 3"
+    assert found.spread == "40.063 to 42 over 3 samples"
+    assert found.cells == {"tt": "samples only", "ss_3v0_m40": "not judged", "ff_3v6_m40": "not judged"}
+    assert datasheet.characteristics_rows([found], {"depth": "schematic"}, {"strand": "strand x"})[1][3] == \
+        "samples only"
 
 
-def test_row_judged_at_tt_alone_says_so_elsewhere(tmp_path):
-    summary = datasheet.summarize(spec("power", high=110, unit="mW", corners=["tt"]),
-                                  values(tmp_path, ["power,tt,88.19,mW,schematic"]), CORNERS)
-    assert summary.cells == {"tt": "88.19", "ss_3v0_m40": "not judged", "ff_3v6_m40": "not judged"}
+# Missing and garbled tables
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match=r"table.md: cannot read the specification table"):
+        datasheet.read_table(tmp_path / "table.md")
+
+
+def test_missing_row_fails(tmp_path):
+    rows = table(tmp_path, [POWER])
+    with pytest.raises(datasheet.DatasheetError, match=r"table.md has no line for row depth of strand"):
+        datasheet.judged_row(rows, tmp_path / "table.md", spec(low=25))
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([DEPTH.replace("| met on", "| 3 | met on")], r"table.md:3: 9 cells, the header has 8"),
+    ([DEPTH[2:]], r"table.md:3: cannot read the table line"),
+    ([DEPTH.replace("| 38.2 | dB", "| n/a | dB")], r"table.md:3: Worst 'n/a' is not a number"),
+    ([DEPTH.replace("| 44.8 |", "| inf |")], r"table.md:3: Greatest is inf"),
+    ([DEPTH.replace("| ff_3v6_m40 |", "|  |")], r"table.md:3: the row is met on the schematic and has no place"),
+    ([DEPTH.replace("met on the schematic", "passed")], r"table.md:3: cannot read the status 'passed'"),
+    ([DEPTH.replace("met on the schematic", "not measured")], r"table.md:3: a row that is not measured has figures"),
+    ([POWER, DEPTH, DEPTH], r"table.md:5: row 'Notch depth' appears twice"),
+    ([POWER, ""], r"table.md:4: cannot read the table line ''"),
+    ([], r"table.md: the specification table has a header and no rows"),
+])
+def test_garbled_table_fails(tmp_path, lines, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        table(tmp_path, lines)
+
+
+@pytest.mark.parametrize("header, message", [
+    ([TABLE_HEADER[0].replace("Least", "Best"), TABLE_HEADER[1]], r"table.md:1: the header is not \| Row"),
+    ([TABLE_HEADER[0], "|---|---|"], r"table.md:2: the line under the header is not"),
+])
+def test_garbled_header_fails(tmp_path, header, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        table(tmp_path, [DEPTH], header)
+
+
+@pytest.mark.parametrize("line, row, message", [
+    (DEPTH.replace("ff_3v6_m40 |", "ff_3v6_m40, mean of 3 samples |"), spec(low=25),
+     r"table.md:3: cannot read the place 'ff_3v6_m40, mean of 3 samples'"),
+    (DEPTH.replace("at least 25", "at least 20"), spec(low=25),
+     r"table.md:3: row depth is judged 'at least 20' in the run, and at least 25 dB in strand"),
+    (DEPTH.replace("at least 25", "at least, 25"), spec(low=25), r"table.md:3: cannot read the limit"),
+    (DEPTH, spec(low=25, high=60), r"row depth is judged 'at least 25' in the run, and 25 to 60 dB"),
+    (DEPTH.replace("| dB |", "| mdB |"), spec(low=25), r"row depth is in 'mdB' in the run and in 'dB'"),
+    ("| Notch depth | at least 25 |  | dB |  |  |  | not measured |", spec(low=25),
+     r"table.md:3: row depth is not measured in the run"),
+])
+def test_row_that_cannot_be_taken_fails(tmp_path, line, row, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        summary(tmp_path, row, [line], DEPTH_VALUES)
 
 
 # Missing and garbled values
 
-def test_missing_corner_fails(tmp_path):
-    lines = ["depth,tt,40.5,dB,schematic", "depth,ss_3v0_m40,44.8,dB,schematic"]
-    with pytest.raises(datasheet.DatasheetError, match="row depth has no value at ff_3v6_m40"):
-        datasheet.summarize(spec(low=25), values(tmp_path, lines), CORNERS)
-
-
-def test_missing_sample_fails(tmp_path):
-    lines = ["depth,tt sample 1,42.0,dB,schematic", "depth,tt sample 3,41.0,dB,schematic"]
-    with pytest.raises(datasheet.DatasheetError, match="no value at tt, sample 2"):
-        datasheet.summarize(spec(low=25, corners=["tt"], samples=3), values(tmp_path, lines), CORNERS)
-
-
 def test_row_without_values_fails(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="row agreement of strand has no value"):
-        datasheet.summarize(spec("agreement", high=40), values(tmp_path, ["depth,tt,40.5,dB,schematic"]), CORNERS)
+    with pytest.raises(datasheet.DatasheetError, match="row depth of strand has no value"):
+        summary(tmp_path, spec(low=25), [DEPTH], ["power,tt,88.19,mW,schematic"])
 
 
-def test_value_at_an_unjudged_corner_fails(tmp_path):
-    lines = ["power,tt,88.19,mW,schematic", "power,ss_3v0_m40,80.0,mW,schematic"]
-    with pytest.raises(datasheet.DatasheetError, match="value at 'ss_3v0_m40', where it is not judged"):
-        datasheet.summarize(spec("power", high=110, unit="mW", corners=["tt"]), values(tmp_path, lines), CORNERS)
+def test_value_at_an_unknown_corner_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="row depth has values at ss_3v6_m40, which strand lacks"):
+        summary(tmp_path, spec(low=25), [DEPTH], [*DEPTH_VALUES, "depth,ss_3v6_m40,39.0,dB,schematic"])
 
 
 def test_unit_that_differs_from_the_limits_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="is in 'mW' in the run and in 'W'"):
-        datasheet.summarize(spec("power", high=0.11, unit="W", corners=["tt"]),
-                            values(tmp_path, ["power,tt,88.19,mW,schematic"]), CORNERS)
+        summary(tmp_path, spec("power", high=110, unit="W", about="Power at 3.3 V"),
+                [POWER.replace("| mW |", "| W |")], ["power,tt,88.19,mW,schematic"])
 
 
 @pytest.mark.parametrize("line, message", [
@@ -151,9 +202,10 @@ def test_missing_values_file_and_column_fail(tmp_path):
 # Views and tables
 
 def test_views_name_extracted_and_schematic_cells():
-    kinds = {"strand_bias": "schematic", "strand_core": "extracted", "strand_dac": "schematic",
-             "strand_sign": "schematic"}
-    assert datasheet.base_view("schematic", kinds, "run") == "extracted core with schematic DACs, bias and sign"
+    kinds = {"strand_bias": "schematic", "strand_core": "extracted", "strand_dac": "extracted",
+             "strand_dac_centre": "extracted", "strand_sign": "schematic"}
+    assert datasheet.base_view("schematic", kinds, "run") == \
+        "extracted core, outer DACs and centre DAC with schematic bias and sign"
     assert datasheet.base_view("layout", {"strand_core": "extracted"}, "run") == "extracted core"
     with pytest.raises(datasheet.DatasheetError, match="values.csv says layout"):
         datasheet.base_view("layout", kinds, "run")

@@ -8,6 +8,7 @@ import pytest
 
 from strand.measure import (
     MeasureError,
+    bit_errors,
     deepest_notch,
     interpolate,
     kick_decay_db,
@@ -15,6 +16,7 @@ from strand.measure import (
     mu_min,
     notch,
     read_wrdata,
+    replica_error,
     s_parameters,
     sine_fit,
     tone_rejection,
@@ -565,3 +567,62 @@ def test_tone_rejection_nan_in_run_fails():
     runs[2][15000] = np.nan
     with pytest.raises(MeasureError, match="tone run output"):
         tone_rejection(*runs, GAIN_4GHZ)
+
+
+# Weight DAC
+
+def dac_currents(unit=80e-6, trickle=40e-6, weights=(1, 2, 4, 8, 16, 32)):
+    """Full-code, code-0 and one-bit-cleared currents of a DAC whose bit k carries weights[k] units."""
+    full = trickle + unit * sum(weights)
+    return full, trickle, [full - unit * weight for weight in weights]
+
+
+def test_bit_errors_of_a_binary_dac_are_zero():
+    errors = bit_errors(*dac_currents())
+    assert list(errors) == [0, 1, 2, 3, 4, 5]
+    assert all(abs(error) < 1e-9 for error in errors.values())
+
+
+def test_bit_errors_see_two_exchanged_legs():
+    errors = bit_errors(*dac_currents(weights=(1, 2, 8, 4, 16, 32)))
+    assert errors[2] == pytest.approx(4.0)
+    assert errors[3] == pytest.approx(-4.0)
+    assert errors[5] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bit_errors_see_a_missing_leg_and_a_heavy_lsb():
+    errors = bit_errors(*dac_currents(weights=(1, 2, 4, 8, 16, 0)))
+    assert errors[5] == pytest.approx(-32.0)
+    assert errors[4] == pytest.approx(16 * 63 / 31 - 16)
+    full, zero, without = dac_currents(weights=(1.02, 2, 4, 8, 16, 32))
+    errors = bit_errors(full, zero, without)
+    assert errors[0] == pytest.approx(1.02 * 63 / 63.02 - 1)
+    assert errors[5] == pytest.approx(32 * 63 / 63.02 - 32)
+
+
+@pytest.mark.parametrize("full, zero, without", [
+    (float("nan"), 40e-6, [1e-3] * 6),
+    (5e-3, 40e-6, []),
+    (5e-3, 40e-6, ["a"] * 6),
+    (40e-6, 5e-3, [1e-3] * 6),
+])
+def test_bit_errors_refuse_bad_currents(full, zero, without):
+    with pytest.raises(MeasureError):
+        bit_errors(full, zero, without)
+
+
+@pytest.mark.parametrize("main, replica, expected", [(5.08e-3, 5.08e-3 / 16, 0.0), (5.08e-3, 0.33e-3, 0.0394),
+                                                     (0.33e-3 * 16, 0.30e-3, -0.0909)])
+def test_replica_error_known_answers(main, replica, expected):
+    assert replica_error(main, replica, 16) == pytest.approx(expected, abs=1e-4)
+
+
+def test_replica_error_is_not_symmetric_in_its_arguments():
+    assert replica_error(1.0, 1 / 8, 16) == pytest.approx(1.0)
+    assert replica_error(1 / 8, 1.0, 16) == pytest.approx(127.0)
+
+
+@pytest.mark.parametrize("main, replica", [(0.0, 1e-4), (5e-3, -1e-4), (float("inf"), 1e-4), ("x", 1e-4)])
+def test_replica_error_refuses_bad_currents(main, replica):
+    with pytest.raises(MeasureError):
+        replica_error(main, replica, 16)

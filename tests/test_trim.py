@@ -731,6 +731,20 @@ def test_refine_skips_deep_notches(monkeypatch, tmp_path):
     assert not any(name.startswith("trim_refine") for name in ngspice.names())
 
 
+def test_trims_without_refinement_keep_the_corrected_codes(monkeypatch, tmp_path):
+    gain = loaded_model(0.02, 0)
+    before = unrefined(monkeypatch, tmp_path, gain)
+    assert any(result.notch["depth_db"] < trim.REFINE_DB for result in before.values())
+
+    print("trimming with refine=False")
+    ngspice = fake_simulator(monkeypatch, gain)
+    after = trim.trims(condition(tmp_path / "after"), SIX, log=lambda text: None, refine=False)
+    assert not any(name.startswith("trim_refine") for name in ngspice.names())
+    for target_hz, result in after.items():
+        old = before[target_hz]
+        assert (result.codes, result.sign, result.steps) == (old.codes, old.sign, old.steps)
+
+
 def test_trims_of_one_range_leave_the_other_out(monkeypatch, tmp_path):
     ngspice = fake_simulator(monkeypatch, tap_model())
     trim.trims(condition(tmp_path), (5.0e9, 5.9e9), log=lambda text: None)

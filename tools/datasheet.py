@@ -7,9 +7,9 @@ import datetime
 import hashlib
 import importlib.util
 import io
-import itertools
 import json
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -31,11 +31,14 @@ GENERATED = ("doc/datasheet", "doc/datasheet_tables.rst")
 
 TYPICAL = "tt"
 VIEWS = ("schematic", "layout", "extracted")
-CELL_WORDS = {"strand_core": "core", "strand_dac": "DACs", "strand_bias": "bias", "strand_sign": "sign"}
-DECIMALS = {"V": 3, "": 4}
+CELL_WORDS = {"strand_core": "core", "strand_dac": "outer DACs", "strand_dac_centre": "centre DAC",
+              "strand_bias": "bias", "strand_sign": "sign"}
 CONDITION_UNITS = {"temp": "C", "vdd": "V"}
 
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
+TABLE_COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
+STATUS = re.compile(r"(met|missed|measured|not measured)( on the schematic)?( \(stretch\))?")
+LIMIT = re.compile(r"at (least|most) (\S+)")
 SWEEP_COLUMNS = ("range", "sign", "code0", "code1", "code2", "notch_ghz", "depth_db")
 AGREEMENT_COLUMNS = ("target_ghz", "range", "sign", "code0", "code1", "code2", "model_ghz", "model_depth_db",
                      "transistor_ghz", "transistor_depth_db", "difference_mhz")
@@ -79,9 +82,7 @@ class Spec:
     unit: str
     low: float
     high: float
-    corners: list
     samples: int
-    at: dict
     stretch: bool
     config: str
 
@@ -93,19 +94,34 @@ class Value:
     corner: str
     conditions: tuple
     sample: int
-    value: float
+    value: str
     unit: str
     netlist: str
+
+
+@dataclasses.dataclass
+class Judged:
+    """One line of signoff's spec/table.md, each cell as printed."""
+    row: str
+    limit: str
+    worst: str
+    unit: str
+    where: str
+    least: str
+    greatest: str
+    status: str
+    path: Path
+    line: int
 
 
 @dataclasses.dataclass
 class Summary:
     spec: Spec
     typical: str
-    worst: float
-    worst_at: list
+    worst: str
+    worst_at: str
+    spread: str
     cells: dict
-    mismatch: str
     netlist: str
     met: bool
 
@@ -193,12 +209,9 @@ def load_config(path):
     for row in data.get("spec", []):
         if "min" not in row and "max" not in row:
             raise DatasheetError(f"{shown(path)}: row {row['name']} has neither min nor max")
-        # A row with mismatch samples is judged at the typical corner unless it names its corners.
-        samples = row.get("samples", 0)
-        judged = row.get("corners", [TYPICAL] if samples else corners)
-        specs.append(Spec(row["name"], row["figure"], row.get("about", row["name"]), row.get("unit", ""),
-                          row.get("min"), row.get("max"), judged, samples, row.get("at", {}),
-                          row.get("stretch", False), name))
+        # signoff's table names a row by its about, or by its name where it has none.
+        specs.append(Spec(row["name"], row["figure"], row.get("about") or row["name"], row.get("unit", ""),
+                          row.get("min"), row.get("max"), row.get("samples", 0), row.get("stretch", False), name))
     if not specs:
         raise DatasheetError(f"{shown(path)} holds no [[spec]] row")
     return name, corners, specs
@@ -212,7 +225,7 @@ def condition(text):
 
 
 def parse_where(path, line, text):
-    """The corner, the sorted conditions and the sample number of a values.csv place."""
+    """The corner, the sorted conditions and the sample number of a place in values.csv or table.md."""
     words = text.split()
     if not words:
         raise DatasheetError(f"{shown(path)}:{line}: the place is empty")
@@ -238,43 +251,71 @@ def read_values(path):
         corner, conditions, sample = parse_where(path, line, row["where"])
         if row["netlist"] not in VIEWS:
             raise DatasheetError(f"{shown(path)}:{line}: netlist '{row['netlist']}' is none of {', '.join(VIEWS)}")
-        values.append(Value(row["row"], row["where"], corner, conditions, sample,
-                            number(path, line, "value", row["value"]), row["unit"], row["netlist"]))
+        number(path, line, "value", row["value"])
+        values.append(Value(row["row"], row["where"], corner, conditions, sample, row["value"], row["unit"],
+                            row["netlist"]))
     return values
 
 
-# Reduction of the values
-
-def expected_places(spec):
-    """Every (corner, conditions, sample) at which the row must have a value."""
-    if spec.samples:
-        return {(corner, (), sample) for corner in spec.corners for sample in range(1, spec.samples + 1)}
-    settings = [[(key, condition(str(item))) for item in (value if isinstance(value, list) else [value])]
-                for key, value in sorted(spec.at.items())]
-    return {(corner, tuple(sorted(combination)), 0)
-            for corner in spec.corners for combination in itertools.product(*settings)}
+def table_cells(path, line, text):
+    """The cells of one line of a markdown table, with the bars that signoff escaped restored."""
+    if not (text.startswith("| ") and text.endswith(" |")):
+        raise DatasheetError(f"{shown(path)}:{line}: cannot read the table line '{text}'")
+    return [cell.strip().replace(r"\|", "|") for cell in re.split(r"(?<!\\)\|", text[1:-1])]
 
 
-def margin(spec, value):
-    """How far a value lies inside the row's limits, least over both bounds."""
-    inside = []
-    if spec.low is not None:
-        inside.append(value - spec.low)
-    if spec.high is not None:
-        inside.append(spec.high - value)
-    return min(inside)
+def read_table(path):
+    """{row: Judged} of signoff's spec/table.md, every cell as printed."""
+    lines = read_text(path, "specification table").splitlines()
+    if not lines:
+        raise DatasheetError(f"{shown(path)}: the specification table is empty")
+    if table_cells(path, 1, lines[0]) != list(TABLE_COLUMNS):
+        raise DatasheetError(f"{shown(path)}:1: the header is not | {' | '.join(TABLE_COLUMNS)} |")
+    if len(lines) < 2 or lines[1] != "|---" * len(TABLE_COLUMNS) + "|":
+        raise DatasheetError(f"{shown(path)}:2: the line under the header is not {'|---' * len(TABLE_COLUMNS)}|")
+
+    rows = {}
+    for line, text in enumerate(lines[2:], start=3):
+        cells = table_cells(path, line, text)
+        if len(cells) != len(TABLE_COLUMNS):
+            raise DatasheetError(f"{shown(path)}:{line}: {len(cells)} cells, the header has {len(TABLE_COLUMNS)}")
+        found = Judged(*cells, Path(path), line)
+        status = STATUS.fullmatch(found.status)
+        if not status:
+            raise DatasheetError(f"{shown(path)}:{line}: cannot read the status '{found.status}'")
+        figures = {"Worst": found.worst, "Where": found.where, "Least": found.least, "Greatest": found.greatest}
+        if status[1] == "not measured":
+            if any(figures.values()):
+                raise DatasheetError(f"{shown(path)}:{line}: a row that is not measured has figures")
+        else:
+            for column, cell in figures.items():
+                if column != "Where":
+                    number(path, line, column, cell)
+                elif not cell:
+                    raise DatasheetError(f"{shown(path)}:{line}: the row is {found.status} and has no place")
+        if not found.row:
+            raise DatasheetError(f"{shown(path)}:{line}: the row has no name")
+        if found.row in rows:
+            raise DatasheetError(f"{shown(path)}:{line}: row '{found.row}' appears twice")
+        rows[found.row] = found
+    if not rows:
+        raise DatasheetError(f"{shown(path)}: the specification table has a header and no rows")
+    return rows
 
 
-def pick_worst(spec, values):
-    """The least margin of the values, and every value that has it."""
-    least = min(margin(spec, value.value) for value in values)
-    return least, [value for value in values if margin(spec, value.value) == least]
+def read_limits(judged):
+    """(min, max) of a Limit cell: 'at least A', 'at most B', both with a comma between, or 'no limit'."""
+    bars = {"least": None, "most": None}
+    if judged.limit != "no limit":
+        for part in judged.limit.split(", "):
+            found = LIMIT.fullmatch(part)
+            if not found or bars[found[1]] is not None:
+                raise DatasheetError(f"{shown(judged.path)}:{judged.line}: cannot read the limit '{judged.limit}'")
+            bars[found[1]] = number(judged.path, judged.line, "Limit", found[2])
+    return bars["least"], bars["most"]
 
 
-def figure_text(value, unit, with_unit=True):
-    text = f"{value:.{DECIMALS.get(unit, 2)}f}"
-    return f"{text} {unit}" if unit and with_unit else text
-
+# Rows as signoff judged them
 
 def conditions_text(conditions):
     parts = []
@@ -286,37 +327,51 @@ def conditions_text(conditions):
     return ", ".join(parts)
 
 
-def place_text(value, samples=0):
-    parts = [value.corner]
-    if value.sample:
-        parts.append(f"sample {value.sample} of {samples}" if samples else f"sample {value.sample}")
-    if value.conditions:
-        parts.append(conditions_text(value.conditions))
+def place_text(corner, conditions, sample, samples=0):
+    parts = [corner]
+    if sample:
+        parts.append(f"sample {sample} of {samples}" if samples else f"sample {sample}")
+    if conditions:
+        parts.append(conditions_text(conditions))
     return ", ".join(parts)
 
 
-def summarize(spec, values, corners):
-    """Typical figure, worst figure and its places, and the cell of each corner, of one row."""
+def values_text(values, unit=""):
+    """Values as values.csv gives them, each with its conditions where it has any."""
+    return ", ".join(f"{value.value} {unit}".strip() + (f" ({conditions_text(value.conditions)})"
+                                                        if value.conditions else "") for value in values)
+
+
+def judged_row(table, path, spec):
+    """The line of signoff's table that judges one row."""
+    found = table.get(spec.about)
+    if found is None:
+        raise DatasheetError(f"{shown(path)} has no line for row {spec.name} of {spec.config} ('{spec.about}')")
+    return found
+
+
+def summarize(spec, judged, values, corners):
+    """One row's worst figure, place, spread and status as signoff's table prints them, and its values."""
+    # take the judgement as printed, after checking that it is this row's
+    where = f"{shown(judged.path)}:{judged.line}"
+    low, high = read_limits(judged)
+    for bar, mine in ((low, spec.low), (high, spec.high)):
+        if (bar is None) != (mine is None) or bar is not None and not math.isclose(bar, mine, rel_tol=1e-6):
+            raise DatasheetError(f"{where}: row {spec.name} is judged '{judged.limit}' in the run, and "
+                                 f"{limit_text(spec)} in {spec.config}")
+    if judged.unit != spec.unit:
+        raise DatasheetError(f"{where}: row {spec.name} is in '{judged.unit}' in the run and in '{spec.unit}' "
+                             f"in {spec.config}")
+    status = STATUS.fullmatch(judged.status)[1]
+    if status not in ("met", "missed"):
+        raise DatasheetError(f"{where}: row {spec.name} is {status} in the run, so it has no judged worst figure")
+    worst_at = place_text(*parse_where(judged.path, judged.line, judged.where), spec.samples)
+    spread = judged.least if judged.least == judged.greatest else f"{judged.least} to {judged.greatest}"
+
+    # copy the row's values at each corner
     mine = [value for value in values if value.row == spec.name]
     if not mine:
         raise DatasheetError(f"row {spec.name} of {spec.config} has no value in the run")
-
-    # check the places, units and views
-    found = {}
-    for value in mine:
-        key = (value.corner, value.conditions, value.sample)
-        if key in found:
-            raise DatasheetError(f"row {spec.name} has two values at '{value.where}'")
-        found[key] = value
-    wanted = expected_places(spec)
-    missing = sorted(wanted - set(found))
-    if missing:
-        raise DatasheetError(f"row {spec.name} has no value at " +
-                             "; ".join(place_text(Value("", "", *key, 0.0, "", "")) for key in missing[:4]) +
-                             (f" and {len(missing) - 4} more places" if len(missing) > 4 else ""))
-    extra = sorted(set(found) - wanted)
-    if extra:
-        raise DatasheetError(f"row {spec.name} has a value at '{found[extra[0]].where}', where it is not judged")
     units = {value.unit for value in mine}
     if units != {spec.unit}:
         raise DatasheetError(f"row {spec.name} is in {', '.join(repr(unit) for unit in sorted(units))} "
@@ -324,45 +379,26 @@ def summarize(spec, values, corners):
     netlists = {value.netlist for value in mine}
     if len(netlists) != 1:
         raise DatasheetError(f"row {spec.name} mixes the netlists {', '.join(sorted(netlists))}")
-
-    # reduce to the worst and the typical figure
-    least, worst = pick_worst(spec, mine)
+    strays = sorted({value.corner for value in mine} - set(corners))
+    if strays:
+        raise DatasheetError(f"row {spec.name} has values at {', '.join(strays)}, which {spec.config} lacks")
     nominal = [value for value in mine if not value.sample]
     sampled = [value for value in mine if value.sample]
-    typical_values = [value for value in nominal if value.corner == TYPICAL]
-    if typical_values:
-        _, typical_worst = pick_worst(spec, typical_values)
-        typical = figure_text(typical_worst[0].value, spec.unit)
-        if typical_worst[0].conditions:
-            typical += f" ({conditions_text(typical_worst[0].conditions)})"
-    elif any(value.corner == TYPICAL for value in sampled):
-        at_typical = [value.value for value in sampled if value.corner == TYPICAL]
-        typical = f"{figure_text(float(np.mean(at_typical)), spec.unit)} (mean of {len(at_typical)} samples)"
-    else:
-        typical = f"not judged at {TYPICAL}"
-
-    # write each corner's cell
+    if sampled:
+        spread += f" over {len(sampled)} samples"
+    at_typical = [value for value in nominal if value.corner == TYPICAL]
     cells = {}
     for corner in corners:
-        here = sorted((value for value in nominal if value.corner == corner), key=lambda value: value.conditions)
-        if len(here) == 1 and not here[0].conditions:
-            cells[corner] = figure_text(here[0].value, spec.unit, False)
-        elif here:
-            cells[corner] = ", ".join(f"{figure_text(value.value, spec.unit, False)} "
-                                      f"({conditions_text(value.conditions)})" for value in here)
+        here = [value for value in nominal if value.corner == corner]
+        if here:
+            cells[corner] = values_text(here)
         elif any(value.corner == corner for value in sampled):
             cells[corner] = "samples only"
         else:
             cells[corner] = "not judged"
-    if sampled:
-        _, sample_worst = pick_worst(spec, sampled)
-        mismatch = "; ".join(f"{figure_text(value.value, spec.unit, False)} ({place_text(value, spec.samples)})"
-                             for value in sample_worst)
-    else:
-        mismatch = "no samples"
 
-    return Summary(spec, typical, worst[0].value, [place_text(value, spec.samples) for value in worst], cells,
-                   mismatch, netlists.pop(), least >= 0)
+    return Summary(spec, values_text(at_typical, spec.unit) if at_typical else None,
+                   f"{judged.worst} {spec.unit}".strip(), worst_at, spread, cells, netlists.pop(), status == "met")
 
 
 def limit_text(spec):
@@ -805,20 +841,18 @@ def characteristics_rows(summaries, views, names):
     rows = [["Parameter", "Row", "Limit", f"Typical ({TYPICAL})", "Worst", "Worst at", "View", "Run"]]
     for summary in summaries:
         spec = summary.spec
-        worst = figure_text(summary.worst, spec.unit)
-        if not summary.met:
-            worst += " (outside the limit)"
-        rows.append([spec.about, f"``{spec.name}``", limit_text(spec), summary.typical, worst,
-                     "; ".join(summary.worst_at), views[spec.name], names[spec.config]])
+        worst = summary.worst if summary.met else f"{summary.worst} (outside the limit)"
+        rows.append([spec.about, f"``{spec.name}``", limit_text(spec), summary.typical or summary.cells[TYPICAL],
+                     worst, summary.worst_at, views[spec.name], names[spec.config]])
     return rows
 
 
 def corner_rows(summaries, corners):
-    rows = [["Row", *corners, "Mismatch, worst sample"]]
+    rows = [["Row", *corners, "Least to greatest"]]
     for summary in summaries:
         unit = f" ({summary.spec.unit})" if summary.spec.unit else ""
         rows.append([f"``{summary.spec.name}``{unit}", *(summary.cells[corner] for corner in corners),
-                     summary.mismatch])
+                     summary.spread])
     return rows
 
 
@@ -885,13 +919,19 @@ def gather(run, core):
         if unknown:
             raise DatasheetError(f"{shown(folder)}/spec/values.csv has rows that {shown(config)} lacks: "
                                  f"{', '.join(unknown)}")
+        path = folder / "spec" / "table.md"
+        table = read_table(path)
+        unknown = sorted(set(table) - {spec.about for spec in specs})
+        if unknown:
+            raise DatasheetError(f"{shown(path)} has rows that {shown(config)} lacks: "
+                                 f"{', '.join(repr(row) for row in unknown)}")
         kinds = netlist_kinds(folder)
         for spec in specs:
-            summary = summarize(spec, values, config_corners)
+            summary = summarize(spec, judged_row(table, path, spec), values, config_corners)
             summaries.append(summary)
             views[spec.name] = view(spec, summary.netlist, kinds, folder)
-        say(f"{shown(config)}: {len(specs)} row{'s' if len(specs) != 1 else ''}, {len(values)} values from "
-            f"{shown(folder)}/spec/values.csv")
+        say(f"{shown(config)}: {len(specs)} row{'s' if len(specs) != 1 else ''} judged in {shown(path)}, "
+            f"{len(values)} values from {shown(folder)}/spec/values.csv")
     reports = {folder: read_json(folder / "report.json", "sign-off report") for folder in (run, core)}
 
     # model sweep and agreement
@@ -919,9 +959,9 @@ def gather(run, core):
     say(f"tone at {TYPICAL}: 2.4 GHz residual {waves['residual_amplitude'] * 1e6:.1f} uV, third harmonic "
         f"{waves['harmonic_amplitude'] * 1e3:.3f} mV")
     rejection = next((summary.typical for summary in summaries if summary.spec.figure == "tone.rejection_db"
-                      and TYPICAL in summary.spec.corners), None)
+                      and summary.typical), None)
     if rejection is None:
-        raise DatasheetError(f"{shown(CONFIG)} has no tone.rejection_db row judged at {TYPICAL}")
+        raise DatasheetError(f"{shown(CONFIG)} has no tone.rejection_db row with a value at {TYPICAL}")
 
     area = core_area(reports[core])
     if area is None:

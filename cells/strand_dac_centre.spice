@@ -1,0 +1,52 @@
+* Strand centre tail current DAC
+
+.subckt strand_dac_centre out rep iref vcas b5 b4 b3 b2 b1 b0 vcc gnd
+
+* A unit is 144u x 2u, 1.5 outer units, so the centre tail runs near the
+* outer current density. Its W/L of 48 keeps the saturation voltage of the
+* earlier 13.5u x 6u x 32 unit at a ninth of its gate area. Each finger is a
+* device of its own in the extraction, and every device costs simulation
+* time, so the binary legs are built from fingers of two units and only
+* bit 0 has a one-unit finger.
+* Each leg is one multi-finger instance, because m= copies would share one
+* mismatch draw.
+
+* reference and trickle
+xref iref iref gnd gnd sg13_hv_nmos w=180u l=2u ng=2      $ 1.25 unit, sets unit = 0.8 x iref
+xtrk out iref gnd gnd sg13_hv_nmos w=72u l=2u ng=1        $ half unit, keeps the quad alive at code 0
+
+* binary legs
+xm5 out g5 gnd gnd sg13_hv_nmos w=4608u l=2u ng=16        $ 32 units
+xm4 out g4 gnd gnd sg13_hv_nmos w=2304u l=2u ng=8         $ 16 units
+xm3 out g3 gnd gnd sg13_hv_nmos w=1152u l=2u ng=4         $ 8 units
+xm2 out g2 gnd gnd sg13_hv_nmos w=576u l=2u ng=2          $ 4 units
+xm1 out g1 gnd gnd sg13_hv_nmos w=288u l=2u ng=1          $ 2 units
+xm0 out g0 gnd gnd sg13_hv_nmos w=144u l=2u ng=1          $ 1 unit
+
+* replica legs, 1/16 of each leg
+* Below two units the fingers are narrowed, not cut into pieces. Their
+* narrow-width error only touches the last 7% of the replica current.
+xr5 rc g5 gnd gnd sg13_hv_nmos w=288u l=2u ng=1           $ 2 units
+xr4 rc g4 gnd gnd sg13_hv_nmos w=144u l=2u ng=1           $ 1 unit
+xr3 rc g3 gnd gnd sg13_hv_nmos w=72u l=2u ng=1            $ 1/2 unit
+xr2 rc g2 gnd gnd sg13_hv_nmos w=36u l=2u ng=1            $ 1/4 unit
+xr1 rc g1 gnd gnd sg13_hv_nmos w=18u l=2u ng=1            $ 1/8 unit
+xr0 rc g0 gnd gnd sg13_hv_nmos w=9u l=2u ng=1             $ 1/16 unit
+xrtrk rc iref gnd gnd sg13_hv_nmos w=4.5u l=2u ng=1       $ 1/16 of the trickle
+
+* replica cascode
+* The 2 um legs lose 3 to 9% of their current a volt of drain voltage, more
+* when cold, so the replicas must sit near the tail, not at vrep 1.8 V above
+* it. With its gate on vsl the cascode holds rc at the tail at 125 C and
+* 0.3 V above it at -40 C, where the replica reads 3% high.
+xcas rep vcas rc gnd sg13_hv_nmos w=96u l=2u ng=1         $ rc at the tail hot, 0.3 V above it cold
+
+* gate switches
+xsw5 g5 iref b5 vcc gnd strand_dac_switch
+xsw4 g4 iref b4 vcc gnd strand_dac_switch
+xsw3 g3 iref b3 vcc gnd strand_dac_switch
+xsw2 g2 iref b2 vcc gnd strand_dac_switch
+xsw1 g1 iref b1 vcc gnd strand_dac_switch
+xsw0 g0 iref b0 vcc gnd strand_dac_switch
+
+.ends strand_dac_centre

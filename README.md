@@ -12,8 +12,10 @@ Strand is a tunable three-tap distributed transversal notch filter for the recei
            drain line (contra-directional: output at the input end)
 
  ibias -> strand_bias -> follower bias, DAC references (range pin), vcx, vsh, vgl, vsl
- c0[5:0] c2[5:0] -> strand_dac (outer)   c1[5:0] -> strand_dac (centre)   s1 -> strand_sign
+ c0[5:0] c2[5:0] -> strand_dac (outer)   c1[5:0] -> strand_dac_centre   s1 -> strand_sign
 ```
+
+The core (the three taps and the line capacitors) and the three weight DACs are drawn. The bias block and the sign switches are schematics, and the coils, terminations and DC blocks stay outside the drawn cells.
 
 ## Results
 
@@ -87,8 +89,8 @@ python3 -m pip install -r requirements.txt
 | `make` | Trims for a 2.4 GHz notch at the typical corner, prints the codes, notch frequency, depth and 4 GHz gain, and writes the response to `build/response.csv`. `python3 -m strand --target 5.45` trims for another target. |
 | `make check` | Runs the unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. This is the CI's test command. |
 | `make sim BENCH=notch CORNER=ss_3v0_125` | Runs one bench at one corner without mismatch samples. |
-| `make layout` | Draws the core into `build/gds/strand_core.gds`. `make check` does this first. |
-| `make picture` | Renders the core layout to `doc/strand_core_layout.png`. |
+| `make layout` | Draws the core and the two DAC cells into `build/gds/`. `make check` does this first. |
+| `make picture` | Renders the core and DAC layouts to `doc/strand_core_layout.png`, `doc/strand_dac_layout.png` and `doc/strand_dac_centre_layout.png`. |
 | `make crossed` | Runs the core gain, bias and notch benches, and the tone bench at the cold crossings, at six corners outside the locked ones (`tools/crossed_corners.toml`). It takes about 8 minutes on four workers and is not part of CI. |
 | `make tables` | Prints the npn13G2 bias and fT tables that the HBTs were sized from. |
 | `make model` | Compiles the Verilog-A tap model. `make check` does this first. |
@@ -142,18 +144,18 @@ Each fault is a patch that signoff applies to a copy of the project. Strand has 
 |---|---|---|---|
 | layout_crossed_emitter | `tests/faults/layout_crossed_emitter.patch` | both follower emitter risers drawn for the P side, so one pair device of every tap has an open base | lvs of `strand_core` |
 | bias_wide_follower_reference | `tests/faults/bias_wide_follower_reference.patch` | the follower sink reference drawn as wide as a whole tap sink, so the tap sinks copy it one to one, the followers lose most of their current and vcx rises | hbt_vce (bias bench), at 125 C at every corner |
-| dac_exchanged_legs | `tests/faults/dac_exchanged_legs.patch` | the gates of the 8-unit and 4-unit DAC legs exchanged | model_agreement (model bench), which the model's designed weights expose |
+| dac_exchanged_legs | `tests/faults/dac_exchanged_legs.patch`, rebuilt with `make layout` | the gates of the 8-unit and 4-unit legs of both DACs exchanged, in the schematics and the layout script alike | model_agreement (model bench), which the model's designed weights expose, and bit_weights of each DAC's own configuration |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `cells/` | the blocks as hand-written SPICE subcircuits: `strand_tap`, `strand_core`, `strand_dac`, `strand_bias`, `strand_sign`, `strand_coil` and the top `strand` |
-| `layout/` | the gdstk script that draws `strand_core` (`make layout`), the kit PCell export it calls, and the picture script (`make picture`) |
+| `cells/` | the blocks as hand-written SPICE subcircuits: `strand_tap`, `strand_core`, `strand_dac`, `strand_dac_centre` with their gate switch `strand_dac_switch`, `strand_bias`, `strand_sign`, `strand_coil` and the top `strand` |
+| `layout/` | the gdstk scripts that draw `strand_core` and both DACs (`make layout`), the kit PCell export they call, and the picture script (`make picture`) |
 | `model/` | the Verilog-A tap and the behavioural filter around it |
 | `strand/` | the trim, the measurements, the model fits, the ngspice runner and the netlist walk, which takes every probe name from the netlist that a bench is handed |
-| `benches/` | the command benches notch, drift, tone, bias, stability, model and core_gain, the codes and records benches of `make codes` and `make records`, the schematic core with estimated wiring that only the stability bench uses, and the taps without their lines that the model bench calibrates on |
-| `signoff/` | `strand.toml`, the locked limits it includes, `strand_core.toml` for the drawn core with its tap 2 gain row and layout fault, and `pending` |
+| `benches/` | the command benches notch, drift, tone, bias, stability, model, core_gain and dac, the codes and records benches of `make codes` and `make records`, the schematic core with estimated wiring that only the stability bench uses, and the taps without their lines that the model bench calibrates on |
+| `signoff/` | `strand.toml`, the locked limits it includes, `strand_core.toml` for the drawn core with its tap 2 gain row and layout fault, `strand_dac.toml` and `strand_dac_centre.toml` for the drawn DACs with their bit and replica rows and the DAC fault, and `pending` |
 | `tests/` | unit tests of the measurements, the trim, the model fits, the netlist walk and the table tools, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `tools/` | the generator of the HBT bias and fT tables, the crossed corners run, and the generators of the code tables, the records and the datasheet's plots and tables |
 | `doc/` | the datasheet, the design review table, the design notes, the generated code tables and records, and the pictures made by `make picture` and `make datasheet` |
