@@ -734,3 +734,94 @@ A denser centre DAC lowers the drift by a few MHz, but no variant reached
 69.2 MHz, and the trim's landing on one code set or its neighbour moves the
 figure by as much. Every figure is within the specification's 100 MHz. The
 cells keep the drawn widths, and the miss is listed in ``signoff/pending``.
+
+CI time on a slower machine
+---------------------------
+
+The clean-clone CI of f0f04b4 took 2968 s on an 8-core machine at 2.0 GHz
+(the slower machine), where the stability bench ran 1068 to 1552 s a corner
+and started after about 30 other jobs. signoff stops a command run after 30
+minutes unless its bench sets ``minutes``, so a machine 15% slower would have
+failed the stability rows by time-out.
+
+The machine that times the runs here also has 8 cores (Intel Xeon at
+2.0 GHz). The stability bench of f0f04b4 at tt
+(``signoff sim signoff/strand.toml stability --corner tt --samples 0`` on a
+checkout of f0f04b4) took 1155.7 s on it, against 1172 s on the slower
+machine, a ratio of 0.986. A few short single-process runs shared the
+machine for part of that run, so the ratio is if anything high. Scaled by it,
+the budgets of 1800 s for CI and 780 s for the longest bench run become
+1775 s and 769 s here.
+
+Cuts of repeated work, none of which removed a case:
+
+- The P and N followers of a tap are mirrored. Their kick figures agreed
+  within 0.008 dB at all four corners on both netlists (f0f04b4 bench, run
+  at each corner), so the stability bench kicks the P follower of each tap,
+  both quad halves (which differ by 1.1 to 2.7 dB), and the N follower of
+  the centre tap as a standing check of the mirror. It prints the centre
+  tap's P minus N difference.
+- The stability bench takes the trim's codes before the depth refinement,
+  which serves only the notch depth. mu moved by less than 1e-4 at the sets
+  that the refinement changes.
+- Every operating point of a filter bench started from zero by gmin
+  stepping, about 7 s of each 26 s kick transient and most of each trim
+  point. The notch, drift, tone and stability benches now take the filter's
+  levels once, at all codes 63, and start every later operating point from
+  them as nodesets. A nodeset moves only the starting point. Run side by
+  side at tt on the same cells, the notch bench printed the same four
+  figures with and without them (275 s against 708 s), and so did the tone
+  bench (44.637 dB, 89.23 mW) and the drift bench (61.81 MHz). With the
+  6 um DAC cells of f0f04b4 the drift bench gave 69.208 MHz at ff_3v6_m40
+  with them, against 69.21 MHz in CI 1300029.
+
+The stability bench of the same cells at tt then took 531 s against 1156 s,
+with mu_min = 1.0063 and kick_decay_db = -50.2465 as before. With the DACs
+extracted it took 787 s at tt, with four to six other runs on the machine.
+
+The benches are listed longest first, and the stability, tone, drift and
+notch benches set ``minutes`` (90, 60, 45 and 60), because 2.5 times their
+longest runs could pass 30 minutes.
+
+The clean-clone CI of commit 156074d, the first with the DACs extracted,
+took 3407 s and failed on the bias fault (next entry). Its benches ran 243
+CPU-minutes: notch 83 over 24 runs, stability 64, tone 49, drift 22, model
+18 and bias 7. The clean-clone CI of commit 02bbc6b took 3489 s (CI
+02bbc6b), with 248 CPU-minutes of bench runs, and its longest run, the stability bench at ss_3v0_125, took 1828 s. Both miss the budget for three reasons:
+
+- The extracted DACs cost about 1.6 times the time of their schematics in
+  every run (Device count of the drawn DACs).
+- The hot corner converges slowly. At ss_3v0_125 the notch bench took
+  1266 s against 141 to 191 s at every other corner and sample, the
+  stability bench 1722 s against 702 to 712 s, and the tone bench 970 s
+  against 653 to 663 s (CI 156074d). Its operating points step through gmin
+  from the levels of all codes 63, where the tails sit in the knee of the
+  DAC legs. No run has yet shown whether levels taken at other codes, or
+  none, converge faster there.
+- signoff starts the runs in the order of the rows of the locked limits, so
+  the stability runs start after the notch, drift, tone and bias runs
+  whatever the order of the benches in ``signoff/strand.toml``. In CI
+  156074d they started 22 minutes into the run.
+
+The budget is listed in ``signoff/pending``. The minutes of the stability
+and notch benches come from their longest runs in CI 156074d (1722 s and
+1266 s).
+
+Bias fault with the drawn DACs
+------------------------------
+
+In CI 156074d the bias fault was not caught: two of its eight bias runs
+stopped with a singular matrix (ss_3v0_m40 at 3.6 V and 125 C,
+``bias_63_0_1``), so hbt_vce gave no value there, and a crash is no catch.
+
+Cause: the fault starves the followers, and with the replica cascode holding
+the string levels higher at the hot corner, some HBTs reach almost no
+current. Their internal nodes then lose every conductance during gmin
+stepping (``check nodes q.xdut.xcore.x125.qnpn13g2#emitter``). A shunt of
+1 Tohm from every node to ground left a failed transient operating point at
+another setting.
+
+Fix: the bias bench ties every node to ground through 1 Gohm (``rshunt``).
+On a patched copy the fault then took hbt_vce to 1.59 to 1.83 V at 125 C at
+all four corners (bias bench, commit 02bbc6b's cells), and on the clean
+cells the worst figure moved from 1.4045 V to 1.4050 V at ss_3v0_m40.

@@ -19,42 +19,48 @@ The core (the three taps and the line capacitors) and the three weight DACs are 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 1300029, named CI 1300029 in the tables. The run took 1404 s of wall time on 8 cores and ended with `SIGNOFF PASS` for both `signoff/strand.toml` and `signoff/strand_core.toml`. The drawn core (`strand_core`) is simulated from its extraction (Magic, capacitance only) in every bench, with the DACs, the bias block and the sign switches as schematics, so every row of the filter comes from the extracted core. signoff's own table calls these rows "met on the schematic", because the DACs, bias block and sign switches stay schematic by design, and its notes name the three blocks that have no layout. Rows are judged at tt, ss_3v0_m40, ss_3v0_125 and ff_3v6_m40 unless they name fewer corners, and notch_depth_mismatch is judged at tt with 20 fixed-seed samples. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 02bbc6b, named CI 02bbc6b in the tables. The run took 3489 s of wall time on an 8-core Intel Xeon at 2.0 GHz and ended with `SIGNOFF PASS` for `signoff/strand.toml`, `signoff/strand_core.toml`, `signoff/strand_dac.toml` and `signoff/strand_dac_centre.toml`. The drawn core (`strand_core`) and the three weight DACs (`strand_dac` twice, `strand_dac_centre`) are simulated from their extraction (Magic, capacitance only) in every bench, with the bias block and the sign switches as schematics, so every row of the filter comes from the extracted core and DACs. signoff's own table calls these rows "met on the schematic", because the bias block and the sign switches are not drawn yet, and its notes name those two blocks. Rows are judged at tt, ss_3v0_m40, ss_3v0_125 and ff_3v6_m40 unless they name fewer corners, and notch_depth_mismatch is judged at tt with 20 fixed-seed samples. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
 | Row | Limit | Worst | Corner | From | Run |
 |---|---|---|---|---|---|
-| notch_depth | at least 25 dB | 40.06 dB | ss_3v0_m40 | extracted core | CI 1300029 |
-| notch_depth_mismatch | at least 25 dB | 40.06 dB | tt, sample 7 of 20 | extracted core | CI 1300029 |
-| notch_frequency | at most 50 MHz | 9.96 MHz | ff_3v6_m40 | extracted core | CI 1300029 |
-| notch_drift | at most 100 MHz | 69.21 MHz | ff_3v6_m40, 2.2 GHz | extracted core | CI 1300029 |
-| gain_4ghz | at least -6 dB | -2.99 dB | ss_3v0_125, 5.0 GHz codes | extracted core | CI 1300029 |
-| s11 | at most -8 dB | -16.60 dB | ss_3v0_125 | extracted core | CI 1300029 |
-| tone_rejection | at least 25 dB | 36.82 dB | ff_3v6_m40 | extracted core | CI 1300029 |
-| tone_rejection_tt | at least 25 dB | 54.15 dB | tt | extracted core | CI 1300029 |
-| power | at most 110 mW | 88.42 mW | tt | extracted core | CI 1300029 |
-| hbt_vce | at most 1.5 V | 1.4306 V | ss corners at 3.6 V, 125 C | extracted core | CI 1300029 |
-| stability | at least 1.0 | 1.0062 | ff_3v6_m40 | extracted core and schematic core with 50 pH | CI 1300029 |
-| stability_internal | at most -40 dB | -49.60 dB | ss_3v0_125 | extracted core and schematic core with 50 pH | CI 1300029 |
-| model_agreement | at most 40 MHz | 11.73 MHz | ss_3v0_125, 2.2 GHz | model against the extracted core | CI 1300029 |
-| notch_depth_stretch | at least 35 dB (stretch) | 40.32 dB | tt | extracted core | CI 1300029 |
-| tap2_gain (`strand_core.toml`) | at least -1 dB | 0.70 dB | ss_3v0_125 | extracted core | CI 1300029 |
+| notch_depth | at least 25 dB | 40.76 dB | tt | extracted core and DACs | CI 02bbc6b |
+| notch_depth_mismatch | at least 25 dB | 40.11 dB | tt, sample 11 of 20 | extracted core and DACs | CI 02bbc6b |
+| notch_frequency | at most 50 MHz | 9.38 MHz | tt | extracted core and DACs | CI 02bbc6b |
+| notch_drift | at most 100 MHz | 74.57 MHz | ff_3v6_m40, 2.2 GHz | extracted core and DACs | CI 02bbc6b |
+| gain_4ghz | at least -6 dB | -3.13 dB | ss_3v0_125 | extracted core and DACs | CI 02bbc6b |
+| s11 | at most -8 dB | -16.60 dB | ss_3v0_125 | extracted core and DACs | CI 02bbc6b |
+| tone_rejection | at least 25 dB | 34.89 dB | ss_3v0_m40 | extracted core and DACs | CI 02bbc6b |
+| tone_rejection_tt | at least 25 dB | 44.64 dB | tt | extracted core and DACs | CI 02bbc6b |
+| power | at most 110 mW | 89.23 mW | tt | extracted core and DACs | CI 02bbc6b |
+| hbt_vce | at most 1.5 V | 1.4050 V | ss_3v0_m40 at 3.6 V, 125 C | extracted core and DACs | CI 02bbc6b |
+| stability | at least 1.0 | 1.0062 | ff_3v6_m40 | extracted core and DACs, and schematic core with 50 pH | CI 02bbc6b |
+| stability_internal | at most -40 dB | -49.86 dB | ff_3v6_m40 | extracted core and DACs, and schematic core with 50 pH | CI 02bbc6b |
+| model_agreement | at most 40 MHz | 15.87 MHz | ss_3v0_125 | model against the extracted core and DACs | CI 02bbc6b |
+| notch_depth_stretch | at least 35 dB (stretch) | 40.76 dB | tt | extracted core and DACs | CI 02bbc6b |
+| tap2_gain (`strand_core.toml`) | at least -1 dB | 0.70 dB | ss_3v0_125 | extracted core | CI 02bbc6b |
+| bit_weights (`strand_dac.toml`) | at most 0.1 LSB | 0.016 LSB | ss_3v0_m40 | extracted outer DAC | CI 02bbc6b |
+| replica_ratio (`strand_dac.toml`) | at most 5% | 3.80% | ss_3v0_m40 | extracted outer DAC | CI 02bbc6b |
+| bit_weights (`strand_dac_centre.toml`) | at most 0.1 LSB | 0.012 LSB | ss_3v0_m40 | extracted centre DAC | CI 02bbc6b |
+| replica_ratio (`strand_dac_centre.toml`) | at most 5% | 3.40% | ss_3v0_m40 | extracted centre DAC | CI 02bbc6b |
 
-The three planted faults were caught in the same run: bias_wide_follower_reference took hbt_vce to 1.8504 V (ss_3v0_m40 at 3.6 V, 125 C, outside the limit at all four corners), dac_exchanged_legs took model_agreement to 196.78 MHz (ss_3v0_m40, outside the limit at all four corners), and layout_crossed_emitter failed lvs.
+The three planted faults were caught in the same run: bias_wide_follower_reference took hbt_vce to 1.8272 V (ss_3v0_m40 at 3.6 V, 125 C, outside the limit at all four corners), dac_exchanged_legs took model_agreement to DACF MHz (ss_3v0_m40, 115 MHz or more at all four corners) and put bits 3 and 2 of both DACs 4 LSB off their weights, and layout_crossed_emitter failed lvs of the core.
 
-The stability bench runs twice at every corner: on the extracted core, and on the schematic core with 50 pH of estimated wiring at every follower and quad base (`benches/strand_core_wired.spice`), because extraction gives no inductance. It prints the worse of the two.
+The stability bench runs twice at every corner: on the extracted core and DACs, and on the schematic core with 50 pH of estimated wiring at every follower and quad base (`benches/strand_core_wired.spice`), because extraction gives no inductance. It prints the worse of the two. It kicks the P follower of each tap, the N follower of the centre tap and one base of each quad half, because the mirrored P and N followers rang down within 0.008 dB of each other at all four corners, and it takes the trim's codes before the depth refinement, which serves only the notch depth.
 
 The benches also print figures that no row judges:
 
 | Figure | Bench | Meaning | Worst | Corner | Run |
 |---|---|---|---|---|---|
-| harmonic_db | tone | third harmonic of the tone at the output against the incident tone times the 4 GHz gain | -26.14 dB | ff_3v6_m40 | CI 1300029 |
-| compression_spread_db | tone | largest difference of the taps' compression under the 50 mV tone, each alone at its 2.4 GHz code | 0.140 dB | ss_3v0_m40 | CI 1300029 |
-| cell_vcb_min_v | bias | least collector-base voltage of a pair or quad device | 0.108 V | ff_3v6_m40, -40 C | CI 1300029 |
-| vcb_min_v | bias | least collector-base voltage of any biased HBT (a follower) | -0.182 V | tt, 125 C | CI 1300029 |
-| ic_per_nx_max_ma | bias | highest collector current per emitter | 0.524 mA at -40 C, 0.868 mA at 125 C | ff_3v6_m40 | CI 1300029 |
-| strand_core.area_um2 | signoff lvs | area of the drawn core, 380 um by 80 um, pictured in `doc/strand_core_layout.png` | 30400 um2 | | CI 1300029 |
+| harmonic_db | tone | third harmonic of the tone at the output against the incident tone times the 4 GHz gain | -24.81 dB | ff_3v6_m40 | CI 02bbc6b |
+| compression_spread_db | tone | largest difference of the taps' compression under the 50 mV tone, each alone at its 2.4 GHz code | 0.158 dB | ss_3v0_m40 | CI 02bbc6b |
+| cell_vcb_min_v | bias | least collector-base voltage of a pair or quad device | 0.1085 V | ff_3v6_m40, -40 C | CI 02bbc6b |
+| vcb_min_v | bias | least collector-base voltage of any biased HBT (a follower) | -0.1806 V | tt, 125 C | CI 02bbc6b |
+| ic_per_nx_max_ma | bias | highest collector current per emitter | 0.867 mA at 125 C | ff_3v6_m40 | CI 02bbc6b |
+| strand_core.area_um2 | signoff lvs | area of the drawn core, 380 um by 80 um, pictured in `doc/strand_core_layout.png` | 30400 um2 | | CI 02bbc6b |
+| strand_dac.area_um2 | signoff lvs | area of an outer DAC, 115.6 um by 207.1 um, pictured in `doc/strand_dac_layout.png` | 23941 um2 | | CI 02bbc6b |
+| strand_dac_centre.area_um2 | signoff lvs | area of the centre DAC, 119.6 um by 303.1 um, pictured in `doc/strand_dac_centre_layout.png` | 36251 um2 | | CI 02bbc6b |
 
-The benches took 121 CPU-minutes in that run (summed over their runs: stability 36, notch 33 over 24 runs, drift 21, tone 20, model 7, bias 3), and the two circuit faults 127 s of wall time.
+The three DACs take 84,133 um2 together as drawn (two outer cells and the centre cell). The benches took 248 CPU-minutes in that run (summed over their runs: notch 86 over 24 runs, stability 67, tone 50, drift 23, model 18, bias 4). The longest single run was the stability bench at ss_3v0_125, 1828 s. Both exceed the CI budget of the next stage (1775 s of CI and 769 s for the longest run on this machine), which `signoff/pending` lists with its causes.
 
 ### Passband tilt
 
@@ -119,7 +125,7 @@ The output common mode is vcc minus the drop D of the drain-line termination, wh
 
 A notch that is still shallower than 40 dB at its target is then refined on the whole circuit, because the taps load each other and the model that adds them up can miss the deepest set by several codes. Each round measures the filter at the set and one code either side on every tap, keeps the deepest set measured, and fits each tap's step from the same points to propose the next set within four codes. At most three rounds run, and a set that moved is swept once more at the end.
 
-The targets of one condition share their simulations, because the coarse points of every target in a range are the same operating points. One ngspice process measures the coarse codes of every range in use, one the codes around every estimate, one checks every target whole, one takes the correction steps, and one each refinement round. Each point runs one AC sweep on a linear grid that holds the targets of its range and 4 GHz exactly. Targets on a 5 MHz raster always fit, and a set of targets whose grid would need more than 401 points is refused before any simulation. A target that no code set reaches, a non-finite gain or a weight outside the DAC range stops the trim with an error that names the target.
+The targets of one condition share their simulations, because the coarse points of every target in a range are the same operating points. One ngspice process measures the coarse codes of every range in use, one the codes around every estimate, one checks every target whole, one takes the correction steps, and one each refinement round. Each point runs one AC sweep on a linear grid that holds the targets of its range and 4 GHz exactly. Targets on a 5 MHz raster always fit, and a set of targets whose grid would need more than 401 points is refused before any simulation. The notch, drift, tone and stability benches take the filter's levels once at all codes 63 and start every later operating point from them as nodesets. A nodeset moves only the starting point, and the notch, tone and drift benches printed the same figures with and without them at tt. A target that no code set reaches, a non-finite gain or a weight outside the DAC range stops the trim with an error that names the target.
 
 ## Model
 
