@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from strand import bench, measure, netlist, spice, trim  # noqa: E402
+from strand import bench, measure, netlist, spice  # noqa: E402
 
 RANGE_ENDS = (2.2e9, 2.6e9, 5.0e9, 5.9e9)
 KICK_AT = 0.1e-9
@@ -83,7 +83,7 @@ def run():
 
     # Skip the depth refinement, because mu does not follow the notch depth and moved by less than 1e-4
     # with the few codes that the refinement changes.
-    results = trim.trims(conditions[False], RANGE_ENDS, name="stability", log=bench.say, refine=False)
+    results = bench.trims(conditions[False], RANGE_ENDS, "stability", refine=False)
     settings = {f"{target / 1e9:g} GHz trim": (result.codes, result.sign, result.range_bit)
                 for target, result in results.items()}
     settings["all codes 63, sign 0"] = ((63, 63, 63), 0, 0)

@@ -66,8 +66,8 @@ def started(cond, name="operating", setting=((63, 63, 63), 0, 0), wired=False):
     return dataclasses.replace(cond, includes=cond.includes + (nodesets,))
 
 
-def trims(cond, targets=TARGETS, name="trim"):
-    return trim.trims(cond, targets, name=name, log=say)
+def trims(cond, targets=TARGETS, name="trim", refine=True):
+    return trim.trims(cond, targets, name=name, log=say, refine=refine)
 
 
 def worst_notch(results):
