@@ -24,9 +24,7 @@ def operating_point(cond, name, codes, sign, range_bit, hbts):
         lines.append(f"let i{index} = @{device}[ic][last]")
         lines.append(f"echo current {path} $&i{index}")
     saves = " ".join(f"v({node})" for node in nodes) + " " + " ".join(f"@q.{path}.qnpn13g2[ic]" for path, *_ in hbts)
-    # Tie every node to ground through 1 Gohm, because an HBT starved of current, as a bias slip can leave it,
-    # turned the operating point into a singular matrix.
-    deck = spice.circuit(cond, extra=".options method=gear rshunt=1e9")
+    deck = spice.circuit(cond, extra=".options method=gear")
     log = spice.run(cond, name, deck + f".save {saves}\n.control\n" + "\n".join(lines) + "\n.endc\n.end\n")
     volts, amps = {"0": 0.0}, {}
     for line in log.splitlines():

@@ -13,7 +13,7 @@ TEMPERATURES = (-40.0, 0.0, 27.0, 85.0, 125.0)
 
 def run():
     cond, began = bench.start("drift")
-    warm = bench.started(dataclasses.replace(cond, temp=TRIM_C))
+    warm = dataclasses.replace(cond, temp=TRIM_C)
     results = bench.trims(warm, name="drift")
 
     # hold every target's codes and sweep temperature, one run a temperature

@@ -9,7 +9,7 @@ from strand import bench  # noqa: E402
 
 def run():
     cond, began = bench.start("notch")
-    results = bench.trims(bench.started(cond))
+    results = bench.trims(cond)
 
     # report each target, then the worst of each figure
     for target, result in results.items():

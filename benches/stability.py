@@ -75,15 +75,9 @@ def kicks(cond, name, nodes, setting, wired):
 def run():
     cond, began = bench.start("stability")
 
-    # start every operating point of a core from its levels at the kick setting
-    conditions = {}
-    for number, (core, wired) in enumerate(CORES.items()):
-        conditions[wired] = bench.started(cond, f"operating{number}", KICK_SETTING, wired)
-        bench.say(f"  {core}: starting levels taken at codes {KICK_SETTING[0]} sign {KICK_SETTING[1]}")
-
     # Skip the depth refinement, because mu does not follow the notch depth and moved by less than 1e-4
     # with the few codes that the refinement changes.
-    results = bench.trims(conditions[False], RANGE_ENDS, "stability", refine=False)
+    results = bench.trims(cond, RANGE_ENDS, "stability", refine=False)
     settings = {f"{target / 1e9:g} GHz trim": (result.codes, result.sign, result.range_bit)
                 for target, result in results.items()}
     settings["all codes 63, sign 0"] = ((63, 63, 63), 0, 0)
@@ -93,7 +87,7 @@ def run():
     # extraction gives capacitance only and the stoppers were sized for the wiring inductance.
     mu, decay = {}, {}
     for number, (core, wired) in enumerate(CORES.items()):
-        ports = two_ports(conditions[wired], f"sparameters{number}_", settings, wired)
+        ports = two_ports(cond, f"sparameters{number}_", settings, wired)
         for label, (frequencies, s) in ports.items():
             mu[f"{core}, {label}"] = measure.mu_min(frequencies, s)
             codes, sign, range_bit = settings[label]
@@ -101,7 +95,7 @@ def run():
                       f"{mu[f'{core}, {label}']:.3f}")
 
         nodes = kick_nodes(cond, wired)
-        rung = kicks(conditions[wired], f"kick{number}_", nodes, KICK_SETTING, wired)
+        rung = kicks(cond, f"kick{number}_", nodes, KICK_SETTING, wired)
         for label, value in rung.items():
             decay[f"{core}, {label} ({nodes[label]})"] = value
             bench.say(f"  {core}, kick at {label} ({nodes[label]}): {value:.1f} dB")

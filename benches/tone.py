@@ -24,7 +24,6 @@ def compression(cond, result, tap, small_gain):
 
 def run():
     cond, began = bench.start("tone")
-    cond = bench.started(cond)
     result = bench.trims(cond, (TONE_HZ,), "tone")[TONE_HZ]
     gain = 10 ** (result.notch["gain_ref_db"] / 20)
 

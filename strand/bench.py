@@ -1,5 +1,4 @@
 """Strand bench helpers"""
-import dataclasses
 import sys
 import time
 
@@ -38,32 +37,6 @@ def start(title):
     cond = spice.condition()
     say(f"{title} at {cond}")
     return cond, time.monotonic()
-
-
-def started(cond, name="operating", setting=((63, 63, 63), 0, 0), wired=False):
-    """The condition whose decks start every node of the filter from its operating level at one setting.
-
-    The gmin stepping from zero takes most of each AC and transient run. A nodeset only moves the starting
-    point, so every operating point still converges to its own levels within the Newton tolerance.
-    """
-    codes, sign, range_bit = setting
-    found = cond.folder / f"{name}.txt"
-    found.unlink(missing_ok=True)
-    lines = spice.pin_levels(codes, sign, range_bit, cond.vdd) + ["op", f"print all > {name}.txt"]
-    spice.run(cond, name, spice.circuit(cond, wired=wired) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
-
-    # keep the filter's own nodes, not the bench pins or the device-internal nodes (#)
-    levels = []
-    for line in found.read_text().splitlines():
-        node, _, value = line.partition(" = ")
-        node = node.strip()
-        if node.startswith("xdut.") and "#" not in node:
-            levels.append(f".nodeset v({node})={float(value):.10g}")
-    if not levels:
-        raise spice.SimulationError(f"{name}: ngspice printed no node level of the filter")
-    nodesets = cond.folder / f"{name}_levels.spice"
-    nodesets.write_text("\n".join(levels) + "\n")
-    return dataclasses.replace(cond, includes=cond.includes + (nodesets,))
 
 
 def trims(cond, targets=TARGETS, name="trim", refine=True):

@@ -156,7 +156,7 @@ def _read_admittances(path):
 def _block_deck(cond):
     """The includes, supply, bias current and code pins of a block deck, and the pin names."""
     deck = [f".include \"{cond.header}\"", f".include \"{cond.netlist}\"", f".include \"{FIXTURE}\"",
-            f".temp {cond.temp:g}", ".option noopiter",
+            f".temp {cond.temp:g}", spice.OPERATING,
             "vcc vcc 0 dc {vdd}", "bibias vcc ibias i=100u*(temper+273.15)/300.15"]
     pins = [f"c{tap}_{bit}" for tap in (0, 2, 1) for bit in range(spice.BITS - 1, -1, -1)] + ["s1", "range"]
     return deck + [f"v{pin} {pin} 0 dc 0" for pin in pins], pins

@@ -97,6 +97,12 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+# Every operating point goes straight to gmin stepping, because plain Newton
+# iteration from zero fails on the kit's hv MOS diodes and, above about 85 C,
+# on every self-heated HBT. The 1 Gohm shunts end the stepping at 1 nS a node:
+# below that it stalled or failed outright.
+OPERATING = ".option noopiter rshunt=1e9"
+
 AC_SOURCE = """vsp sp 0 dc 0 ac 0.5
 vsn sn 0 dc 0 ac -0.5"""
 
@@ -130,9 +136,7 @@ def circuit(cond, source=AC_SOURCE, extra="", load_ff=50.0, wired=False):
 {parents}
 .temp {cond.temp:g}
 
-* The kit's hv MOS models never reach an operating point of the whole filter
-* by plain Newton iteration, so go straight to gmin stepping (half the work).
-.option noopiter
+{OPERATING}
 
 * supply and reference current
 vcc vcc 0 dc {{vdd}}
