@@ -703,6 +703,16 @@ listed in ``signoff/pending``. Four-unit fingers would need cells 384 um and
 576 um tall and still leave 1.3 times, because the 30 switch devices of a
 DAC count in both views.
 
+The gate switch passes only the mirror gate level, 0.74 V (ff_3v6_m40) to
+0.85 V (ss_3v0_m40) in standalone runs of each DAC at the lowest tail of its
+corner. At that level the pmos half of the transmission gate sat 0.55 to
+0.6 V short of its threshold at the ss corners and took no part, while the
+nmos half had 1.3 V of overdrive at 3.0 V (1.8 kohm cold, 3.4 kohm hot).
+The switch is now the inverter, the nmos pass device and the pull-down, 24
+devices a DAC in place of 30. In the same runs at ss_3v0_m40 and ss_3v0_125
+the leg gates of bits 5 and 0 settled to the mirror gate as fast as with the
+transmission gate, and the full-code tails agreed within 10 nA.
+
 The wider finger brought a narrow-width error. A 192 um finger carries 0.9%
 (ss_3v0_125) to 1.6% (ss_3v0_m40) less than two 96 um fingers, so against
 the one-unit bit 0 every other bit read 1.3% light and the first bit row,

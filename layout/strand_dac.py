@@ -34,7 +34,7 @@ STACK_GAP = 2.0
 LENGTH = 2.0
 
 # Gate switch of cells/strand_dac_switch.spice, widths in um
-SWITCH = {"xinvp": 2.0, "xtgp": 1.0, "xinvn": 1.0, "xoff": 1.0, "xtgn": 1.0}
+SWITCH = {"xinvp": 2.0, "xinvn": 1.0, "xoff": 1.0, "xpass": 1.0}
 SWITCH_LENGTH = 0.45
 
 LAYER.setdefault("NWell", (31, 0))
@@ -164,29 +164,26 @@ class Lines:
 
 def switch(cell, library, cache, lines, xs, bit):
     """One gate switch below the array. Returns the x of its risers through the tie ring."""
-    # Place xinvn, xoff and xtgn in one active: bitn | bit | gnd | bitn | leg | bit | mirror
+    # Place xinvn, xoff and xpass in one active: bitn | bit | gnd | bitn | leg | bit | mirror
     width = SWITCH["xinvn"]
     nmos = Mos(cell, library, cache, "nmosHV", width, SWITCH_LENGTH, 3, xs, SWITCH_TOP - width)
-    tgp = Mos(cell, library, cache, "pmosHV", SWITCH["xtgp"], SWITCH_LENGTH, 1, xs + 6.42,
-              SWITCH_TOP - SWITCH["xtgp"])
-    invp = Mos(cell, library, cache, "pmosHV", SWITCH["xinvp"], SWITCH_LENGTH, 1, xs + 8.15,
+    invp = Mos(cell, library, cache, "pmosHV", SWITCH["xinvp"], SWITCH_LENGTH, 1, xs + 6.42,
                SWITCH_TOP - SWITCH["xinvp"])
     rect(cell, "ThickGateOx", nmos.x - 0.27, nmos.y - 0.65, nmos.right + 0.27, nmos.top + 0.52)
-    rect(cell, "pSD", tgp.x - 0.18, tgp.y - 0.4, invp.right + 0.18, SWITCH_TOP + 0.4)
+    rect(cell, "pSD", invp.x - 0.18, invp.y - 0.4, invp.right + 0.18, SWITCH_TOP + 0.4)
 
     # Tie the nwell to vcc beside xinvp
-    tap = (xs + 10.2, invp.y, xs + 11.2, SWITCH_TOP)
+    tap = (invp.x + 2.05, invp.y, invp.x + 3.05, SWITCH_TOP)
     rect(cell, "Activ", *tap)
     rect(cell, "M1", *tap)
     vias(cell, "Cont", 0.16, 0.21, tap[0] + 0.07, tap[1] + 0.07, tap[2] - 0.07, tap[3] - 0.07)
-    rect(cell, "NWell", tgp.x - 0.62, invp.y - 0.62, tap[2] + 0.62, SWITCH_TOP + 0.62)
+    rect(cell, "NWell", invp.x - 0.62, invp.y - 0.62, tap[2] + 0.62, SWITCH_TOP + 0.62)
     rect(cell, "M1", invp.diffusion(1) - 0.08, invp.y, tap[0], SWITCH_TOP)
     rect(cell, "M1", tap[0] + 0.2, VCC_RAIL[0], tap[2] - 0.2, tap[1])
     vias(cell, "V1", 0.19, 0.29, tap[0] + 0.25, VCC_RAIL[0] + 0.1, tap[2] - 0.25, VCC_RAIL[1] - 0.1)
 
     # Join the gates to the bit and bitn tracks
-    for mos, k, net in ((nmos, 0, BIT_TRACK), (nmos, 1, BITN_TRACK), (nmos, 2, BIT_TRACK),
-                        (tgp, 0, BITN_TRACK), (invp, 0, BIT_TRACK)):
+    for mos, k, net in ((nmos, 0, BIT_TRACK), (nmos, 1, BITN_TRACK), (nmos, 2, BIT_TRACK), (invp, 0, BIT_TRACK)):
         pad = gate_pad(cell, mos, k, -1)
         x = mos.gate(k)
         rect(cell, "M1", pad[0], net[0], pad[2], pad[3])
@@ -210,7 +207,7 @@ def switch(cell, library, cache, lines, xs, bit):
     rect(cell, "M1", x - 0.08, SWITCH_TOP - 0.5, x + 0.08, RING_BOTTOM + 0.3)
     gate_line = "g" + bit[1:]
     risers = []
-    for mos, j, name in ((nmos, 2, gate_line), (nmos, 3, "iref"), (tgp, 0, gate_line), (tgp, 1, "iref")):
+    for mos, j, name in ((nmos, 2, gate_line), (nmos, 3, "iref")):
         x = mos.diffusion(j)
         lines.riser(cell, name, x, SWITCH_TOP - 0.5)
         risers.append(x)
