@@ -42,8 +42,8 @@ xrsn wfn bfn gnd rppd w=5u l=0.5u
 * emitter followers and their sinks
 xqfp vcx bfp efp gnd npn13G2 Nx=2
 xqfn vcx bfn efn gnd npn13G2 Nx=2
-xmfp efp vef gnd gnd sg13_hv_nmos w=20u l=1u ng=10
-xmfn efn vef gnd gnd sg13_hv_nmos w=20u l=1u ng=10
+xmfp efp vef gnd gnd sg13_hv_nmos w=20u l=1u ng=1
+xmfn efn vef gnd gnd sg13_hv_nmos w=20u l=1u ng=1
 
 * input pair and degeneration
 xq1a c1 efp e1a gnd npn13G2 Nx={nq}

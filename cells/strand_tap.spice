@@ -15,8 +15,8 @@ xqfp vcx bfp efp gnd npn13G2 Nx=2
 xqfn vcx bfn efn gnd npn13G2 Nx=2
 
 * follower sinks, ten times the bias block's 2u/1u reference
-xmfp efp vef gnd gnd sg13_hv_nmos w=20u l=1u ng=10
-xmfn efn vef gnd gnd sg13_hv_nmos w=20u l=1u ng=10
+xmfp efp vef gnd gnd sg13_hv_nmos w=20u l=1u ng=1    $ one finger, so it extracts as one device, not ten
+xmfn efn vef gnd gnd sg13_hv_nmos w=20u l=1u ng=1    $ one finger, so it extracts as one device, not ten
 
 * input pair, two separate devices per side for independent mismatch
 xq1a c1 efp e1a gnd npn13G2 Nx={nq}

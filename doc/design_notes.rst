@@ -835,3 +835,103 @@ Fix: the bias bench ties every node to ground through 1 Gohm (``rshunt``).
 On a patched copy the fault then took hbt_vce to 1.59 to 1.83 V at 125 C at
 all four corners (bias bench, commit 02bbc6b's cells), and on the clean
 cells the worst figure moved from 1.4045 V to 1.4050 V at ss_3v0_m40.
+
+Operating points on two cores
+-----------------------------
+
+Run under ``taskset -c 0,1`` on a clean clone of f03bec6, CI took 8,725 s,
+and the strand configuration's benches alone took 7,402 s. Most of a notch
+run is operating points (about 200 a run), and each took dynamic gmin
+stepping under ``noopiter``, started from nodesets taken at all codes 63.
+
+Measured with ``rusage all`` on a deck of twelve operating points of the
+trim (the coarse points of one range, extracted core and DACs), side by side
+on the 8-core 2.0 GHz machine:
+
+=====================================  ================  ==================
+Start                                  tt                ss_3v0_125
+=====================================  ================  ==================
+from zero, gmin stepping               7,888 it, 45 s    8,315 it, 46 s
+nodesets at all codes 63               1,060 it, 12 s    4,647 it, 80 s
+Newton first, then gmin stepping       2,158 it, 15 s    5,237 it, 33 s
+gmin stepping to 1 Gohm shunts         952 it, 8 s       4,128 it, 21 s
+=====================================  ================  ==================
+
+What stalls the stepping:
+
+- Plain Newton from zero fails on a lone hv nmos diode of the kit at 27 C
+  (135 iterations without converging, 4 with a nodeset), so no start without
+  a nodeset or a gmin step can skip the stepping.
+- At the hot corner the stall is the HBT self-heating, not the currents. A
+  single npn13G2 with Nx=4 needed gmin stepping (140 to 290 iterations) at
+  every collector current from 50 pA to 1.5 mA at 85 C and above, 7
+  iterations at 27 C, and 33 at 125 C with self-heating off (``selft=0``).
+  The quads' off halves at pA currents are no worse than the devices that
+  carry the signal, so the circuit keeps them.
+- A nodeset costs each iteration in which it holds a row of the matrix, in
+  proportion to the number of nodesets times the number of nodes (about 3,000
+  equations with the extracted core and DACs). Nodesets on every node made
+  the hot corner slower than none. Nodesets on 36 nodes only (the top-level
+  nets, ibias and the outputs) took the tt deck to 5,927 iterations, on 109
+  (all but the core's) to 1,008.
+- Without a shunt the last gmin steps, from 1 nS a node down to none, take
+  most of the iterations.
+
+Every filter bench now starts each operating point by gmin stepping and
+ends it at ``rshunt=1e9`` (``OPERATING`` in ``strand/spice.py``), with no
+nodesets. A survey of the trim's settings (322 settings at each corner,
+extracted core and DACs) converged at all of them. With ``rshunt=1e10`` the
+first 156 settings failed once at tt (range 1, tap 2 alone at code 33: "The
+temperature limiting function received NaN" in the centre quad, and every
+fallback failed) and once at ss_3v0_125. With ``rshunt=1e8`` the same 156
+converged, more slowly. The 1 nS a node moves the bias levels by at most
+0.642 mV (vef at ss_3v0_125, all codes 63), and vsl and qb1 by 0.56 mV at
+codes 1.
+
+Side by side against the nodesets (the same cells, 8-core machine, other
+runs sharing it), one run each, nodesets first:
+
+=====================  =============  ===============================================
+Bench, corner          Time           Figures
+=====================  =============  ===============================================
+notch, tt              217 / 127 s    depth 40.7553 / 40.7757 dB, frequency error
+                                      9.3810 / 9.3062 MHz, gain -1.9182 / -1.9205 dB
+notch, ss_3v0_125      1484 / 354 s   depth 43.2998 / 43.1719 dB, frequency error
+                                      8.9300 / 9.0366 MHz, gain -3.1282 / -3.1318 dB
+tone, tt               750 / 664 s    rejection 44.637 / 44.427 dB, power 89.230 /
+                                      89.193 mW
+drift, tt              not timed      61.8105 / 62.0102 MHz
+model, tt              331 / 236 s    agreement 9.9482 / 9.9230 MHz
+=====================  =============  ===============================================
+
+S11 agreed to the fourth decimal at both corners. The depth moved by at most
+0.13 dB, the frequency error by 0.11 MHz, the tone rejection by 0.21 dB and
+the drift by 0.2 MHz, against the 5 MHz raster of the targets and the 25 dB
+and 40 dB limits. No run separated how much of it the shunts' 0.7 mV gave
+and how much the trim's landing on a neighbouring code.
+
+Device count on two cores
+-------------------------
+
+Each extracted MOS finger is a PSP instance with seven internal nodes, and
+the MOS devices took about 88% of the device evaluations of a trim deck (309
+MOS devices: 60 in the core, 75 in each DAC, 14 in the bias block and 10 in
+the sign switches). Two cuts remove 72 of them without changing a size:
+
+- The follower sinks of the core (20 um by 1 um, ten times the bias block's
+  2 um by 1 um reference) were drawn as ten 2 um fingers, 60 devices in the
+  core. They carry DC only, so each is now one 20 um finger turned along the
+  row with its gate contacted at the far end: 6 devices. The 20 um gate
+  poly adds tens of ohms to a gate that carries no current. tap2_gain moved
+  from 1.6336, 1.6238, 0.6232 and 2.3563 dB to 1.6293, 1.6141, 0.6195 and
+  2.3506 dB at tt, ss_3v0_m40, ss_3v0_125 and ff_3v6_m40 (strand_core
+  configuration, side by side), and drc, lvs, pex and the crossed-emitter
+  fault passed.
+- The DAC gate switch lost its pmos pass device (Device count of the drawn
+  DACs): 69 devices a DAC.
+
+The filter now holds 237 MOS devices. The notch bench at tt, run side by
+side on one core each, took 72 s of bench time against 87 s before the two
+cuts (160 s against 177 s with signoff's extraction), and printed depth
+40.8818 dB, frequency error 9.2969 MHz, gain -1.9247 dB and S11 -19.1754 dB
+against 40.7757 dB, 9.3062 MHz, -1.9205 dB and -19.1787 dB.

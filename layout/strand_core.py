@@ -1,4 +1,5 @@
 # Strand core layout
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -177,7 +178,7 @@ class Devices:
         return self.get(f"cmim_{side:g}".replace(".", "p"), "cmim", w=um(side), l=um(side))
 
     def sink(self):
-        return self.get("nmosHV_w20_l1_ng10", "nmosHV", w="20u", l="1u", ng="10")
+        return self.get("nmosHV_w20_l1_ng1", "nmosHV", w="20u", l="1u", ng="1")
 
 
 def box_of(cell, layer):
@@ -345,38 +346,34 @@ def half_tap(name, tap, devices):
     riser(cell, x, land[1], efp[1])
     vias(cell, "V3", 0.19, 0.29, x - 0.45, efp[0] + 0.05, x + 0.45, efp[1] - 0.05)
 
-    # Place the follower sink with its gate strap
+    # Place the follower sink as one finger along the row
+    # The kit draws a finger upright, so the 20 um finger is turned a quarter
+    # turn: source on the substrate tie below, drain toward efp above.
     sink = devices.sink()
-    xs = 5.0
-    cell.add(gdstk.Reference(sink, (xs, Y_SINK)))
-    rect(cell, "GatPoly", xs + 0.34, Y_SINK + 2.18, xs + 13.76, Y_SINK + 2.62)
-    rect(cell, "ThickGateOx", xs - 0.27, Y_SINK + 2.0, xs + 14.37, Y_SINK + 2.96)
-    rect(cell, "M1", xs + 0.34, Y_SINK + 2.3, xs + 13.76, Y_SINK + 2.6)
-    for k in range(10):
-        xg = xs + 0.84 + 1.38 * k
-        rect(cell, "Cont", xg - 0.08, Y_SINK + 2.32, xg + 0.08, Y_SINK + 2.48)
-    drains = []
-    for k in range(11):
-        xd = xs + 0.15 + 1.38 * k
-        if k % 2 == 0:
-            rect(cell, "M1", xd - 0.08, 22.0, xd + 0.08, Y_SINK)
-        else:
-            rect(cell, "M1", xd - 0.13, Y_SINK + 0.7, xd + 0.13, Y_SINK + 1.6)
-            rect(cell, "V1", xd - 0.095, Y_SINK + 1.055, xd + 0.095, Y_SINK + 1.245)
-            drains.append(xd)
-    rect(cell, "M2", drains[0] - 0.3, Y_SINK + 0.7, drains[-1] + 0.3, Y_SINK + 1.6)
-    vias(cell, "V2", 0.19, 0.29, drains[0], efp[0] + 0.05, min(drains[-1], centre[2] + 3.5) - 0.1, Y_SINK + 1.55)
-    stack(cell, (xs + 12.9, Y_SINK + 2.3, xs + 13.7, Y_SINK + 2.6), "M1", "M4", metal_low=False)
-    rect(cell, "M4", xs + 12.9, Y_SINK + 2.3, xs + 13.7, BUSES["vef"][1] - 0.5)
-    stack(cell, (xs + 12.9, BUSES["vef"][0] + 0.5, xs + 13.7, BUSES["vef"][1] - 0.5), "M4", "TM2", metal_low=False)
+    xs = 5.25
+    cell.add(gdstk.Reference(sink, (xs, Y_SINK + 1.68), rotation=-math.pi / 2))
+    rect(cell, "M1", xs, 22.0, xs + 20.0, Y_SINK + 0.23)
+    rect(cell, "M1", xs, Y_SINK + 1.38, xs + 20.0, Y_SINK + 1.68)
+    vias(cell, "V1", 0.19, 0.29, xs + 0.3, Y_SINK + 1.435, xs + 19.7, Y_SINK + 1.625)
+    rect(cell, "M2", xs, Y_SINK + 1.38, xs + 19.7, 25.8)
+    vias(cell, "V2", 0.19, 0.29, xs + 0.3, Y_SINK + 1.43, min(xs + 19.7, centre[2] + 3.5) - 0.1, 25.75)
+
+    # Contact the gate at the far end and run it up to vef
+    rect(cell, "GatPoly", xs + 20.1, Y_SINK + 0.34, xs + 20.62, Y_SINK + 1.34)
+    rect(cell, "ThickGateOx", xs + 20.0, Y_SINK - 0.27, xs + 20.96, Y_SINK + 1.95)
+    vias(cell, "Cont", 0.16, 0.21, xs + 20.32, Y_SINK + 0.41, xs + 20.48, Y_SINK + 1.27)
+    gate = (xs + 20.27, Y_SINK + 0.34, xs + 21.07, Y_SINK + 1.34)
+    stack(cell, gate, "M1", "M4")
+    rect(cell, "M4", gate[0], gate[1], gate[2], BUSES["vef"][1] - 0.5)
+    stack(cell, (gate[0], BUSES["vef"][0] + 0.5, gate[2], BUSES["vef"][1] - 0.5), "M4", "TM2", metal_low=False)
 
     # Tie the substrate under the sink
-    tie = (xs, 21.8, xs + 16.0, 22.28)
+    tie = (xs, 21.8, xs + 22.8, 22.28)
     ptap(cell, tie)
-    rect(cell, "pSD", xs - 0.2, row[0].box[3], xs + 16.2, tie[1])
-    stack(cell, (xs + 14.8, 21.8, xs + 15.6, 22.28), "M1", "M4", metal_low=False)
-    rect(cell, "M4", xs + 14.8, 21.8, xs + 15.6, BUSES["gnd"][1] - 0.5)
-    stack(cell, (xs + 14.8, BUSES["gnd"][0] + 0.5, xs + 15.6, BUSES["gnd"][1] - 0.5), "M4", "TM2", metal_low=False)
+    rect(cell, "pSD", xs - 0.2, row[0].box[3], xs + 23.0, tie[1])
+    stack(cell, (xs + 21.6, 21.8, xs + 22.4, 22.28), "M1", "M4", metal_low=False)
+    rect(cell, "M4", xs + 21.6, 21.8, xs + 22.4, BUSES["gnd"][1] - 0.5)
+    stack(cell, (xs + 21.6, BUSES["gnd"][0] + 0.5, xs + 22.4, BUSES["gnd"][1] - 0.5), "M4", "TM2", metal_low=False)
 
     # Tie the substrate beside the pair and strap it to the caps
     for x in (centre[0], centre[3]):
