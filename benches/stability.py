@@ -7,8 +7,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from strand import bench, measure, netlist, spice  # noqa: E402
 
 RANGE_ENDS = (2.2e9, 2.6e9, 5.0e9, 5.9e9)
-KICK_AT = 0.1e-9
-KICK_STOP = KICK_AT + 2.1e-9
+KICK_AT = 0.02e-9
+KICK_STOP = KICK_AT + 2.0e-9
+# Largest step of the kick transients. The error control takes shorter steps wherever the node rings,
+# and 2 ps still resolves 250 GHz; 1 ps gave the same figures to 0.1 dB at tt and ss_3v0_125.
+KICK_STEP = "2p"
 KICK_SETTING = ((63, 63, 63), 0, 0)
 CENTRE_TAP = 1
 CORES = {"core as handed": False, "schematic core with 50 pH wiring": True}
@@ -62,7 +65,7 @@ def kicks(cond, name, nodes, setting, wired):
         if index:
             lines.append(f"alter @ikick{index - 1}[pulse] = [ 0 0 {KICK_AT} 0.5p 0.5p 1.5p 1 ]")
         lines += [f"alter @ikick{index}[pulse] = [ 0 1m {KICK_AT} 0.5p 0.5p 1.5p 1 ]",
-                  f"tran 0.5p {KICK_STOP} 0 1p", f"wrdata {name}{index}.txt v({node})", "destroy all"]
+                  f"tran 0.5p {KICK_STOP} 0 {KICK_STEP}", f"wrdata {name}{index}.txt v({node})", "destroy all"]
     deck = spice.circuit(cond, extra=sources, wired=wired)
     spice.run(cond, name, deck + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
     decay = {}

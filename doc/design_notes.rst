@@ -935,3 +935,37 @@ side on one core each, took 72 s of bench time against 87 s before the two
 cuts (160 s against 177 s with signoff's extraction), and printed depth
 40.8818 dB, frequency error 9.2969 MHz, gain -1.9247 dB and S11 -19.1754 dB
 against 40.7757 dB, 9.3062 MHz, -1.9205 dB and -19.1787 dB.
+
+Kick transients
+---------------
+
+The stability bench's twenty kick transients (ten on each core) took about
+three quarters of a stability run. They ran with a largest step of 1 ps,
+from a kick at 0.1 ns to 2.2 ns. The error control of the transient already
+shortens the step wherever a node rings, so the cap only slowed the quiet
+tail of each ring-down. The kick now comes at 0.02 ns, the run ends where
+the late window closes (2.02 ns), and the step is capped at 2 ps, which
+still resolves 250 GHz. Run on one core each, 1 ps and 2 ps side by side at
+each corner, 4 ps later beside other runs:
+
+==========================  ============  =================  ===================
+Corner, largest step        Bench time    kick_decay_db      mu_min
+==========================  ============  =================  ===================
+tt, 1 ps                    443 s         -50.4513           1.0063
+tt, 2 ps                    275 s         -50.4514           1.0063
+tt, 4 ps                    214 s         -50.4515           1.0063
+ss_3v0_125, 1 ps            677 s         -50.5371           1.0064
+ss_3v0_125, 2 ps            497 s         -50.5374           1.0064
+==========================  ============  =================  ===================
+
+Of the twenty kick figures that the bench prints at each corner, one moved
+by 0.1 dB in its printed digit between 1 ps and 2 ps (tap0 quad b at tt,
+tap0 quad a at ss_3v0_125). The bench keeps 2 ps: 4 ps would resolve only
+125 GHz, well below the transit frequency of the HBTs, for another 60 s at
+tt.
+
+Two more changes to the stepping of the operating points were tried at
+ss_3v0_125 on eight of the stability bench's coarse points (2,262 Newton
+iterations, 10.5 s): a gmin factor of 3 or 30 in place of 10 took 2,912
+and 3,240 iterations, and source stepping in place of gmin stepping had not
+converged the first point after 80 s. Neither was kept.

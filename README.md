@@ -125,7 +125,7 @@ The output common mode is vcc minus the drop D of the drain-line termination, wh
 
 A notch that is still shallower than 40 dB at its target is then refined on the whole circuit, because the taps load each other and the model that adds them up can miss the deepest set by several codes. Each round measures the filter at the set and one code either side on every tap, keeps the deepest set measured, and fits each tap's step from the same points to propose the next set within four codes. At most three rounds run, and a set that moved is swept once more at the end.
 
-The targets of one condition share their simulations, because the coarse points of every target in a range are the same operating points. One ngspice process measures the coarse codes of every range in use, one the codes around every estimate, one checks every target whole, one takes the correction steps, and one each refinement round. Each point runs one AC sweep on a linear grid that holds the targets of its range and 4 GHz exactly. Targets on a 5 MHz raster always fit, and a set of targets whose grid would need more than 401 points is refused before any simulation. The notch, drift, tone and stability benches take the filter's levels once at all codes 63 and start every later operating point from them as nodesets. A nodeset moves only the starting point, and the notch, tone and drift benches printed the same figures with and without them at tt. A target that no code set reaches, a non-finite gain or a weight outside the DAC range stops the trim with an error that names the target.
+The targets of one condition share their simulations, because the coarse points of every target in a range are the same operating points. One ngspice process measures the coarse codes of every range in use, one the codes around every estimate, one checks every target whole, one takes the correction steps, and one each refinement round. Each point runs one AC sweep on a linear grid that holds the targets of its range and 4 GHz exactly. Targets on a 5 MHz raster always fit, and a set of targets whose grid would need more than 401 points is refused before any simulation. Every operating point of the filter goes straight to gmin stepping, which ends at shunts of 1 Gohm from every node to ground, because the last steps below 1 nS a node took most of the iterations, and with 0.1 nS two settings of 156 failed to converge (`doc/design_notes.rst`, Operating points on two cores). The shunts move the bias levels by less than 0.7 mV. A target that no code set reaches, a non-finite gain or a weight outside the DAC range stops the trim with an error that names the target.
 
 ## Model
 
