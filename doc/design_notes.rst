@@ -936,7 +936,7 @@ cuts (160 s against 177 s with signoff's extraction), and printed depth
 40.8818 dB, frequency error 9.2969 MHz, gain -1.9247 dB and S11 -19.1754 dB
 against 40.7757 dB, 9.3062 MHz, -1.9205 dB and -19.1787 dB.
 
-Kick transients
+Transient steps
 ---------------
 
 The stability bench's twenty kick transients (ten on each core) took about
@@ -969,3 +969,11 @@ ss_3v0_125 on eight of the stability bench's coarse points (2,262 Newton
 iterations, 10.5 s): a gmin factor of 3 or 30 in place of 10 took 2,912
 and 3,240 iterations, and source stepping in place of gmin stepping had not
 converged the first point after 80 s. Neither was kept.
+
+The model bench's twelve tone transients (each tap at full code in both
+ranges, at 5 mV and 50 mV) ran at steps of at most 2 ps, 208 a period of the
+2.4 GHz tone, and took about two thirds of the bench. At 4 ps the fitted
+limits moved by at most 0.06% (limit_low of tap 0, 0.00777546 against
+0.00777087 at tt), agreement_mhz stayed 10.2142 MHz, and the bench took
+106 s against 151 s (side by side, one core each, tt). The limits enter
+only the model's large-signal response, so no figure of CI reads them.

@@ -17,7 +17,9 @@ RANGES = (0, 1)
 AC_SWEEP = (11, 1e9, 6e9)
 TONE_HZ = 2.4e9
 TONE_LEVELS = (0.005, 0.05)
-TONE_STEP = 2e-12
+# 104 steps a period of the tone: against 2 ps, the fitted limits moved by less
+# than 0.07% at tt and the block runs took 106 s against 151 s
+TONE_STEP = 4e-12
 TONE_STOP = 1.25e-9
 TONE_FIT = 0.42e-9
 LINE_NODES = ("gp0", "gn0", "gp1", "gn1", "gp2", "gn2", "dp0", "dn0", "dp1", "dn1", "dp2", "dn2")

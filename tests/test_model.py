@@ -327,7 +327,8 @@ def test_levels_fail_on_missing_or_garbled_lines(log):
 
 @pytest.mark.parametrize("tap, ratio", [(0, 0.0437), (2, 0.0215)])
 def test_tone_gain_is_current_over_voltage_fundamental(tmp_path, tap, ratio):
-    time = np.arange(0, model.TONE_STOP + 1e-15, model.TONE_STEP)
+    # ngspice ends the record at the stop time, whether or not the step divides it
+    time = np.linspace(0, model.TONE_STOP, math.ceil(model.TONE_STOP / model.TONE_STEP) + 1)
     wave = np.sin(2 * np.pi * model.TONE_HZ * time)
     harmonic = 0.01 * np.sin(6 * np.pi * model.TONE_HZ * time)
     columns = {"time": time, f"i(vldp{tap})": -0.5 * ratio * 0.05 * (wave + harmonic),

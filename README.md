@@ -138,7 +138,7 @@ The targets of one condition share their simulations, because the coarse points 
 
 Each law has one set of values for each range. `model/strand_model.spice` places the three taps between the same coils, line capacitors, terminations and DC blocks as `cells/strand.spice`, with the ports of `strand`, so the trim runs it as it runs the transistors.
 
-The model bench (`benches/model.py`) takes the parameters at each corner from block runs of the extracted core with its DACs, bias and sign switches (`benches/strand_taps.spice`, the filter without its lines, each line node reached through a 1 F coupling and fed its DC through a 1 mH choke). One ngspice process steps each tap through the calibration codes 63, 16 and 3 in both ranges with the other taps held at code 40 and drives the tap's gate pair and drain pair in turn from 1 to 6 GHz. A second drives each tap at full code with a 2.4 GHz tone of 5 mV and of 50 mV at its gate pair, the line nodes held at their operating levels. The gain and delay laws are fitted through the calibration codes, the port capacitances less the kit line capacitor of the same run, and the tanh limit from the fall of the fundamental at 50 mV. The bench then trims the model for the six targets of the notch bench, runs the transistors at the model's codes, and prints agreement_mhz, the largest difference of the two notch frequencies. It also sweeps every centre code with both signs in both ranges on the model, the outer taps at their 2.4 and 5.45 GHz codes, and writes `sweep.csv` and `agreement.csv` into its run folder for the datasheet. It takes about two minutes a corner.
+The model bench (`benches/model.py`) takes the parameters at each corner from block runs of the extracted core with its DACs, bias and sign switches (`benches/strand_taps.spice`, the filter without its lines, each line node reached through a 1 F coupling and fed its DC through a 1 mH choke). One ngspice process steps each tap through the calibration codes 63, 16 and 3 in both ranges with the other taps held at code 40 and drives the tap's gate pair and drain pair in turn from 1 to 6 GHz. A second drives each tap at full code with a 2.4 GHz tone of 5 mV and of 50 mV at its gate pair, the line nodes held at their operating levels, in transients of 1.25 ns with steps of at most 4 ps. The gain and delay laws are fitted through the calibration codes, the port capacitances less the kit line capacitor of the same run, and the tanh limit from the fall of the fundamental at 50 mV. The bench then trims the model for the six targets of the notch bench, runs the transistors at the model's codes, and prints agreement_mhz, the largest difference of the two notch frequencies. It also sweeps every centre code with both signs in both ranges on the model, the outer taps at their 2.4 and 5.45 GHz codes, and writes `sweep.csv` and `agreement.csv` into its run folder for the datasheet. It took 106 s at tt on one core of the 8-core machine (`doc/design_notes.rst`, Transient steps).
 
 The model keeps the designed binary weights between the calibration codes, so a DAC that does not follow them moves agreement_mhz (see the planted faults). It also assumes that every tail follows its own code, which is why the hot corner, where the tails sit closest to the DAC's compliance, shows the largest difference (`doc/design_notes.rst`).
 
