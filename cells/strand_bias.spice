@@ -24,7 +24,7 @@ xs_low low range_n iref1 gnd sg13_hv_nmos w=10u l=0.45u ng=2        $ vgs 1.5 V 
 xs_high high range iref1 gnd sg13_hv_nmos w=10u l=0.45u ng=2        $ same as the low range switch
 
 * follower sink reference
-xn_follower vef vef gnd gnd sg13_hv_nmos w=2u l=1u ng=1             $ one tenth of the tap sink (20u/1u, ng=10)
+xn_follower vef vef gnd gnd sg13_hv_nmos w=2u l=1u ng=1             $ one tenth of the tap sink (20u/1u)
 
 * replica string for vsh, vgl and vsl
 * The DAC rep pins pull 1/16 of every tail out of vrep, so 440 ohm would copy

@@ -698,10 +698,13 @@ the centre DAC), so only bit 0 and the smaller replicas keep narrower
 fingers. The notch bench at tt then took 175 s with the DACs extracted and
 109 s with their schematics, run side by side on 8 cores (1.61 times, 225
 MOS devices in the extracted DACs against 138 in their schematics). That
-misses the 1.25 times that the simulation budget of the DACs allows, and is
-listed in ``signoff/pending``. Four-unit fingers would need cells 384 um and
-576 um tall and still leave 1.3 times, because the 30 switch devices of a
-DAC count in both views.
+missed the 1.25 times that the simulation budget of the DACs allowed. With
+207 MOS devices in the extracted DACs against 120 in their schematics (the
+gate switch below), the notch bench at tt took 79 s against 55 s, run side
+by side on one core each (1.44 times). The CI budget on two cores (CI time
+on two cores) has since replaced that budget, and is met. Four-unit fingers would need cells 384 um and
+576 um tall and still leave about 1.3 times (estimated with 30 switch
+devices a DAC, now 24), because the switch devices count in both views.
 
 The gate switch passes only the mirror gate level, 0.74 V (ff_3v6_m40) to
 0.85 V (ss_3v0_m40) in standalone runs of each DAC at the lowest tail of its
@@ -813,7 +816,8 @@ CPU-minutes: notch 83 over 24 runs, stability 64, tone 49, drift 22, model
   whatever the order of the benches in ``signoff/strand.toml``. In CI
   156074d they started 22 minutes into the run.
 
-The budget is listed in ``signoff/pending``. The minutes of the stability
+The budget was listed in ``signoff/pending`` until CI bea66cc met the budget
+of two cores (CI time on two cores). The minutes of the stability
 and notch benches come from their longest runs in CI 156074d (1722 s and
 1266 s).
 
@@ -977,3 +981,74 @@ limits moved by at most 0.06% (limit_low of tap 0, 0.00777546 against
 0.00777087 at tt), agreement_mhz stayed 10.2142 MHz, and the bench took
 106 s against 151 s (side by side, one core each, tt). The limits enter
 only the model's large-signal response, so no figure of CI reads them.
+
+CI time on two cores
+--------------------
+
+CI must end within 120 minutes on a two-core machine and within 4,500 s on
+the 8-core Xeon at 2.0 GHz held to two cores. signoff takes its worker count
+from the CPU affinity, so ``taskset -c 0,1`` is such a machine. On a clean
+clone of f03bec6 with an empty HOME, CI took 8,725 s there (16,159 s user,
+111 s system), and the strand configuration's benches 7,402 s.
+
+Four cuts, none of which removed a row, a corner, a sample or a target:
+
+1. Every operating point goes to gmin stepping that ends at 1 Gohm shunts,
+   with no nodesets (Operating points on two cores).
+2. 72 fewer extracted MOS devices: the core's follower sinks as one finger
+   each and the DAC gate switch without its pmos pass device (Device count
+   on two cores).
+3. The stability bench's kick transients at steps of at most 2 ps (Transient
+   steps).
+4. The model bench's tone transients at steps of at most 4 ps (Transient
+   steps).
+
+On a clean clone of bea66cc with an empty HOME (CI bea66cc), run as
+``taskset -c 0,1 /usr/bin/time -f "%e s elapsed, %U s user, %S s system"
+bash .ci/run`` on the 8-core Intel Xeon at 2.0 GHz with no other runs on the
+machine, CI took 4134 s elapsed, 7490 s user and 94 s system, and ended
+with ``SIGNOFF PASS`` for all four configurations. The stability runs
+started first, 128 s after CI began (00:29:50 against 00:27:42), in the
+order of the rows of the locked limits. By the benches' own clocks the 48
+runs took 6,239 s:
+
+==========  =====  ==========  =========================================
+Bench       Runs   Sum (s)     Longest run (s)
+==========  =====  ==========  =========================================
+notch       24     2,172       233 (ss_3v0_125; 69 to 101 at the others)
+tone        4      1,494       411 (ss_3v0_125)
+stability   4      1,264       449 (ss_3v0_125)
+drift       4      595         173 (ff_3v6_m40)
+model       4      548         194 (ss_3v0_125)
+bias        8      166         28
+==========  =====  ==========  =========================================
+
+The two circuit faults took 600 s of wall time, and signoff's extraction of
+the core and the DACs about two minutes before the first run. The longest
+single run, the stability bench at ss_3v0_125, took 450 s from its command
+file to its log, against 900 s allowed.
+
+Against CI 02bbc6b, the last run whose figures the README gave, the rows
+moved as follows (worst over the corners, CI 02bbc6b first):
+
+- notch_frequency 9.38 to 14.42 MHz, now at ff_3v6_m40, where the 2.6 GHz
+  target lands at 2.6144 GHz on codes (50, 48, 63) and both correction steps
+  keep them. In the low range the centre code moves the notch by about
+  40 MHz a code (48 at 2.6 GHz, 53 at 2.4 GHz), so 14.4 MHz is inside half
+  a code; the trim's tap gains moved with the follower currents of the
+  one-finger sinks (power 89.23 to 88.75 mW) and it landed on other codes.
+- tone_rejection 34.89 dB at ss_3v0_m40 to 34.93 dB at ff_3v6_m40. Per
+  corner, ss_3v0_m40 went from 34.89 to 45.92 dB and ff_3v6_m40 from 42.03
+  to 34.93 dB. The figure follows the depth of the 2.4 GHz notch, which
+  moves by several dB a code: at ff_3v6_m40 the trim's codes (51, 53, 63)
+  gave 39.2 dB and (50, 53, 63) 45.6 dB in the same run.
+- notch_depth at ss_3v0_m40 42.71 to 40.94 dB, for the same reason; the
+  worst, at tt, 40.76 to 40.88 dB.
+- hbt_vce 1.4050 to 1.3837 V and ic_per_nx_max_ma 0.867 to 0.898 mA, with
+  the sink currents.
+- compression_spread_db 0.158 to 0.139 dB at ss_3v0_m40.
+- tap2_gain 0.6239 to 0.6195 dB at ss_3v0_125. The README gave 0.70 dB for
+  CI 02bbc6b, which the datasheet table of that run does not bear out.
+- stability 1.0062 and stability_internal -49.86 dB as before, notch_drift
+  74.57 to 74.88 MHz, model_agreement 15.87 to 16.02 MHz; the DAC rows read
+  0.016 and 0.012 LSB and 3.80% and 3.40% as before.

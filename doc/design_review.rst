@@ -289,12 +289,19 @@ it is named.
      - high
      - The stability bench kicks one follower a tap and the centre tap's
        second follower as a mirror check, skips the depth refinement, and
-       starts every operating point from the filter's levels. The notch,
-       drift and tone benches start from those levels too. Benches run
-       longest first, and those that could pass 30 minutes on a machine 2.5
-       times slower set ``minutes``.
-     - ``README.md`` and ``doc/design_notes.rst`` (CI time on a slower
-       machine) record the wall times and the machines.
+       caps its kick transients at 2 ps steps. Every operating point goes
+       to gmin stepping that ends at 1 Gohm shunts, with no nodesets. The
+       core's follower sinks are one finger each and the DAC gate switch
+       has no pmos pass device, 72 fewer extracted MOS devices. The model
+       bench steps its tone transients at 4 ps. The locked limits start
+       the stability runs first, and benches that could pass 30 minutes on
+       a machine 2.5 times slower set ``minutes``.
+     - The two-core run: ``taskset -c 0,1 bash .ci/run`` on a clean clone of
+       bea66cc with an empty HOME (CI bea66cc) took 4134 s elapsed, 7490 s
+       user and 94 s system on the 8-core Xeon at 2.0 GHz, against 4,500 s,
+       with the longest run 450 s against 900 s, and ended SIGNOFF PASS.
+       ``README.md`` and ``doc/design_notes.rst`` (CI time on two cores)
+       record it.
    * - T7
      - The largest interferer, judged against the small-signal gain, hides
        the monocycle's loss of gain under the tone.

@@ -19,31 +19,31 @@ The core (the three taps and the line capacitors) and the three weight DACs are 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 02bbc6b, named CI 02bbc6b in the tables. The run took 3489 s of wall time on an 8-core Intel Xeon at 2.0 GHz and ended with `SIGNOFF PASS` for `signoff/strand.toml`, `signoff/strand_core.toml`, `signoff/strand_dac.toml` and `signoff/strand_dac_centre.toml`. The drawn core (`strand_core`) and the three weight DACs (`strand_dac` twice, `strand_dac_centre`) are simulated from their extraction (Magic, capacitance only) in every bench, with the bias block and the sign switches as schematics, so every row of the filter comes from the extracted core and DACs. signoff's own table calls these rows "met on the schematic", because the bias block and the sign switches are not drawn yet, and its notes name those two blocks. Rows are judged at tt, ss_3v0_m40, ss_3v0_125 and ff_3v6_m40 unless they name fewer corners, and notch_depth_mismatch is judged at tt with 20 fixed-seed samples. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit bea66cc with an empty HOME, named CI bea66cc in the tables. The run was held to two cores, as on a two-core machine (`taskset -c 0,1 /usr/bin/time -f "%e s elapsed, %U s user, %S s system" bash .ci/run` on an 8-core Intel Xeon at 2.0 GHz); it took 4134 s elapsed, 7490 s user and 94 s system, and ended with `SIGNOFF PASS` for `signoff/strand.toml`, `signoff/strand_core.toml`, `signoff/strand_dac.toml` and `signoff/strand_dac_centre.toml`. The drawn core (`strand_core`) and the three weight DACs (`strand_dac` twice, `strand_dac_centre`) are simulated from their extraction (Magic, capacitance only) in every bench, with the bias block and the sign switches as schematics, so every row of the filter comes from the extracted core and DACs. signoff's own table calls these rows "met on the schematic", because the bias block and the sign switches are not drawn yet, and its notes name those two blocks. Rows are judged at tt, ss_3v0_m40, ss_3v0_125 and ff_3v6_m40 unless they name fewer corners, and notch_depth_mismatch is judged at tt with 20 fixed-seed samples. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
 | Row | Limit | Worst | Corner | From | Run |
 |---|---|---|---|---|---|
-| notch_depth | at least 25 dB | 40.76 dB | tt | extracted core and DACs | CI 02bbc6b |
-| notch_depth_mismatch | at least 25 dB | 40.11 dB | tt, sample 11 of 20 | extracted core and DACs | CI 02bbc6b |
-| notch_frequency | at most 50 MHz | 9.38 MHz | tt | extracted core and DACs | CI 02bbc6b |
-| notch_drift | at most 100 MHz | 74.57 MHz | ff_3v6_m40, 2.2 GHz | extracted core and DACs | CI 02bbc6b |
-| gain_4ghz | at least -6 dB | -3.13 dB | ss_3v0_125 | extracted core and DACs | CI 02bbc6b |
-| s11 | at most -8 dB | -16.60 dB | ss_3v0_125 | extracted core and DACs | CI 02bbc6b |
-| tone_rejection | at least 25 dB | 34.89 dB | ss_3v0_m40 | extracted core and DACs | CI 02bbc6b |
-| tone_rejection_tt | at least 25 dB | 44.64 dB | tt | extracted core and DACs | CI 02bbc6b |
-| power | at most 110 mW | 89.23 mW | tt | extracted core and DACs | CI 02bbc6b |
-| hbt_vce | at most 1.5 V | 1.4050 V | ss_3v0_m40 at 3.6 V, 125 C | extracted core and DACs | CI 02bbc6b |
-| stability | at least 1.0 | 1.0062 | ff_3v6_m40 | extracted core and DACs, and schematic core with 50 pH | CI 02bbc6b |
-| stability_internal | at most -40 dB | -49.86 dB | ff_3v6_m40 | extracted core and DACs, and schematic core with 50 pH | CI 02bbc6b |
-| model_agreement | at most 40 MHz | 15.87 MHz | ss_3v0_125 | model against the extracted core and DACs | CI 02bbc6b |
-| notch_depth_stretch | at least 35 dB (stretch) | 40.76 dB | tt | extracted core and DACs | CI 02bbc6b |
-| tap2_gain (`strand_core.toml`) | at least -1 dB | 0.70 dB | ss_3v0_125 | extracted core | CI 02bbc6b |
-| bit_weights (`strand_dac.toml`) | at most 0.1 LSB | 0.016 LSB | ss_3v0_m40 | extracted outer DAC | CI 02bbc6b |
-| replica_ratio (`strand_dac.toml`) | at most 5% | 3.80% | ss_3v0_m40 | extracted outer DAC | CI 02bbc6b |
-| bit_weights (`strand_dac_centre.toml`) | at most 0.1 LSB | 0.012 LSB | ss_3v0_m40 | extracted centre DAC | CI 02bbc6b |
-| replica_ratio (`strand_dac_centre.toml`) | at most 5% | 3.40% | ss_3v0_m40 | extracted centre DAC | CI 02bbc6b |
+| notch_depth | at least 25 dB | 40.88 dB | tt | extracted core and DACs | CI bea66cc |
+| notch_depth_mismatch | at least 25 dB | 40.17 dB | tt, sample 3 of 20 | extracted core and DACs | CI bea66cc |
+| notch_frequency | at most 50 MHz | 14.42 MHz | ff_3v6_m40 | extracted core and DACs | CI bea66cc |
+| notch_drift | at most 100 MHz | 74.88 MHz | ff_3v6_m40, 2.2 GHz | extracted core and DACs | CI bea66cc |
+| gain_4ghz | at least -6 dB | -3.14 dB | ss_3v0_125 | extracted core and DACs | CI bea66cc |
+| s11 | at most -8 dB | -16.60 dB | ss_3v0_125 | extracted core and DACs | CI bea66cc |
+| tone_rejection | at least 25 dB | 34.93 dB | ff_3v6_m40 | extracted core and DACs | CI bea66cc |
+| tone_rejection_tt | at least 25 dB | 44.33 dB | tt | extracted core and DACs | CI bea66cc |
+| power | at most 110 mW | 88.75 mW | tt | extracted core and DACs | CI bea66cc |
+| hbt_vce | at most 1.5 V | 1.3837 V | ss_3v0_m40 at 3.6 V, 125 C | extracted core and DACs | CI bea66cc |
+| stability | at least 1.0 | 1.0062 | ff_3v6_m40 | extracted core and DACs, and schematic core with 50 pH | CI bea66cc |
+| stability_internal | at most -40 dB | -49.86 dB | ff_3v6_m40 | extracted core and DACs, and schematic core with 50 pH | CI bea66cc |
+| model_agreement | at most 40 MHz | 16.02 MHz | ss_3v0_125 | model against the extracted core and DACs | CI bea66cc |
+| notch_depth_stretch | at least 35 dB (stretch) | 40.88 dB | tt | extracted core and DACs | CI bea66cc |
+| tap2_gain (`strand_core.toml`) | at least -1 dB | 0.62 dB | ss_3v0_125 | extracted core | CI bea66cc |
+| bit_weights (`strand_dac.toml`) | at most 0.1 LSB | 0.016 LSB | ss_3v0_m40 | extracted outer DAC | CI bea66cc |
+| replica_ratio (`strand_dac.toml`) | at most 5% | 3.80% | ss_3v0_m40 | extracted outer DAC | CI bea66cc |
+| bit_weights (`strand_dac_centre.toml`) | at most 0.1 LSB | 0.012 LSB | ss_3v0_m40 | extracted centre DAC | CI bea66cc |
+| replica_ratio (`strand_dac_centre.toml`) | at most 5% | 3.40% | ss_3v0_m40 | extracted centre DAC | CI bea66cc |
 
-The three planted faults were caught in the same run: bias_wide_follower_reference took hbt_vce to 1.8272 V (ss_3v0_m40 at 3.6 V, 125 C, outside the limit at all four corners), dac_exchanged_legs took model_agreement to DACF MHz (ss_3v0_m40, 115 MHz or more at all four corners) and put bits 3 and 2 of both DACs 4 LSB off their weights, and layout_crossed_emitter failed lvs of the core.
+The three planted faults were caught in the same run: bias_wide_follower_reference took hbt_vce to 1.8283 V (ss_3v0_m40 at 3.6 V, 125 C, outside the limit at 125 C at all four corners), dac_exchanged_legs took model_agreement to 202.6 MHz (ss_3v0_m40, 115.0 to 202.6 MHz at the four corners) and put bits 3 and 2 of both DACs 4 LSB off their weights, and layout_crossed_emitter failed lvs of the core.
 
 The stability bench runs twice at every corner: on the extracted core and DACs, and on the schematic core with 50 pH of estimated wiring at every follower and quad base (`benches/strand_core_wired.spice`), because extraction gives no inductance. It prints the worse of the two. It kicks the P follower of each tap, the N follower of the centre tap and one base of each quad half, because the mirrored P and N followers rang down within 0.008 dB of each other at all four corners, and it takes the trim's codes before the depth refinement, which serves only the notch depth.
 
@@ -51,16 +51,16 @@ The benches also print figures that no row judges:
 
 | Figure | Bench | Meaning | Worst | Corner | Run |
 |---|---|---|---|---|---|
-| harmonic_db | tone | third harmonic of the tone at the output against the incident tone times the 4 GHz gain | -24.81 dB | ff_3v6_m40 | CI 02bbc6b |
-| compression_spread_db | tone | largest difference of the taps' compression under the 50 mV tone, each alone at its 2.4 GHz code | 0.158 dB | ss_3v0_m40 | CI 02bbc6b |
-| cell_vcb_min_v | bias | least collector-base voltage of a pair or quad device | 0.1085 V | ff_3v6_m40, -40 C | CI 02bbc6b |
-| vcb_min_v | bias | least collector-base voltage of any biased HBT (a follower) | -0.1806 V | tt, 125 C | CI 02bbc6b |
-| ic_per_nx_max_ma | bias | highest collector current per emitter | 0.867 mA at 125 C | ff_3v6_m40 | CI 02bbc6b |
-| strand_core.area_um2 | signoff lvs | area of the drawn core, 380 um by 80 um, pictured in `doc/strand_core_layout.png` | 30400 um2 | | CI 02bbc6b |
-| strand_dac.area_um2 | signoff lvs | area of an outer DAC, 115.6 um by 207.1 um, pictured in `doc/strand_dac_layout.png` | 23941 um2 | | CI 02bbc6b |
-| strand_dac_centre.area_um2 | signoff lvs | area of the centre DAC, 119.6 um by 303.1 um, pictured in `doc/strand_dac_centre_layout.png` | 36251 um2 | | CI 02bbc6b |
+| harmonic_db | tone | third harmonic of the tone at the output against the incident tone times the 4 GHz gain | -25.17 dB | ff_3v6_m40 | CI bea66cc |
+| compression_spread_db | tone | largest difference of the taps' compression under the 50 mV tone, each alone at its 2.4 GHz code | 0.139 dB | ss_3v0_m40 | CI bea66cc |
+| cell_vcb_min_v | bias | least collector-base voltage of a pair or quad device | 0.1046 V | ff_3v6_m40, -40 C | CI bea66cc |
+| vcb_min_v | bias | least collector-base voltage of any biased HBT (a follower) | -0.2020 V | tt, 125 C | CI bea66cc |
+| ic_per_nx_max_ma | bias | highest collector current per emitter | 0.898 mA at 125 C | ff_3v6_m40 | CI bea66cc |
+| strand_core.area_um2 | signoff lvs | area of the drawn core, 380 um by 80 um, pictured in `doc/strand_core_layout.png` | 30400 um2 | | CI bea66cc |
+| strand_dac.area_um2 | signoff lvs | area of an outer DAC, 115.6 um by 207.1 um, pictured in `doc/strand_dac_layout.png` | 23941 um2 | | CI bea66cc |
+| strand_dac_centre.area_um2 | signoff lvs | area of the centre DAC, 119.6 um by 303.1 um, pictured in `doc/strand_dac_centre_layout.png` | 36251 um2 | | CI bea66cc |
 
-The three DACs take 84,133 um2 together as drawn (two outer cells and the centre cell). The benches took 248 CPU-minutes in that run (summed over their runs: notch 86 over 24 runs, stability 67, tone 50, drift 23, model 18, bias 4). The longest single run was the stability bench at ss_3v0_125, 1828 s. Both exceed the CI budget of the next stage (1775 s of CI and 769 s for the longest run on this machine), which `signoff/pending` lists with its causes.
+The three DACs take 84,133 um2 together as drawn (two outer cells and the centre cell). The benches took 104 CPU-minutes in that run by their own clocks (summed over their runs: notch 36 over 24 runs, tone 25, stability 21, drift 10, model 9, bias 3), and the two circuit faults 600 s of wall time. The stability runs started first, and the longest single run was the stability bench at ss_3v0_125, 450 s. The run met the CI budget of 4,500 s and 900 s for the longest run (`doc/design_notes.rst`, CI time on two cores).
 
 ### Passband tilt
 
@@ -100,7 +100,7 @@ python3 -m pip install -r requirements.txt
 | `make crossed` | Runs the core gain, bias and notch benches, and the tone bench at the cold crossings, at six corners outside the locked ones (`tools/crossed_corners.toml`). It takes about 8 minutes on four workers and is not part of CI. |
 | `make tables` | Prints the npn13G2 bias and fT tables that the HBTs were sized from. |
 | `make model` | Compiles the Verilog-A tap model. `make check` does this first. |
-| `make codes` | Trims the transistors for every 50 MHz of both ranges at the four corners and writes `doc/codes.csv` and `doc/codes.rst`. It takes about 8 minutes on four workers and is not part of CI. |
+| `make codes` | Trims the transistors for every 50 MHz of both ranges at the four corners and writes `doc/codes.csv` and `doc/codes.rst`. On commit 0ff52e8 it took 684 s on four workers, the time of its ss_3v0_125 run, and it is not part of CI. |
 | `make records` | Runs the tone records that are too long for CI on the model and writes `doc/records.csv` and `doc/records.rst`. |
 | `make datasheet` | Makes the datasheet's plots and tables from the last whole sign-off run in `build/signoff`. |
 
