@@ -100,7 +100,9 @@ def write_spiceinit(folder):
 # Every operating point goes straight to gmin stepping, because plain Newton
 # iteration from zero fails on the kit's hv MOS diodes and, above about 85 C,
 # on every self-heated HBT. The 1 Gohm shunts end the stepping at 1 nS a node:
-# below that it stalled or failed outright.
+# the steps below that took most of the iterations, and at 0.1 nS two of 156
+# trim settings failed. They also keep an HBT starved by a bias slip from
+# leaving a singular matrix (the bias fault).
 OPERATING = ".option noopiter rshunt=1e9"
 
 AC_SOURCE = """vsp sp 0 dc 0 ac 0.5
