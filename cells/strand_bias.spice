@@ -5,7 +5,7 @@
 * ibias input and nmos mirror
 xn_input ibias ibias gnd gnd sg13_hv_nmos w=20u l=4u ng=2           $ l=4u so the string sink holds its ratio while vsl moves
 xn_feed pgate ibias gnd gnd sg13_hv_nmos w=19.85u l=4u ng=2         $ 1.00 x ibias into the pmos diode, w trimmed 0.75% for its higher vds
-xn_string vsl ibias gnd gnd sg13_hv_nmos w=66.8u l=4u ng=6          $ w sets the string current, 3.37 x ibias
+xn_string vsl ibias gnd gnd sg13_hv_nmos w=66.8u l=4u ng=4          $ w sets the string current, 3.37 x ibias
 
 * pmos mirror and reference outputs
 xp_input pgate pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=2           $ l=2u holds the outputs within 0.2% from 1.0 to 1.5 V
@@ -20,8 +20,8 @@ xp_follower vef pgate vcc vcc sg13_hv_pmos w=26u l=2u ng=2          $ 1.30 x ibi
 * source near 1 V and its body at vcc, so it would barely turn on.
 xi_p range_n range vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1           $ minimum inverter, static input
 xi_n range_n range gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1           $ minimum inverter, static input
-xs_low low range_n iref1 gnd sg13_hv_nmos w=10u l=0.45u ng=2        $ vgs 1.5 V or more, drop far inside the leg headroom
-xs_high high range iref1 gnd sg13_hv_nmos w=10u l=0.45u ng=2        $ same as the low range switch
+xs_low low range_n iref1 gnd sg13_hv_nmos w=10u l=0.45u ng=1        $ vgs 1.5 V or more, drop far inside the leg headroom
+xs_high high range iref1 gnd sg13_hv_nmos w=10u l=0.45u ng=1        $ same as the low range switch
 
 * follower sink reference
 xn_follower vef vef gnd gnd sg13_hv_nmos w=2u l=1u ng=1             $ one tenth of the tap sink (20u/1u)
