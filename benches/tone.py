@@ -11,13 +11,16 @@ from strand import bench, measure, trim  # noqa: E402
 from strand.tone import FIT, MONOCYCLE_V, STOP, TONE_HZ, TONE_V, transient  # noqa: E402
 
 COMPRESSION_STOP = 6e-9
+# A single tone needs no finer step than 4 ps, 104 points a period.
+COMPRESSION_STEP = 4e-12
 
 
 def compression(cond, result, tap, small_gain):
     """Gain of one tap alone under the 50 mV tone, against its small-signal gain."""
     codes = [0, 0, 0]
     codes[tap] = result.codes[tap]
-    data = transient(cond, result, f"compression_tap{tap}", TONE_V, 0.0, codes, COMPRESSION_STOP)
+    data = transient(cond, result, f"compression_tap{tap}", TONE_V, 0.0, codes, COMPRESSION_STOP,
+                     step=COMPRESSION_STEP)
     fit = measure.sine_fit(data["time"], data["out"], TONE_HZ, COMPRESSION_STOP - 4e-9, COMPRESSION_STOP)
     return 20 * math.log10(2 * fit["amplitude"] / (2 * TONE_V) / abs(small_gain))
 

@@ -982,6 +982,15 @@ limits moved by at most 0.06% (limit_low of tap 0, 0.00777546 against
 106 s against 151 s (side by side, one core each, tt). The limits enter
 only the model's large-signal response, so no figure of CI reads them.
 
+The tone bench's three compression runs (each tap alone under the 50 mV
+tone, 6 ns) now step at 4 ps as well, 104 points a period. Side by side on
+one core each at tt, with the bias block drawn: the bench took 384 s
+against 457 s, the taps compressed by 0.192, 0.197 and 0.238 dB against
+0.189, 0.196 and 0.238 dB, and compression_spread_db read 0.0459 against
+0.0493 dB. rejection_db, power_mw and harmonic_db did not move. The spread
+gates nothing (design review R1 stays on the pending list), and the 0.003 dB
+that the step moved it is under a tenth of its value.
+
 CI time on two cores
 --------------------
 
