@@ -984,7 +984,7 @@ only the model's large-signal response, so no figure of CI reads them.
 
 The tone bench's three compression runs (each tap alone under the 50 mV
 tone, 6 ns) now step at 4 ps as well, 104 points a period. Side by side on
-one core each at tt, with the bias block drawn: the bench took 384 s
+one core each at tt (commit 0556044 and the change): the bench took 384 s
 against 457 s, the taps compressed by 0.192, 0.197 and 0.238 dB against
 0.189, 0.196 and 0.238 dB, and compression_spread_db read 0.0459 against
 0.0493 dB. rejection_db, power_mw and harmonic_db did not move. The spread
