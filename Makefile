@@ -3,7 +3,7 @@ BENCH ?= notch
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all trim layout model picture check test signoff pending sim crossed codes records datasheet tables clean
+.PHONY: all trim layout floorplan model picture check test signoff pending sim crossed codes records datasheet tables clean
 
 all: trim
 
@@ -13,6 +13,10 @@ trim:
 layout:
 	$(PYTHON) layout/strand_core.py
 	$(PYTHON) layout/strand_dac.py
+
+floorplan: layout
+	$(PYTHON) layout/strand_floorplan.py
+	$(PYTHON) layout/picture.py build/gds/strand_floorplan.gds doc/strand_floorplan.png 900
 
 model: build/model/strand_tap.osdi
 

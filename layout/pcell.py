@@ -9,7 +9,7 @@ sys.path[:0] = [os.path.join(kit, "python"), os.path.join(kit, "python", "pycell
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402, F401
 
-INTEGERS = ("Nx", "NumberOfSegments")
+INTEGERS = ("Nx", "NumberOfSegments", "nr_r")
 
 
 def main():
