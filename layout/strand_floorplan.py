@@ -421,12 +421,15 @@ def draw(blocks, outline, pin_points):
     library = gdstk.Library("strand_floorplan", unit=1e-6, precision=1e-9)
     top = gdstk.Cell("strand_floorplan")
     library.add(top)
-    seen = set()
+    # Merge the blocks' cells by name, which must then name the same drawing
+    seen = {}
     for block in blocks.values():
         for cell in [block.cell] + block.cell.dependencies(True):
-            if cell.name not in seen:
+            other = seen.setdefault(cell.name, cell)
+            if other is cell and cell not in library.cells:
                 library.add(cell)
-                seen.add(cell.name)
+            elif other.bounding_box() != cell.bounding_box() or len(other.polygons) != len(cell.polygons):
+                raise SystemExit(f"strand_floorplan.py: two different cells are named {cell.name}")
         top.add(block.reference())
     x0, y0, x1, y1 = outline
     top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=BOUNDARY[0], datatype=BOUNDARY[1]))
