@@ -1,6 +1,8 @@
 # Strand floor plan
 import csv
+import functools
 import math
+import re
 from pathlib import Path
 
 import gdstk
@@ -12,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
 OUT = GDS / "strand_floorplan.gds"
 TABLE = ROOT / "build" / "floorplan" / "strand_floorplan.csv"
+COIL_TABLE = ROOT / "build" / "floorplan" / "strand_floorplan_coils.csv"
 
 MU0 = 4e-7 * math.pi
 
@@ -19,15 +22,39 @@ MU0 = 4e-7 * math.pi
 OCTAGON = (1.07, 2.29, 0.0, 0.19)
 MIN_WIDTH, MIN_SPACE = 2.0, 2.1
 
-# Coils as inductor2 spirals, diameters and widths in um. Both values use two
-# turns 8 um wide, whose DC loss is about half of the Q = 10 loss of
-# cells/strand_coil.spice at 4 GHz.
-COILS = {
-    "half": {"target": 0.625e-9, "turns": 2, "width": 8.0, "space": 2.1, "inner": 75.5},
-    "full": {"target": 1.25e-9, "turns": 2, "width": 8.0, "space": 2.1, "inner": 137.5},
-}
+# Coils as inductor2 spirals, sizes in um. A coil has two turns 8 um wide,
+# whose DC loss is about half of the Q = 10 loss of cells/strand_coil.spice
+# at 4 GHz, unless its leads leave less room in its section than the
+# smallest of these, 0.62 nH (the PCell draws no inner diameter below
+# 75.33 um). It then has one turn 12 um wide, for a DC Q of 16 to 18. Its
+# inner diameter sets the rest.
+SHAPES = ({"turns": 2, "width": 8.0, "space": 2.1}, {"turns": 1, "width": 12.0, "space": 2.1})
+SECTION = {"half": 0.625e-9, "full": 1.25e-9}
+INNER_STEP = 0.1
+KEEP_OUT = 30.01        # IND frame the PCell draws round the spiral
+SPIRAL_START = 30.0     # from the leads to the spiral
+PASSES = 20
 KIT_GRID = 0.01
-TOP_METAL2_SHEET = 0.011    # ohm
+
+# Metal stack: capacitance to substrate per area (aF/um2) and per edge
+# (aF/um) and sheet resistance (ohm) of the nominal extraction style, and
+# thickness (um) of the kit's cross-section for EM simulation
+METALS = {
+    "TopMetal2": {"area": 3.233, "edge": 31.175, "sheet": 0.011, "thickness": 3.0},
+    "TopMetal1": {"area": 5.649, "edge": 37.383, "sheet": 0.018, "thickness": 2.0},
+    "Metal5": {"area": 7.136, "edge": 27.527, "sheet": 0.088, "thickness": 0.49},
+}
+
+# Wire of each kind of net, layer and width in um. The line wires are 10 um
+# wide, which holds their DC Q near 20 at 4 GHz (5 um would give 11). vgl
+# counts as a supply, since it returns the gate terminations' current.
+WIRES = {
+    "line": ("TopMetal2", 10.0),
+    "supply": ("TopMetal1", 20.0),
+    "tail": ("TopMetal1", 5.0),
+    "bias": ("Metal5", 2.0),
+    "control": ("Metal5", 1.0),
+}
 
 # Neighbouring coils stay below this coupling coefficient
 COUPLING_MAX = 0.01
@@ -35,9 +62,10 @@ LINE = 50.0             # ohm, each side of both lines
 
 # Spacing in um
 GAP = 5.0               # between blocks
-LEAD_GAP = 42.0         # between gate coils, for the drain coil leads and a 100 um cap beside them
-CHANNEL = 20.0          # between stacked blocks, for their pin wires
-ROW_SHIFT = -60.0       # gate row centre from the core's middle
+CHANNEL = 35.0          # over the core, for two leads along it
+LEAD_CHANNEL = 50.0     # beside the core, for three leads up and down
+AXIS = 25.0             # from the axis to the side coils, for a lead or the bias nets along it
+LEAD_GAP = 20.0         # between coils, for two leads
 PIN = 2.0
 PIN_PITCH = 2.5
 
@@ -87,21 +115,58 @@ def inductance(coil):
     return current_sheet(coil["turns"], coil["inner"], outer_diameter(coil))
 
 
+def min_inner(coil):
+    """Smallest inner diameter the PCell draws, its own rule for one or two turns."""
+    def fix(value):
+        return round(value / KIT_GRID) * KIT_GRID
+
+    root = math.sqrt(2)
+    w, s = coil["width"], coil["space"]
+    if coil["turns"] == 1:
+        return fix((s + 2 * w) * (1 + root) / 2 + 2 * KIT_GRID) * 2
+    return fix((fix(w / root + s / 2) + fix(s * 0.4143) + 2 * KIT_GRID + w) * 2 * (1 + root) + KIT_GRID)
+
+
+def size_coil(target):
+    """The first shape, and its inner diameter on INNER_STEP, nearest the target inductance in H."""
+    for shape in SHAPES:
+        low = min_inner(shape)
+        if inductance({**shape, "inner": low}) <= target:
+            break
+    else:
+        raise SystemExit(f"strand_floorplan.py: no coil is as small as {target * 1e9:.3f} nH")
+    high = 1000.0
+    while high - low > INNER_STEP / 10:
+        middle = (low + high) / 2
+        low, high = (middle, high) if inductance({**shape, "inner": middle}) < target else (low, middle)
+    steps = [math.floor(low / INNER_STEP) * INNER_STEP, math.ceil(low / INNER_STEP) * INNER_STEP]
+    best = min((inner for inner in steps if inner >= min_inner(shape)),
+               key=lambda inner: abs(inductance({**shape, "inner": inner}) - target))
+    return {**shape, "inner": round(best, 2)}
+
+
 def resistance(coil):
     """DC resistance of the turns on TopMetal2, leads and crossing left out."""
     pitch = coil["width"] + coil["space"] + KIT_GRID
     middle = [coil["inner"] + coil["width"] + 2 * k * pitch for k in range(coil["turns"])]
     length = sum(8 * math.tan(math.pi / 8) * diameter for diameter in middle)
-    return TOP_METAL2_SHEET * length / coil["width"]
+    return METALS["TopMetal2"]["sheet"] * length / coil["width"]
+
+
+@functools.cache
+def circle_grid(points):
+    """Cosines and sines of both loops' angles on a grid, and cos(theta - phi)."""
+    angle = np.arange(points) * 2 * np.pi / points
+    theta, phi = np.meshgrid(angle, angle, indexing="ij")
+    return np.cos(theta), np.sin(theta), np.cos(phi), np.sin(phi), np.cos(theta - phi)
 
 
 def loop_mutual(a, b, distance, points=256):
     """Mutual inductance in H of two coplanar circular loops (Neumann integral), sizes in m."""
-    angle = np.arange(points) * 2 * np.pi / points
-    theta, phi = np.meshgrid(angle, angle, indexing="ij")
-    gap = np.hypot(distance + b * np.cos(phi) - a * np.cos(theta), b * np.sin(phi) - a * np.sin(theta))
+    cos_theta, sin_theta, cos_phi, sin_phi, parallel = circle_grid(points)
+    gap = np.hypot(distance + b * cos_phi - a * cos_theta, b * sin_phi - a * sin_theta)
     step = 2 * np.pi / points
-    return MU0 / (4 * np.pi) * a * b * np.sum(np.cos(theta - phi) / gap) * step**2
+    return MU0 / (4 * np.pi) * a * b * np.sum(parallel / gap) * step**2
 
 
 def radii(coil):
@@ -120,6 +185,12 @@ def coupling(first, second, distance):
 
 def spacing(first, second):
     """Smallest centre distance in um at which the coupling stays below COUPLING_MAX."""
+    return least_distance(tuple(sorted(first.items())), tuple(sorted(second.items())))
+
+
+@functools.cache
+def least_distance(first, second):
+    first, second = dict(first), dict(second)
     low = (outer_diameter(first) + outer_diameter(second)) / 2 + 1.0
     high = 10 * low
     while high - low > 0.5:
@@ -131,30 +202,78 @@ def spacing(first, second):
     return math.ceil(high)
 
 
+# Wire loads
+
+def grover(length, width, thickness):
+    """Partial self-inductance in H of a straight bar, sizes in um.
+
+    L = 0.2 l (ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l) pH with l, w, t
+    in um (Grover, Inductance Calculations, the straight bar of rectangular
+    section).
+    """
+    if length <= 0:
+        return 0.0
+    side = width + thickness
+    return 0.2e-12 * length * (math.log(2 * length / side) + 0.5 + 0.2235 * side / length)
+
+
+def wire_capacitance(length, width, metal):
+    """Capacitance in F to substrate of a wire, area plus both edges, sizes in um."""
+    if length <= 0:
+        return 0.0
+    figures = METALS[metal]
+    return (figures["area"] * length * width + figures["edge"] * 2 * (length + width)) * 1e-18
+
+
+def wire_resistance(length, width, metal):
+    return METALS[metal]["sheet"] * length / width
+
+
+def route_inductance(run_x, run_y, width, metal):
+    """Inductance in H of an L-shaped route, its two straight runs summed."""
+    thickness = METALS[metal]["thickness"]
+    return grover(run_x, width, thickness) + grover(run_y, width, thickness)
+
+
+def kind_of(net):
+    if re.fullmatch(r"(in|gin|out)[pn]|[gd][pn][0-2]|[gd]t[pn]", net):
+        return "line"
+    if net in ("vcc", "gnd", "vcx", "vgl"):
+        return "supply"
+    if net.startswith("tail"):
+        return "tail"
+    if net in ("vef", "vsh", "vsl", "vrep", "qa1", "qb1") or net.startswith("iref"):
+        return "bias"
+    return "control"
+
+
 # Blocks and their ports
 
 class Block:
-    """A placed cell with its ports in IP coordinates, mirrored about x (mirror) or y (flip)."""
+    """A placed cell with its ports in IP coordinates, mirrored about x and then turned counterclockwise."""
 
-    def __init__(self, name, cell, ports, origin=(0.0, 0.0), mirror=False, flip=False):
-        self.name, self.cell, self.mirror, self.flip = name, cell, mirror, flip
+    def __init__(self, name, cell, ports, origin=(0.0, 0.0), mirror=False, turn=0):
+        self.name, self.cell, self.mirror, self.turn = name, cell, mirror, turn % 4
         self.origin = (snap(origin[0]), snap(origin[1]))
         self.local = ports
 
     def point(self, x, y):
-        return self.origin[0] + (-x if self.flip else x), self.origin[1] + (-y if self.mirror else y)
+        y = -y if self.mirror else y
+        for _ in range(self.turn):
+            x, y = -y, x
+        return self.origin[0] + x, self.origin[1] + y
 
     def port(self, name):
         return self.point(*self.local[name])
 
     def box(self):
         (x0, y0), (x1, y1) = self.cell.bounding_box()
-        (ax, ay), (bx, by) = self.point(x0, y0), self.point(x1, y1)
-        return min(ax, bx), min(ay, by), max(ax, bx), max(ay, by)
+        corners = [self.point(x, y) for x in (x0, x1) for y in (y0, y1)]
+        return (min(x for x, _ in corners), min(y for _, y in corners),
+                max(x for x, _ in corners), max(y for _, y in corners))
 
     def reference(self):
-        rotation = math.pi if self.flip else 0.0
-        return gdstk.Reference(self.cell, self.origin, rotation=rotation, x_reflection=self.mirror != self.flip)
+        return gdstk.Reference(self.cell, self.origin, rotation=self.turn * math.pi / 2, x_reflection=self.mirror)
 
 
 def read_block(name):
@@ -175,21 +294,39 @@ def read_block(name):
     return top, labels
 
 
-def coil_cell(key, coil):
-    """The inductor2 PCell of one coil, checked against the diameters of the expression."""
+def coil_name(coil):
+    sizes = (coil["width"], coil["space"], coil["inner"])
+    return "inductor2_w{:g}_s{:g}_d{:g}_n{}".format(*sizes, coil["turns"]).replace(".", "p")
+
+
+def coil_frame(coil):
+    """The IND frame of a coil and its leads, as the PCell draws them, for placement."""
+    reach = outer_diameter(coil) / 2 + KEEP_OUT
+    cell = gdstk.Cell(coil_name(coil))
+    cell.add(gdstk.rectangle((-reach, -1.0), (reach, outer_diameter(coil) + 2 * KEEP_OUT)))
+    spread = (coil["space"] + coil["width"]) / 2
+    return cell, {"LA": (-spread, 0.0), "LB": (spread, 0.0)}
+
+
+def coil_cell(coil):
+    """The inductor2 PCell of one coil, checked against the frame used to place it."""
     sizes = [coil[name] for name in ("width", "space", "inner")]
     if any(abs(size / KIT_GRID - round(size / KIT_GRID)) > 1e-6 for size in sizes) \
-            or coil["width"] < MIN_WIDTH or coil["space"] < MIN_SPACE:
-        raise SystemExit(f"strand_floorplan.py: the {key} coil is off the kit's grid or below its minimum sizes")
-    name = f"inductor2_w{sizes[0]:g}_s{sizes[1]:g}_d{sizes[2]:g}_n{coil['turns']}".replace(".", "p")
+            or coil["width"] < MIN_WIDTH or coil["space"] < MIN_SPACE or coil["inner"] < min_inner(coil) - 1e-6:
+        raise SystemExit(f"strand_floorplan.py: coil {coil_name(coil)} is off the kit's grid or below its minimum sizes")
+    name = coil_name(coil)
     cell = pcell(name, "inductor2", w=f"{coil['width']:g}u", s=f"{coil['space']:g}u",
                  d=f"{coil['inner']:g}u", nr_r=coil["turns"])
     spiral = [polygon.bounding_box() for polygon in cell.get_polygons(layer=134, datatype=0, depth=0)]
     drawn = max(box[1][0] for box in spiral) - min(box[0][0] for box in spiral)
     if abs(drawn - outer_diameter(coil)) > 0.05:
         raise SystemExit(f"strand_floorplan.py: {name} is {drawn:.2f} um across, "
-                         f"not {outer_diameter(coil):.2f} um (inner diameter below the kit minimum?)")
+                         f"not {outer_diameter(coil):.2f} um")
+    frame, frame_ports = coil_frame(coil)
     ports = {label.text: tuple(label.origin) for label in cell.labels if label.text in ("LA", "LB")}
+    boxes = np.array(cell.bounding_box()), np.array(frame.bounding_box())
+    if np.abs(boxes[0] - boxes[1]).max() > 0.05 or ports != frame_ports:
+        raise SystemExit(f"strand_floorplan.py: {name} does not match its placement frame")
     return cell, ports
 
 
@@ -210,108 +347,122 @@ def termination_cell():
 
 # Placement
 
-def place():
+def load_parts():
+    """The drawn blocks and the kit cells other than coils."""
+    drawn = {name: read_block(name) for name in PORTS}
+    caps = {side: cap_cell(side) for side in set(DECOUPLING.values()) | {DC_BLOCK}}
+    return drawn, caps, termination_cell()
+
+
+def section_of(name):
+    """Section of a placed coil instance (xlgp1 is g1)."""
+    return name[2] + name[4]
+
+
+def place(parts, coils, shapes):
+    """Place every block, the coils as coils and shapes give them for each section."""
+    drawn, caps, termination = parts
     blocks = {}
 
-    def add(name, cell, ports, x, y, mirror=False, flip=False):
-        blocks[name] = Block(name, cell, ports, (x, y), mirror, flip)
-        return blocks[name]
+    def add(name, part, mirror=False, turn=0, left=None, right=None, bottom=None, top=None):
+        """Place a part by the edges of its box."""
+        block = Block(name, *part, (0.0, 0.0), mirror, turn=turn)
+        x0, y0, x1, y1 = block.box()
+        dx = left - x0 if left is not None else right - x1 if right is not None else 0.0
+        dy = bottom - y0 if bottom is not None else top - y1 if top is not None else 0.0
+        block.origin = (snap(dx), snap(dy))
+        blocks[name] = block
+        return block
 
-    def span(cell):
-        (x0, y0), (x1, y1) = cell.bounding_box()
-        return x1 - x0, y1 - y0
+    def pair(name, part, turn=0, **edges):
+        """Place the P part and its mirror image below the axis as the N part."""
+        first = add(name.format(side="p"), part, turn=turn, **edges)
+        x, y = first.origin
+        blocks[name.format(side="n")] = Block(name.format(side="n"), *part, (x, -y), True, turn=-turn)
+        return first
+
+    def coil(line, k, **edges):
+        return pair(f"xl{line}{{side}}{k}", coils[f"{line}{k}"], **edges)
+
+    def beyond(block, section, other, axis):
+        """Nearest box edge for a coil next to a placed one, with the coupling bound held."""
+        # Add a micrometre, since the spiral sits half a micrometre off its frame's centre
+        middle = (block.box()[axis] + block.box()[axis + 2]) / 2
+        return max(block.box()[axis + 2] + GAP, middle + spacing(shapes[section], shapes[other]) + 1.0 - reach[other])
 
     # Place the core on the axis
-    core, labels = read_block("strand_core")
-    add("xcore", core, labels, 0.0, 0.0)
-    (_, _), (core_right, core_top) = core.bounding_box()
+    core = add("xcore", drawn["strand_core"])
+    _, _, core_right, core_top = core.box()
+    tap = {name: core.port(name)[0] for name in PORTS["strand_core"].split() if name[:2] in ("gp", "dp")}
 
-    # Shift the rows left, because every drain coil sits right of its gate coil
-    # and the drain line has the longer connections. Of the shifts tried in
-    # 20 um steps, 60 um gave the least line wiring.
-    middle = core_right / 2 + ROW_SHIFT
+    # Place D1 and G2 over the core, each between its two taps
+    # The gap between them takes the leads of D0 above. The positions on a
+    # 1 um step are weighed by the length of their own leads and of the side
+    # coils' leads, three on the left and four on the right, which an
+    # overhang over the core's ends lengthens.
+    reach = {key: (cell.bounding_box()[1][0] - cell.bounding_box()[0][0]) / 2 for key, (cell, _) in coils.items()}
+    pitch = max(reach["d1"] + reach["g2"] + LEAD_GAP, spacing(shapes["d1"], shapes["g2"]))
+    ends = {key: coil_frame(shape)[1]["LB"][0] for key, shape in shapes.items()}
 
-    # Size the coils and space them for the coupling bound and the lead gap
-    cells = {key: coil_cell(key, coil) for key, coil in COILS.items()}
-    reach = {key: cell.bounding_box()[1][0] for key, (cell, _) in cells.items()}
-    pitch_full = max(spacing(COILS["full"], COILS["full"]), 2 * reach["full"] + LEAD_GAP)
-    pitch_half = max(spacing(COILS["half"], COILS["full"]), reach["half"] + reach["full"] + LEAD_GAP)
+    def lead_cost(first):
+        second = max(first + pitch, tap["gp1"] + ends["g2"])
+        cost = (abs(first - ends["d1"] - tap["dp0"]) + abs(first + ends["d1"] - tap["dp1"])
+                + abs(second - ends["g2"] - tap["gp1"]) + abs(second + ends["g2"] - tap["gp2"]))
+        cost += 3 * max(0.0, reach["d1"] - first) + 4 * max(0.0, second + reach["g2"] - core_right)
+        return cost, second
 
-    # Place the gate line next to the core and the drain line beyond it
-    # Each drain coil sits right of its gate coil, so that its leads drop to
-    # the core through the gap beside that gate coil.
-    kinds = ["half", "full", "full", "half"]
-    gate_x = [middle - pitch_full / 2 - pitch_half, middle - pitch_full / 2,
-              middle + pitch_full / 2, middle + pitch_full / 2 + pitch_half]
-    drain_x = [x + reach[kind] + LEAD_GAP / 2 for x, kind in zip(gate_x, kinds)]
-    drain_x[3] = max(drain_x[3], drain_x[2] + pitch_half)
+    first = min(np.arange(tap["dp0"] - 300.0, tap["gp2"] + 1.0), key=lambda x: lead_cost(x)[0])
+    second = lead_cost(first)[1]
+    row = core_top + CHANNEL
+    above = [coil("d", 1, left=first - reach["d1"], bottom=row), coil("g", 2, left=second - reach["g2"], bottom=row)]
 
-    # The first gate coils sit higher, so that the DC blocks fit between them
-    # on the axis, one above the other, and the two inputs stay alike.
-    cap = {side: cap_cell(side) for side in set(DECOUPLING.values()) | {DC_BLOCK}}
-    (_, block_bottom), (_, block_top) = cap[DC_BLOCK][0].bounding_box()
-    input_y = GAP / 2 - block_bottom
-    gate_y = core_top + GAP
-    first_y = input_y + block_top + GAP - cells["half"][0].bounding_box()[0][1]
-    drain_y = gate_y + 2 * reach["full"] + GAP
-    for side, sign in (("p", 1), ("n", -1)):
-        for k, kind in enumerate(kinds):
-            cell, ports = cells[kind]
-            y = first_y if k == 0 else gate_y
-            add(f"xlg{side}{k}", cell, ports, gate_x[k], sign * y, mirror=sign < 0)
-            add(f"xld{side}{k}", cell, ports, drain_x[k], sign * drain_y, mirror=sign < 0)
-    left = blocks["xlgp0"].box()[0]
-    right = blocks["xldp3"].box()[2]
+    # Place D0 over the gap, its output pin on the top edge beside it
+    gap = (above[0].box()[2] + above[1].box()[0]) / 2
+    top = max(block.box()[3] for block in above) + GAP + CHANNEL
+    coil("d", 0, left=gap - reach["d0"], bottom=top)
 
-    # Place the DC blocks under the first gate coils and the vcx decoupling beside the core
-    x = blocks["xlgp0"].port("LA")[0] - DC_BLOCK / 2
-    add("xcinp", *cap[DC_BLOCK], x, input_y)
-    add("xcinn", *cap[DC_BLOCK], x, -input_y, mirror=True)
-    add("xcdvcx", *cap[DECOUPLING["vcx"]], -GAP - DECOUPLING["vcx"], -DECOUPLING["vcx"] / 2)
+    # Stack G1 and G0 left of the core, facing the left lead channel
+    left_channel = min(0.0, above[0].box()[0]) - LEAD_CHANNEL
+    low = coil("g", 1, turn=1, right=left_channel, bottom=AXIS)
+    high = coil("g", 0, turn=1, right=left_channel, bottom=beyond(low, "g1", "g0", 1))
 
-    # Place vsh and vsl decoupling above and below the half gate coils
-    for name, sign in (("xcdvsh", 1), ("xcdvsl", -1)):
-        side = DECOUPLING[name[-3:]]
-        y = blocks["xlgp0"].box()[3] + GAP
-        add(name, *cap[side], left, y if sign > 0 else -y - side)
+    # Place the DC block over D1 beside the channel, level with the G0 leads
+    lead = high.port("LA")[1]
+    bottom = max(above[0].box()[3] + GAP, lead - DC_BLOCK / 2)
+    pair("xcin{side}", caps[DC_BLOCK], left=left_channel + LEAD_CHANNEL, bottom=bottom)
 
-    # Place the gate terminations under the last gate coil, between vgl and vcc decoupling
-    termination = termination_cell()
-    width, height = span(termination[0])
-    lead = blocks["xlgp3"].port("LB")[0]
-    for side, sign in (("p", 1), ("n", -1)):
-        add(f"xrgt{side}", *termination, lead - width / 2, sign * (core_top - 4.0), mirror=sign < 0)
-    add("xcdvgl", *cap[DECOUPLING["vgl"]], lead - width / 2 - GAP - DECOUPLING["vgl"], -DECOUPLING["vgl"] / 2)
-    add("xcdvcc", *cap[DECOUPLING["vcc"]], lead + width / 2 + GAP, -DECOUPLING["vcc"] / 2)
+    # Stack D2 and D3 right of the core, the drain termination in the channel
+    right_channel = max(core_right, above[1].box()[2]) + LEAD_CHANNEL
+    low = coil("d", 2, turn=3, left=right_channel, bottom=AXIS)
+    high = coil("d", 3, turn=3, left=right_channel, bottom=beyond(low, "d2", "d3", 1))
+    height = termination[0].bounding_box()[1][1] - termination[0].bounding_box()[0][1]
+    lead = high.port("LB")
+    pair("xrdt{side}", termination, right=right_channel - GAP, bottom=lead[1] - height / 2)
 
-    # Place the drain terminations at the leads of the last drain coil
-    lead = blocks["xldp3"].port("LB")[0]
-    for side, sign in (("p", 1), ("n", -1)):
-        add(f"xrdt{side}", *termination, lead - width / 2, sign * (drain_y - GAP - height), mirror=sign < 0)
+    # Place G3 beyond D2, its leads and termination in the axis channel
+    # The P and N gate terminations then sit either side of the axis, and the
+    # wire between them, which carries their differential current, is short.
+    outer = coil("g", 3, left=beyond(low, "d2", "g3", 0), bottom=AXIS)
+    lead = outer.port("LB")
+    pair("xrgt{side}", termination, left=lead[0] + GAP, top=AXIS - GAP)
 
-    # Place the outer DAC below the last drain coil, its output toward the core
-    # It is flipped about its vertical axis, which leaves its pin edge at the
-    # bottom, toward the right edge of the IP.
-    dac, dac_labels = read_block("strand_dac")
-    (x0, y0), (x1, y1) = dac.bounding_box()
-    add("xdac2", dac, dac_labels, right + x0, -gate_y - y1, flip=True)
+    # Place the vgl decoupling on the axis beyond G3, the vcc decoupling over it
+    add("xcdvgl", caps[DECOUPLING["vgl"]], left=outer.box()[2] + GAP, bottom=-DECOUPLING["vgl"] / 2)
+    add("xcdvcc", caps[DECOUPLING["vcc"]], left=max(outer.box()[0], high.box()[2] + GAP), bottom=outer.box()[3] + GAP)
 
-    # Stack the bias block, centre DAC, sign switch and DAC0 left of the coils
-    # DAC0 is mirrored, so that it turns its pin edge toward the sign switch.
-    bias, bias_labels = read_block("strand_bias")
-    switch, switch_labels = read_block("strand_sign")
-    centre, centre_labels = read_block("strand_dac_centre")
-    stacks = [([("xbias", bias, bias_labels, False), ("xdac1", centre, centre_labels, False)], 1),
-              ([("xsign", switch, switch_labels, False), ("xdac0", dac, dac_labels, True)], -1)]
-    edge = left - GAP
-    for stack, direction in stacks:
-        y = direction * gate_y
-        for name, cell, ports, mirror in stack:
-            (x0, y0), (x1, y1) = cell.bounding_box()
-            low, high = (-y1, -y0) if mirror else (y0, y1)
-            origin_y = y - low if direction > 0 else y - high
-            add(name, cell, ports, edge - x1, origin_y, mirror)
-            y = origin_y + high + CHANNEL if direction > 0 else origin_y + low - CHANNEL
+    # Stack the bias block and sign switch left of the gate coils, DAC2 under them
+    x = blocks["xlgp1"].box()[0] - GAP
+    bias = add("xbias", drawn["strand_bias"], right=x, bottom=AXIS)
+    switch = add("xsign", drawn["strand_sign"], right=x, bottom=bias.box()[3] + GAP)
+    dac = add("xdac2", drawn["strand_dac"], mirror=True, right=x, top=-AXIS)
+    add("xcdvsh", caps[DECOUPLING["vsh"]], right=x, bottom=switch.box()[3] + GAP)
+    add("xcdvsl", caps[DECOUPLING["vsl"]], right=x, top=dac.box()[1] - GAP)
+
+    # Place the other DACs beyond them, pin edges toward the axis channel
+    column = min(block.box()[0] for block in blocks.values()) - GAP
+    add("xdac1", drawn["strand_dac_centre"], right=column, bottom=AXIS)
+    dac = add("xdac0", drawn["strand_dac"], mirror=True, right=column, top=-AXIS)
+    add("xcdvcx", caps[DECOUPLING["vcx"]], right=column, top=dac.box()[1] - GAP)
     return blocks
 
 
@@ -345,21 +496,25 @@ def pins(blocks, outline):
             x, y = x + along[0], y + along[1]
         result[name] = (x, y)
 
-    # Place the RF, supply and control pins
-    between = (blocks["xldp0"].box()[2] + blocks["xldp1"].box()[0]) / 2
-    for name, x, y in (("inp", x0, 20.0), ("inn", x0, -20.0), ("vcc", x0, 35.0), ("gnd", x0, -35.0),
-                       ("outp", between, y1), ("outn", between, y0)):
+    # Place the RF pins over the DC blocks and beside D0
+    above = blocks["xcinp"].port("top")[0]
+    beside = blocks["xldp0"].box()[0] - GAP / 2
+    for name, x, y in (("inp", above, y1), ("inn", above, y0), ("outp", beside, y1), ("outn", beside, y0)):
         put(name, x, y)
+
+    # Place vcc at its decoupling beside the drain terminations, the other pins on the left edge
+    put("vcc", x1, 0.0)
+    put("gnd", x0, 4 * PIN_PITCH)
     for name, block in (("ibias", "xbias"), ("range", "xbias"), ("s1", "xsign")):
         put(name, x0, blocks[block].port(name)[1])
 
-    # Fan the code bits out beside their DAC's pin edge, DAC2 on the right edge
-    for k, edge in ((0, x0), (1, x0), (2, x1)):
+    # Fan the code bits out beside their DAC's pin edge
+    for k in range(3):
         dac = blocks[f"xdac{k}"]
         y = dac.port("b0")[1]
         step = PIN_PITCH * (1 if dac.mirror else -1)
         for bit in range(6):
-            put(f"c{k}_{bit}", edge, y + step * (bit + 1))
+            put(f"c{k}_{bit}", x0, y + step * (bit + 1))
     return result
 
 
@@ -387,7 +542,7 @@ def nets():
         ("vsh", [("xbias", "vsh"), ("xcore", "vsh"), ("xsign", "vsh"), ("xcdvsh", "top")]),
         ("vsl", [("xbias", "vsl"), ("xcore", "vsl"), ("xsign", "vsl"), ("xcdvsl", "top")]
          + [(f"xdac{k}", "vcas") for k in range(3)]),
-        ("vgl", [("xbias", "vgl"), ("xcdvgl", "top"), ("xrgtp", "b"), ("xrgtn", "b")]),
+        ("vgl", [("xcdvgl", "top"), ("xrgtp", "b"), ("xrgtn", "b"), ("xbias", "vgl")]),
         ("vrep", [("xbias", "vrep")] + [(f"xdac{k}", "rep") for k in range(3)]),
     ]
     table += [(f"iref{k}", [("xbias", f"iref{k}"), (f"xdac{k}", "iref")]) for k in range(3)]
@@ -402,6 +557,20 @@ def nets():
     return table
 
 
+class Connection:
+    """One wire of a star, an L-shaped route from the hub port, with its load."""
+
+    def __init__(self, net, start, end, run_x, run_y):
+        self.net, self.start, self.end = net, start, end
+        self.run_x, self.run_y = run_x, run_y
+        self.length = run_x + run_y
+        self.kind = kind_of(net)
+        self.layer, self.width = WIRES[self.kind]
+        self.capacitance = wire_capacitance(self.length, self.width, self.layer)
+        self.resistance = wire_resistance(self.length, self.width, self.layer)
+        self.inductance = route_inductance(run_x, run_y, self.width, self.layer) if self.kind == "line" else None
+
+
 def connections(blocks, pin_points):
     def point(block, port):
         return pin_points[port] if block == "pin" else blocks[block].port(port)
@@ -411,8 +580,55 @@ def connections(blocks, pin_points):
         hub = point(*ends[0])
         for block, port in ends[1:]:
             x, y = point(block, port)
-            rows.append((net, *ends[0], block, port, abs(x - hub[0]) + abs(y - hub[1])))
+            rows.append(Connection(net, ends[0], (block, port), abs(x - hub[0]), abs(y - hub[1])))
     return rows
+
+
+def leads(rows, name):
+    """Lead length in um and inductance in H in series with a placed coil."""
+    own = [row for row in rows if name in (row.start[0], row.end[0])]
+    return sum(row.length for row in own), sum(row.inductance for row in own)
+
+
+# Coil sizing
+
+def kind_of_section(section):
+    return "half" if section[1] in "03" else "full"
+
+
+def settle(parts):
+    """Size every coil for its section less its leads, placing again until the sizes hold."""
+    floor = min(inductance({**shape, "inner": min_inner(shape)}) for shape in SHAPES)
+    shapes = {f"{line}{k}": size_coil(SECTION[kind_of_section(f'{line}{k}')] / 2)
+              for line in "gd" for k in range(4)}
+    for step in range(1, PASSES + 1):
+        coils = {section: coil_frame(shape) for section, shape in shapes.items()}
+        blocks = place(parts, coils, shapes)
+        rows = connections(blocks, pins(blocks, outline_of(blocks)))
+        wires = {section: leads(rows, f"xl{section[0]}p{section[1]}") for section in shapes}
+        targets = {section: SECTION[kind_of_section(section)] - wires[section][1] for section in shapes}
+        new = {section: size_coil(max(target, floor)) for section, target in targets.items()}
+
+        # Move halfway on, since the placement steps by whole micrometres and
+        # a full step can swing between two sizes for ever
+        for section, shape in new.items():
+            if shape["turns"] == shapes[section]["turns"]:
+                middle = (shape["inner"] + shapes[section]["inner"]) / 2
+                shape["inner"] = round(round(middle / INNER_STEP) * INNER_STEP, 2)
+        change = max(abs(new[section]["inner"] - shapes[section]["inner"])
+                     if new[section]["turns"] == shapes[section]["turns"] else math.inf for section in shapes)
+        lines = {line: sum(wires[section][0] for section in shapes if section[0] == line) for line in "gd"}
+        print(f"  pass {step}: leads {lines['g']:.0f} um on the gate line and {lines['d']:.0f} um on the "
+              f"drain line, inner diameters move up to {change:.1f} um")
+        shapes = new
+        if change <= INNER_STEP + 1e-9:
+            short = [f"{section} ({wires[section][0]:.0f} um, {wires[section][1] * 1e12:.0f} pH)"
+                     for section, target in targets.items() if target < floor]
+            if short:
+                raise SystemExit(f"strand_floorplan.py: the leads of {', '.join(short)} leave no room "
+                                 f"for the smallest coil, {floor * 1e9:.3f} nH")
+            return shapes
+    raise SystemExit(f"strand_floorplan.py: the coil sizes did not settle in {PASSES} passes")
 
 
 # Layout
@@ -440,19 +656,12 @@ def draw(blocks, outline, pin_points):
     return library
 
 
-def coil_coupling(blocks, first, second):
+def coil_coupling(blocks, shapes, first, second):
     """Centre distance in um and coupling coefficient of two placed coils."""
-    centres = []
-    for name in (first, second):
-        x0, y0, x1, y1 = blocks[name].box()
-        centres.append(((x0 + x1) / 2, (y0 + y1) / 2))
+    centres = [blocks[name].point(0.0, SPIRAL_START + outer_diameter(shapes[section_of(name)]) / 2)
+               for name in (first, second)]
     distance = math.dist(*centres)
-    return distance, coupling(coil_of(first), coil_of(second), distance)
-
-
-def coil_of(name):
-    """Coil of a placed instance, half coils at both ends of each line."""
-    return COILS["half" if name[-1] in "03" else "full"]
+    return distance, coupling(shapes[section_of(first)], shapes[section_of(second)], distance)
 
 
 def edge_of(point, outline):
@@ -462,33 +671,48 @@ def edge_of(point, outline):
 
 
 def main():
-    # Report the coils
-    print("strand_floorplan.py: coils, inductor2 on TopMetal2, current-sheet expression (octagonal)")
-    for key, coil in COILS.items():
-        value = inductance(coil)
-        quality = 2 * math.pi * 4e9 * value / resistance(coil)
-        print(f"  {key:4s} turns {coil['turns']} width {coil['width']:g} space {coil['space']:g} "
-              f"inner {coil['inner']:g} outer {outer_diameter(coil):.2f} um: "
-              f"L {value * 1e9:.3f} nH (target {coil['target'] * 1e9:.3f}, {100 * (value / coil['target'] - 1):+.1f}%), "
-              f"DC {resistance(coil):.2f} ohm, Q at 4 GHz from DC loss alone {quality:.0f}")
+    parts = load_parts()
 
-    blocks = place()
+    # Size the coils with their leads
+    print(f"strand_floorplan.py: sizing the coils, each with its leads, "
+          f"for {SECTION['half'] * 1e9:.3f} and {SECTION['full'] * 1e9:.3f} nH sections")
+    shapes = settle(parts)
+    coils = {section: coil_cell(shape) for section, shape in shapes.items()}
+    blocks = place(parts, coils, shapes)
     check_overlaps(blocks)
     outline = outline_of(blocks)
     pin_points = pins(blocks, outline)
+    rows = connections(blocks, pin_points)
+
+    # Report the coils and their sections, the P and N coils alike
+    print("strand_floorplan.py: coils, inductor2 on TopMetal2, current-sheet expression (octagonal), "
+          "leads on {} {:g} um by Grover".format(*WIRES["line"]))
+    print(f"  {'coil':5s} {'turns':>5s} {'width':>5s} {'inner':>6s} {'outer':>7s} {'drawn nH':>9s} {'lead um':>8s} {'lead pH':>8s} "
+          f"{'section nH':>11s} {'target':>7s} {'error':>6s} {'DC ohm':>7s} {'Q DC':>5s}")
+    table = []
+    for section, shape in sorted(shapes.items()):
+        value = inductance(shape)
+        length, wire = leads(rows, f"xl{section[0]}p{section[1]}")
+        if abs(leads(rows, f"xl{section[0]}n{section[1]}")[0] - length) > 0.05:
+            raise SystemExit(f"strand_floorplan.py: the P and N leads of {section} differ")
+        target = SECTION[kind_of_section(section)]
+        quality = 2 * math.pi * 4e9 * value / resistance(shape)
+        print(f"  {section:5s} {shape['turns']:5d} {shape['width']:5g} {shape['inner']:6.1f} {outer_diameter(shape):7.2f} {value * 1e9:9.3f} {length:8.1f} "
+              f"{wire * 1e12:8.1f} {(value + wire) * 1e9:11.3f} {target * 1e9:7.3f} "
+              f"{100 * ((value + wire) / target - 1):+5.1f}% {resistance(shape):7.2f} {quality:5.0f}")
+        table.append((section, f"{value * 1e9:.4f}", f"{length:.1f}", f"{wire * 1e12:.1f}", f"{(value + wire) * 1e9:.4f}"))
 
     # Report the coupling of neighbouring coils and the largest of any pair
     print(f"strand_floorplan.py: coupling of neighbouring coils (bound {100 * COUPLING_MAX:g}%)")
-    print(f"  least centre distance for the bound: {spacing(COILS['full'], COILS['full'])} um between full coils, "
-          f"{spacing(COILS['half'], COILS['full'])} um from a half coil to a full coil")
-    pairs = [("gate coils", "xlgp1", "xlgp2"), ("half and gate coil", "xlgp0", "xlgp1"),
-             ("gate and drain coil", "xlgp1", "xldp1"), ("drain and next gate coil", "xldp1", "xlgp2"),
-             ("drain coils", "xldp1", "xldp2"), ("half and drain coil", "xldp2", "xldp3")]
+    pairs = [("coils over the core", "xldp1", "xlgp2"), ("D0 and the coils under it", "xldp0", "xldp1"),
+             ("gate coils stacked left", "xlgp1", "xlgp0"), ("coils stacked right", "xldp2", "xlgp3"),
+             ("D2 and D3 beside it", "xldp2", "xldp3"), ("G1 and D1 across the channel", "xlgp1", "xldp1"),
+             ("P and N coils over the core", "xldp1", "xldn1"), ("P and N coils on the axis", "xlgp1", "xlgn1")]
     for text, first, second in pairs:
-        distance, k = coil_coupling(blocks, first, second)
-        print(f"  {text:26s} {first}-{second}: centres {distance:6.1f} um apart, k {100 * k:+.2f}%")
+        distance, k = coil_coupling(blocks, shapes, first, second)
+        print(f"  {text:30s} {first}-{second}: centres {distance:6.1f} um apart, k {100 * k:+.2f}%")
     names = sorted(name for name in blocks if name.startswith("xl"))
-    worst = max((abs(coil_coupling(blocks, a, b)[1]), a, b) for i, a in enumerate(names) for b in names[i + 1:])
+    worst = max((abs(coil_coupling(blocks, shapes, a, b)[1]), a, b) for i, a in enumerate(names) for b in names[i + 1:])
     print(f"  largest of any pair {worst[1]}-{worst[2]}: {100 * worst[0]:.2f}%")
 
     # Bound the feedthrough from the gate line to the drain line
@@ -499,8 +723,8 @@ def main():
     for gate in range(4):
         for drain in range(4):
             first, second = f"xlgp{gate}", f"xldp{drain}"
-            pair = inductance(coil_of(first)) * inductance(coil_of(second))
-            mutual += abs(coil_coupling(blocks, first, second)[1]) * math.sqrt(pair)
+            pair = inductance(shapes[f"g{gate}"]) * inductance(shapes[f"d{drain}"])
+            mutual += abs(coil_coupling(blocks, shapes, first, second)[1]) * math.sqrt(pair)
     for frequency in (2.4e9, 5.9e9):
         feedthrough = 2 * math.pi * frequency * mutual / (2 * LINE)
         print(f"  gate to drain feedthrough at {frequency / 1e9:g} GHz, all pairs in phase: "
@@ -522,17 +746,34 @@ def main():
         names = [name for name, point in pin_points.items() if edge_of(point, outline) == side]
         print(f"  {side:6s} edge: {' '.join(names)}")
 
-    # Write the connection table
-    rows = connections(blocks, pin_points)
+    # Write the connection and coil tables
     TABLE.parent.mkdir(parents=True, exist_ok=True)
     with open(TABLE, "w", newline="") as file:
         writer = csv.writer(file)
-        writer.writerow(["net", "from_block", "from_port", "to_block", "to_port", "length_um"])
-        writer.writerows([*row[:5], f"{row[5]:.1f}"] for row in rows)
-    print(f"strand_floorplan.py: wrote {TABLE.relative_to(ROOT)}, Manhattan port to port, star from the first port")
-    print(f"  {'net':6s} {'from':16s} {'to':16s} {'um':>7s}")
-    for net, block, port, other, pin, length in rows:
-        print(f"  {net:6s} {block + '.' + port:16s} {other + '.' + pin:16s} {length:7.1f}")
+        writer.writerow(["net", "from", "to", "length_um", "layer", "width_um", "c_ff", "r_ohm", "l_ph"])
+        for row in rows:
+            writer.writerow([row.net, ".".join(row.start), ".".join(row.end), f"{row.length:.1f}", row.layer,
+                             f"{row.width:g}", f"{row.capacitance * 1e15:.2f}", f"{row.resistance:.3f}",
+                             "" if row.inductance is None else f"{row.inductance * 1e12:.1f}"])
+    with open(COIL_TABLE, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(["coil", "drawn_nh", "lead_um", "lead_ph", "section_nh"])
+        writer.writerows(table)
+    print(f"strand_floorplan.py: wrote {TABLE.relative_to(ROOT)} and {COIL_TABLE.relative_to(ROOT)}, "
+          f"L-shaped routes from the first port of each star")
+    print(f"  {'net':6s} {'from':16s} {'to':16s} {'um':>7s} {'layer':9s} {'w um':>5s} {'C fF':>7s} "
+          f"{'R ohm':>7s} {'L pH':>6s}")
+    for row in rows:
+        inductance_text = "" if row.inductance is None else f"{row.inductance * 1e12:6.0f}"
+        print(f"  {row.net:6s} {'.'.join(row.start):16s} {'.'.join(row.end):16s} {row.length:7.1f} "
+              f"{row.layer:9s} {row.width:5g} {row.capacitance * 1e15:7.2f} {row.resistance:7.3f} {inductance_text}")
+
+    # Sum the loads by kind of net
+    print("strand_floorplan.py: wire loads by kind of net")
+    for kind in WIRES:
+        own = [row for row in rows if row.kind == kind]
+        print(f"  {kind:8s} {len(own):3d} wires, {sum(row.length for row in own):7.0f} um, "
+              f"{sum(row.capacitance for row in own) * 1e15:7.1f} fF, longest {max(row.length for row in own):6.0f} um")
 
 
 if __name__ == "__main__":
