@@ -13,6 +13,7 @@ trim:
 layout:
 	$(PYTHON) layout/strand_core.py
 	$(PYTHON) layout/strand_dac.py
+	$(PYTHON) layout/strand_sign.py
 
 model: build/model/strand_tap.osdi
 
@@ -24,6 +25,7 @@ picture: layout
 	$(PYTHON) layout/picture.py build/gds/strand_core.gds doc/strand_core_layout.png
 	$(PYTHON) layout/picture.py build/gds/strand_dac.gds doc/strand_dac_layout.png 500
 	$(PYTHON) layout/picture.py build/gds/strand_dac_centre.gds doc/strand_dac_centre_layout.png 500
+	$(PYTHON) layout/picture.py build/gds/strand_sign.gds doc/strand_sign_layout.png 300
 
 check: test
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
