@@ -14,6 +14,7 @@ layout:
 	$(PYTHON) layout/strand_core.py
 	$(PYTHON) layout/strand_dac.py
 	$(PYTHON) layout/strand_bias.py
+	$(PYTHON) layout/strand_sign.py
 
 floorplan: layout
 	$(PYTHON) layout/strand_floorplan.py
@@ -30,6 +31,7 @@ picture: layout
 	$(PYTHON) layout/picture.py build/gds/strand_dac.gds doc/strand_dac_layout.png 500
 	$(PYTHON) layout/picture.py build/gds/strand_dac_centre.gds doc/strand_dac_centre_layout.png 500
 	$(PYTHON) layout/picture.py build/gds/strand_bias.gds doc/strand_bias_layout.png 500
+	$(PYTHON) layout/picture.py build/gds/strand_sign.gds doc/strand_sign_layout.png 300
 
 check: test
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
