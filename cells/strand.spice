@@ -5,29 +5,66 @@
 + c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
 + s1 range ibias
 
-* input DC blocks, 10 pF (5 ohm at 3.1 GHz)
-xcinp inp ginp cap_cmim w=81.6u l=81.6u
-xcinn inn ginn cap_cmim w=81.6u l=81.6u
+* Wire loads come from the floor plan (make floorplan): Manhattan length
+* from port to port, capacitance to substrate from the kit's nominal
+* extraction figures, sheet resistance, and for line and RF wires Grover's
+* partial self-inductance of each straight run. Line and RF wires are
+* TopMetal2 10 um wide (0.0947 fF and 1.1 mohm a um, and 0.5 to 0.9 pH a um,
+* rising with length), tails TopMetal1 5 um (0.103 fF and 3.6 mohm a um),
+* vcx and vgl TopMetal1 20 um (0.188 fF a um), and the other bias nets
+* Metal5 2 um (0.069 fF and 44 mohm a um). Each coil is drawn so that it and
+* its two leads make the section's 0.625 or 1.25 nH, so a section below is
+* its floor plan total, with the leads' inductance as wire and their
+* resistance as lead. Each lead's capacitance sits at the line node that it
+* leaves.
 
-* gate line, half coils at both ends
-xlgp0 ginp gp0 strand_coil l=0.625n
-xlgp1 gp0 gp1 strand_coil l=1.25n
-xlgp2 gp1 gp2 strand_coil l=1.25n
-xlgp3 gp2 gtp strand_coil l=0.625n
-xlgn0 ginn gn0 strand_coil l=0.625n
-xlgn1 gn0 gn1 strand_coil l=1.25n
-xlgn2 gn1 gn2 strand_coil l=1.25n
-xlgn3 gn2 gtn strand_coil l=0.625n
+* input wires and DC blocks, 10 pF (5 ohm at 3.1 GHz)
+xwinp inp inpw gnd strand_wire c=16.44f l=125.7p r=0.184          $ 167.0 um
+xwinn inn innw gnd strand_wire c=16.44f l=125.7p r=0.184          $ 167.0 um
+xcinp inpw ginp cap_cmim w=81.6u l=81.6u
+xcinn innw ginn cap_cmim w=81.6u l=81.6u
+
+* gate line, half sections at both ends
+xlgp0 ginp gp0 strand_coil l=0.6252n wire=416.7p lead=0.604      $ drawn 0.2086 nH, one turn, leads 123.3 and 425.3 um
+xlgp1 gp0 gp1 strand_coil l=1.2510n wire=432.4p lead=0.635       $ drawn 0.8186 nH, leads 224.3 and 352.8 um
+xlgp2 gp1 gp2 strand_coil l=1.2492n wire=119.9p lead=0.217       $ drawn 1.1292 nH, leads 159.9 and 37.2 um
+xlgp3 gp2 gtp strand_coil l=0.6252n wire=429.1p lead=0.525       $ drawn 0.1960 nH, one turn, leads 457.8 and 18.7 um
+xlgn0 ginn gn0 strand_coil l=0.6252n wire=416.7p lead=0.604
+xlgn1 gn0 gn1 strand_coil l=1.2510n wire=432.4p lead=0.635
+xlgn2 gn1 gn2 strand_coil l=1.2492n wire=119.9p lead=0.217
+xlgn3 gn2 gtn strand_coil l=0.6252n wire=429.1p lead=0.525
 
 * drain line, output at the input end
-xldp0 outp dp0 strand_coil l=0.625n
-xldp1 dp0 dp1 strand_coil l=1.25n
-xldp2 dp1 dp2 strand_coil l=1.25n
-xldp3 dp2 dtp strand_coil l=0.625n
-xldn0 outn dn0 strand_coil l=0.625n
-xldn1 dn0 dn1 strand_coil l=1.25n
-xldn2 dn1 dn2 strand_coil l=1.25n
-xldn3 dn2 dtn strand_coil l=0.625n
+xldp0 outp dp0 strand_coil l=0.6247n wire=454.3p lead=0.649      $ drawn 0.1704 nH, one turn, leads 237.4 and 352.3 um
+xldp1 dp0 dp1 strand_coil l=1.2503n wire=236.4p lead=0.383       $ drawn 1.0139 nH, leads 113.0 and 235.9 um
+xldp2 dp1 dp2 strand_coil l=1.2504n wire=309.9p lead=0.493       $ drawn 0.9405 nH, leads 288.5 and 159.7 um
+xldp3 dp2 dtp strand_coil l=0.6252n wire=323.9p lead=0.443       $ drawn 0.3013 nH, one turn, leads 389.8 and 12.3 um
+xldn0 outn dn0 strand_coil l=0.6247n wire=454.3p lead=0.649
+xldn1 dn0 dn1 strand_coil l=1.2503n wire=236.4p lead=0.383
+xldn2 dn1 dn2 strand_coil l=1.2504n wire=309.9p lead=0.493
+xldn3 dn2 dtn strand_coil l=0.6252n wire=323.9p lead=0.443
+
+* lead capacitance at the line nodes
+cwginp ginp gnd 12.30f                                             $ 123.3 um
+cwginn ginn gnd 12.30f
+cwgp0 gp0 gnd 62.75f                                               $ 425.3 and 224.3 um
+cwgn0 gn0 gnd 62.75f
+cwgp1 gp1 gnd 49.80f                                               $ 352.8 and 159.9 um
+cwgn1 gn1 gnd 49.80f
+cwgp2 gp2 gnd 48.11f                                               $ 37.2 and 457.8 um
+cwgn2 gn2 gnd 48.11f
+cwgtp gtp gnd 2.40f                                                $ 18.7 um
+cwgtn gtn gnd 2.40f
+cwoutp outp gnd 23.10f                                             $ 237.4 um
+cwoutn outn gnd 23.10f
+cwdp0 dp0 gnd 45.31f                                               $ 352.3 and 113.0 um
+cwdn0 dn0 gnd 45.31f
+cwdp1 dp1 gnd 50.89f                                               $ 235.9 and 288.5 um
+cwdn1 dn1 gnd 50.89f
+cwdp2 dp2 gnd 53.28f                                               $ 159.7 and 389.8 um
+cwdn2 dn2 gnd 53.28f
+cwdtp dtp gnd 1.79f                                                $ 12.3 um
+cwdtn dtn gnd 1.79f
 
 * line terminations, 50 ohm rppd
 xrgtp gtp vgl gnd rppd w=10u l=1.65u
@@ -39,16 +76,46 @@ xrdtn dtn vcc gnd rppd w=10u l=1.65u
 xcore gp0 gn0 gp1 gn1 gp2 gn2 dp0 dn0 dp1 dn1 dp2 dn2
 + vsh vsl qa1 qb1 tail0 tail1 tail2 vcx vef gnd strand_core
 
+* tails, the DAC current through each wire's resistance
+cwt0d dtail0 gnd 29.81f                                            $ 575.1 um
+rwt0 dtail0 tail0 2.070
+cwt0 tail0 gnd 29.81f
+cwt1d dtail1 gnd 32.33f                                            $ 624.1 um
+rwt1 dtail1 tail1 2.247
+cwt1 tail1 gnd 32.33f
+cwt2d dtail2 gnd 43.07f                                            $ 832.5 um
+rwt2 dtail2 tail2 2.997
+cwt2 tail2 gnd 43.07f
+
 * weight DACs, replicas into the top of the string, cascodes on vsl
-xdac0 tail0 vrep iref0 vsl c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 vcc gnd strand_dac
-xdac1 tail1 vrep iref1 vsl c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 vcc gnd strand_dac_centre
-xdac2 tail2 vrep iref2 vsl c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 vcc gnd strand_dac
+xdac0 dtail0 vrep iref0 vsl c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 vcc gnd strand_dac
+xdac1 dtail1 vrep iref1 vsl c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 vcc gnd strand_dac_centre
+xdac2 dtail2 vrep iref2 vsl c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 vcc gnd strand_dac
+
+* quad levels, the base current through each wire's resistance
+cwqa1s sqa1 gnd 18.65f                                             $ 536.3 um
+rwqa1 sqa1 qa1 23.597
+cwqa1 qa1 gnd 18.65f
+cwqb1s sqb1 gnd 31.85f                                             $ 917.3 um
+rwqb1 sqb1 qb1 40.362
+cwqb1 qb1 gnd 31.85f
 
 * centre sign
-xsign qa1 qb1 vsh vsl s1 vcc gnd strand_sign
+xsign sqa1 sqb1 vsh vsl s1 vcc gnd strand_sign
 
 * bias
 xbias ibias range vcx vef vrep vsh vsl vgl iref0 iref1 iref2 vcc gnd strand_bias
+
+* bias nets, each net's wires summed
+cwvcx vcx gnd 186.31f                                              $ 447.7 um to the core, 528.7 um to its cap
+cwvef vef gnd 28.36f                                               $ 407.5 um
+cwvsh vsh gnd 59.46f                                               $ 456.3, 178.1 and 218.6 um
+cwvsl vsl gnd 91.99f                                               $ 444.0, 151.0, 351.0, 150.4, 101.8 and 119.1 um
+cwvgl vgl gnd 298.35f                                              $ 134.0, 135.2 and 1296.1 um
+cwvrep vrep gnd 37.75f                                             $ 216.1, 162.1 and 161.5 um
+cwiref0 iref0 gnd 11.65f                                           $ 166.5 um
+cwiref1 iref1 gnd 7.38f                                            $ 104.9 um
+cwiref2 iref2 gnd 9.12f                                            $ 130.0 um
 
 * decoupling
 * vsh and vsl carry 15 pF each, so the charge of a disturbance at one quad

@@ -665,13 +665,13 @@ every corner. These in-situ runs of the outer DAC in the whole filter
 (extracted core, DACs as schematics, all codes 63 and the trimmed codes of
 the most current) chose the width:
 
-========  ===================  ===================  ===================  ===================
-Cascode   tt                   ss_3v0_m40           ss_3v0_125           ff_3v6_m40
-========  ===================  ===================  ===================  ===================
-160u x 2u +0.29 V, +2.0%       +0.42 V, +3.8%       +0.17 V, +7.4%       +0.40 V, +2.7%
-100u x 2u                      +0.37 V, +3.5%       +0.09 V, +5.4%       +0.35 V, +2.4%
-64u x 2u  +0.16 V, +1.4%       +0.31 V, +3.1%       -0.01 V, +0.0%       +0.29 V, +2.2%
-========  ===================  ===================  ===================  ===================
+==========  ===================  ===================  ===================  ===================
+Cascode     tt                   ss_3v0_m40           ss_3v0_125           ff_3v6_m40
+==========  ===================  ===================  ===================  ===================
+160u x 2u   +0.29 V, +2.0%       +0.42 V, +3.8%       +0.17 V, +7.4%       +0.40 V, +2.7%
+100u x 2u                        +0.37 V, +3.5%       +0.09 V, +5.4%       +0.35 V, +2.4%
+64u x 2u    +0.16 V, +1.4%       +0.31 V, +3.1%       -0.01 V, +0.0%       +0.29 V, +2.2%
+==========  ===================  ===================  ===================  ===================
 
 Each cell gives rc less the tail and the replica's error at all codes 63.
 At ss_3v0_125 the tails fall to 0.2 V, into the knee of the legs, where a
@@ -1061,3 +1061,232 @@ moved as follows (worst over the corners, CI 02bbc6b first):
 - stability 1.0062 and stability_internal -49.86 dB as before, notch_drift
   74.57 to 74.88 MHz, model_agreement 15.87 to 16.02 MHz; the DAC rows read
   0.016 and 0.012 LSB and 3.80% and 3.40% as before.
+
+Bias block drawn
+----------------
+
+``layout/strand_bias.py`` draws the bias block in 65.4 um by 109.4 um
+(7,158 um2 against 20,000 um2). The pmos mirror is one common-centroid row
+of single fingers (xp_follower, xp_ref0, xp_low, xp_input, xp_high, xp_ref2
+and the same in mirror order) with the schematic's widths, so the ratios
+32.95/20 and 9.89/20 that the model and the DAC bench use stay as drawn.
+The nmos input, feed and string sink form a second common-centroid row,
+with xn_follower and the range switches beside it. The four replica string
+resistors lie side by side, joined head to head, with xr_collector above
+them. xn_string went from 6 to 4 fingers and each range switch from 2 to 1,
+with the same widths, so the block extracts 25 MOS devices against the 29
+fingers of its schematic.
+
+The block's own rows (``signoff/strand_bias.toml``, extracted block, run
+alone at each corner on the branch that drew it):
+
+==================  ======  ======  ==========  ==========  ==========
+Row                 Limit   tt      ss_3v0_m40  ss_3v0_125  ff_3v6_m40
+==================  ======  ======  ==========  ==========  ==========
+centre_low_ratio    1.8%    0.38%   0.63%       1.20%       0.43%
+centre_high_ratio   3.5%    1.20%   1.16%       0.07%       2.34%
+follower_sink       14%     3.24%   12.77%      7.65%       10.00%
+==================  ======  ======  ==========  ==========  ==========
+
+iref1 is held over the centre DAC's iref pin voltages of each corner, read
+from operating points of the extracted strand_dac_centre at codes 0, 1 and
+63 (0.66 to 0.85 V). The model takes each range's law from block runs with
+this block in them, so a ratio error that is the same at every code is
+calibrated out of the notch. The bound instead keeps the reach of each
+range: the low range's full scale of 1.6 a0 against the 1.541 that the
+2.2 GHz edge needs, and the high range's 0.6 a0 against 0.558 at 5.9 GHz,
+half of each margin.
+
+The follower sink reference reads up to 12.8% under its designed
+13 x ibias at -40 C, in the schematic as well as in the layout, because the
+2 um reference and the 20 um tap sink differ in width. The bound of 14%
+comes from hbt_vce at its worst point, ss at 3.6 V and 125 C, where the
+copy reads 0.9% over and a 14% lower current still keeps the followers
+under 1.5 V. At -40 C hbt_vce is 1.25 V, so the cold shortfall costs no row.
+
+The bias fault now widens xn_follower in the schematic and in the layout
+script together and rebuilds with ``make layout``. On a patched copy, the
+bias bench at ss_3v0_m40 read hbt_vce 1.8311 V (1.8283 V with the schematic
+block), and the block bench read the follower sink about 90% under.
+
+Sign switch drawn
+-----------------
+
+``layout/strand_sign.py`` draws the sign switch in 28.2 um by 116.1 um
+(3,274 um2 against 10,000 um2). Each half is one p strip of four 100 um
+fingers and one n strip of two 10 um fingers, and the qb half is the qa
+half's mirror image with s1 and s1n exchanged. The vsh bus runs along the
+top and the vsl bus along the bottom, so the straight and the crossed runs
+are equally long. In the extraction qa and qb carry 5.78 and 5.76 fF to
+their gates and 79.9 and 80.7 fF to vsh and vsl.
+
+Each p side was 20 fingers of 10 um, and every extracted finger is a PSP
+instance in every filter bench, so the schematic now gives the p sides 2
+fingers of 100 um and the n sides one, with the same widths: 14 devices
+against the 90 that the old fingering would have extracted.
+
+The row base_drop holds the drop from vsh and vsl to the quad bases at
+46 uA a base (the centre tail at full code in the low range, 11.1 mA at
+125 C, over a beta of 240 at ss, wcs and 125 C) under 10 mV, a tenth of the
+pair's least collector-base voltage. It read 2.27, 2.43, 7.46 and 1.18 mV at
+tt, ss_3v0_m40, ss_3v0_125 and ff_3v6_m40 (extracted block, run alone), and
+the straight and crossed paths agreed to 0.1 uV.
+
+The schematic's first sizing assumed vsl at vcc - 1.15 V and 40 uA, but
+the lowest trimmed vsl at ss_3v0_125 is 1.49 V below vcc (benches/dac.py,
+LEVELS) and the base current 46 uA, which gives 7.5 mV on the vsl path.
+The sizes were kept, because only the half on vsh draws base current in
+the filter (3.3 mV there), and both paths hold the 10 mV row.
+
+Thick oxide between the inverter devices
+----------------------------------------
+
+The first sign switch layout failed TGO.e: the thick-oxide shapes of the
+inverter's pmos and nmos were 0.43 um apart against 0.86 um. One
+thick-oxide shape now covers both devices.
+
+Inverter among the gate stubs
+-----------------------------
+
+The first sign switch layout also failed M1.b and V1.b, because the
+inverter's gate stub fell among the p strips' gate stubs. The p strips now
+sit 3.5 um from the axis, and the inverter lies in a clear corridor
+between them.
+
+Kit inductor with a text turn count
+-----------------------------------
+
+The kit's inductor2 PCell drew nothing when layout/pcell.py passed its turn
+count nr_r as text, because the PCell compares it with integers.
+layout/pcell.py now converts nr_r to an integer, as it does Nx.
+
+Floor plan of the IP
+--------------------
+
+``make floorplan`` runs ``layout/strand_floorplan.py``, which places every
+block of ``cells/strand.spice`` without routing and writes
+``build/gds/strand_floorplan.gds``, ``doc/strand_floorplan.png`` and the wire
+tables ``build/floorplan/strand_floorplan.csv`` and
+``build/floorplan/strand_floorplan_coils.csv``. The floor plan is no
+sign-off view, because the coils have no kit model, their Q of 10 and their
+coupling are estimates, and nothing is routed. No configuration judges it.
+
+The core lies on the axis, with the P half of both lines above it and the N
+half below as a mirror image. D1 and G2 sit over the core between their
+taps, D0 over the gap between them, and G1, G0 and D2, D3 are stacked beside
+the core with their leads turned to a lead channel. G3 sits at the axis
+beyond D2, so the two gate terminations meet at the vgl decoupling. The
+bias block, the sign switch and the DACs stand left of the coils. The
+outline is 1461.8 um by 1001.7 um (1.464 mm2).
+
+========  ======================================================
+Edge      Pins
+========  ======================================================
+left      gnd, ibias, range, s1, c0_5 to c0_0, c1_5 to c1_0,
+          c2_5 to c2_0
+top       inp, outp
+right     vcc
+bottom    inn, outn
+========  ======================================================
+
+The coils are the kit's inductor2 PCells on TopMetal2, sized by the
+current-sheet expression with the coefficients for octagons (Simple
+accurate expressions for planar spiral inductances, IEEE Journal of
+Solid-State Circuits, 1999), whose typical error is 2 to 3%. The core's
+taps are about 127 um apart, while coils at the coupling bound sit about
+200 to 260 um apart, so the leads from the core to the coils are long. A
+first placement with every coil at 0.625 or 1.25 nH put 612 um of wire in
+series with each drain section, about half a section's inductance by
+Grover's expression for a straight bar (Inductance Calculations). Each
+coil is therefore drawn so that it and its two leads make the section, and
+the placement and sizes are repeated until they hold (ten passes). The
+PCell draws no two-turn 8 um coil below 0.62 nH, so the half sections are
+single turns 12 um wide.
+
+========  ===========  ========  =======  =======  ==========
+Coil      Shape        Drawn nH  Lead um  Lead pH  Section nH
+========  ===========  ========  =======  =======  ==========
+G0        1 x 12 um    0.209     549      417      0.625
+G1        2 x 8 um     0.819     577      432      1.251
+G2        2 x 8 um     1.129     197      120      1.249
+G3        1 x 12 um    0.196     477      429      0.625
+D0        1 x 12 um    0.170     590      454      0.625
+D1        2 x 8 um     1.014     349      236      1.250
+D2        2 x 8 um     0.940     448      310      1.250
+D3        1 x 12 um    0.301     402      324      0.625
+========  ===========  ========  =======  =======  ==========
+
+Neighbouring coils stay at or beyond the centre distance at which their
+coupling coefficient, from the Neumann integral over one circular loop a
+turn, reaches 1%. A gate coil beside a drain coil puts jwM times the gate
+line current in series with the drain line, and that feedthrough is no tap
+weight, so the trim cannot take it out. At 1% between two 1.25 nH coils it
+is -47 dB at 5.9 GHz, 20 dB below the residual that a 25 dB notch leaves.
+The largest coupling of any pair is 0.97% (D2 and D3), and all gate-to-drain
+pairs added in phase bound the feedthrough at -39 dB at 5.9 GHz. Coupling
+between coils of one line changes a section's delay by about k/2, which the
+trim takes up.
+
+Every connection in the wire table carries its layer, width, capacitance to
+substrate, resistance and, for the line and RF wires, inductance. Line and
+RF wires are TopMetal2 10 um wide (a 300 um lead has a DC Q near 20 at
+4 GHz, against 11 at 5 um), supplies and vgl TopMetal1 20 um, tails
+TopMetal1 5 um, bias nets Metal5 2 um and code bits Metal5 1 um. The Manhattan routes ignore
+obstacles, so the routes round the core (qb1, tail2) and through blocks
+(code bits) are low estimates. The P and N drain terminations are about
+680 um apart, so a decoupling capacitor at each of them, rather than the
+single vcc capacitor of the schematic, would keep their return off the vcc
+wire.
+
+Wire loads of the top schematic
+-------------------------------
+
+``cells/strand.spice`` carries the floor plan's wire loads. A line section
+is its floor plan total, the drawn coil and its two leads, with the drawn
+coil's loss at Q = 10 and the leads' resistance in series, and each lead's
+capacitance sits at the line node that it leaves (12 to 63 fF a node). The
+input wires from the pins to the DC blocks are pi sections of their own
+(``cells/strand_wire.spice``). The tails and the quad levels carry their
+wires' capacitance at both ends and their resistance between (2.1 to 3.0 ohm
+in the tails, 24 and 40 ohm to qa1 and qb1), and vcx, vef, vsh, vsl, vgl,
+vrep and the three references carry their wires' capacitance. The model's
+lines (``model/strand_model.spice``) and the blocks and DC path of the model
+bench's fixture (``benches/strand_taps.spice``) carry the same loads, and
+tests hold them to the top schematic.
+
+A first version gave every lead its own pi section between the core port
+and the coil. Its shortest leads (4 pH and 2 fF) resonate near 2 THz, and
+the stability bench at tt took 770 s against 437 s without loads (side by
+side, one core each, eight runs sharing the machine). Lumping the leads'
+inductance into their sections brought it back to 344 s.
+
+What the loads moved, at tt (commit 323c549 and the change, side by side on
+one core each with other runs sharing the machine; the delay from a one-off
+AC run of each tap alone at code 63 on the schematic blocks):
+
+================================  =====================  =====================
+Figure                            Without wire loads     With wire loads
+================================  =====================  =====================
+delay tap 0 to tap 1 at 4 GHz     49.65 ps               54.68 ps
+delay tap 1 to tap 2 at 4 GHz     46.37 ps               48.70 ps
+centre tap alone at 4 GHz         5.55 dB                5.50 dB
+notch_depth (notch bench)         40.8571 dB             46.4915 dB
+notch_frequency                   9.3152 MHz             4.8520 MHz
+gain_4ghz                         -1.9248 dB             -1.5022 dB
+s11                               -19.1754 dB            -18.3134 dB
+stability (mu)                    1.0063                 1.0034
+stability_internal                -50.4619 dB            -50.4953 dB
+================================  =====================  =====================
+
+The leads' capacitance lengthens the sections, most of all the first gate
+section, whose node gp0 carries 63 fF, and the trim takes it up: the 5.9 GHz
+target moved from codes (42, 63, 30) to (25, 63, 22), and at ss_3v0_125 to
+(11, 58, 14). With the wire loads, the other corners gave gain_4ghz
+-3.4300 dB and s11 -15.2313 dB (notch, ss_3v0_125), mu 1.0034 and
+stability_internal -49.9032 dB (stability, ff_3v6_m40), model_agreement
+8.5603 and 11.7082 MHz (model, tt and ss_3v0_125) and notch_drift
+40.1518 MHz (drift, ss_3v0_125), all from single runs with eight runs
+sharing the machine. The lower mu follows the smaller series loss of the
+half sections (1.57 ohm before, 1.02 to 1.20 ohm now, since the drawn half
+coils are a quarter to a half of a section), which is the likely cause but
+was not separated by a run.

@@ -10,7 +10,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 # cells of the netlist that a bench is handed, and the levels that the decks add
 LEAVES = ("strand_tap", "strand_core", "strand_dac", "strand_dac_centre", "strand_dac_switch", "strand_bias",
           "strand_sign")
-PARENTS = ("strand_coil", "strand")
+PARENTS = ("strand_coil", "strand_wire", "strand")
 WIRED = ROOT / "benches" / "strand_core_wired.spice"
 MODEL = ROOT / "build" / "model" / "strand_tap.osdi"
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"

@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from strand import model
+from strand import model, netlist
 from strand.model import CALIBRATION, FULL, HELD, RANGES, TAPS, Law, ModelError, x_of
 
 AC_GRID = np.linspace(*model.AC_SWEEP[1:], model.AC_SWEEP[0])
@@ -338,3 +338,50 @@ def test_tone_gain_is_current_over_voltage_fundamental(tmp_path, tap, ratio):
     path.write_text(" ".join(columns) + "\n" + "\n".join(
         " ".join(f"{columns[name][row]:.12e}" for name in columns) for row in range(len(time))) + "\n")
     assert model._tone_gain(path, tap) == near(ratio, 1e-6)
+
+
+# Lines of the behavioural filter
+
+def line_cards(path):
+    """Cards of the input wires, DC blocks, coils and lead capacitors, from the DC blocks' title to the terminations."""
+    text = path.read_text()
+    start = text.index("* input wires and DC blocks")
+    end = text.index("terminations", start)
+    return netlist._cards(text[start:end])
+
+
+def test_model_lines_are_the_filter_lines():
+    filter_lines = line_cards(model.spice.ROOT / "cells" / "strand.spice")
+    assert len(filter_lines) == 40
+    assert line_cards(model.FILTER) == filter_lines
+
+
+def section_losses():
+    """Series loss of each line section of cells/strand.spice, by coil name."""
+    losses = {}
+    for card in netlist._cards((model.spice.ROOT / "cells" / "strand.spice").read_text()):
+        words = card.split()
+        if "strand_coil" not in words:
+            continue
+        values = dict(word.split("=") for word in words[-3:])
+        length, wire = (float(values[key].rstrip("np")) * (1e-9 if values[key].endswith("n") else 1e-12)
+                        for key in ("l", "wire"))
+        losses[words[0]] = 2 * math.pi * 4e9 * (length - wire) / 10 + float(values["lead"])
+    return losses
+
+
+def test_block_fixture_holds_the_filter_blocks():
+    cards = netlist._cards(model.FIXTURE.read_text())
+    blocks = cards[cards.index(next(card for card in cards if card.startswith(".subckt strand_blocks"))) + 1:-1]
+    filter_cards = netlist._cards((model.spice.ROOT / "cells" / "strand.spice").read_text())
+    assert blocks == filter_cards[filter_cards.index(next(card for card in filter_cards
+                                                         if card.startswith("xcore"))):-1]
+
+
+@pytest.mark.parametrize("resistor, coil", [
+    ("rfgp2", "xlgp3"), ("rfgp1", "xlgp2"), ("rfgp0", "xlgp1"), ("rfgn2", "xlgn3"), ("rfgn1", "xlgn2"),
+    ("rfgn0", "xlgn1"), ("rfdp2", "xldp3"), ("rfdp1", "xldp2"), ("rfdp0", "xldp1"), ("rfoutp", "xldp0"),
+    ("rfdn2", "xldn3"), ("rfdn1", "xldn2"), ("rfdn0", "xldn1"), ("rfoutn", "xldn0")])
+def test_block_fixture_dc_path_is_the_section_loss(resistor, coil):
+    cards = {card.split()[0]: card.split() for card in netlist._cards(model.FIXTURE.read_text())}
+    assert float(cards[resistor][3]) == pytest.approx(section_losses()[coil], abs=1e-3)

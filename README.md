@@ -6,16 +6,17 @@ Strand is a tunable three-tap distributed transversal notch filter for the recei
            gate line (25 ps a section, 50 ohm a side)
  in ->[Cdc]-> L/2 --G0-- L --G1-- L --G2-- L/2 -> 50 ohm rppd -> vgl
                |        |        |
-             tap0     tap1     tap2      followers + Gilbert cell, tail from a DAC
+             tap0     tap1     tap2      followers + Gilbert cell, tail from a DAC   [strand_core, drawn]
                |        |        |
  out <-------- L/2 --D0-- L --D1-- L --D2-- L/2 -> 50 ohm rppd -> vcc
            drain line (contra-directional: output at the input end)
 
- ibias -> strand_bias -> follower bias, DAC references (range pin), vcx, vsh, vgl, vsl
- c0[5:0] c2[5:0] -> strand_dac (outer)   c1[5:0] -> strand_dac_centre   s1 -> strand_sign
+ ibias -> strand_bias [drawn] -> follower bias, DAC references (range pin), vcx, vsh, vgl, vsl
+ c0[5:0] c2[5:0] -> strand_dac [drawn]   c1[5:0] -> strand_dac_centre [drawn]   s1 -> strand_sign [drawn]
+ coils, terminations, DC blocks, decoupling and wiring: top schematic with wire loads, placed by the floor plan
 ```
 
-The core (the three taps and the line capacitors) and the three weight DACs are drawn. The bias block and the sign switches are schematics, and the coils, terminations and DC blocks stay outside the drawn cells.
+Every active block is drawn: the core (the three taps and the line capacitors), the three weight DACs, the bias block and the sign switch. The coils, terminations, DC blocks and decoupling stay in the top schematic `cells/strand.spice`, which carries the estimated wire loads of the floor plan (`make floorplan`). The floor plan places every block and gives the IP's outline, 1461.8 um by 1001.7 um (1.464 mm2). That area is an estimate of the outline, because the floor plan is no sign-off view: nothing in it is routed, and the coils, sized by a published expression since the kit has no inductor model, have no model of their own.
 
 ## Results
 
@@ -95,8 +96,9 @@ python3 -m pip install -r requirements.txt
 | `make` | Trims for a 2.4 GHz notch at the typical corner, prints the codes, notch frequency, depth and 4 GHz gain, and writes the response to `build/response.csv`. `python3 -m strand --target 5.45` trims for another target. |
 | `make check` | Runs the unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. This is the CI's test command. |
 | `make sim BENCH=notch CORNER=ss_3v0_125` | Runs one bench at one corner without mismatch samples. |
-| `make layout` | Draws the core and the two DAC cells into `build/gds/`. `make check` does this first. |
-| `make picture` | Renders the core and DAC layouts to `doc/strand_core_layout.png`, `doc/strand_dac_layout.png` and `doc/strand_dac_centre_layout.png`. |
+| `make layout` | Draws the core, the two DAC cells, the bias block and the sign switch into `build/gds/`. `make check` does this first. |
+| `make floorplan` | Places every block of the IP with the kit's inductor PCells for the coils, writes `build/gds/strand_floorplan.gds`, `doc/strand_floorplan.png` and the wire tables in `build/floorplan/`, and prints the IP's width, height and area and the length and load of every connection between blocks. It is not part of CI. |
+| `make picture` | Renders the block layouts to `doc/strand_core_layout.png`, `doc/strand_dac_layout.png`, `doc/strand_dac_centre_layout.png`, `doc/strand_bias_layout.png` and `doc/strand_sign_layout.png`. |
 | `make crossed` | Runs the core gain, bias and notch benches, and the tone bench at the cold crossings, at six corners outside the locked ones (`tools/crossed_corners.toml`). It takes about 8 minutes on four workers and is not part of CI. |
 | `make tables` | Prints the npn13G2 bias and fT tables that the HBTs were sized from. |
 | `make model` | Compiles the Verilog-A tap model. `make check` does this first. |
@@ -136,7 +138,7 @@ The targets of one condition share their simulations, because the coarse points 
 - compression as limit x / 63.5 times tanh of the small-signal current over that limit;
 - port capacitances at the gate and drain nodes, the drain's linear in x.
 
-Each law has one set of values for each range. `model/strand_model.spice` places the three taps between the same coils, line capacitors, terminations and DC blocks as `cells/strand.spice`, with the ports of `strand`, so the trim runs it as it runs the transistors.
+Each law has one set of values for each range. `model/strand_model.spice` places the three taps between the same coils, wire loads, line capacitors, terminations and DC blocks as `cells/strand.spice`, with the ports of `strand`, so the trim runs it as it runs the transistors. A test holds the model's lines to the filter's.
 
 The model bench (`benches/model.py`) takes the parameters at each corner from block runs of the extracted core with its DACs, bias and sign switches (`benches/strand_taps.spice`, the filter without its lines, each line node reached through a 1 F coupling and fed its DC through a 1 mH choke). One ngspice process steps each tap through the calibration codes 63, 16 and 3 in both ranges with the other taps held at code 40 and drives the tap's gate pair and drain pair in turn from 1 to 6 GHz. A second drives each tap at full code with a 2.4 GHz tone of 5 mV and of 50 mV at its gate pair, the line nodes held at their operating levels, in transients of 1.25 ns with steps of at most 4 ps. The gain and delay laws are fitted through the calibration codes, the port capacitances less the kit line capacitor of the same run, and the tanh limit from the fall of the fundamental at 50 mV. The bench then trims the model for the six targets of the notch bench, runs the transistors at the model's codes, and prints agreement_mhz, the largest difference of the two notch frequencies. It also sweeps every centre code with both signs in both ranges on the model, the outer taps at their 2.4 and 5.45 GHz codes, and writes `sweep.csv` and `agreement.csv` into its run folder for the datasheet. It took 106 s at tt on one core of the 8-core machine (`doc/design_notes.rst`, Transient steps).
 
@@ -149,19 +151,19 @@ Each fault is a patch that signoff applies to a copy of the project. Strand has 
 | Fault | Patch | Slip | Caught by |
 |---|---|---|---|
 | layout_crossed_emitter | `tests/faults/layout_crossed_emitter.patch` | both follower emitter risers drawn for the P side, so one pair device of every tap has an open base | lvs of `strand_core` |
-| bias_wide_follower_reference | `tests/faults/bias_wide_follower_reference.patch` | the follower sink reference drawn as wide as a whole tap sink, so the tap sinks copy it one to one, the followers lose most of their current and vcx rises | hbt_vce (bias bench), at 125 C at every corner |
+| bias_wide_follower_reference | `tests/faults/bias_wide_follower_reference.patch`, rebuilt with `make layout` | the follower sink reference drawn as wide as a whole tap sink, in the schematic and the layout script alike, so the tap sinks copy it one to one, the followers lose most of their current and vcx rises | hbt_vce (bias bench), at 125 C at every corner, and follower_sink of `signoff/strand_bias.toml` |
 | dac_exchanged_legs | `tests/faults/dac_exchanged_legs.patch`, rebuilt with `make layout` | the gates of the 8-unit and 4-unit legs of both DACs exchanged, in the schematics and the layout script alike | model_agreement (model bench), which the model's designed weights expose, and bit_weights of each DAC's own configuration |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `cells/` | the blocks as hand-written SPICE subcircuits: `strand_tap`, `strand_core`, `strand_dac`, `strand_dac_centre` with their gate switch `strand_dac_switch`, `strand_bias`, `strand_sign`, `strand_coil` and the top `strand` |
-| `layout/` | the gdstk scripts that draw `strand_core` and both DACs (`make layout`), the kit PCell export they call, and the picture script (`make picture`) |
+| `cells/` | the blocks as hand-written SPICE subcircuits: `strand_tap`, `strand_core`, `strand_dac`, `strand_dac_centre` with their gate switch `strand_dac_switch`, `strand_bias`, `strand_sign`, the line section `strand_coil`, the wire load `strand_wire` and the top `strand` |
+| `layout/` | the gdstk scripts that draw `strand_core`, both DACs, `strand_bias` and `strand_sign` (`make layout`), the floor plan (`make floorplan`), the kit PCell export they call, and the picture script (`make picture`) |
 | `model/` | the Verilog-A tap and the behavioural filter around it |
 | `strand/` | the trim, the measurements, the model fits, the ngspice runner and the netlist walk, which takes every probe name from the netlist that a bench is handed |
-| `benches/` | the command benches notch, drift, tone, bias, stability, model, core_gain and dac, the codes and records benches of `make codes` and `make records`, the schematic core with estimated wiring that only the stability bench uses, and the taps without their lines that the model bench calibrates on |
-| `signoff/` | `strand.toml`, the locked limits it includes, `strand_core.toml` for the drawn core with its tap 2 gain row and layout fault, `strand_dac.toml` and `strand_dac_centre.toml` for the drawn DACs with their bit and replica rows and the DAC fault, and `pending` |
-| `tests/` | unit tests of the measurements, the trim, the model fits, the netlist walk and the table tools, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `benches/` | the command benches notch, drift, tone, bias, stability, model, core_gain, dac, bias_block and sign, the codes and records benches of `make codes` and `make records`, the schematic core with estimated wiring that only the stability bench uses, and the taps without their lines that the model bench calibrates on |
+| `signoff/` | `strand.toml`, the locked limits it includes, `strand_core.toml` for the drawn core with its tap 2 gain row and layout fault, `strand_dac.toml` and `strand_dac_centre.toml` for the drawn DACs with their bit and replica rows and the DAC fault, `strand_bias.toml` for the drawn bias block with its reference rows and the bias fault, `strand_sign.toml` for the drawn sign switch with its drop row, and `pending` |
+| `tests/` | unit tests of the measurements, the trim, the model fits and the model's lines, the netlist walk, the floor plan's inductance, coupling and wire figures and the table tools, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `tools/` | the generator of the HBT bias and fT tables, the crossed corners run, and the generators of the code tables, the records and the datasheet's plots and tables |
 | `doc/` | the datasheet, the design review table, the design notes, the generated code tables and records, and the pictures made by `make picture` and `make datasheet` |
