@@ -9,6 +9,10 @@ from strand import bench, measure, model, spice, trim  # noqa: E402
 
 SWEEP_BAND_HZ = (1.9e9, 6.4e9)
 BALANCE_HZ = {0: 2.4e9, 1: 5.45e9}
+# The transistors' notch is sought this far either side of the target, inside the sweep. A model that
+# disagrees by more than the trim's 300 MHz window must still give a figure: with the DAC fault and the
+# wire loads, the 5.9 GHz codes put the transistors' notch at 6.21 to 6.22 GHz.
+AGREEMENT_SPAN_HZ = 500e6
 
 
 def agreement(cond, trims):
@@ -18,7 +22,8 @@ def agreement(cond, trims):
     found = trim.responses(cond, settings, "transistors")
     rows = []
     for (target, result), (frequencies, gain, _) in zip(trims.items(), found.values()):
-        transistor = measure.notch(frequencies, gain, target)
+        span = min(AGREEMENT_SPAN_HZ, target - frequencies[1], frequencies[-2] - target)
+        transistor = measure.notch(frequencies, gain, target, span_hz=span)
         difference = (transistor["freq_hz"] - result.notch["freq_hz"]) / 1e6
         bench.say(f"  {target / 1e9:g} GHz: codes {result.codes} sign {result.sign}, model "
                   f"{result.notch['freq_hz'] / 1e9:.4f} GHz ({result.notch['depth_db']:.1f} dB), transistors "

@@ -1290,3 +1290,22 @@ sharing the machine. The lower mu follows the smaller series loss of the
 half sections (1.57 ohm before, 1.02 to 1.20 ohm now, since the drawn half
 coils are a quarter to a half of a section), which is the likely cause but
 was not separated by a run.
+
+DAC fault beyond the agreement window
+-------------------------------------
+
+With the wire loads, the DAC fault stopped the model bench at ss_3v0_m40
+and ss_3v0_125 instead of failing model_agreement: "no notch between 5.6
+and 6.2 GHz, the minimum sits at the upper edge" (fault run of
+``signoff run signoff/strand.toml --only faults`` on commit db1da2f). The
+5.9 GHz codes now hold outer codes of 11 to 14, where the exchanged 8 and
+4 unit legs weigh most, and the transistors' notch at the model's codes lay
+at 6.21 to 6.22 GHz, just past the 300 MHz window that the trim's own
+notch measurement uses. A bench that stops gives no figure, and signoff
+counts that as a fault not caught.
+
+The model bench now seeks the transistors' notch within 500 MHz of each
+target, inside its sweep (395 MHz below the 2.2 GHz target). On the saved
+responses of that fault run it read 6.2206 and 6.2120 GHz at 5.9 GHz, about
+320 MHz from the model. A model that agrees is unaffected, since its
+transistors' notch lies within a few tens of MHz of the target.
