@@ -39,11 +39,14 @@ Block diagram
     ibias -> bias: follower sinks, DAC references (range), vcx, vsh, vgl, vsl
     c0, c2 -> outer DACs      c1 -> centre DAC      s1 -> centre sign switch
 
-The core (three taps with their followers and the line capacitors) is drawn
-and measures 380 um by 80 um. The three weight DACs are drawn as two cells,
-strand_dac for the outer taps (115.6 um by 207.1 um) and strand_dac_centre
-for the centre tap (119.6 um by 303.1 um). The coils, the bias block and the
-sign switches are not part of the drawn cells.
+Every active block is drawn. The core (three taps with their followers and
+the line capacitors) measures 380 um by 80 um. The three weight DACs are two
+cells, strand_dac for the outer taps (115.6 um by 207.1 um) and
+strand_dac_centre for the centre tap (119.6 um by 303.1 um). The bias block
+measures 65.4 um by 109.4 um and the sign switch 28.2 um by 116.1 um. The
+coils, terminations, DC blocks and decoupling are placed by the floor plan,
+and the top schematic carries the floor plan's wire loads, so every figure
+of the tables comes from the extracted blocks with those loads.
 
 .. image:: strand_core_layout.png
    :alt: Layout of the drawn core
@@ -56,6 +59,25 @@ sign switches are not part of the drawn cells.
 .. image:: strand_dac_centre_layout.png
    :alt: Layout of the centre weight DAC
    :width: 30%
+
+.. image:: strand_bias_layout.png
+   :alt: Layout of the bias block
+   :width: 30%
+
+.. image:: strand_sign_layout.png
+   :alt: Layout of the sign switch
+   :width: 15%
+
+The floor plan places every block with the kit's inductor PCells for the
+coils. Each coil is drawn so that it and its leads make its line section,
+because the leads from the core to the coils run 200 to 590 um. The outline
+is 1461.8 um by 1001.7 um (1.464 mm2). It is an estimate of the IP's area,
+not a sign-off view: nothing is routed, and the coils' inductance comes from
+the current-sheet expression, since the kit has no inductor model.
+
+.. image:: strand_floorplan.png
+   :alt: Floor plan of the IP
+   :width: 100%
 
 Ports
 -----
@@ -207,3 +229,6 @@ temperature, so the current rises by about a third at 125 C. The drawn core
 is 380 um by 80 um (30400 um2). The three DACs take 84,133 um2 as drawn
 (23,941 um2 for each outer cell and 36,251 um2 for the centre cell), with
 2 um long legs that lose 6.3% of their current at a 0.25 V tail at 125 C.
+The bias block takes 7,158 um2 and the sign switch 3,274 um2. The IP's
+outline from the floor plan is 1.464 mm2, of which the sixteen coils and
+their spacing take most.
