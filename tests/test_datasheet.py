@@ -211,6 +211,15 @@ def test_views_name_extracted_and_schematic_cells():
         datasheet.base_view("layout", kinds, "run")
 
 
+def test_configured_view_names_every_extracted_cell():
+    kinds = {"strand_bias": "extracted", "strand_core": "extracted", "strand_dac": "extracted",
+             "strand_dac_centre": "extracted", "strand_sign": "extracted"}
+    assert datasheet.base_view("configured", kinds, "run") == \
+        "extracted core, outer DACs, centre DAC, bias and sign"
+    with pytest.raises(datasheet.DatasheetError, match="values.csv says configured"):
+        datasheet.base_view("configured", kinds | {"strand_sign": "schematic"}, "run")
+
+
 def test_table_refuses_an_empty_cell():
     with pytest.raises(datasheet.DatasheetError, match="empty cell in row 'depth'"):
         datasheet.list_table("Results", [["Row", "tt"], ["depth", " "]], (10, 10))

@@ -30,7 +30,9 @@ TABLES = ROOT / "doc" / "datasheet_tables.rst"
 GENERATED = ("doc/datasheet", "doc/datasheet_tables.rst")
 
 TYPICAL = "tt"
-VIEWS = ("schematic", "layout", "extracted")
+# signoff writes "configured" for a models configuration run on the netlists that its cells configure,
+# extracted wherever a layout is listed
+VIEWS = ("schematic", "layout", "extracted", "configured")
 CELL_WORDS = {"strand_core": "core", "strand_dac": "outer DACs", "strand_dac_centre": "centre DAC",
               "strand_bias": "bias", "strand_sign": "sign"}
 CONDITION_UNITS = {"temp": "C", "vdd": "V"}
@@ -439,7 +441,7 @@ def netlist_kinds(run):
 def base_view(netlist, kinds, run):
     extracted = [name for name, kind in kinds.items() if kind == "extracted"]
     schematic = [name for name, kind in kinds.items() if kind == "schematic"]
-    if netlist in ("layout", "extracted"):
+    if netlist in ("layout", "extracted", "configured"):
         if schematic:
             raise DatasheetError(f"{shown(run)}: values.csv says {netlist}, but the netlists of "
                                  f"{', '.join(schematic)} are schematics")
