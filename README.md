@@ -20,63 +20,74 @@ Every active block is drawn: the core (the three taps and the line capacitors), 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit bea66cc with an empty HOME, named CI bea66cc in the tables. The run was held to two cores, as on a two-core machine (`taskset -c 0,1 /usr/bin/time -f "%e s elapsed, %U s user, %S s system" bash .ci/run` on an 8-core Intel Xeon at 2.0 GHz); it took 4134 s elapsed, 7490 s user and 94 s system, and ended with `SIGNOFF PASS` for `signoff/strand.toml`, `signoff/strand_core.toml`, `signoff/strand_dac.toml` and `signoff/strand_dac_centre.toml`. The drawn core (`strand_core`) and the three weight DACs (`strand_dac` twice, `strand_dac_centre`) are simulated from their extraction (Magic, capacitance only) in every bench, with the bias block and the sign switches as schematics, so every row of the filter comes from the extracted core and DACs. signoff's own table calls these rows "met on the schematic", because the bias block and the sign switches are not drawn yet, and its notes name those two blocks. Rows are judged at tt, ss_3v0_m40, ss_3v0_125 and ff_3v6_m40 unless they name fewer corners, and notch_depth_mismatch is judged at tt with 20 fixed-seed samples. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 58c6fee with an empty HOME, named CI 58c6fee in the tables. The run was held to two cores, as on a two-core machine (`taskset -c 0,1 /usr/bin/time -f "%e s elapsed, %U s user, %S s system" bash .ci/run` on an 8-core Intel Xeon at 2.0 GHz with nothing else running); it took 4136 s elapsed, 7533 s user and 91 s system, and ended with `SIGNOFF PASS` for `signoff/strand.toml`, `signoff/strand_bias.toml`, `signoff/strand_core.toml`, `signoff/strand_dac.toml`, `signoff/strand_dac_centre.toml` and `signoff/strand_sign.toml`. Every active block (`strand_core`, `strand_dac` twice, `strand_dac_centre`, `strand_bias` and `strand_sign`) is simulated from its extraction (Magic, capacitance only) in every bench, inside the top schematic with the floor plan's wire loads, so every row of the filter comes from the extracted blocks, and signoff's table calls none of them "met on the schematic". Rows are judged at tt, ss_3v0_m40, ss_3v0_125 and ff_3v6_m40 unless they name fewer corners, and notch_depth_mismatch is judged at tt with 20 fixed-seed samples. The datasheet (`doc/datasheet.rst`) gives every row of the filter at every corner.
 
 | Row | Limit | Worst | Corner | From | Run |
 |---|---|---|---|---|---|
-| notch_depth | at least 25 dB | 40.88 dB | tt | extracted core and DACs | CI bea66cc |
-| notch_depth_mismatch | at least 25 dB | 40.17 dB | tt, sample 3 of 20 | extracted core and DACs | CI bea66cc |
-| notch_frequency | at most 50 MHz | 14.42 MHz | ff_3v6_m40 | extracted core and DACs | CI bea66cc |
-| notch_drift | at most 100 MHz | 74.88 MHz | ff_3v6_m40, 2.2 GHz | extracted core and DACs | CI bea66cc |
-| gain_4ghz | at least -6 dB | -3.14 dB | ss_3v0_125 | extracted core and DACs | CI bea66cc |
-| s11 | at most -8 dB | -16.60 dB | ss_3v0_125 | extracted core and DACs | CI bea66cc |
-| tone_rejection | at least 25 dB | 34.93 dB | ff_3v6_m40 | extracted core and DACs | CI bea66cc |
-| tone_rejection_tt | at least 25 dB | 44.33 dB | tt | extracted core and DACs | CI bea66cc |
-| power | at most 110 mW | 88.75 mW | tt | extracted core and DACs | CI bea66cc |
-| hbt_vce | at most 1.5 V | 1.3837 V | ss_3v0_m40 at 3.6 V, 125 C | extracted core and DACs | CI bea66cc |
-| stability | at least 1.0 | 1.0062 | ff_3v6_m40 | extracted core and DACs, and schematic core with 50 pH | CI bea66cc |
-| stability_internal | at most -40 dB | -49.86 dB | ff_3v6_m40 | extracted core and DACs, and schematic core with 50 pH | CI bea66cc |
-| model_agreement | at most 40 MHz | 16.02 MHz | ss_3v0_125 | model against the extracted core and DACs | CI bea66cc |
-| notch_depth_stretch | at least 35 dB (stretch) | 40.88 dB | tt | extracted core and DACs | CI bea66cc |
-| tap2_gain (`strand_core.toml`) | at least -1 dB | 0.62 dB | ss_3v0_125 | extracted core | CI bea66cc |
-| bit_weights (`strand_dac.toml`) | at most 0.1 LSB | 0.016 LSB | ss_3v0_m40 | extracted outer DAC | CI bea66cc |
-| replica_ratio (`strand_dac.toml`) | at most 5% | 3.80% | ss_3v0_m40 | extracted outer DAC | CI bea66cc |
-| bit_weights (`strand_dac_centre.toml`) | at most 0.1 LSB | 0.012 LSB | ss_3v0_m40 | extracted centre DAC | CI bea66cc |
-| replica_ratio (`strand_dac_centre.toml`) | at most 5% | 3.40% | ss_3v0_m40 | extracted centre DAC | CI bea66cc |
+| notch_depth | at least 25 dB | 41.25 dB | ff_3v6_m40 | extracted blocks with wire loads | CI 58c6fee |
+| notch_depth_mismatch | at least 25 dB | 40.13 dB | tt, sample 5 of 20 | extracted blocks with wire loads | CI 58c6fee |
+| notch_frequency | at most 50 MHz | 9.73 MHz | ss_3v0_125 | extracted blocks with wire loads | CI 58c6fee |
+| notch_drift | at most 100 MHz | 52.21 MHz | ff_3v6_m40, 2.2 GHz | extracted blocks with wire loads | CI 58c6fee |
+| gain_4ghz | at least -6 dB | -3.43 dB | ss_3v0_125 | extracted blocks with wire loads | CI 58c6fee |
+| s11 | at most -8 dB | -15.23 dB | ss_3v0_125 | extracted blocks with wire loads | CI 58c6fee |
+| tone_rejection | at least 25 dB | 37.92 dB | ss_3v0_m40 | extracted blocks with wire loads | CI 58c6fee |
+| tone_rejection_tt | at least 25 dB | 38.55 dB | tt | extracted blocks with wire loads | CI 58c6fee |
+| power | at most 110 mW | 83.77 mW | tt | extracted blocks with wire loads | CI 58c6fee |
+| hbt_vce | at most 1.5 V | 1.3866 V | ss_3v0_m40 at 3.6 V, 125 C | extracted blocks with wire loads | CI 58c6fee |
+| stability | at least 1.0 | 1.0034 | tt | extracted blocks with wire loads, and schematic core with 50 pH | CI 58c6fee |
+| stability_internal | at most -40 dB | -49.59 dB | ss_3v0_125 | extracted blocks with wire loads, and schematic core with 50 pH | CI 58c6fee |
+| model_agreement | at most 40 MHz | 11.71 MHz | ss_3v0_125 | model against the extracted blocks with wire loads | CI 58c6fee |
+| notch_depth_stretch | at least 35 dB (stretch) | 46.49 dB | tt | extracted blocks with wire loads | CI 58c6fee |
+| tap2_gain (`strand_core.toml`) | at least -1 dB | 0.55 dB | ss_3v0_125 | extracted core with wire loads | CI 58c6fee |
+| bit_weights (`strand_dac.toml`) | at most 0.1 LSB | 0.016 LSB | ss_3v0_m40 | extracted outer DAC | CI 58c6fee |
+| replica_ratio (`strand_dac.toml`) | at most 5% | 3.80% | ss_3v0_m40 | extracted outer DAC | CI 58c6fee |
+| bit_weights (`strand_dac_centre.toml`) | at most 0.1 LSB | 0.012 LSB | ss_3v0_m40 | extracted centre DAC | CI 58c6fee |
+| replica_ratio (`strand_dac_centre.toml`) | at most 5% | 3.40% | ss_3v0_m40 | extracted centre DAC | CI 58c6fee |
+| centre_low_ratio (`strand_bias.toml`) | at most 1.8% | 1.20% | ss_3v0_125 | extracted bias block | CI 58c6fee |
+| centre_high_ratio (`strand_bias.toml`) | at most 3.5% | 2.34% | ff_3v6_m40 | extracted bias block | CI 58c6fee |
+| follower_sink (`strand_bias.toml`) | at most 14% | 12.77% | ss_3v0_m40 | extracted bias block | CI 58c6fee |
+| base_drop (`strand_sign.toml`) | at most 10 mV | 7.46 mV | ss_3v0_125 | extracted sign switch | CI 58c6fee |
 
-The three planted faults were caught in the same run: bias_wide_follower_reference took hbt_vce to 1.8283 V (ss_3v0_m40 at 3.6 V, 125 C, outside the limit at 125 C at all four corners), dac_exchanged_legs took model_agreement to 202.6 MHz (ss_3v0_m40, 115.0 to 202.6 MHz at the four corners) and put bits 3 and 2 of both DACs 4 LSB off their weights, and layout_crossed_emitter failed lvs of the core.
+The bounds of the bias block's and the sign switch's rows are derived beside the rows in their configurations. The follower sink reference reads up to 12.8% under its designed 13 x ibias at -40 C, in the schematic as in the layout, and its bound comes from hbt_vce (`doc/design_notes.rst`, Bias block drawn).
 
-The stability bench runs twice at every corner: on the extracted core and DACs, and on the schematic core with 50 pH of estimated wiring at every follower and quad base (`benches/strand_core_wired.spice`), because extraction gives no inductance. It prints the worse of the two. It kicks the P follower of each tap, the N follower of the centre tap and one base of each quad half, because the mirrored P and N followers rang down within 0.008 dB of each other at all four corners, and it takes the trim's codes before the depth refinement, which serves only the notch depth.
+The four planted faults were caught in the same run: bias_wide_follower_reference took hbt_vce to 1.8311 V (ss_3v0_m40 at 3.6 V, 125 C, outside the limit at 125 C at all four corners) and put the bias block's follower sink 89.4 to 90.1% off, dac_exchanged_legs took model_agreement to 327.5 MHz (ss_3v0_m40, 126.9 to 327.5 MHz at the four corners) and put bits 3 and 2 of both DACs 4.0 LSB off their weights, and layout_crossed_emitter failed lvs of the core.
+
+The stability bench runs twice at every corner: on the extracted blocks, and on the schematic core with 50 pH of estimated wiring at every follower and quad base (`benches/strand_core_wired.spice`), because extraction gives no inductance. It prints the worse of the two. It kicks the P follower of each tap, the N follower of the centre tap and one base of each quad half, because the mirrored P and N followers rang down within 0.008 dB of each other at all four corners, and it takes the trim's codes before the depth refinement, which serves only the notch depth.
 
 The benches also print figures that no row judges:
 
 | Figure | Bench | Meaning | Worst | Corner | Run |
 |---|---|---|---|---|---|
-| harmonic_db | tone | third harmonic of the tone at the output against the incident tone times the 4 GHz gain | -25.17 dB | ff_3v6_m40 | CI bea66cc |
-| compression_spread_db | tone | largest difference of the taps' compression under the 50 mV tone, each alone at its 2.4 GHz code | 0.139 dB | ss_3v0_m40 | CI bea66cc |
-| cell_vcb_min_v | bias | least collector-base voltage of a pair or quad device | 0.1046 V | ff_3v6_m40, -40 C | CI bea66cc |
-| vcb_min_v | bias | least collector-base voltage of any biased HBT (a follower) | -0.2020 V | tt, 125 C | CI bea66cc |
-| ic_per_nx_max_ma | bias | highest collector current per emitter | 0.898 mA at 125 C | ff_3v6_m40 | CI bea66cc |
-| strand_core.area_um2 | signoff lvs | area of the drawn core, 380 um by 80 um, pictured in `doc/strand_core_layout.png` | 30400 um2 | | CI bea66cc |
-| strand_dac.area_um2 | signoff lvs | area of an outer DAC, 115.6 um by 207.1 um, pictured in `doc/strand_dac_layout.png` | 23941 um2 | | CI bea66cc |
-| strand_dac_centre.area_um2 | signoff lvs | area of the centre DAC, 119.6 um by 303.1 um, pictured in `doc/strand_dac_centre_layout.png` | 36251 um2 | | CI bea66cc |
+| harmonic_db | tone | third harmonic of the tone at the output against the incident tone times the 4 GHz gain | -26.09 dB | ff_3v6_m40 | CI 58c6fee |
+| compression_spread_db | tone | largest difference of the taps' compression under the 50 mV tone, each alone at its 2.4 GHz code | 0.200 dB | ss_3v0_m40 | CI 58c6fee |
+| cell_vcb_min_v | bias | least collector-base voltage of a pair or quad device | 0.1051 V | ff_3v6_m40, -40 C | CI 58c6fee |
+| vcb_min_v | bias | least collector-base voltage of any biased HBT (a follower) | -0.1993 V | tt, 125 C | CI 58c6fee |
+| ic_per_nx_max_ma | bias | highest collector current per emitter | 0.898 mA at 125 C | ff_3v6_m40 | CI 58c6fee |
+| path_difference_mv | sign | drop of the straight path less that of the crossed path from the same level | 0.0000 mV | every corner | CI 58c6fee |
+| strand_core.area_um2 | signoff lvs | area of the drawn core, 380 um by 80 um, pictured in `doc/strand_core_layout.png` | 30400 um2 | | CI 58c6fee |
+| strand_dac.area_um2 | signoff lvs | area of an outer DAC, 115.6 um by 207.1 um, pictured in `doc/strand_dac_layout.png` | 23941 um2 | | CI 58c6fee |
+| strand_dac_centre.area_um2 | signoff lvs | area of the centre DAC, 119.6 um by 303.1 um, pictured in `doc/strand_dac_centre_layout.png` | 36251 um2 | | CI 58c6fee |
+| strand_bias.area_um2 | signoff lvs | area of the bias block, 65.4 um by 109.4 um, pictured in `doc/strand_bias_layout.png` | 7158 um2 | | CI 58c6fee |
+| strand_sign.area_um2 | signoff lvs | area of the sign switch, 28.2 um by 116.1 um, pictured in `doc/strand_sign_layout.png` | 3274 um2 | | CI 58c6fee |
 
-The three DACs take 84,133 um2 together as drawn (two outer cells and the centre cell). The benches took 104 CPU-minutes in that run by their own clocks (summed over their runs: notch 36 over 24 runs, tone 25, stability 21, drift 10, model 9, bias 3), and the two circuit faults 600 s of wall time. The stability runs started first, and the longest single run was the stability bench at ss_3v0_125, 450 s. The run met the CI budget of 4,500 s and 900 s for the longest run (`doc/design_notes.rst`, CI time on two cores).
+The IP's outline is 1461.8 um by 1001.7 um (1.464 mm2) by the floor plan (`make floorplan` on commit 58c6fee, `doc/strand_floorplan.png`). No configuration judges that figure, because the floor plan is no sign-off view: nothing in it is routed, and its coils are sized by the current-sheet expression for the kit's inductor PCells, which have no model.
+
+The benches took 105 CPU-minutes in that run by their own clocks (summed over their runs: notch 45 over 24 runs, tone 22, stability 20, drift 8, model 8, bias 2), and the two circuit faults of the filter 538 s of wall time. The stability runs started first, and the longest single run was the stability bench at ss_3v0_125, 396 s. The run met the CI budget of 4,500 s and 900 s for the longest run (`doc/design_notes.rst`, CI time with every block drawn).
 
 ### Passband tilt
 
-The three taps lie 50 ps apart, so the passband tilts with the codes. The notch bench prints the gain at 3.1 and 6 GHz beside the 4 GHz gain for every target. At tt (extracted core, CI 1300029) it gave:
+The three taps lie 50 ps apart, so the passband tilts with the codes. The notch bench prints the gain at 3.1 and 6 GHz beside the 4 GHz gain for every target. At tt (extracted blocks with wire loads, CI 58c6fee) it gave:
 
 | Target | 3.1 GHz | 4 GHz | 6 GHz |
 |---|---|---|---|
-| 2.2 GHz | -6.61 dB | 0.57 dB | 8.85 dB |
-| 2.4 GHz | -8.54 dB | -0.18 dB | 8.61 dB |
-| 2.6 GHz | -10.95 dB | -0.96 dB | 8.40 dB |
-| 5.0 GHz | 2.75 dB | -2.13 dB | -1.13 dB |
-| 5.45 GHz | 5.11 dB | 1.59 dB | -6.04 dB |
-| 5.9 GHz | 5.27 dB | 2.53 dB | -21.98 dB |
+| 2.2 GHz | -6.01 dB | 1.11 dB | 9.33 dB |
+| 2.4 GHz | -8.08 dB | 0.17 dB | 8.88 dB |
+| 2.6 GHz | -10.65 dB | -0.70 dB | 8.60 dB |
+| 5.0 GHz | 3.45 dB | -1.50 dB | -0.96 dB |
+| 5.45 GHz | 4.62 dB | 0.97 dB | -7.01 dB |
+| 5.9 GHz | 3.04 dB | 0.17 dB | -25.10 dB |
 
-In the low range the gain therefore rises by 15 to 19 dB from 3.1 to 6 GHz. In the high range it falls from 3.1 GHz toward the notch, by 4 dB at the 5.0 GHz codes and by 27 dB at the 5.9 GHz codes, whose notch lies just below 6 GHz. A correlator should equalize the band for the range in use.
+In the low range the gain therefore rises by 15 to 19 dB from 3.1 to 6 GHz. In the high range it falls from 3.1 GHz toward the notch, by 4 dB at the 5.0 GHz codes and by 28 dB at the 5.9 GHz codes, whose notch lies just below 6 GHz. A correlator should equalize the band for the range in use.
 
 ## Setting up
 
