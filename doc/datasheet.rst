@@ -165,10 +165,10 @@ Tuning curves
 
 The notch frequency against the centre code comes from the Verilog-A model
 (``model/strand_tap.va``), whose parameters are fitted at the same corner
-from block runs of the extracted core. The outer taps stay at their codes for
-2.4 GHz (low range) and 5.45 GHz (high range). Negative codes stand for
-s1 = 1. The points mark the notches of the transistors at the six codes that
-the model trim found, from the same run.
+from block runs of the extracted core, DACs, bias block and sign switch. The
+outer taps stay at their codes for 2.4 GHz (low range) and 5.45 GHz (high
+range). Negative codes stand for s1 = 1. The points mark the notches of the
+transistors at the six codes that the model trim found, from the same run.
 
 .. image:: datasheet/tuning.png
    :alt: Notch frequency against centre code from the model, with transistor notches
@@ -186,7 +186,7 @@ Frequency response
 ------------------
 
 S21 and S11 of the filter at the trimmed codes for 2.4 and 5.45 GHz at the
-typical corner, on the extracted core. The three taps lie 50 ps apart, so the
+typical corner, on the extracted blocks. The three taps lie 50 ps apart, so the
 passband tilts with the codes. In the low range the gain rises from 3.1 to
 6 GHz, and in the high range it falls toward the notch. A correlator should
 equalize the band for the range in use. The tilt figures are in the tables
@@ -203,20 +203,20 @@ The tone test drives a Gaussian monocycle of 100 mV peak every 4 ns plus a
 The residual tone at the output is fitted after a run without the tone is
 subtracted. Rejection is the input tone times the 4 GHz gain over that
 residual. The plot shows the waveforms at the typical corner on the extracted
-core.
+blocks.
 
 .. image:: datasheet/tone.png
    :alt: Tone test waveforms at the typical corner
 
 The same bench fits the third harmonic of the tone at the output against the
-incident tone times the 4 GHz gain. It was -33.2 dB at tt, -29.2 dB at
-ss_3v0_m40, -40.7 dB at ss_3v0_125 and -25.2 dB at ff_3v6_m40 (extracted
-core and DACs, CI bea66cc). The 7.2 GHz harmonic lies outside the band and is not
-judged. The records below sweep the tone
+incident tone times the 4 GHz gain. It was -33.3 dB at tt, -29.7 dB at
+ss_3v0_m40, -41.3 dB at ss_3v0_125 and -26.1 dB at ff_3v6_m40 (extracted
+blocks with wire loads, CI 58c6fee). The 7.2 GHz harmonic lies outside the
+band and is not judged. The records below sweep the tone
 level and move the tone to the other targets, on the model. The model
 follows the transistors' trend but not always their level: at 2.4 GHz and
-50 mV it gives 46.0 dB at tt and 34.6 dB at ff_3v6_m40 (records made on
-commit 0ff52e8), where the transistors give 44.3 and 34.9 dB (CI bea66cc).
+50 mV it gives 40.0 dB at tt and 44.9 dB at ff_3v6_m40 (records made on
+commit edc016f), where the transistors give 38.5 and 50.2 dB (CI 58c6fee).
 
 .. include:: records.rst
 

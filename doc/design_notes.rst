@@ -1248,7 +1248,8 @@ capacitance sits at the line node that it leaves (12 to 63 fF a node). The
 input wires from the pins to the DC blocks are pi sections of their own
 (``cells/strand_wire.spice``). The tails and the quad levels carry their
 wires' capacitance at both ends and their resistance between (2.1 to 3.0 ohm
-in the tails, 24 and 40 ohm to qa1 and qb1), and vcx, vef, vsh, vsl, vgl,
+in the tails, 24 and 40 ohm to qa1 and qb1, which add 1.1 and 1.9 mV at
+46 uA to the sign switch's drop), and vcx, vef, vsh, vsl, vgl,
 vrep and the three references carry their wires' capacitance. The model's
 lines (``model/strand_model.spice``) and the blocks and DC path of the model
 bench's fixture (``benches/strand_taps.spice``) carry the same loads, and
@@ -1309,3 +1310,66 @@ target, inside its sweep (395 MHz below the 2.2 GHz target). On the saved
 responses of that fault run it read 6.2206 and 6.2120 GHz at 5.9 GHz, about
 320 MHz from the model. A model that agrees is unaffected, since its
 transistors' notch lies within a few tens of MHz of the target.
+
+CI time with every block drawn
+------------------------------
+
+The bias block and the sign switch now run from their extraction in every
+filter bench, the top schematic carries its wire loads, and two more
+configurations (``strand_bias.toml`` and ``strand_sign.toml``) run drc, lvs,
+pex and their rows. The bias fault now rebuilds the layouts, and the bias
+block's own configuration reruns its fault. To pay for them, the tone
+bench's compression runs step at 4 ps (Transient steps). The extracted bias
+block and sign switch hold 39 MOS devices against the 24 of their
+schematics.
+
+On a clean clone of 58c6fee with an empty HOME, under ``taskset -c 0,1`` on
+the 8-core Xeon at 2.0 GHz with nothing else running, CI took 4136 s
+elapsed, 7533 s user and 91 s system (CI bea66cc: 4134 s, 7490 s and
+94 s). The strand configuration's spec took 3245 s of wall time against
+3227 s, its two faults 538 s against 600 s, and the six configurations
+ended ``SIGNOFF PASS``. The benches' own clocks, summed over their runs:
+
+==========  =====  ==========  ===========================================
+Bench       Runs   Sum (s)     Longest run (s)
+==========  =====  ==========  ===========================================
+notch       24     2,715       178 (ss_3v0_125; 64 to 166 at the others)
+tone        4      1,304       338 (ss_3v0_125)
+stability   4      1,179       395 (ss_3v0_125)
+drift       4      480         135 (tt)
+model       4      480         178 (ss_3v0_125)
+bias        8      122         19
+==========  =====  ==========  ===========================================
+
+The tone bench lost 190 s and the stability, drift and model benches
+between 68 and 115 s each against CI bea66cc, while the notch bench gained
+543 s, most of it in the twenty mismatch samples (97 to 166 s against 69
+to 101 s). No run separated the cause: the samples now also draw mismatch
+for the bias block's and the sign switch's devices, and the wire loads
+moved every trim's codes. The longest single
+run, the stability bench at ss_3v0_125, took 396 s from its command file to
+its log, against 900 s allowed.
+
+Against CI bea66cc, the rows moved as follows (worst over the corners, CI
+bea66cc first), mostly through the wire loads (Wire loads of the top
+schematic):
+
+- notch_depth 40.88 dB at tt to 41.25 dB at ff_3v6_m40, and
+  notch_depth_mismatch 40.17 to 40.13 dB.
+- notch_frequency 14.42 MHz at ff_3v6_m40 to 9.73 MHz at ss_3v0_125.
+- notch_drift 74.88 to 52.21 MHz, both at ff_3v6_m40 and 2.2 GHz.
+- gain_4ghz -3.14 to -3.43 dB and s11 -16.60 to -15.23 dB, both at
+  ss_3v0_125.
+- tone_rejection 34.93 dB at ff_3v6_m40 to 37.92 dB at ss_3v0_m40, and
+  tone_rejection_tt 44.33 to 38.55 dB. The figure follows the depth of the
+  2.4 GHz notch, which moves by several dB a code.
+- power 88.75 to 83.77 mW, since the 2.4 GHz codes at tt fell from
+  (60, 57, 63) to (59, 50, 57).
+- stability 1.0062 at ff_3v6_m40 to 1.0034 at tt, and stability_internal
+  -49.86 dB at ff_3v6_m40 to -49.59 dB at ss_3v0_125.
+- model_agreement 16.02 to 11.71 MHz at ss_3v0_125, and hbt_vce 1.3837 to
+  1.3866 V.
+- tap2_gain 0.62 to 0.55 dB at ss_3v0_125, since the core's bench runs the
+  tap inside the top schematic.
+- compression_spread_db 0.139 to 0.200 dB at ss_3v0_m40, where taps 1 and
+  2 now sit at codes 47 and 54.

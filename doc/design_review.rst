@@ -243,13 +243,20 @@ it is named.
      - The DAC fault patches both DAC schematics and ``layout/strand_dac.py``
        together and rebuilds with ``make layout``, so LVS still matches. Its
        bit 3 then reads -4.0 LSB and bit 2 +4.0 LSB in the DAC bench. The
-       bias fault still patches ``cells/strand_bias.spice``, which is
-       simulated because the bias block is not drawn yet. It must move to the
-       layout with the bias block.
+       bias fault patches ``cells/strand_bias.spice`` and
+       ``layout/strand_bias.py`` together and rebuilds with ``make layout``
+       in the same way, now that the bias block is drawn. The model bench
+       seeks the transistors' notch within 500 MHz of each target, since
+       with the wire loads the DAC fault put it just past the 300 MHz
+       window and stopped the bench.
      - ``signoff/strand.toml``: dac_exchanged_legs must fail
-       model_agreement. ``signoff/strand_dac.toml`` and
-       ``signoff/strand_dac_centre.toml``: the same patch must fail
-       bit_weights.
+       model_agreement, and bias_wide_follower_reference hbt_vce.
+       ``signoff/strand_dac.toml`` and ``signoff/strand_dac_centre.toml``:
+       the DAC patch must fail bit_weights. ``signoff/strand_bias.toml``:
+       the bias patch must fail follower_sink. In CI 58c6fee, with every
+       block drawn, the bias fault took hbt_vce to 1.8311 V and the
+       follower sink 90.1% off, and the DAC fault took model_agreement to
+       327.5 MHz and bits 3 and 2 of both DACs 4.0 LSB off.
    * - T2
      - At L = 2 um the replica legs, 1.8 to 2.1 V above the tails, read about
        9% high and pull vgl down.
@@ -300,8 +307,10 @@ it is named.
        bea66cc with an empty HOME (CI bea66cc) took 4134 s elapsed, 7490 s
        user and 94 s system on the 8-core Xeon at 2.0 GHz, against 4,500 s,
        with the longest run 450 s against 900 s, and ended SIGNOFF PASS.
-       ``README.md`` and ``doc/design_notes.rst`` (CI time on two cores)
-       record it.
+       With every block drawn and the wire loads, the same run on 58c6fee
+       (CI 58c6fee) took 4136 s, with the longest run 396 s.
+       ``README.md`` and ``doc/design_notes.rst`` (CI time on two cores,
+       CI time with every block drawn) record them.
    * - T7
      - The largest interferer, judged against the small-signal gain, hides
        the monocycle's loss of gain under the tone.

@@ -91,7 +91,7 @@ In the low range the gain therefore rises by 15 to 19 dB from 3.1 to 6 GHz. In t
 
 ## Setting up
 
-Strand needs ngspice with the IHP SG13G2 PDK under `PDK_ROOT`, OpenVAF for the tap model, Python 3 with the packages in `requirements.txt` (gdstk draws the core, the klayout module makes the kit's PCells, and matplotlib draws the datasheet's plots), and the sign-off command `signoff`, which is installed on the project's machines with KLayout, Magic and Netgen and is not part of this repository. On a fresh Debian machine:
+Strand needs ngspice with the IHP SG13G2 PDK under `PDK_ROOT`, OpenVAF for the tap model, Python 3 with the packages in `requirements.txt` (gdstk draws the blocks and the floor plan, the klayout module makes the kit's PCells, and matplotlib draws the datasheet's plots), and the sign-off command `signoff`, which is installed on the project's machines with KLayout, Magic and Netgen and is not part of this repository. On a fresh Debian machine:
 
 ```
 apt-get install -y ngspice make
@@ -113,8 +113,8 @@ python3 -m pip install -r requirements.txt
 | `make crossed` | Runs the core gain, bias and notch benches, and the tone bench at the cold crossings, at six corners outside the locked ones (`tools/crossed_corners.toml`). It takes about 8 minutes on four workers and is not part of CI. |
 | `make tables` | Prints the npn13G2 bias and fT tables that the HBTs were sized from. |
 | `make model` | Compiles the Verilog-A tap model. `make check` does this first. |
-| `make codes` | Trims the transistors for every 50 MHz of both ranges at the four corners and writes `doc/codes.csv` and `doc/codes.rst`. On commit 0ff52e8 it took 684 s on four workers, the time of its ss_3v0_125 run, and it is not part of CI. |
-| `make records` | Runs the tone records that are too long for CI on the model and writes `doc/records.csv` and `doc/records.rst`. |
+| `make codes` | Trims the transistors for every 50 MHz of both ranges at the four corners and writes `doc/codes.csv` and `doc/codes.rst`. On commit edc016f it took 710 s on four workers, the time of its ss_3v0_125 run, and it is not part of CI. |
+| `make records` | Runs the tone records that are too long for CI on the model and writes `doc/records.csv` and `doc/records.rst`. On commit edc016f it took 289 s, the time of its ff_3v6_m40 run, and it is not part of CI. |
 | `make datasheet` | Makes the datasheet's plots and tables from the last whole sign-off run in `build/signoff`. |
 
 ## Ports of strand
