@@ -3,7 +3,7 @@ from pathlib import Path
 
 import gdstk
 
-from strand_core import label, pcell, ptap, rect, snap, stack, vias
+from strand_core import label, pcell, ptap, rect, snap, stack, vias, write
 from strand_dac import Mos, gate_pad
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -326,12 +326,7 @@ def bias():
 
 def main():
     check()
-    library = bias()
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUT))
-    (x0, y0), (x1, y1) = library.top_level()[0].bounding_box()
-    width, height = x1 - x0, y1 - y0
-    print(f"strand_bias.py: wrote {OUT.relative_to(ROOT)}, {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
+    write(bias(), OUT, "strand_bias.py")
 
 
 if __name__ == "__main__":

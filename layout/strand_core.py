@@ -149,6 +149,15 @@ def pcell(name, kind, **params):
     raise SystemExit(f"strand_core.py: {path} holds no cell {name}")
 
 
+def write(library, path, script):
+    """Write a block's library and print the size and area of its top cell."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+    (x0, y0), (x1, y1) = library.top_level()[0].bounding_box()
+    width, height = x1 - x0, y1 - y0
+    print(f"{script}: wrote {path.relative_to(ROOT)}, {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
+
+
 def um(value):
     return f"{value:g}u"
 

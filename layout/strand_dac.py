@@ -3,7 +3,7 @@ from pathlib import Path
 
 import gdstk
 
-from strand_core import LAYER, label, pcell, ptap, rect, snap, stack, vias
+from strand_core import LAYER, label, pcell, ptap, rect, snap, stack, vias, write
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds"
@@ -411,14 +411,8 @@ def dac(name, sizes):
 
 
 def main():
-    OUT.mkdir(parents=True, exist_ok=True)
     for name, sizes in CELLS.items():
-        library = dac(name, sizes)
-        path = OUT / f"{name}.gds"
-        library.write_gds(str(path))
-        (x0, y0), (x1, y1) = library.top_level()[0].bounding_box()
-        width, height = x1 - x0, y1 - y0
-        print(f"strand_dac.py: wrote {path.relative_to(ROOT)}, {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
+        write(dac(name, sizes), OUT / f"{name}.gds", "strand_dac.py")
 
 
 if __name__ == "__main__":

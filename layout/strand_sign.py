@@ -3,7 +3,7 @@ from pathlib import Path
 
 import gdstk
 
-from strand_core import label, ptap, rect, stack, vias
+from strand_core import label, ptap, rect, stack, vias, write
 from strand_dac import Mos, column, gate_pad
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -202,12 +202,7 @@ def sign():
 
 
 def main():
-    library = sign()
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUT))
-    (x0, y0), (x1, y1) = library.top_level()[0].bounding_box()
-    width, height = x1 - x0, y1 - y0
-    print(f"strand_sign.py: wrote {OUT.relative_to(ROOT)}, {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
+    write(sign(), OUT, "strand_sign.py")
 
 
 if __name__ == "__main__":
