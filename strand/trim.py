@@ -20,6 +20,9 @@ SWEEP = (1.8e9, 6.5e9, 941)
 BAND_EDGES_HZ = (3.1e9, 6e9)
 GRID_POINTS = 401
 OFF = (0, 0, 0)
+# Through setting: the outer taps at code 0 leave the centre tap alone, a flat delay, and the low
+# range gives it the larger current.
+THROUGH = ((0, FULL, 0), 0, 0)
 
 
 class TrimError(RuntimeError):
