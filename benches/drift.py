@@ -19,6 +19,15 @@ def run():
     # hold every target's codes and sweep temperature, one run a temperature
     notches = {target: {} for target in results}
     for temp in TEMPERATURES:
+        # take the trim's last sweep at 27 C, which ran at the same codes
+        if temp == TRIM_C:
+            for target, result in results.items():
+                data = measure.read_wrdata(warm.folder / result.response_file)
+                notches[target][temp] = measure.notch(data["frequency"], data["gain"], target,
+                                                      span_hz=400e6)["freq_hz"]
+            bench.say(f"  {temp:+.0f} C: {len(results)} responses of the trim read")
+            continue
+
         here = dataclasses.replace(warm, temp=temp)
         settings = {f"drift_{target / 1e6:.0f}_{temp:+.0f}": (result.codes, result.sign, result.range_bit)
                     for target, result in results.items()}

@@ -5,13 +5,14 @@ import time
 from strand import measure, model, spice, tone, trim
 
 TARGETS = (2.2e9, 2.4e9, 2.6e9, 5.0e9, 5.45e9, 5.9e9)
+IN_BAND_TARGETS = (2.8e9, 3.5e9, 4.5e9)
 
 # code table targets and columns
 TABLE_STEP_MHZ = 50
-TABLE_TARGETS = tuple(mhz * 1e6 for low, high in trim.RANGES_HZ
-                      for mhz in range(round(low / 1e6), round(high / 1e6) + 1, TABLE_STEP_MHZ))
+TABLE_TARGETS = tuple(mhz * 1e6 for mhz in range(round(trim.REACH_HZ[0] / 1e6), round(trim.REACH_HZ[1] / 1e6) + 1,
+                                                  TABLE_STEP_MHZ))
 TABLE_COLUMNS = ("target_ghz", "c0", "c1", "c2", "s1", "range", "notch_ghz", "error_mhz", "depth_db",
-                 "gain_4ghz_db", "s11_db")
+                 "gain_4ghz_db", "s11_db", "cancel_db")
 
 # linearity record tones and columns
 RECORD_LEVELS_V = (0.01, 0.02, 0.03, 0.05, 0.07, 0.1)

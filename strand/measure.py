@@ -232,16 +232,74 @@ def notch(freqs, h, target_hz, f_ref_hz=4e9, span_hz=300e6):
     }
 
 
+def notch_width(freqs, h, notch_hz, span_hz=300e6, below_db=10.0):
+    """Width of a notch at below_db under the mean of its shoulders, the largest magnitude within span_hz
+    on each side, in dB. The crossings are interpolated in dB between samples."""
+    freqs = _grid("frequency", freqs)
+    h = _finite_array("response", h, dtype=complex)
+    _same_length(("frequency", freqs), ("response", h))
+    if not (math.isfinite(span_hz) and span_hz > 0 and math.isfinite(below_db) and below_db > 0):
+        raise MeasureError(f"span {span_hz} Hz and level {below_db} dB must be finite and positive")
+    _covers(freqs, notch_hz - span_hz, notch_hz + span_hz, "notch shoulders")
+    level = 20.0 * np.log10(np.maximum(np.abs(h), 1e-30))
+    floor = float(20.0 * np.log10(max(abs(interpolate(freqs, h, notch_hz)), 1e-30)))
+
+    # take each shoulder as the peak on its side
+    shoulders = []
+    for low, high in ((notch_hz - span_hz, notch_hz), (notch_hz, notch_hz + span_hz)):
+        inside = (freqs >= low) & (freqs <= high)
+        edges = [float(20.0 * np.log10(max(abs(interpolate(freqs, h, edge)), 1e-30))) for edge in (low, high)]
+        shoulders.append(max([*level[inside].tolist(), *edges]))
+    reference = (shoulders[0] + shoulders[1]) / 2 - below_db
+    if floor >= reference:
+        raise MeasureError(f"the notch at {notch_hz / 1e9:.4g} GHz lies {(shoulders[0] + shoulders[1]) / 2 - floor:.1f} "
+                           f"dB below its shoulders, not {below_db:g} dB")
+
+    # walk out from the notch to each crossing, the shoulder's edge last
+    crossings = []
+    for low, high in ((notch_hz - span_hz, notch_hz), (notch_hz, notch_hz + span_hz)):
+        inside = np.flatnonzero((freqs > low) & (freqs < high))
+        edge = low if low < notch_hz else high
+        steps = [(float(freqs[index]), float(level[index])) for index in inside]
+        steps = (steps[::-1] if edge < notch_hz else steps) + [
+            (edge, float(20.0 * np.log10(max(abs(interpolate(freqs, h, edge)), 1e-30))))]
+        previous_hz, previous_db, found = notch_hz, floor, None
+        for at_hz, at_db in steps:
+            if at_db >= reference:
+                found = previous_hz + (reference - previous_db) / (at_db - previous_db) * (at_hz - previous_hz)
+                break
+            previous_hz, previous_db = at_hz, at_db
+        if found is None:
+            side = "lower" if edge < notch_hz else "upper"
+            raise MeasureError(f"the notch at {notch_hz / 1e9:.4g} GHz does not rise to {reference:.1f} dB on its "
+                               f"{side} side within {span_hz / 1e6:g} MHz")
+        crossings.append(found)
+    return {"width_hz": crossings[1] - crossings[0], "low_hz": crossings[0], "high_hz": crossings[1],
+            "shoulder_db": (shoulders[0] + shoulders[1]) / 2, "floor_db": floor}
+
+
+def _band_magnitudes(freqs, values, f_low, f_high, name, what):
+    """{frequency: magnitude} of a checked complex trace over a band, with the band edges interpolated."""
+    freqs = _grid("frequency", freqs)
+    values = _finite_array(name, values, dtype=complex)
+    _same_length(("frequency", freqs), (name, values))
+    _covers(freqs, f_low, f_high, what)
+    return {freq: abs(value) for freq, value in _band_values(freqs, values, f_low, f_high).items()}
+
+
+def ripple_db(freqs, h, f_low=3.1e9, f_high=6e9):
+    """Peak-to-peak gain over a band, in dB."""
+    magnitudes = _band_magnitudes(freqs, h, f_low, f_high, "response", "ripple band")
+    lowest = worst(magnitudes, "min")[1]
+    if lowest == 0.0:
+        raise MeasureError("zero response in the ripple band")
+    return _db(worst(magnitudes, "max")[1] / lowest)
+
+
 # Input match
 
 def worst_s11_db(freqs, s11, f_low=3.1e9, f_high=6e9):
-    freqs = _grid("frequency", freqs)
-    s11 = _finite_array("s11", s11, dtype=complex)
-    _same_length(("frequency", freqs), ("s11", s11))
-    _covers(freqs, f_low, f_high, "s11 band")
-
-    band = _band_values(freqs, s11, f_low, f_high)
-    _, value = worst({freq: abs(s) for freq, s in band.items()}, "max")
+    _, value = worst(_band_magnitudes(freqs, s11, f_low, f_high, "s11", "s11 band"), "max")
     if value == 0.0:
         raise MeasureError("s11 is exactly zero over the band")
     return _db(value)

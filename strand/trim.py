@@ -2,6 +2,7 @@
 import dataclasses
 import itertools
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -12,6 +13,11 @@ COARSE = (8, 16, 24, 32, 48, FULL)
 WINDOW = 3
 REFERENCE_HZ = 4e9
 RANGES_HZ = ((2.2e9, 2.6e9), (5.0e9, 5.9e9))
+REACH_HZ = (2.2e9, 5.9e9)
+RASTER_HZ = 5e6
+# A range whose centre weight needs more than this share of its full scale leaves the trim no room
+# for the codes either side, so the other range is taken where it reaches the target as well.
+WEIGHT_ROOM = 0.9
 CORRECT_HZ = 10e6
 REFINE_DB = 40.0
 REFINE_ROUNDS = 3
@@ -19,10 +25,13 @@ STEP_BOX = 4
 SWEEP = (1.8e9, 6.5e9, 941)
 BAND_EDGES_HZ = (3.1e9, 6e9)
 GRID_POINTS = 401
+LONE_STEP_HZ = 1000000
 OFF = (0, 0, 0)
-# Through setting: the outer taps at code 0 leave the centre tap alone, a flat delay, and the low
-# range gives it the larger current.
-THROUGH = ((0, FULL, 0), 0, 0)
+# Through setting: the outer taps at code 0 leave the centre tap alone, a delay, and the low range
+# gives it the larger current. Where the line's loss and the taps' roll-off tilt the band, equal outer
+# codes against the centre tap's sign lift the top of the band, since |H| = a1 - 2 a0 cos(wt).
+THROUGH = ((0, FULL, 0), 1, 0)
+THROUGH_PROBE = 16
 
 
 class TrimError(RuntimeError):
@@ -40,6 +49,7 @@ class Trim:
     steps: int
     edges_db: dict
     response_file: str = ""
+    cancel_db: float = None
 
 
 @dataclasses.dataclass(frozen=True)
@@ -66,19 +76,63 @@ class _Search:
     notch: dict = None
     response: tuple = None
     label: str = ""
+    magnitudes: list = None
 
     def window_points(self):
         return {(tap, code): _point(_alone(tap, code), self.sign if tap == 1 else 0, self.range_bit)
                 for tap, window in enumerate(self.windows) for code in window}
 
+    def in_band(self):
+        return in_band(self.target_hz)
+
+    def magnitude(self, tap, code):
+        """The magnitude of one tap alone at the target, interpolated over the codes measured."""
+        known = sorted(self.magnitudes[tap].items())
+        return float(np.interp(code, [at for at, _ in known], [value for _, value in known]))
+
+    def figure(self, codes, pair):
+        """The residual that the search minimises: abs(H) at the target over abs(H) at 4 GHz for a target
+        of the specification's ranges, and over the sum of the taps' magnitudes inside the passband."""
+        if not self.in_band():
+            return abs(pair[0]) / abs(pair[1])
+        return abs(pair[0]) / sum(self.magnitude(tap, code) for tap, code in enumerate(codes))
+
+    def depth_name(self):
+        return "modelled cancellation depth" if self.in_band() else "depth"
+
+    def depth_db(self):
+        """The depth that the refinement judges: against 4 GHz, or the cancellation depth in the passband."""
+        if not self.in_band():
+            return self.notch["depth_db"]
+        frequencies, gain, _ = self.response
+        residual = abs(measure.interpolate(frequencies, gain / 2, self.target_hz))
+        total = sum(self.magnitude(tap, code) for tap, code in enumerate(self.codes))
+        return 20 * math.log10(total / max(residual, 1e-30))
+
+
+def check_target(target_hz):
+    """Refuse a target outside the reach of the notch or off its raster."""
+    low, high = REACH_HZ
+    if not low - 1.0 <= target_hz <= high + 1.0:
+        raise TrimError(f"target {target_hz / 1e9:g} GHz is outside the notch reach "
+                        f"({low / 1e9:g} to {high / 1e9:g} GHz)")
+    steps = target_hz / RASTER_HZ
+    if abs(steps - round(steps)) * RASTER_HZ > 1.0:
+        raise TrimError(f"target {target_hz / 1e9:.10g} GHz is off the {RASTER_HZ / 1e6:g} MHz raster")
+
 
 def range_of(target_hz):
-    """The range pin for a target, or an error for a target that neither range holds."""
+    """The range pin of a target in one of the specification's ranges, or None for a target inside the
+    passband, whose range the trim chooses from the weights it needs."""
+    check_target(target_hz)
     for range_bit, (low, high) in enumerate(RANGES_HZ):
         if low - 1.0 <= target_hz <= high + 1.0:
             return range_bit
-    ranges = " and ".join(f"{low / 1e9:g} to {high / 1e9:g} GHz" for low, high in RANGES_HZ)
-    raise TrimError(f"target {target_hz / 1e9:g} GHz is outside the notch ranges ({ranges})")
+    return None
+
+
+def in_band(target_hz):
+    return range_of(target_hz) is None
 
 
 def ac_grid(frequencies):
@@ -87,8 +141,10 @@ def ac_grid(frequencies):
     if not all(math.isfinite(frequency) and abs(frequency - round(frequency)) < 1e-3 for frequency in frequencies):
         raise TrimError(f"frequencies {shown} GHz fit no AC grid, since they are not whole hertz")
     hertz = sorted({round(frequency) for frequency in frequencies})
-    if len(hertz) < 2:
-        raise TrimError(f"frequencies {shown} GHz fit no AC grid, which needs two different frequencies")
+    if not hertz:
+        raise TrimError("no frequencies given, so they fit no AC grid")
+    if len(hertz) == 1:
+        return Grid(3, float(hertz[0] - LONE_STEP_HZ), float(hertz[0] + LONE_STEP_HZ))
 
     # take the common step of the frequencies
     step = 0
@@ -216,6 +272,58 @@ def response(cond, codes, sign, range_bit, name):
     return responses(cond, {name: (codes, sign, range_bit)}, name)[name]
 
 
+@dataclasses.dataclass
+class Through:
+    codes: tuple
+    sign: int
+    range_bit: int
+    ripple_db: float
+    gain_4ghz_db: float
+    s11_db: float
+    alone_ripple_db: float
+    response: tuple
+
+
+def through(cond, name="through", log=print):
+    """The through setting with the flattest passband: the centre tap at full code, alone or with equal
+    outer codes against it.
+
+    Two sweeps, at outer codes 0 and THROUGH_PROBE, give the outer taps' share, which is linear in the
+    code, so the ripple of every outer code follows from them; a third sweep checks the chosen code
+    unless it was one of the two.
+    """
+    codes, sign, range_bit = THROUGH
+    probes = {f"{name}_{outer}": ((outer, codes[1], outer), sign, range_bit) for outer in (0, THROUGH_PROBE)}
+    found = responses(cond, probes, name)
+    frequencies, alone, _ = found[f"{name}_0"]
+    step = (found[f"{name}_{THROUGH_PROBE}"][1] - alone) / THROUGH_PROBE
+    predicted = {outer: measure.ripple_db(frequencies, alone + outer * step, *BAND_EDGES_HZ)
+                 for outer in range(FULL + 1)}
+    outer = min(predicted, key=predicted.get)
+    log(f"  through: ripple {predicted[0]:.2f} dB alone, {predicted[outer]:.2f} dB modelled at outer code {outer}")
+
+    # sweep the chosen code unless a probe holds it
+    label = f"{name}_{outer}"
+    setting = ((outer, codes[1], outer), sign, range_bit)
+    if label not in found:
+        found.update(responses(cond, {label: setting}, f"{name}_chosen"))
+    frequencies, gain, gamma = found[label]
+    ripple = measure.ripple_db(frequencies, gain, *BAND_EDGES_HZ)
+    log(f"  through: outer code {outer}, ripple {ripple:.2f} dB")
+    return Through(*setting, ripple, 20 * math.log10(abs(measure.interpolate(frequencies, gain, REFERENCE_HZ))),
+                   measure.worst_s11_db(frequencies, gamma), predicted[0], found[label])
+
+
+def width(cond, result):
+    """The in-band notch's width at 10 dB under its shoulders, or the reason it has none, from the
+    sweep that a trim left in the run folder."""
+    data = measure.read_wrdata(Path(cond.folder) / result.response_file)
+    try:
+        return measure.notch_width(data["frequency"], data["gain"], result.notch["freq_hz"]), ""
+    except measure.MeasureError as error:
+        return None, str(error)
+
+
 def _solve_weights(target_hz, base, full):
     """Real weights w with base + sum(w_k full_k) = 0, scaled until the first tap reaches full code."""
     matrix = np.array([[full[1].real, full[2].real], [full[1].imag, full[2].imag]])
@@ -274,27 +382,38 @@ def trims(cond, targets, name="trim", log=print, refine=True):
     round of refinement with a last sweep of the sets it moved. refine=False keeps the codes of the
     correction step and runs no refinement.
     """
-    ranges = {target_hz: range_of(target_hz) for target_hz in targets}
-    groups = {}
-    for target_hz, range_bit in ranges.items():
-        groups.setdefault(range_bit, []).append(target_hz)
+    fixed = {target_hz: range_of(target_hz) for target_hz in targets}
+    candidates = {target_hz: (range_bit,) if range_bit is not None else tuple(range(len(RANGES_HZ)))
+                  for target_hz, range_bit in fixed.items()}
+    measured = {}
+    for target_hz, range_bits in candidates.items():
+        for range_bit in range_bits:
+            measured.setdefault(range_bit, []).append(target_hz)
 
     # measure each tap alone on the coarse codes
     points = []
-    for range_bit in groups:
+    for range_bit in measured:
         points.append(_point(OFF, 0, range_bit))
         points += [_point(_alone(tap, code), 0, range_bit) for tap in (0, 1, 2) for code in COARSE]
-    coarse = point_gains(cond, points, groups, f"{name}_coarse")
+    coarse = point_gains(cond, points, measured, f"{name}_coarse")
 
     searches = {}
-    for target_hz, range_bit in ranges.items():
-        alone = {(tap, code): coarse[_label(_alone(tap, code), 0, range_bit)][target_hz][0]
-                 for tap in (0, 1, 2) for code in COARSE}
-        base = coarse[_label(OFF, 0, range_bit)][target_hz][0]
-        full = [alone[tap, FULL] - base for tap in (0, 1, 2)]
-
-        # solve the notch equation for real weights
-        scale, weight1, weight2 = _solve_weights(target_hz, base, full)
+    for target_hz, range_bits in candidates.items():
+        # solve the notch equation for real weights in each range that may hold the target
+        solved, refusal = {}, None
+        for range_bit in range_bits:
+            alone = {(tap, code): coarse[_label(_alone(tap, code), 0, range_bit)][target_hz][0]
+                     for tap in (0, 1, 2) for code in COARSE}
+            base = coarse[_label(OFF, 0, range_bit)][target_hz][0]
+            full = [alone[tap, FULL] - base for tap in (0, 1, 2)]
+            try:
+                solved[range_bit] = (_solve_weights(target_hz, base, full), alone, base, full)
+            except TrimError as error:
+                refusal = error
+        if not solved:
+            raise refusal
+        range_bit = _choose_range({bit: found[0] for bit, found in solved.items()})
+        (scale, weight1, weight2), alone, base, full = solved[range_bit]
         weights = (scale, abs(weight1), weight2)
         sign = int(weight1 < 0)
 
@@ -303,18 +422,21 @@ def trims(cond, targets, name="trim", log=print, refine=True):
         for tap in (0, 1, 2):
             curve = {code: ((alone[tap, code] - base) / full[tap]).real for code in COARSE}
             centres.append(_fraction_to_code(target_hz, tap, weights[tap], curve))
-        log(f"  {target_hz / 1e9:g} GHz: weights {scale:.3f} {weight1:+.3f} {weight2:.3f}, "
+        log(f"  {target_hz / 1e9:g} GHz: range {range_bit}, weights {scale:.3f} {weight1:+.3f} {weight2:.3f}, "
             f"first codes {' '.join(f'{code:.1f}' for code in centres)}")
 
         windows = []
         for centre in centres:
             low = max(0, min(FULL - 2 * WINDOW, round(centre) - WINDOW))
             windows.append(range(low, low + 2 * WINDOW + 1))
-        searches[target_hz] = _Search(target_hz, range_bit, sign, windows)
+        search = _Search(target_hz, range_bit, sign, windows)
+        search.magnitudes = [{0: abs(base), **{code: abs(alone[tap, code]) for code in COARSE}} for tap in (0, 1, 2)]
+        searches[target_hz] = search
 
     # measure the codes around every estimate
-    points = []
+    groups, points = {}, []
     for search in searches.values():
+        groups.setdefault(search.range_bit, []).append(search.target_hz)
         points.append(_point(OFF, 0, search.range_bit))
         points += search.window_points().values()
     near = point_gains(cond, points, groups, f"{name}_near")
@@ -323,12 +445,14 @@ def trims(cond, targets, name="trim", log=print, refine=True):
         window = {key: np.array(near[label][search.target_hz]) - search.base
                   for key, (label, *_) in search.window_points().items()}
         search.gains = [{code: window[tap, code] for code in search.windows[tap]} for tap in (0, 1, 2)]
+        for (tap, code), gain in window.items():
+            search.magnitudes[tap][code] = abs(gain[0] + search.base[0])
 
     # choose the code sets with the deepest modelled notch, then check them whole
     pending = list(searches.values())
     for step in (1, 2):
         for search in pending:
-            search.codes = _best_codes(search.windows, search.gains, search.base + search.error)
+            search.codes = _best_codes(search.windows, search.gains, search.base + search.error, search.figure)
         settings = {f"{name}_{search.target_hz / 1e6:.0f}_check{step}": (search.codes, search.sign, search.range_bit)
                     for search in pending}
         checked = responses(cond, settings, f"{name}_check{step}")
@@ -339,7 +463,7 @@ def trims(cond, targets, name="trim", log=print, refine=True):
             search.step, search.response, search.label = step, (frequencies, gain, gamma), label
             search.notch = measure.notch(frequencies, gain, target_hz)
             log(f"  {target_hz / 1e9:g} GHz step {step}: codes {search.codes} sign {search.sign}, notch "
-                f"{search.notch['freq_hz'] / 1e9:.4f} GHz, depth {search.notch['depth_db']:.1f} dB")
+                f"{search.notch['freq_hz'] / 1e9:.4f} GHz, {search.depth_name()} {search.depth_db():.1f} dB")
             if abs(search.notch["freq_error_hz"]) <= CORRECT_HZ or step == 2:
                 continue
 
@@ -355,6 +479,7 @@ def trims(cond, targets, name="trim", log=print, refine=True):
 
     if refine:
         _refine(cond, list(searches.values()), name, log)
+    cancelled = _cancellation(cond, [search for search in searches.values() if search.in_band()], name, log)
 
     results = {}
     for target_hz, search in searches.items():
@@ -362,8 +487,43 @@ def trims(cond, targets, name="trim", log=print, refine=True):
         s11 = measure.worst_s11_db(frequencies, gamma)
         edges = {edge: 20 * math.log10(abs(measure.interpolate(frequencies, gain, edge))) for edge in BAND_EDGES_HZ}
         results[target_hz] = Trim(target_hz, search.codes, search.sign, search.range_bit, search.notch, s11,
-                                  search.step, edges, f"{search.label}.txt")
+                                  search.step, edges, f"{search.label}.txt", cancelled.get(target_hz))
     return results
+
+
+def _cancellation(cond, searches, name, log):
+    """The cancellation depth of each notch inside the passband at its final codes, as {target: dB}: the
+    sum of the three taps' magnitudes at the target, each alone at its code, over abs(H) there.
+
+    abs(H) comes from the final sweep, whose 5 MHz grid holds every target of the raster, and each tap
+    alone from the code windows, run at the final sign; a code outside its window is measured, all such
+    codes in one run.
+    """
+    wanted = {}
+    for search in searches:
+        for tap, code in enumerate(search.codes):
+            if code not in search.windows[tap]:
+                wanted[search.target_hz, tap] = _point(_alone(tap, code), search.sign if tap == 1 else 0,
+                                                       search.range_bit)
+    measured = {}
+    if wanted:
+        groups = {}
+        for (target_hz, _), (*_, range_bit) in wanted.items():
+            groups.setdefault(range_bit, []).append(target_hz)
+        gains = point_gains(cond, list(wanted.values()), groups, f"{name}_cancellation")
+        measured = {key: abs(gains[point[0]][key[0]][0]) for key, point in wanted.items()}
+
+    found = {}
+    for search in searches:
+        frequencies, gain, _ = search.response
+        whole = abs(measure.interpolate(frequencies, gain / 2, search.target_hz))
+        if whole == 0.0:
+            raise TrimError(f"target {search.target_hz / 1e9:g} GHz: exact zero, cancellation depth undefined")
+        taps = sum(measured[search.target_hz, tap] if (search.target_hz, tap) in measured
+                   else abs(search.gains[tap][code][0] + search.base[0]) for tap, code in enumerate(search.codes))
+        found[search.target_hz] = 20 * math.log10(taps / whole)
+        log(f"  {search.target_hz / 1e9:g} GHz: cancellation depth {found[search.target_hz]:.1f} dB")
+    return found
 
 
 def _refine(cond, searches, name, log):
@@ -374,9 +534,9 @@ def _refine(cond, searches, name, log):
     measures the whole circuit at a set and one code either side on every tap, keeps the deepest set
     measured so far, and fits the step of each tap from the same points to propose the next set.
     """
-    best = {search.target_hz: (search.codes, 10 ** (-search.notch["depth_db"] / 20)) for search in searches}
+    best = {search.target_hz: (search.codes, 10 ** (-search.depth_db() / 20)) for search in searches}
     centre = {search.target_hz: search.codes for search in searches
-              if search.notch["depth_db"] < REFINE_DB}
+              if search.depth_db() < REFINE_DB}
     for attempt in range(1, REFINE_ROUNDS + 1):
         active = [search for search in searches if search.target_hz in centre]
         if not active:
@@ -394,15 +554,15 @@ def _refine(cond, searches, name, log):
             target_hz = search.target_hz
             measured = {codes: np.array(whole[_label(codes, search.sign, search.range_bit)][target_hz])
                         for codes in stencils[target_hz]}
-            ratios = {codes: abs(pair[0]) / abs(pair[1]) for codes, pair in measured.items()}
+            ratios = {codes: search.figure(codes, pair) for codes, pair in measured.items()}
             deepest = min(ratios, key=ratios.get)
             if ratios[deepest] < best[target_hz][1]:
                 best[target_hz] = (deepest, ratios[deepest])
                 log(f"  {target_hz / 1e9:g} GHz refine {attempt}: codes {deepest}, "
-                    f"depth {-20 * math.log10(ratios[deepest]):.1f} dB")
+                    f"{search.depth_name()} {-20 * math.log10(ratios[deepest]):.1f} dB")
 
             # propose the next centre from the fitted steps, unless it was measured already
-            proposal = _proposal(centre[target_hz], measured)
+            proposal = _proposal(centre[target_hz], measured, search.figure)
             if best[target_hz][1] < 10 ** (-REFINE_DB / 20) or proposal in measured:
                 del centre[target_hz]
             else:
@@ -421,7 +581,7 @@ def _refine(cond, searches, name, log):
         search.notch = measure.notch(search.response[0], search.response[1], search.target_hz)
         search.step += 1
         log(f"  {search.target_hz / 1e9:g} GHz refined: codes {search.codes}, notch "
-            f"{search.notch['freq_hz'] / 1e9:.4f} GHz, depth {search.notch['depth_db']:.1f} dB")
+            f"{search.notch['freq_hz'] / 1e9:.4f} GHz, {search.depth_name()} {search.depth_db():.1f} dB")
 
 
 def _stencil(codes):
@@ -436,7 +596,7 @@ def _stencil(codes):
     return found
 
 
-def _proposal(centre, measured):
+def _proposal(centre, measured, figure=None):
     """The set within STEP_BOX codes of the centre with the deepest notch in a model linear in the codes,
     whose step for each tap is fitted from the measured stencil."""
     origin = measured[tuple(centre)]
@@ -450,21 +610,35 @@ def _proposal(centre, measured):
             steps.append((high - low) / 2)
         else:
             steps.append(high - origin if high is not None else origin - low)
+    figure = figure or _ratio
     boxes = [range(max(0, code - STEP_BOX), min(FULL, code + STEP_BOX) + 1) for code in centre]
     best, chosen = math.inf, tuple(centre)
     for codes in itertools.product(*boxes):
         total = origin + sum(steps[tap] * (codes[tap] - centre[tap]) for tap in range(3))
-        figure = abs(total[0]) / abs(total[1])
-        if figure < best:
-            best, chosen = figure, codes
+        value = figure(codes, total)
+        if value < best:
+            best, chosen = value, codes
     return chosen
 
 
-def _best_codes(windows, gains, base):
+def _ratio(codes, pair):
+    return abs(pair[0]) / abs(pair[1])
+
+
+def _best_codes(windows, gains, base, figure=None):
+    figure = figure or _ratio
     best, chosen = math.inf, None
     for codes in itertools.product(*windows):
         total = base + sum(gains[tap][code] for tap, code in enumerate(codes))
-        figure = abs(total[0]) / abs(total[1])
-        if figure < best:
-            best, chosen = figure, codes
+        value = figure(codes, total)
+        if value < best:
+            best, chosen = value, codes
     return chosen
+
+
+def _choose_range(solved):
+    """The range whose weights put the outer taps highest, then the one whose centre weight fills the
+    most of its full scale with room to spare, from {range: (scale, weight1, weight2)}."""
+    return max(solved, key=lambda bit: (round(solved[bit][0], 6), abs(solved[bit][1]) <= WEIGHT_ROOM,
+                                        abs(solved[bit][1]) if abs(solved[bit][1]) <= WEIGHT_ROOM
+                                        else -abs(solved[bit][1])))

@@ -15,8 +15,10 @@ from strand.measure import (
     mu_factor,
     mu_min,
     notch,
+    notch_width,
     read_wrdata,
     replica_error,
+    ripple_db,
     s_parameters,
     sine_fit,
     tone_rejection,
@@ -273,6 +275,93 @@ def test_deepest_notch_garbled_response_fails():
         deepest_notch(COARSE_GRID, ["garbled"] * COARSE_GRID.size, 1.2e9, 3.6e9)
     with pytest.raises(MeasureError, match="samples in the notch search band"):
         deepest_notch(COARSE_GRID, three_tap(COARSE_GRID), 2.4e9, 2.45e9)
+
+
+# Notch width
+
+WIDTH_GRID = np.linspace(2.5e9, 4.5e9, 801)
+
+
+def v_notch(f_notch, low_slope=1.0, high_slope=1.0, floor=1e-4):
+    # Rise linearly in magnitude to low_slope and high_slope at 300 MHz either side, with a phase twist
+    offset = (WIDTH_GRID - f_notch) / 300e6
+    magnitude = np.where(offset < 0, -offset * low_slope, offset * high_slope) + floor
+    return magnitude * np.exp(1j * np.pi * offset)
+
+
+@pytest.mark.parametrize("f_notch", [3.3e9, 3.3013e9, 4.0e9])
+def test_notch_width_of_even_notch(f_notch):
+    found = notch_width(WIDTH_GRID, v_notch(f_notch), f_notch)
+
+    # Cross at 10 dB under 0 dB shoulders, 300 MHz times 10^-0.5 either side
+    half = 300e6 * (10 ** -0.5 - 1e-4)
+    assert found["shoulder_db"] == pytest.approx(0.0, abs=0.01)
+    assert found["low_hz"] == pytest.approx(f_notch - half, abs=0.5e6)
+    assert found["high_hz"] == pytest.approx(f_notch + half, abs=0.5e6)
+    assert found["width_hz"] == pytest.approx(2 * half, abs=1e6)
+
+
+@pytest.mark.parametrize("low_slope, high_slope", [(1.0, 0.5), (0.5, 1.0)])
+def test_notch_width_against_tilted_shoulders(low_slope, high_slope):
+    # Take the level from the mean of the shoulders in dB, never from the higher one
+    f_notch = 3.5e9
+    found = notch_width(WIDTH_GRID, v_notch(f_notch, low_slope, high_slope), f_notch)
+    mean_db = 10 * math.log10(low_slope * high_slope)
+    level = 10 ** ((mean_db - 10) / 20)
+    assert found["shoulder_db"] == pytest.approx(mean_db, abs=0.01)
+    assert found["low_hz"] == pytest.approx(f_notch - 300e6 * (level - 1e-4) / low_slope, abs=0.5e6)
+    assert found["high_hz"] == pytest.approx(f_notch + 300e6 * (level - 1e-4) / high_slope, abs=0.5e6)
+
+
+def test_notch_width_of_shallow_dip_fails():
+    f_notch = 3.5e9
+    with pytest.raises(MeasureError, match="dB below its shoulders, not 10 dB"):
+        notch_width(WIDTH_GRID, v_notch(f_notch, floor=0.5), f_notch)
+
+
+def test_notch_width_one_low_shoulder_fails():
+    # A shoulder 25 dB under the other never reaches their mean less 10 dB
+    f_notch = 3.5e9
+    with pytest.raises(MeasureError, match="lower side"):
+        notch_width(WIDTH_GRID, v_notch(f_notch, 0.05, 1.0), f_notch)
+
+
+@pytest.mark.parametrize("f_notch", [2.6e9, 4.4e9])
+def test_notch_width_shoulder_outside_data_fails(f_notch):
+    with pytest.raises(MeasureError, match="notch shoulders"):
+        notch_width(WIDTH_GRID, v_notch(f_notch), f_notch)
+
+
+def test_notch_width_garbled_response_fails():
+    h = v_notch(3.5e9)
+    h[100] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        notch_width(WIDTH_GRID, h, 3.5e9)
+
+
+# Ripple
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ripple_of_known_tilt(sign):
+    # Tilt 2 dB from 3.1 to 6 GHz, with the extreme gains between samples at the band edges
+    freqs = np.linspace(3.0e9, 6.1e9, 32) + 1.7e6
+    slope = sign * 2.0 / 2.9e9
+    h = 10 ** ((freqs - 3.1e9) * slope / 20) * np.exp(-1j * freqs * 1e-10)
+    assert ripple_db(freqs, h) == pytest.approx(2.0, abs=0.01)
+
+
+def test_ripple_uncovered_band_fails():
+    freqs = np.linspace(3.2e9, 6.1e9, 30)
+    with pytest.raises(MeasureError, match="ripple band"):
+        ripple_db(freqs, np.ones(30))
+
+
+def test_ripple_zero_gain_fails():
+    freqs = np.linspace(3.0e9, 6.1e9, 30)
+    h = np.ones(30)
+    h[5] = 0
+    with pytest.raises(MeasureError, match="zero response"):
+        ripple_db(freqs, h)
 
 
 # Input match

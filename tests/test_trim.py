@@ -43,15 +43,28 @@ def tap_set(target_hz, tau, scales, signs=(1, 1, 1)):
 
 # Range
 
-@pytest.mark.parametrize("target_hz, range_bit", [(2.2e9, 0), (2.6e9, 0), (5.0e9, 1), (5.9e9, 1)])
+@pytest.mark.parametrize("target_hz, range_bit", [(2.2e9, 0), (2.6e9, 0), (5.0e9, 1), (5.9e9, 1), (2.605e9, None),
+                                                   (3.5e9, None), (4e9, None), (4.995e9, None)])
 def test_range_of_target(target_hz, range_bit):
     assert trim.range_of(target_hz) == range_bit
+    assert trim.in_band(target_hz) == (range_bit is None)
 
 
-@pytest.mark.parametrize("target_hz", [2.19e9, 2.61e9, 4.99e9, 5.91e9, 1.9e9, 6.3e9, 3.5e9, float("nan")])
-def test_target_outside_ranges_fails(target_hz):
-    with pytest.raises(TrimError, match=r"outside the notch ranges \(2.2 to 2.6 GHz and 5 to 5.9 GHz\)"):
+@pytest.mark.parametrize("target_hz", [2.195e9, 5.905e9, 1.9e9, 6.3e9, -4e9, float("nan"), float("inf")])
+def test_target_outside_reach_fails(target_hz):
+    with pytest.raises(TrimError, match=r"outside the notch reach \(2.2 to 5.9 GHz\)"):
         trim.range_of(target_hz)
+
+
+@pytest.mark.parametrize("target_hz", [2.2e9, 2.205e9, 5.895e9, 5.9e9])
+def test_target_inside_reach_passes(target_hz):
+    trim.check_target(target_hz)
+
+
+@pytest.mark.parametrize("target_hz", [2.2025e9, 3.5001e9, 4e9 + 2, 5.8975e9])
+def test_target_off_raster_fails(target_hz):
+    with pytest.raises(TrimError, match="off the 5 MHz raster"):
+        trim.check_target(target_hz)
 
 
 def test_target_outside_ranges_fails_before_simulation(tmp_path, no_ngspice):
@@ -59,12 +72,12 @@ def test_target_outside_ranges_fails_before_simulation(tmp_path, no_ngspice):
         trim.trim(condition(tmp_path), 1.9e9)
 
 
-@pytest.mark.parametrize("target", ["1.9", "6.3"])
-def test_command_refuses_target_outside_ranges(target, tmp_path):
+@pytest.mark.parametrize("target", ["1.9", "2.195", "5.905", "6.3"])
+def test_command_refuses_target_outside_reach(target, tmp_path):
     done = subprocess.run(["python3", "-m", "strand", "--target", target, "--build", str(tmp_path)],
                           cwd=Path(__file__).parent.parent, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
-    assert f"target {target} GHz is outside the notch ranges (2.2 to 2.6 GHz and 5 to 5.9 GHz)" in done.stderr
+    assert f"target {target} GHz is outside the notch reach (2.2 to 5.9 GHz)" in done.stderr
     assert not list(tmp_path.rglob("*.log"))
 
 
@@ -394,16 +407,24 @@ def test_ac_grid_holds_every_frequency(frequencies, count, low_hz, high_hz):
     ((5.0e9, 5.9e9 + 1.5e6, 4e9), "at most 401 points"),
     ((2.4e9 + 0.5, 4e9), "not whole hertz"),
     ((float("nan"), 4e9), "not whole hertz"),
-    ((4e9, 4e9), "two different frequencies"),
+    ((), "given"),
 ])
 def test_ac_grid_refuses_frequencies_that_fit_no_grid(frequencies, reason):
-    with pytest.raises(TrimError, match=f"fit no AC grid.*{reason}"):
+    with pytest.raises(TrimError, match=f"{reason}.*fit no AC grid|fit no AC grid.*{reason}"):
         trim.ac_grid(frequencies)
 
 
-def test_targets_that_fit_no_grid_fail_before_simulation(tmp_path, no_ngspice):
-    with pytest.raises(TrimError, match=r"frequencies 2\.2, 2\.2000001, 4 GHz fit no AC grid"):
+def test_targets_off_raster_fail_before_simulation(tmp_path, no_ngspice):
+    with pytest.raises(TrimError, match=r"target 2\.2000001 GHz is off the 5 MHz raster"):
         trim.trims(condition(tmp_path), (2.2e9, 2.2000001e9))
+
+
+def test_ac_grid_of_one_frequency_centres_it():
+    # A 4 GHz target meets the 4 GHz reference, so the grid holds one frequency
+    grid = trim.ac_grid((4e9, 4e9))
+    assert grid.count == 3
+    points = np.linspace(grid.low_hz, grid.high_hz, grid.count)
+    assert points[grid.index(4e9)] == pytest.approx(4e9, abs=1e-3)
 
 
 # Whole trim on a linear tap model
@@ -593,6 +614,109 @@ def test_trims_run_each_stage_once_for_six_targets(monkeypatch, tmp_path):
     # Check every target whole in one run, and log each
     assert decks["trim_check1"].count(f"ac lin {trim.SWEEP[2]} ") == len(SIX)
     assert sum("step 1" in line for line in lines) == len(SIX)
+
+
+# Notches inside the passband
+
+IN_BAND = (2.8e9, 3.5e9, 4e9, 4.5e9)
+
+
+def cancellation_figure(gain, target_hz, codes, sign, range_bit):
+    # Take abs(H) over the sum of the taps' magnitudes, each alone at its code as the trim measures it
+    whole = abs(gain(target_hz, codes, sign, range_bit, sum(code > 0 for code in codes) > 1))
+    taps = sum(abs(gain(target_hz, trim._alone(tap, code), sign if tap == 1 else 0, range_bit))
+               for tap, code in enumerate(codes))
+    return whole / taps
+
+
+@pytest.mark.parametrize("target_hz", IN_BAND)
+def test_trim_inside_passband_finds_deepest_cancellation(monkeypatch, tmp_path, target_hz):
+    gain = tap_model()
+    fake_simulator(monkeypatch, gain)
+    print(f"trimming {target_hz / 1e9:g} GHz on the linear taps")
+    result = trim.trim(condition(tmp_path), target_hz, log=lambda text: None)
+    assert abs(result.notch["freq_error_hz"]) <= trim.CORRECT_HZ
+
+    # No code set within 3 codes of the result cancels deeper
+    cube = [range(max(0, code - 3), min(trim.FULL, code + 3) + 1) for code in result.codes]
+    deepest = min(itertools.product(*cube),
+                  key=lambda codes: cancellation_figure(gain, target_hz, codes, result.sign, result.range_bit))
+    assert result.codes == deepest
+    figure = cancellation_figure(gain, target_hz, result.codes, result.sign, result.range_bit)
+    assert result.cancel_db == pytest.approx(-20 * math.log10(figure), abs=1e-6)
+    assert result.cancel_db > 40
+
+
+def test_trim_of_4ghz_target_runs_and_does_not_judge_against_4ghz(monkeypatch, tmp_path):
+    # Trim exactly 4 GHz, where the target meets the reference of the specification's depth
+    ngspice = fake_simulator(monkeypatch, tap_model())
+    result = trim.trim(condition(tmp_path), 4e9, log=lambda text: None)
+    assert result.notch["depth_db"] == pytest.approx(0.0, abs=1e-9)
+    assert result.cancel_db > 40
+    assert "ac lin 3 3999000000.0 4001000000.0" in dict(ngspice.decks)["trim_near"]
+
+
+def test_trims_of_specification_targets_measure_no_cancellation(monkeypatch, tmp_path):
+    ngspice = fake_simulator(monkeypatch, tap_model())
+    results = trim.trims(condition(tmp_path), SIX, log=lambda text: None)
+    assert all(result.cancel_db is None for result in results.values())
+    assert "trim_cancellation" not in ngspice.names()
+
+
+def test_trims_inside_passband_measure_both_ranges_once(monkeypatch, tmp_path):
+    ngspice = fake_simulator(monkeypatch, tap_model())
+    results = trim.trims(condition(tmp_path), (2.4e9, 3.5e9, 5.45e9), log=lambda text: None)
+    coarse = dict(ngspice.decks)["trim_coarse"]
+    assert coarse.count("ac lin ") == 2 * (1 + 3 * len(trim.COARSE))
+    assert "trim_cancellation" not in ngspice.names()
+    assert results[3.5e9].cancel_db is not None and results[2.4e9].cancel_db is None
+
+
+def test_cancellation_measures_codes_outside_their_windows(monkeypatch, tmp_path):
+    # Move the centre code of a trimmed search out of its window, as a refinement may
+    gain = tap_model()
+    ngspice = fake_simulator(monkeypatch, gain)
+    target_hz, sign, range_bit = 3.5e9, 1, 0
+    search = trim._Search(target_hz, range_bit, sign, [range(57, 64), range(10, 17), range(50, 57)])
+    search.codes = (60, 20, 53)
+    search.base = np.array([gain(target_hz, (0, 0, 0), 0, range_bit), 1.0])
+    search.gains = [{code: np.array([gain(target_hz, trim._alone(tap, code), sign if tap == 1 else 0, range_bit), 1.0])
+                     - search.base for code in window} for tap, window in enumerate(search.windows)]
+    frequencies = np.linspace(3.4e9, 3.6e9, 41)
+    search.response = (frequencies, 2 * gain(frequencies, search.codes, sign, range_bit, True), None)
+    found = trim._cancellation(condition(tmp_path), [search], "trim", lambda text: None)
+
+    assert ngspice.names() == ["trim_cancellation"]
+    deck = dict(ngspice.decks)["trim_cancellation"]
+    assert deck.count("ac lin ") == 1 and "echo point r0s1c0_20_0 " in deck
+    figure = cancellation_figure(gain, target_hz, search.codes, sign, range_bit)
+    assert found[target_hz] == pytest.approx(-20 * math.log10(figure), abs=1e-6)
+
+
+@pytest.mark.parametrize("solved, chosen", [
+    ({0: (1.0, -0.30, 0.9), 1: (1.0, -0.80, 0.9)}, 1),
+    ({0: (1.0, -0.50, 0.9), 1: (1.0, 0.95, 0.9)}, 0),
+    ({0: (1.0, -0.95, 0.9), 1: (1.0, 0.97, 0.9)}, 0),
+    ({0: (1.0, -0.90, 0.8), 1: (0.7, 0.20, 0.9)}, 0),
+    ({1: (1.0, 0.40, 0.9)}, 1),
+])
+def test_choose_range_in_both_orders(solved, chosen):
+    assert trim._choose_range(solved) == chosen
+    assert trim._choose_range(dict(reversed(list(solved.items())))) == chosen
+
+
+def test_best_codes_inside_passband_judge_cancellation():
+    # Let the taps' magnitudes decide between two centre codes of nearly equal residual
+    search = trim._Search(3.5e9, 0, 1, [[5], [10, 11], [3]])
+    search.magnitudes = [{5: 1.0}, {10: 0.2, 11: 0.9}, {3: 1.0}]
+    gains = [{5: np.zeros(2, complex)},
+             {10: np.array([0.010, 1.0]), 11: np.array([0.009j, 1.0])},
+             {3: np.zeros(2, complex)}]
+    base = np.zeros(2, complex)
+    assert tuple(trim._best_codes(search.windows, gains, base)) == (5, 11, 3)
+    assert tuple(trim._best_codes(search.windows, gains, base, search.figure)) == (5, 11, 3)
+    search.magnitudes[1] = {10: 0.9, 11: 0.2}
+    assert tuple(trim._best_codes(search.windows, gains, base, search.figure)) == (5, 10, 3)
 
 
 @pytest.mark.parametrize("coupling", [0.006, -0.006])

@@ -22,8 +22,12 @@ GENERATED = ("doc/codes.csv", "doc/codes.rst")
 WORKERS = 4
 COLUMNS = ("corner", *bench.TABLE_COLUMNS, "status", "reason")
 WHOLE = {"c0": trim.FULL, "c1": trim.FULL, "c2": trim.FULL, "s1": 1, "range": 1}
-FORMATS = {"notch_ghz": ".5f", "error_mhz": ".2f", "depth_db": ".2f", "gain_4ghz_db": ".2f", "s11_db": ".2f"}
-RANGE_NAMES = ("Low range", "High range")
+FORMATS = {"notch_ghz": ".5f", "error_mhz": ".2f", "depth_db": ".2f", "gain_4ghz_db": ".2f", "s11_db": ".2f",
+           "cancel_db": ".2f"}
+REGIONS = (("Low range (range = 0)", *trim.RANGES_HZ[0]),
+           ("Inside the passband", trim.RANGES_HZ[0][1] + bench.TABLE_STEP_MHZ * 1e6,
+            trim.RANGES_HZ[1][0] - bench.TABLE_STEP_MHZ * 1e6),
+           ("High range (range = 1)", *trim.RANGES_HZ[1]))
 
 
 class CodesError(RunError):
@@ -52,7 +56,9 @@ def specification():
 def parse(record):
     values = {}
     for name, text in record.items():
-        if name in WHOLE:
+        if name == "cancel_db" and text == "":
+            value = None
+        elif name in WHOLE:
             try:
                 value = int(text)
             except ValueError:
@@ -98,8 +104,11 @@ def read_codes(path, targets):
             raise CodesError(f"{path}:{number}: target {fields[0]} GHz is not in the table")
         if target in table:
             raise CodesError(f"{path}:{number}: target {fields[0]} GHz appears twice")
-        if values["range"] != trim.range_of(target):
+        if trim.range_of(target) not in (None, values["range"]):
             raise CodesError(f"{path}:{number}: range {values['range']} does not hold {fields[0]} GHz")
+        if trim.in_band(target) != (values["cancel_db"] is not None):
+            raise CodesError(f"{path}:{number}: a cancellation depth belongs to the targets inside the passband "
+                             f"alone, and {fields[0]} GHz {'is' if trim.in_band(target) else 'is not'} one")
         table[target] = values
 
     missing = [f"{target / 1e9:.2f}" for target in targets if target not in table]
@@ -109,11 +118,15 @@ def read_codes(path, targets):
 
 
 def judge(values, bounds):
-    """Why an entry misses the notch limits, or an empty string."""
+    """Why an entry misses the notch limits, or an empty string. A notch inside the passband is judged
+    by its cancellation depth."""
     reasons = []
     if abs(values["error_mhz"]) > bounds["error_mhz"]:
         reasons.append(f"notch {values['error_mhz']:+.1f} MHz from its target, beyond {bounds['error_mhz']:g} MHz")
-    if values["depth_db"] < bounds["depth_db"]:
+    if values["cancel_db"] is not None:
+        if values["cancel_db"] < bounds["depth_db"]:
+            reasons.append(f"cancellation depth {values['cancel_db']:.1f} dB, below {bounds['depth_db']:g} dB")
+    elif values["depth_db"] < bounds["depth_db"]:
         reasons.append(f"depth {values['depth_db']:.1f} dB, below {bounds['depth_db']:g} dB")
     return " and ".join(reasons)
 
@@ -146,6 +159,8 @@ def csv_fields(entry):
     for name in bench.TABLE_COLUMNS[1:]:
         if entry.values is None:
             fields.append("")
+        elif entry.values[name] is None:
+            fields.append("")
         elif name in FORMATS:
             fields.append(format(entry.values[name], FORMATS[name]))
         else:
@@ -158,13 +173,17 @@ def cell(entry):
         return "failed"
     values = entry.values
     text = f"{values['c0']}, {values['c1']}, {values['c2']}, {values['s1']}"
+    if trim.in_band(entry.target_hz):
+        text += f", {values['range']}"
     return f"{text} (failed)" if entry.reason else text
 
 
-def table_rows(entries, corners, range_bit):
-    """Rows of one range's table: the target, then c0, c1, c2 and s1 at each corner."""
+def table_rows(entries, corners, region):
+    """Rows of one region's table: the target, then c0, c1, c2 and s1 (and the range inside the passband)
+    at each corner."""
     found = {(entry.corner, entry.target_hz): entry for entry in entries}
-    targets = sorted({entry.target_hz for entry in entries if trim.range_of(entry.target_hz) == range_bit})
+    _, low, high = REGIONS[region]
+    targets = sorted({entry.target_hz for entry in entries if low - 1.0 <= entry.target_hz <= high + 1.0})
     rows = [["Target (GHz)", *corners]]
     for target in targets:
         row = [f"{target / 1e9:.2f}"]
@@ -191,29 +210,39 @@ def rst_text(entries, corners, note):
     lines = [f".. {note}", "", "Trim codes", "----------", "",
              paragraph("The trim sets the tap codes (c0, c1, c2) and the centre tap's sign (s1) from the tap "
                        "responses that it measures at the operating condition. The tables below give the codes "
-                       "that it found on the extracted core without mismatch for every "
-                       f"{bench.TABLE_STEP_MHZ} MHz of both ranges, at each sign-off corner. The codes move "
+                       "that it found on the extracted IP without mismatch for every "
+                       f"{bench.TABLE_STEP_MHZ} MHz from 2.2 to 5.9 GHz, at each sign-off corner. The codes move "
                        "with process, supply and temperature, so every part must be trimmed at its operating "
-                       "condition. Each cell gives c0, c1, c2 and s1."), ""]
+                       "condition. Each cell gives c0, c1, c2 and s1, and inside the passband also the range "
+                       "that the trim chose."), ""]
     lines += list_table("Corners", corner_rows(corners))
 
-    # write one table per range
-    for range_bit, (low, high) in enumerate(trim.RANGES_HZ):
-        title = f"{RANGE_NAMES[range_bit]} (range = {range_bit}), {low / 1e9:.2f} to {high / 1e9:.2f} GHz"
-        lines += list_table(title, table_rows(entries, names, range_bit))
+    # write one table per region
+    for region, (name, low, high) in enumerate(REGIONS):
+        rows = table_rows(entries, names, region)
+        if len(rows) > 1:
+            lines += list_table(f"{name}, {low / 1e9:.2f} to {high / 1e9:.2f} GHz", rows)
 
     # state the worst figures of the entries that have codes
     measured = [entry.values for entry in entries if entry.values is not None]
+    ranges = [values for values in measured if values["cancel_db"] is None]
+    in_band = [values for values in measured if values["cancel_db"] is not None]
     if measured:
-        scope = ("Over both ranges and every corner" if len(measured) == len(entries)
+        scope = ("Over every target and corner" if len(measured) == len(entries)
                  else f"Over the {len(measured)} of {len(entries)} entries that have codes")
         error = max(abs(values["error_mhz"]) for values in measured)
-        depth = min(values["depth_db"] for values in measured)
-        gain = min(values["gain_4ghz_db"] for values in measured)
-        lines += [paragraph(f"{scope}, the notch lies within {error:.1f} MHz of its target and at least "
-                            f"{depth:.1f} dB below the 4 GHz gain, which is never lower than {gain:.2f} dB. "
-                            "The notch frequency, depth and 4 GHz gain of every entry are listed in "
-                            "``doc/codes.csv``."), ""]
+        text = f"{scope}, the notch lies within {error:.1f} MHz of its target."
+        if ranges:
+            depth = min(values["depth_db"] for values in ranges)
+            gain = min(values["gain_4ghz_db"] for values in ranges)
+            text += (f" In the two ranges it lies at least {depth:.1f} dB below the 4 GHz gain, which is never "
+                     f"lower than {gain:.2f} dB.")
+        if in_band:
+            cancel = min(values["cancel_db"] for values in in_band)
+            text += (f" Inside the passband its cancellation depth, the sum of the three taps' magnitudes at "
+                     f"the target over the filter's, is at least {cancel:.1f} dB.")
+        lines += [paragraph(text + " The notch frequency, depth, 4 GHz gain and cancellation depth of every "
+                            "entry are listed in ``doc/codes.csv``."), ""]
 
     failed = [entry for entry in entries if entry.reason]
     if failed:
