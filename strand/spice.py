@@ -121,11 +121,13 @@ def wired_top():
     return text
 
 
-def circuit(cond, source=AC_SOURCE, extra="", load_ff=50.0, wired=False):
+def circuit(cond, source=AC_SOURCE, extra="", load_ff=50.0, wired=False, noiseless=False):
     """The filter in its bench: supply, PTAT bias current, code pins, 100 ohm ports, and a bench's own lines.
 
-    wired puts the schematic core with its estimated wiring in place of the core that the netlist holds.
+    wired puts the schematic core with its estimated wiring in place of the core that the netlist holds,
+    and noiseless leaves the source and load resistors out of a noise analysis.
     """
+    quiet = " noisy=0" if noiseless else ""
     parents = "\n".join(f'.include "{ROOT / "cells" / (name + ".spice")}"' for name in PARENTS)
     if wired:
         parents += f'\n.include "{WIRED}"\n{wired_top()}'
@@ -149,11 +151,11 @@ bibias vcc ibias i=100u*(temper+273.15)/300.15
 
 * source, 100 ohm differential
 {source}
-rsp sp inp 50
-rsn sn inn 50
+rsp sp inp 50{quiet}
+rsn sn inn 50{quiet}
 
 * load, 100 ohm differential with a floating port source
-rload outp port2 100
+rload outp port2 100{quiet}
 vport2 port2 outn dc 0 ac 0
 cloadp outp 0 {load_ff}f
 cloadn outn 0 {load_ff}f
@@ -173,6 +175,45 @@ def pin_levels(codes, sign, range_bit, vdd):
     lines.append(f"alter vs1 dc={vdd if sign else 0}")
     lines.append(f"alter vrange dc={vdd if range_bit else 0}")
     return lines
+
+
+def read_printed(log, word, width, name):
+    """Numbers echoed as 'WORD LABEL frequency x ...', width numbers a frequency, as {label: {frequency: (x, ...)}}."""
+    printed = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] != [word]:
+            continue
+        try:
+            values = [float(value) for value in words[2:]]
+        except ValueError:
+            values = []
+        if len(words) < 3 or not values or len(values) % width:
+            raise SimulationError(f"{name}: cannot read the line '{line.strip()}'")
+        printed[words[1]] = {values[at]: tuple(values[at + 1:at + width]) for at in range(0, len(values), width)}
+    return printed
+
+
+def pick(printed, wanted, name, what):
+    """The printed values of every {label: frequencies} wanted, as {label: {frequency: value}}.
+
+    Frequencies match within 10 ppm, since echo prints six digits. A missing label or frequency is an error.
+    """
+    found, missing = {}, []
+    for label, frequencies in wanted.items():
+        if label not in printed:
+            missing.append(label)
+            continue
+        found[label] = {}
+        for frequency in frequencies:
+            near = [value for at, value in printed[label].items() if abs(at - frequency) <= 1e-5 * frequency]
+            if near:
+                found[label][frequency] = near[0]
+            else:
+                missing.append(f"{label} at {frequency / 1e9:g} GHz")
+    if missing:
+        raise SimulationError(f"{name}: no {what} printed for {', '.join(missing[:4])}")
+    return found
 
 
 def run(cond, name, text, timeout=1800):

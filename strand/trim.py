@@ -116,23 +116,6 @@ def _point_lines(cond, label, codes, sign, range_bit, grid, frequencies):
     return lines + [f"echo point {label} {' '.join(printed)}", "destroy all"]
 
 
-def _read_points(log, name):
-    """Gains printed as 'point LABEL frequency real imaginary ...', by label and frequency."""
-    printed = {}
-    for line in log.splitlines():
-        words = line.split()
-        if words[:1] != ["point"]:
-            continue
-        try:
-            values = [float(word) for word in words[2:]]
-        except ValueError:
-            values = []
-        if len(words) < 3 or not values or len(values) % 3:
-            raise spice.SimulationError(f"{name}: cannot read the line '{line.strip()}'")
-        printed[words[1]] = {values[at]: complex(values[at + 1], values[at + 2]) for at in range(0, len(values), 3)}
-    return printed
-
-
 def point_gains(cond, points, targets, name):
     """Gain at a target and at 4 GHz for every (label, codes, sign, range) point and every target of its
     range, as {label: {target: (gain at target, gain at 4 GHz)}}, all in one ngspice run.
@@ -151,23 +134,10 @@ def point_gains(cond, points, targets, name):
     for label, codes, sign, range_bit in points:
         lines += _point_lines(cond, label, codes, sign, range_bit, grids[range_bit], frequencies[range_bit])
     log = spice.run(cond, name, spice.circuit(cond) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
-    printed = _read_points(log, name)
-
-    # match each frequency within 10 ppm, since echo prints six digits
-    found, missing = {}, []
-    for label, *_, range_bit in points:
-        if label not in printed:
-            missing.append(label)
-            continue
-        found[label] = {}
-        for frequency in frequencies[range_bit]:
-            near = [value for at, value in printed[label].items() if abs(at - frequency) <= 1e-5 * frequency]
-            if near:
-                found[label][frequency] = near[0]
-            else:
-                missing.append(f"{label} at {frequency / 1e9:g} GHz")
-    if missing:
-        raise spice.SimulationError(f"{name}: no gain printed for {', '.join(missing[:4])}")
+    printed = spice.read_printed(log, "point", 3, name)
+    wanted = {label: frequencies[range_bit] for label, *_, range_bit in points}
+    found = {label: {frequency: complex(*pair) for frequency, pair in values.items()}
+             for label, values in spice.pick(printed, wanted, name, "gain").items()}
 
     # pair each target with 4 GHz
     gains = {}
