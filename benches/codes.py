@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from strand import bench, measure  # noqa: E402
+from strand import bench, measure, trim  # noqa: E402
 
 
 def run():
@@ -16,13 +16,17 @@ def run():
     rows = []
     for target, result in sorted(results.items()):
         notch = result.notch
+        width, reason = trim.width(cond, result) if result.cancel_db is not None else (None, "")
+        if reason:
+            bench.say(f"  {target / 1e9:.2f} GHz: no width ({reason})")
         rows.append({"target_ghz": f"{target / 1e9:.2f}", "c0": result.codes[0], "c1": result.codes[1],
                      "c2": result.codes[2], "s1": result.sign, "range": result.range_bit,
                      "notch_ghz": f"{notch['freq_hz'] / 1e9:.5f}",
                      "error_mhz": f"{notch['freq_error_hz'] / 1e6:.2f}",
                      "depth_db": f"{notch['depth_db']:.2f}", "gain_4ghz_db": f"{notch['gain_ref_db']:.2f}",
                      "s11_db": f"{result.s11_db:.2f}",
-                     "cancel_db": "" if result.cancel_db is None else f"{result.cancel_db:.2f}"})
+                     "cancel_db": "" if result.cancel_db is None else f"{result.cancel_db:.2f}",
+                     "width_mhz": "" if width is None else f"{width['width_hz'] / 1e6:.1f}"})
         bench.say(f"  {target / 1e9:.2f} GHz: codes {result.codes} sign {result.sign} range {result.range_bit}, "
                   f"notch {notch['freq_hz'] / 1e9:.4f} GHz, depth {notch['depth_db']:.1f} dB, "
                   f"4 GHz gain {notch['gain_ref_db']:.2f} dB, S11 {result.s11_db:.1f} dB" +

@@ -5,7 +5,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from strand import bench, measure, trim  # noqa: E402
+from strand import bench, measure, noise, trim  # noqa: E402
+
+NOISE_TARGETS = (2.4e9, 5.45e9)
+# The three frequencies of the noise figure share a 100 MHz grid, so the whole passband costs nothing more.
+NOISE_GRID = tuple(mhz * 1e6 for mhz in range(3100, 6001, 100))
 
 
 def specification(cond, results):
@@ -33,14 +37,22 @@ def specification(cond, results):
 
 
 def in_band(cond, results):
-    """Report the notches inside the passband and print their worst cancellation depth and frequency."""
-    for target, result in results.items():
-        width, reason = trim.width(cond, result)
-        shown = (f"width {width['width_hz'] / 1e6:.0f} MHz at {width['shoulder_db'] - 10:.1f} dB"
-                 if width else f"no width ({reason})")
-        bench.say(f"  {target / 1e9:g} GHz: codes {result.codes} sign {result.sign} range {result.range_bit}, "
-                  f"notch {result.notch['freq_hz'] / 1e9:.4f} GHz, cancellation depth {result.cancel_db:.1f} dB, "
-                  f"{shown}, S11 {result.s11_db:.1f} dB")
+    """Report and record the notches inside the passband and print their worst cancellation depth and
+    frequency."""
+    with open(cond.folder / "in_band.csv", "w") as handle:
+        handle.write("target_ghz,code0,code1,code2,sign,range,notch_ghz,cancel_db,width_mhz,s11_db,response\n")
+        for target, result in results.items():
+            width, reason = trim.width(cond, result)
+            shown = (f"width {width['width_hz'] / 1e6:.0f} MHz at {width['shoulder_db'] - 10:.1f} dB"
+                     if width else f"no width ({reason})")
+            bench.say(f"  {target / 1e9:g} GHz: codes {result.codes} sign {result.sign} range {result.range_bit}, "
+                      f"notch {result.notch['freq_hz'] / 1e9:.4f} GHz, cancellation depth {result.cancel_db:.1f} dB, "
+                      f"{shown}, S11 {result.s11_db:.1f} dB")
+            handle.write(f"{target / 1e9:g},{','.join(str(code) for code in result.codes)},{result.sign},"
+                         f"{result.range_bit},{result.notch['freq_hz'] / 1e9:.5f},{result.cancel_db:.2f},"
+                         f"{'' if width is None else format(width['width_hz'] / 1e6, '.1f')},{result.s11_db:.2f},"
+                         f"{result.response_file}\n")
+
     bench.figure("in_band_depth_db", measure.worst({f"{target:g}": result.cancel_db
                                                     for target, result in results.items()}, "min")[1])
     bench.figure("in_band_freq_error_mhz", measure.worst({f"{target:g}": abs(result.notch["freq_error_hz"]) / 1e6
@@ -56,10 +68,35 @@ def through(cond):
               f"4 GHz gain {setting.gain_4ghz_db:.2f} dB, S11 {setting.s11_db:.1f} dB, " +
               ", ".join(f"{edge / 1e9:g} GHz {20 * math.log10(abs(measure.interpolate(frequencies, gain, edge))):.2f} dB"
                         for edge in trim.BAND_EDGES_HZ))
+    with open(cond.folder / "through.csv", "w") as handle:
+        handle.write("code0,code1,code2,sign,range,ripple_db,alone_ripple_db,gain_4ghz_db,s11_db,response\n")
+        handle.write(f"{','.join(str(code) for code in setting.codes)},{setting.sign},{setting.range_bit},"
+                     f"{setting.ripple_db:.3f},{setting.alone_ripple_db:.3f},{setting.gain_4ghz_db:.3f},"
+                     f"{setting.s11_db:.2f},{setting.response_file}\n")
     bench.figure("through_ripple_db", setting.ripple_db)
     bench.figure("through_gain_4ghz_db", setting.gain_4ghz_db)
     bench.figure("through_s11_db", setting.s11_db)
     return setting
+
+
+def noise_figures(cond, results, setting):
+    """Print the noise figure of the through setting and of the 2.4 and 5.45 GHz codes at 3.1, 4 and 6 GHz,
+    and write each over the passband."""
+    settings = {"through": (setting.codes, setting.sign, setting.range_bit)}
+    settings.update({f"notch{target / 1e6:.0f}": (results[target].codes, results[target].sign,
+                                                  results[target].range_bit) for target in NOISE_TARGETS})
+    found = noise.figures(cond, settings, NOISE_GRID, "noise")
+    with open(cond.folder / "noise.csv", "w") as handle:
+        handle.write("setting,frequency_ghz,noise_figure_db\n")
+        for label, figures in found.items():
+            handle.writelines(f"{label},{frequency / 1e9:.2f},{value:.3f}\n" for frequency, value in figures.items())
+    for label, figures in found.items():
+        bench.say(f"  noise figure, {label}: " + ", ".join(f"{frequency / 1e9:g} GHz {figures[frequency]:.2f} dB"
+                                                          for frequency in noise.FREQUENCIES))
+        for frequency in noise.FREQUENCIES:
+            bench.figure(f"nf_{label}_{frequency / 1e6:.0f}mhz_db", figures[frequency])
+    bench.figure("nf_through_db", measure.worst({f"{frequency:g}": value
+                                                for frequency, value in found["through"].items()}, "max")[1])
 
 
 def run():
@@ -72,7 +109,7 @@ def run():
     specification(cond, {target: results[target] for target in bench.TARGETS})
     if corner:
         in_band(cond, {target: results[target] for target in bench.IN_BAND_TARGETS})
-        through(cond)
+        noise_figures(cond, results, through(cond))
     bench.finish(began)
 
 

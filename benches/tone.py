@@ -8,11 +8,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from strand import bench, measure, trim  # noqa: E402
-from strand.tone import FIT, MONOCYCLE_V, STOP, TONE_HZ, TONE_V, transient  # noqa: E402
+from strand.tone import (FIT, MONOCYCLE_V, PERIOD, STOP, TONE_HZ, TONE_V, repeat, transient,  # noqa: E402
+                         write_columns)
 
 COMPRESSION_STOP = 6e-9
 # A single tone needs no finer step than 4 ps, 104 points a period.
 COMPRESSION_STEP = 4e-12
+# The monocycle alone repeats every period once its start-up has settled, so its run stops after the
+# first pulse and two whole periods, and its last period is repeated to the end of the fit window.
+MONOCYCLE_STOP = 1e-9 + 3 * PERIOD
 
 
 def compression(cond, result, tap, small_gain):
@@ -32,7 +36,8 @@ def run():
 
     # two runs on one grid, tone and monocycle, then monocycle alone
     tone = transient(cond, result, "tone_run", TONE_V, MONOCYCLE_V)
-    mono = transient(cond, result, "monocycle_run", 0.0, MONOCYCLE_V)
+    mono = repeat(transient(cond, result, "monocycle_run", 0.0, MONOCYCLE_V, stop=MONOCYCLE_STOP), PERIOD, STOP)
+    write_columns(cond.folder / "monocycle_repeated.txt", mono)
     found = measure.tone_rejection(tone["time"], tone["incident"], tone["out"],
                                    mono["time"], mono["incident"], mono["out"], gain,
                                    freq_hz=TONE_HZ, incident_peak=TONE_V, t_end=STOP, fit_window=FIT)

@@ -12,7 +12,7 @@ TABLE_STEP_MHZ = 50
 TABLE_TARGETS = tuple(mhz * 1e6 for mhz in range(round(trim.REACH_HZ[0] / 1e6), round(trim.REACH_HZ[1] / 1e6) + 1,
                                                   TABLE_STEP_MHZ))
 TABLE_COLUMNS = ("target_ghz", "c0", "c1", "c2", "s1", "range", "notch_ghz", "error_mhz", "depth_db",
-                 "gain_4ghz_db", "s11_db", "cancel_db")
+                 "gain_4ghz_db", "s11_db", "cancel_db", "width_mhz")
 
 # linearity record tones and columns
 RECORD_LEVELS_V = (0.01, 0.02, 0.03, 0.05, 0.07, 0.1)

@@ -1,5 +1,6 @@
 """Strand tone test waveforms"""
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -40,3 +41,46 @@ def transient(cond, result, name, tone, monocycle, codes=None, stop=STOP, tone_h
     deck = spice.circuit(cond, source(tone, monocycle, tone_hz), extra=f".options {options}")
     spice.run(cond, name, deck + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
     return measure.read_wrdata(cond.folder / f"{name}.txt")
+
+
+def repeat(data, period, stop, tolerance=1e-3):
+    """Extend a run of a periodic drive to stop by repeating its last period.
+
+    The run must hold two whole periods after its start-up, and the first of them must match the last
+    within tolerance of each trace's peak, since a response that has not settled would repeat its error.
+    """
+    time = measure._grid("time", data["time"])
+    columns = {name: measure._finite_array(name, values) for name, values in data.items() if name != "time"}
+    last = float(time[-1])
+    if last - 2 * period < time[0]:
+        raise measure.MeasureError(f"a run to {last * 1e9:.4g} ns holds no two periods of {period * 1e9:.4g} ns")
+
+    # compare the last two periods on one grid
+    step = float(np.median(np.diff(time)))
+    grid = np.arange(last - 2 * period, last - period + step / 2, step)
+    for name, values in columns.items():
+        early, late = np.interp(grid, time, values), np.interp(grid + period, time, values)
+        peak = float(np.max(np.abs(late)))
+        change = float(np.max(np.abs(late - early)))
+        if change > tolerance * max(peak, 1e-12):
+            raise measure.MeasureError(f"{name} changes by {change:.3g} between its last two periods, more than "
+                                       f"{tolerance:g} of its {peak:.3g} peak, so it has not settled")
+
+    # append copies of the last period until stop
+    tail = time > last - period + step / 2
+    extended = {"time": [time], **{name: [values] for name, values in columns.items()}}
+    shift = period
+    while last + shift - period < stop:
+        extended["time"].append(time[tail] + shift)
+        for name, values in columns.items():
+            extended[name].append(values[tail])
+        shift += period
+    return {name: np.concatenate(parts) for name, parts in extended.items()}
+
+
+def write_columns(path, data):
+    """Write traces in the layout of ngspice's wrdata with wr_singlescale and wr_vecnames."""
+    names = list(data)
+    rows = zip(*(np.asarray(data[name], float) for name in names))
+    Path(path).write_text(" ".join(names) + "\n" + "".join(" ".join(f"{value:.12e}" for value in row) + "\n"
+                                                         for row in rows))

@@ -252,6 +252,7 @@ class Through:
     s11_db: float
     alone_ripple_db: float
     response: tuple
+    response_file: str
 
 
 def through(cond, name="through", log=print):
@@ -281,7 +282,7 @@ def through(cond, name="through", log=print):
     ripple = measure.ripple_db(frequencies, gain, *BAND_EDGES_HZ)
     log(f"  through: outer code {outer}, ripple {ripple:.2f} dB")
     return Through(*setting, ripple, 20 * math.log10(abs(measure.interpolate(frequencies, gain, REFERENCE_HZ))),
-                   measure.worst_s11_db(frequencies, gamma), predicted[0], found[label])
+                   measure.worst_s11_db(frequencies, gamma), predicted[0], found[label], f"{label}.txt")
 
 
 def width(cond, result):

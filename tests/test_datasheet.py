@@ -283,6 +283,77 @@ def test_response_without_iin_fails(tmp_path):
         datasheet.response(tmp_path, 2.4)
 
 
+# Settings beyond the specification
+
+def write_noise(folder, rows=None):
+    lines = [",".join(datasheet.NOISE_COLUMNS)]
+    for setting in rows or datasheet.NOISE_SETTINGS:
+        lines += [f"{setting},{mhz / 1e3:.2f},{10 + mhz / 1e3:.3f}" for mhz in range(3100, 6001, 100)]
+    (folder / "noise.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_noise_table_reads_every_setting(tmp_path):
+    write_noise(tmp_path)
+    found = datasheet.read_noise(tmp_path / "noise.csv")
+    assert set(found) == set(datasheet.NOISE_SETTINGS)
+    frequency, value = found["notch2400"]
+    assert frequency[0] == 3.1 and frequency[-1] == 6.0 and len(frequency) == 30
+    assert value[np.flatnonzero(np.isclose(frequency, 4.0))[0]] == pytest.approx(14.0)
+    rows = datasheet.noise_rows({"tt": found}, "extracted", "run")
+    assert rows[2] == ["tt", "2.4 GHz codes", "13.10 dB", "14.00 dB", "16.00 dB", "extracted", "run"]
+
+
+@pytest.mark.parametrize("rows, extra, message", [
+    (["through", "notch2400"], [], "no noise figure of the 5.45 GHz codes at 3.1, 4, 6 GHz"),
+    (None, ["notch5450,4.00,12.0"], "notch5450 at 4 GHz appears twice"),
+    (None, ["through,4.55,nan"], "noise_figure_db is nan"),
+    (None, ["notch9999,4.05,12.0"], "setting 'notch9999' is none of"),
+])
+def test_garbled_noise_table_fails(tmp_path, rows, extra, message):
+    write_noise(tmp_path, rows)
+    with (tmp_path / "noise.csv").open("a") as handle:
+        handle.writelines(line + "\n" for line in extra)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_noise(tmp_path / "noise.csv")
+
+
+def write_through(folder, ripple, name="through_3.txt"):
+    write_response(folder, "through_3.txt", 1.0)
+    lines = [",".join(datasheet.THROUGH_COLUMNS), f"3,63,3,1,0,{ripple},1.07,0.0,-20.00,{name}"]
+    (folder / "through.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_through_reads_its_sweep(tmp_path):
+    # A line of 1 dB/GHz rises 2.9 dB from 3.1 to 6 GHz
+    write_through(tmp_path, "2.900")
+    found = datasheet.read_through(tmp_path)
+    assert found["codes"] == [3, 63, 3] and found["sign"] == 1 and found["range"] == 0
+    assert datasheet.through_rows({"tt": found}, "extracted", "run")[1][:4] == ["tt", "3, 63, 3, 1, 0", "2.90 dB",
+                                                                                 "1.07 dB"]
+
+
+@pytest.mark.parametrize("ripple, name, message", [
+    ("0.500", "through_3.txt", "ripple 2.9000 dB, but .* gives 0.5 dB"),
+    ("2.900", "gone.txt", "gone.txt: cannot read"),
+    ("2.900", "../through_3.txt", "is not a file name in the same folder"),
+])
+def test_through_that_does_not_match_fails(tmp_path, ripple, name, message):
+    write_through(tmp_path, ripple, name)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_through(tmp_path)
+
+
+def test_in_band_reads_widths_and_their_absence(tmp_path):
+    write_response(tmp_path, "a.txt", 0.0)
+    lines = [",".join(datasheet.IN_BAND_COLUMNS), "2.8,57,37,55,1,0,2.79610,53.20,188.4,-18.30,a.txt",
+             "3.5,58,19,52,1,0,3.50010,30.10,,-18.30,a.txt"]
+    (tmp_path / "in_band.csv").write_text("\n".join(lines) + "\n")
+    found = datasheet.read_in_band(tmp_path)
+    assert [entry["width_mhz"] for entry in found] == [188.4, None]
+    rows = datasheet.in_band_rows(found, "extracted", "run")
+    assert rows[1][3:5] == ["53.2 dB", "188 MHz"] and rows[2][4] == "none"
+
+
 # Model sweep
 
 def sweep_lines(skip=None, blank_depth=None):

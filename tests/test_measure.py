@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from strand.tone import repeat, write_columns
 from strand.measure import (
     MeasureError,
     bit_errors,
@@ -715,3 +716,42 @@ def test_replica_error_is_not_symmetric_in_its_arguments():
 def test_replica_error_refuses_bad_currents(main, replica):
     with pytest.raises(MeasureError):
         replica_error(main, replica, 16)
+
+
+# Repeated monocycle run
+
+def monocycle_run(stop, settle=0.0):
+    # A 4 ns train from 1 ns with a start-up tail of its own
+    time = np.arange(0, stop + 1e-15, 2e-12)
+    starts = np.arange(1e-9, 20e-9, 4e-9)
+    incident = sum(0.1 * np.exp(-((time - start - 0.1e-9) / 35e-12) ** 2) for start in starts)
+    out = sum(np.exp(-((time - start - 0.2e-9) / 50e-12) ** 2) for start in starts) + settle * np.exp(-time / 2e-9)
+    return {"time": time, "incident": incident, "out": out}
+
+
+def test_repeat_matches_the_whole_run():
+    whole = monocycle_run(20e-9)
+    repeated = repeat(monocycle_run(13e-9), 4e-9, 20e-9)
+    assert repeated["time"][-1] >= 20e-9 - 1e-15
+    assert np.all(np.diff(repeated["time"]) > 0)
+    for name in ("incident", "out"):
+        assert np.max(np.abs(np.interp(whole["time"], repeated["time"], repeated[name]) - whole[name])) < 1e-9
+
+
+def test_repeat_of_unsettled_run_fails():
+    with pytest.raises(MeasureError, match="out changes by .* so it has not settled"):
+        repeat(monocycle_run(13e-9, settle=0.5), 4e-9, 20e-9)
+
+
+def test_repeat_of_short_run_fails():
+    with pytest.raises(MeasureError, match="no two periods"):
+        repeat(monocycle_run(7e-9), 4e-9, 20e-9)
+
+
+def test_repeated_run_reads_back(tmp_path):
+    repeated = repeat(monocycle_run(13e-9), 4e-9, 20e-9)
+    write_columns(tmp_path / "repeated.txt", repeated)
+    found = read_wrdata(tmp_path / "repeated.txt")
+    assert list(found) == ["time", "incident", "out"]
+    for name in found:
+        assert np.allclose(found[name], repeated[name], rtol=1e-11, atol=0)

@@ -23,7 +23,7 @@ WORKERS = 4
 COLUMNS = ("corner", *bench.TABLE_COLUMNS, "status", "reason")
 WHOLE = {"c0": trim.FULL, "c1": trim.FULL, "c2": trim.FULL, "s1": 1, "range": 1}
 FORMATS = {"notch_ghz": ".5f", "error_mhz": ".2f", "depth_db": ".2f", "gain_4ghz_db": ".2f", "s11_db": ".2f",
-           "cancel_db": ".2f"}
+           "cancel_db": ".2f", "width_mhz": ".1f"}
 REGIONS = (("Low range (range = 0)", *trim.RANGES_HZ[0]),
            ("Inside the passband", trim.RANGES_HZ[0][1] + bench.TABLE_STEP_MHZ * 1e6,
             trim.RANGES_HZ[1][0] - bench.TABLE_STEP_MHZ * 1e6),
@@ -56,7 +56,7 @@ def specification():
 def parse(record):
     values = {}
     for name, text in record.items():
-        if name == "cancel_db" and text == "":
+        if name in ("cancel_db", "width_mhz") and text == "":
             value = None
         elif name in WHOLE:
             try:
@@ -106,6 +106,8 @@ def read_codes(path, targets):
             raise CodesError(f"{path}:{number}: target {fields[0]} GHz appears twice")
         if trim.range_of(target) not in (None, values["range"]):
             raise CodesError(f"{path}:{number}: range {values['range']} does not hold {fields[0]} GHz")
+        if values["width_mhz"] is not None and values["cancel_db"] is None:
+            raise CodesError(f"{path}:{number}: a width without a cancellation depth at {fields[0]} GHz")
         if trim.in_band(target) != (values["cancel_db"] is not None):
             raise CodesError(f"{path}:{number}: a cancellation depth belongs to the targets inside the passband "
                              f"alone, and {fields[0]} GHz {'is' if trim.in_band(target) else 'is not'} one")
@@ -241,8 +243,17 @@ def rst_text(entries, corners, note):
             cancel = min(values["cancel_db"] for values in in_band)
             text += (f" Inside the passband its cancellation depth, the sum of the three taps' magnitudes at "
                      f"the target over the filter's, is at least {cancel:.1f} dB.")
-        lines += [paragraph(text + " The notch frequency, depth, 4 GHz gain and cancellation depth of every "
-                            "entry are listed in ``doc/codes.csv``."), ""]
+            widths = [values["width_mhz"] for values in in_band if values["width_mhz"] is not None]
+            if widths:
+                spread = (f"{min(widths):.0f} MHz" if round(min(widths)) == round(max(widths))
+                          else f"{min(widths):.0f} to {max(widths):.0f} MHz")
+                text += (f" There the notch is {spread} wide at 10 dB under the mean of its shoulders, the largest "
+                         f"gain within 300 MHz on each side.")
+            if len(widths) < len(in_band):
+                text += (f" Of the entries inside the passband, {len(in_band) - len(widths)} of {len(in_band)} do "
+                         f"not fall 10 dB under their shoulders, so they have no width.")
+        lines += [paragraph(text + " The notch frequency, depth, 4 GHz gain, cancellation depth and width of "
+                            "every entry are listed in ``doc/codes.csv``."), ""]
 
     failed = [entry for entry in entries if entry.reason]
     if failed:

@@ -55,6 +55,13 @@ TILT_TARGETS_GHZ = (2.4, 5.45)
 TILT_EDGES_HZ = trim.BAND_EDGES_HZ
 REFERENCE_HZ = trim.REFERENCE_HZ
 RESPONSE_SPAN_HZ = trim.SWEEP[:2]
+NOISE_COLUMNS = ("setting", "frequency_ghz", "noise_figure_db")
+NOISE_SETTINGS = {"through": "through setting", "notch2400": "2.4 GHz codes", "notch5450": "5.45 GHz codes"}
+NOISE_SHOWN_GHZ = (3.1, 4.0, 6.0)
+THROUGH_COLUMNS = ("code0", "code1", "code2", "sign", "range", "ripple_db", "alone_ripple_db", "gain_4ghz_db",
+                   "s11_db", "response")
+IN_BAND_COLUMNS = ("target_ghz", "code0", "code1", "code2", "sign", "range", "notch_ghz", "cancel_db", "width_mhz",
+                   "s11_db", "response")
 TONE_WINDOW_S = (8.5e-9, 14e-9)
 AREA_FIGURE = "strand_core.area_um2"
 DPI = 100
@@ -598,19 +605,11 @@ def response(folder, target_ghz):
     sign = whole(path, line, "sign", row["sign"], 1)
     range_bit = whole(path, line, "range", row["range"], 1)
     name = row["response"]
-    if not name or Path(name).name != name:
-        raise DatasheetError(f"{shown(path)}:{line}: response '{name}' is not a file name in the same folder")
 
     # read the sweep and check it against the row
+    found = sweep(folder, name, path, line)
+    frequency, gain, s11 = found["frequency"], found["gain"], found["s11"]
     try:
-        data = measure.read_wrdata(Path(folder) / name)
-        missing = [vector for vector in ("frequency", "gain", "vin", "iin") if vector not in data]
-        if missing:
-            raise DatasheetError(f"{shown(Path(folder) / name)}: no {', '.join(missing)} vector")
-        frequency, gain = data["frequency"], data["gain"]
-        if not all(np.iscomplexobj(data[vector]) for vector in ("gain", "vin", "iin")):
-            raise DatasheetError(f"{shown(Path(folder) / name)}: gain, vin and iin must be complex")
-        s11 = (data["vin"] - 100 * data["iin"]) / (data["vin"] + 100 * data["iin"])
         edges = [20 * math.log10(abs(measure.interpolate(frequency, gain, edge))) for edge in TILT_EDGES_HZ]
         reference = 20 * math.log10(abs(measure.interpolate(frequency, gain, REFERENCE_HZ)))
         worst_s11 = measure.worst_s11_db(frequency, s11)
@@ -618,16 +617,12 @@ def response(folder, target_ghz):
         raise DatasheetError(f"{shown(Path(folder) / name)}: {error}") from None
 
     # The csv rounds the 4 GHz gain to 1 mdB and S11 to 10 mdB, so compare within that.
-    for column, found, step in (("gain_4ghz_db", reference, 1e-3), ("s11_db", worst_s11, 1e-2)):
+    for column, value, step in (("gain_4ghz_db", reference, 1e-3), ("s11_db", worst_s11, 1e-2)):
         listed = number(path, line, column, row[column])
-        if abs(found - listed) > 0.6 * step:
-            raise DatasheetError(f"{shown(Path(folder) / name)}: {column} is {found:.3f} dB, but {shown(path)}:{line} "
+        if abs(value - listed) > 0.6 * step:
+            raise DatasheetError(f"{shown(Path(folder) / name)}: {column} is {value:.3f} dB, but {shown(path)}:{line} "
                                  f"gives {listed:g} dB, so the file is not that row's response")
 
-    if frequency[0] > RESPONSE_SPAN_HZ[0] or frequency[-1] < RESPONSE_SPAN_HZ[1]:
-        raise DatasheetError(f"{shown(Path(folder) / name)}: the sweep spans {frequency[0] / 1e9:g} to "
-                             f"{frequency[-1] / 1e9:g} GHz, short of {RESPONSE_SPAN_HZ[0] / 1e9:g} to "
-                             f"{RESPONSE_SPAN_HZ[1] / 1e9:g} GHz")
     span = (frequency >= RESPONSE_SPAN_HZ[0]) & (frequency <= RESPONSE_SPAN_HZ[1])
     return {"target_ghz": target_ghz, "codes": codes, "sign": sign, "range": range_bit,
             "frequency": frequency[span], "s21_db": 20 * np.log10(np.maximum(np.abs(gain[span]), 1e-30)),
@@ -640,8 +635,8 @@ def response(folder, target_ghz):
 def tone_waveforms(folder):
     """Incident wave and output with and without the tone, and their difference, over the plot window."""
     runs = {}
-    for label in ("tone_run", "monocycle_run"):
-        path = Path(folder) / f"{label}.txt"
+    for label, stem in (("tone_run", "tone_run"), ("monocycle_run", "monocycle_repeated")):
+        path = Path(folder) / f"{stem}.txt"
         try:
             data = measure.read_wrdata(path)
         except measure.MeasureError as error:
@@ -685,6 +680,91 @@ def tone_waveforms(folder):
     waves["residual_amplitude"] = math.hypot(solution[1], solution[2])
     waves["harmonic_amplitude"] = math.hypot(solution[5], solution[6])
     return waves
+
+
+# Settings beyond the specification
+
+def sweep(folder, name, path, line):
+    """Frequency, |S21| and |S11| in dB of a response sweep named in a table row."""
+    if not name or Path(name).name != name:
+        raise DatasheetError(f"{shown(path)}:{line}: response '{name}' is not a file name in the same folder")
+    try:
+        data = measure.read_wrdata(Path(folder) / name)
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
+    missing = [vector for vector in ("frequency", "gain", "vin", "iin") if vector not in data]
+    if missing:
+        raise DatasheetError(f"{shown(Path(folder) / name)}: no {', '.join(missing)} vector")
+    frequency, gain = data["frequency"], data["gain"]
+    if frequency[0] > RESPONSE_SPAN_HZ[0] or frequency[-1] < RESPONSE_SPAN_HZ[1]:
+        raise DatasheetError(f"{shown(Path(folder) / name)}: the sweep spans {frequency[0] / 1e9:g} to "
+                             f"{frequency[-1] / 1e9:g} GHz, short of {RESPONSE_SPAN_HZ[0] / 1e9:g} to "
+                             f"{RESPONSE_SPAN_HZ[1] / 1e9:g} GHz")
+    if not all(np.iscomplexobj(data[vector]) for vector in ("gain", "vin", "iin")):
+        raise DatasheetError(f"{shown(Path(folder) / name)}: gain, vin and iin must be complex")
+    s11 = (data["vin"] - 100 * data["iin"]) / (data["vin"] + 100 * data["iin"])
+    return {"frequency": frequency, "gain": gain, "s11": s11,
+            "s21_db": 20 * np.log10(np.maximum(np.abs(gain), 1e-30)),
+            "s11_db": 20 * np.log10(np.maximum(np.abs(s11), 1e-30))}
+
+
+def read_noise(path):
+    """{setting: (frequencies in GHz, noise figures in dB)} from a notch run's noise table."""
+    found = {}
+    for line, row in read_csv(path, NOISE_COLUMNS, "noise-figure table"):
+        setting = row["setting"]
+        if setting not in NOISE_SETTINGS:
+            raise DatasheetError(f"{shown(path)}:{line}: setting '{setting}' is none of {', '.join(NOISE_SETTINGS)}")
+        frequency = round(number(path, line, "frequency_ghz", row["frequency_ghz"]), 3)
+        if frequency in found.setdefault(setting, {}):
+            raise DatasheetError(f"{shown(path)}:{line}: {setting} at {frequency:g} GHz appears twice")
+        found[setting][frequency] = number(path, line, "noise_figure_db", row["noise_figure_db"])
+    for setting in NOISE_SETTINGS:
+        missing = [f"{frequency:g}" for frequency in NOISE_SHOWN_GHZ if frequency not in found.get(setting, {})]
+        if missing:
+            raise DatasheetError(f"{shown(path)}: no noise figure of the {NOISE_SETTINGS[setting]} at "
+                                 f"{', '.join(missing)} GHz")
+    return {setting: (np.array(sorted(values)), np.array([values[key] for key in sorted(values)]))
+            for setting, values in found.items()}
+
+
+def read_through(folder):
+    """The through setting of a notch run: codes, figures and sweep, the ripple checked against the sweep."""
+    path = Path(folder) / "through.csv"
+    rows = read_csv(path, THROUGH_COLUMNS, "through-setting table")
+    if len(rows) != 1:
+        raise DatasheetError(f"{shown(path)}: {len(rows)} rows, expected one")
+    line, row = rows[0]
+    found = {"codes": [whole(path, line, name, row[name], FULL_CODE) for name in ("code0", "code1", "code2")],
+             "sign": whole(path, line, "sign", row["sign"], 1), "range": whole(path, line, "range", row["range"], 1)}
+    found.update({name: number(path, line, name, row[name])
+                  for name in ("ripple_db", "alone_ripple_db", "gain_4ghz_db", "s11_db")})
+    found["sweep"] = sweep(folder, row["response"], path, line)
+    try:
+        ripple = measure.ripple_db(found["sweep"]["frequency"], found["sweep"]["gain"], *TILT_EDGES_HZ)
+    except measure.MeasureError as error:
+        raise DatasheetError(f"{shown(Path(folder) / row['response'])}: {error}") from None
+    if abs(ripple - found["ripple_db"]) > 1e-3:
+        raise DatasheetError(f"{shown(Path(folder) / row['response'])}: ripple {ripple:.4f} dB, but {shown(path)}:"
+                             f"{line} gives {found['ripple_db']:g} dB, so the file is not that row's response")
+    return found
+
+
+def read_in_band(folder):
+    """The notches inside the passband of a notch run, each with its sweep."""
+    path = Path(folder) / "in_band.csv"
+    found = []
+    for line, row in read_csv(path, IN_BAND_COLUMNS, "in-band notch table"):
+        entry = {"target_ghz": number(path, line, "target_ghz", row["target_ghz"]),
+                 "codes": [whole(path, line, name, row[name], FULL_CODE) for name in ("code0", "code1", "code2")],
+                 "sign": whole(path, line, "sign", row["sign"], 1), "range": whole(path, line, "range", row["range"], 1),
+                 "notch_ghz": number(path, line, "notch_ghz", row["notch_ghz"]),
+                 "cancel_db": number(path, line, "cancel_db", row["cancel_db"]),
+                 "width_mhz": number(path, line, "width_mhz", row["width_mhz"]) if row["width_mhz"] else None,
+                 "s11_db": number(path, line, "s11_db", row["s11_db"])}
+        entry["sweep"] = sweep(folder, row["response"], path, line)
+        found.append(entry)
+    return found
 
 
 # Plots
@@ -791,6 +871,51 @@ def plot_response(path, responses, caption, source):
     save(plt, figure, path, caption, source)
 
 
+def plot_noise(path, noise, caption, source):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(6.4, 4.4))
+    for colour, (setting, name) in zip(("black", "tab:blue", "tab:red"), NOISE_SETTINGS.items()):
+        frequency, value = noise[TYPICAL][setting]
+        axes.plot(frequency, value, color=colour, linewidth=1.6, label=f"{name}, {TYPICAL}")
+    for colour, (corner, settings) in zip(CORNER_COLOURS[3:], ((corner, settings) for corner, settings in noise.items()
+                                                                if corner != TYPICAL)):
+        frequency, value = settings["through"]
+        axes.plot(frequency, value, color=colour, linewidth=0.9, linestyle="--", label=f"through setting, {corner}")
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("Noise figure (dB)")
+    axes.set_title("Noise figure, 100 ohm differential source at 290 K, noiseless load", fontsize=9)
+    axes.grid(True, linewidth=0.4)
+    axes.legend(fontsize=7, loc="upper center", ncol=2)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    save(plt, figure, path, caption, source)
+
+
+def plot_settings(path, throughs, in_band, caption, source):
+    plt = pyplot()
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.6))
+    for colour, (corner, found) in zip(CORNER_COLOURS, throughs.items()):
+        codes = ", ".join(map(str, [*found["codes"], found["sign"], found["range"]]))
+        top.plot(found["sweep"]["frequency"] / 1e9, found["sweep"]["s21_db"], color=colour, linewidth=1.1,
+                 label=f"{corner} ({codes}), ripple {found['ripple_db']:.2f} dB")
+    top.set_ylim(-6, 8)
+    top.set_title("Through setting at each corner (top) and notches inside the passband at "
+                  f"{TYPICAL} (bottom)", fontsize=9)
+    for colour, found in zip(("tab:blue", "tab:green", "tab:red"), in_band):
+        codes = ", ".join(map(str, [*found["codes"], found["sign"], found["range"]]))
+        bottom.plot(found["sweep"]["frequency"] / 1e9, found["sweep"]["s21_db"], color=colour, linewidth=1.1,
+                    label=f"{found['target_ghz']:g} GHz ({codes})")
+    bottom.set_ylim(-50, 10)
+    for axes in (top, bottom):
+        axes.axvspan(TILT_EDGES_HZ[0] / 1e9, TILT_EDGES_HZ[1] / 1e9, color="0.93", zorder=0)
+        axes.grid(True, linewidth=0.4)
+        axes.set_ylabel("|S21| (dB)")
+        axes.legend(fontsize=7, loc="lower left" if axes is bottom else "lower center")
+    bottom.set_xlabel("Frequency (GHz)")
+    bottom.set_xlim(RESPONSE_SPAN_HZ[0] / 1e9, RESPONSE_SPAN_HZ[1] / 1e9)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    save(plt, figure, path, caption, source)
+
+
 def plot_tone(path, waves, rejection, caption, source):
     plt = pyplot()
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 6.2))
@@ -868,6 +993,36 @@ def tilt_rows(responses, view_text, name):
     return rows
 
 
+def noise_rows(noise, view_text, name):
+    rows = [["Corner", "Setting", *(f"{frequency:g} GHz" for frequency in NOISE_SHOWN_GHZ), "View", "Run"]]
+    for corner, settings in noise.items():
+        for setting, label in NOISE_SETTINGS.items():
+            frequency, value = settings[setting]
+            shown_values = [value[np.flatnonzero(np.isclose(frequency, at))[0]] for at in NOISE_SHOWN_GHZ]
+            rows.append([corner, label, *(f"{value:.2f} dB" for value in shown_values), view_text, name])
+    return rows
+
+
+def through_rows(throughs, view_text, name):
+    rows = [["Corner", "Codes (c0, c1, c2, s1, range)", "Ripple", "Ripple, outer taps at 0", "Gain at 4 GHz",
+             "Worst S11", "View", "Run"]]
+    for corner, found in throughs.items():
+        rows.append([corner, ", ".join(map(str, [*found["codes"], found["sign"], found["range"]])),
+                     f"{found['ripple_db']:.2f} dB", f"{found['alone_ripple_db']:.2f} dB",
+                     f"{found['gain_4ghz_db']:.2f} dB", f"{found['s11_db']:.1f} dB", view_text, name])
+    return rows
+
+
+def in_band_rows(in_band, view_text, name):
+    rows = [["Target", "Codes (c0, c1, c2, s1, range)", "Notch", "Cancellation depth", "Width at 10 dB", "View",
+             "Run"]]
+    for found in in_band:
+        rows.append([f"{found['target_ghz']:g} GHz", ", ".join(map(str, [*found["codes"], found["sign"], found["range"]])),
+                     f"{found['notch_ghz']:.4f} GHz", f"{found['cancel_db']:.1f} dB",
+                     "none" if found["width_mhz"] is None else f"{found['width_mhz']:.0f} MHz", view_text, name])
+    return rows
+
+
 def core_area(report):
     """The core's area and the check that measured it, or None where the report has no area."""
     value = report.get("figures", {}).get(AREA_FIGURE)
@@ -879,7 +1034,7 @@ def core_area(report):
     return float(value), checks[0] if checks else "sign-off"
 
 
-def tables_text(note, summaries, views, names, corners, responses, tilt_view, area, core):
+def tables_text(note, summaries, views, names, corners, responses, tilt_view, area, core, settings):
     lines = [f".. {note}", ""]
     lines += [".. datasheet: characteristics", ""]
     lines += list_table("Electrical characteristics", characteristics_rows(summaries, views, names),
@@ -890,6 +1045,16 @@ def tables_text(note, summaries, views, names, corners, responses, tilt_view, ar
     lines += [".. datasheet: tilt", ""]
     lines += list_table(f"Passband tilt at {TYPICAL} (gain at 6 GHz minus gain at 3.1 GHz)",
                         tilt_rows(responses, tilt_view, names["strand"]), (8, 16, 10, 10, 8, 20, 8))
+    noise, throughs, in_band = settings
+    lines += [".. datasheet: noise", ""]
+    lines += list_table("Noise figure, 100 ohm differential source at 290 K, noiseless load",
+                        noise_rows(noise, tilt_view, names["strand"]), (14, 16, 10, 10, 10, 16, 8))
+    lines += [".. datasheet: through", ""]
+    lines += list_table("Through setting at each corner", through_rows(throughs, tilt_view, names["strand"]),
+                        (14, 16, 10, 12, 10, 10, 16, 8))
+    lines += [".. datasheet: in-band", ""]
+    lines += list_table(f"Notches inside the passband at {TYPICAL}", in_band_rows(in_band, tilt_view, names["strand"]),
+                        (8, 16, 10, 12, 10, 16, 8))
     lines += [".. datasheet: area", ""]
     if area is None:
         lines += [f"The core run {shown(core)} records no {AREA_FIGURE}, so no core area is given here.", ""]
@@ -965,10 +1130,20 @@ def gather(run, core):
     if rejection is None:
         raise DatasheetError(f"{shown(CONFIG)} has no tone.rejection_db row with a value at {TYPICAL}")
 
+    # settings beyond the specification
+    notch = run / "spec" / "notch"
+    noise = {corner: read_noise(notch / corner / "noise.csv") for corner in corners if (notch / corner).is_dir()}
+    throughs = {corner: read_through(notch / corner) for corner in noise}
+    if TYPICAL not in noise:
+        raise DatasheetError(f"{shown(notch)} holds no {TYPICAL} run")
+    in_band = read_in_band(notch / TYPICAL)
+    say(f"noise figures and through settings at {', '.join(noise)}, {len(in_band)} notches inside the passband")
+
     area = core_area(reports[core])
     if area is None:
         say(f"note: {shown(core)}/report.json records no {AREA_FIGURE}, so the tables say it is missing")
-    return summaries, views, corners, sweeps, points, responses, waves, rejection, area, reports, depth
+    return (summaries, views, corners, sweeps, points, responses, waves, rejection, area, reports, depth,
+            (noise, throughs, in_band))
 
 
 def main(arguments=None):
@@ -980,7 +1155,7 @@ def main(arguments=None):
 
     try:
         (summaries, views, corners, sweeps, points, responses, waves, rejection, area, reports,
-         depth) = gather(options.run, options.core)
+         depth, settings) = gather(options.run, options.core)
         note, label, changed = provenance(reports, options.name)
         if changed:
             say(f"note: input files of the runs differ from this tree or are missing here: {', '.join(changed)}")
@@ -1008,8 +1183,15 @@ def main(arguments=None):
         plot_tone(PLOTS / "tone.png", waves, rejection,
                   f"Tone bench, {transistors}. Run {names['strand']}.", source)
 
+        plot_noise(PLOTS / "noise.png", settings[0],
+                   f"Notch bench, .noise on the {transistors} with the codes of each setting. Run {names['strand']}.",
+                   source)
+        plot_settings(PLOTS / "settings.png", settings[1], settings[2],
+                      f"Notch bench, {transistors}. Run {names['strand']}.", source)
+
         # tables
-        text = tables_text(note, summaries, views, names, corners, responses, transistors, area, options.core)
+        text = tables_text(note, summaries, views, names, corners, responses, transistors, area, options.core,
+                           settings)
         TABLES.write_text(text)
         say(f"wrote {shown(TABLES)}")
     except RunError as error:
