@@ -3,7 +3,7 @@ BENCH ?= notch
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all trim layout floorplan model picture check test signoff pending sim crossed codes records datasheet tables clean
+.PHONY: all trim layout floorplan model picture check test signoff pending sim crossed codes records receiver datasheet tables clean
 
 all: trim
 
@@ -60,6 +60,9 @@ codes: layout
 
 records: layout model
 	$(PYTHON) tools/records.py
+
+receiver: layout model
+	$(PYTHON) tools/receiver.py
 
 datasheet:
 	$(PYTHON) tools/datasheet.py

@@ -21,6 +21,9 @@ RECORDS = (tuple(("level", level, tone.TONE_HZ) for level in RECORD_LEVELS_V) +
 RECORD_COLUMNS = ("record", "tone_mv", "tone_ghz", "c0", "c1", "c2", "s1", "range", "rejection_db", "harmonic_db",
                   "error")
 
+# receiver figure columns
+RECEIVER_COLUMNS = ("figure", "setting", "codes", "level_mv", "value", "error")
+
 
 def say(text):
     print(text, flush=True)

@@ -341,29 +341,36 @@ def kick_decay_db(t, v, t_kick, early=0.5e-9, late_start=1.5e-9, late_stop=2.0e-
 
 # Sine fit
 
-def sine_fit(t, y, freq_hz, t_start, t_stop):
-    """Fit y = amplitude cos(2 pi f t + phase) + offset, phase referred to t = 0."""
-    t = _grid("time", t)
-    y = _finite_array("signal", y)
-    _same_length(("time", t), ("signal", y))
+def window_grid(t, t_start, t_stop, what="fit window"):
+    """A uniform grid of the median step of the samples over [t_start, t_stop], clipped to the data."""
     if not t_stop > t_start:
-        raise MeasureError(f"empty fit window [{t_start:.6g}, {t_stop:.6g}]")
+        raise MeasureError(f"empty {what} [{t_start:.6g}, {t_stop:.6g}]")
 
     # Clip the window to the data, allowing for rounded end times
     slack = 1e-6 * (t_stop - t_start)
-    _covers(t, t_start + slack, t_stop - slack, "fit window")
+    _covers(t, t_start + slack, t_stop - slack, what)
     t_start, t_stop = max(t_start, t[0]), min(t_stop, t[-1])
 
     # Resample onto a uniform grid of the median step
     inside = t[(t >= t_start) & (t <= t_stop)]
     if inside.size < 2:
-        raise MeasureError("fewer than two samples in the fit window")
+        raise MeasureError(f"fewer than two samples in the {what}")
     step = float(np.median(np.diff(inside)))
     count = int(math.floor((t_stop - t_start) / step * (1.0 + 1e-9))) + 1
     grid = t_start + step * np.arange(count)
     grid[-1] = min(grid[-1], t_stop)
     if count < 8:
-        raise MeasureError(f"only {count} points in the fit window")
+        raise MeasureError(f"only {count} points in the {what}")
+    return grid
+
+
+def sine_fit(t, y, freq_hz, t_start, t_stop):
+    """Fit y = amplitude cos(2 pi f t + phase) + offset, phase referred to t = 0."""
+    t = _grid("time", t)
+    y = _finite_array("signal", y)
+    _same_length(("time", t), ("signal", y))
+    grid = window_grid(t, t_start, t_stop)
+    count = grid.size
     samples = np.interp(grid, t, y)
 
     # Solve the least squares on cos, sin and offset

@@ -17,11 +17,14 @@ OPTIONS = "method=gear reltol=1e-4"
 
 
 def source(tone, monocycle, tone_hz=TONE_HZ):
-    """Differential EMF of twice the incident wave, split over the two sides."""
+    """Differential EMF of twice the incident wave, split over the two sides. tone_hz may be a tuple of
+    frequencies, each a tone of the same peak."""
     pulses = " + ".join(
         f"((time-{start:.3e})/{SIGMA})*exp(0.5-((time-{start:.3e})/{SIGMA})^2/2)"
         for start in np.arange(1e-9, STOP, PERIOD))
-    emf = f"2*({monocycle}*({pulses}) + {tone}*sin({2 * math.pi * tone_hz}*time))"
+    frequencies = tone_hz if isinstance(tone_hz, (tuple, list)) else (tone_hz,)
+    tones = " + ".join(f"{tone}*sin({2 * math.pi * frequency}*time)" for frequency in frequencies)
+    emf = f"2*({monocycle}*({pulses}) + {tones})"
     return f"bsp sp 0 v=0.5*({emf})\nbsn sn 0 v=-0.5*({emf})"
 
 

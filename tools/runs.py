@@ -22,14 +22,17 @@ def say(text):
     print(text, flush=True)
 
 
-def configured(out, name, beside):
-    """A copy of the strand configuration in out with bench name added, listing the cells of bench beside."""
+def configured(out, name, beside, minutes=None):
+    """A copy of the strand configuration in out with bench name added, listing the cells of bench beside
+    and, where given, its time limit in minutes."""
     text = CONFIG.read_text()
     benches = {entry["name"]: entry for entry in tomllib.loads(text).get("bench", [])}
     if name in benches or beside not in benches:
         raise RunError(f"{CONFIG.relative_to(ROOT)} must hold a {beside} bench and no {name} bench")
     cells = json.dumps(benches[beside]["cell"])
     entry = f'\n[[bench]]\nname = "{name}"\ncommand = "python3 benches/{name}.py"\ncell = {cells}\n'
+    if minutes:
+        entry += f"minutes = {minutes}\n"
     path = Path(out) / "strand.toml"
     path.write_text(text.rstrip("\n") + "\n" + entry)
     return path
