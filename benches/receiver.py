@@ -189,15 +189,23 @@ def interferer_levels(runs, result, gain, mono, levels):
                 raise mono
             rejection = measure.tone_rejection(data["time"], data["incident"], data["out"], mono["time"],
                                                mono["incident"], mono["out"], gain, freq_hz=NOTCH_HZ,
-                                               incident_peak=level, t_end=tone.STOP, fit_window=tone.FIT)
+                                               incident_peak=level, t_end=tone.STOP, fit_window=tone.FIT,
+                                               floor_bound=True)
             loss = receiver.monocycle_gain(data["time"], data["out"], mono["time"], mono["out"], NOTCH_HZ,
                                            tone.STOP - tone.FIT, tone.STOP)
+
+            # A strong tone raises the fit floor with its products with the monocycle, so a residual below
+            # it proves only the rejection that the floor allows, which passes where it reaches the bound.
+            if rejection["below_floor"] and rejection["rejection_db"] < INTERFERER_BOUND_DB:
+                raise measure.MeasureError(f"output tone is below the fit floor {rejection['residual_floor']:.3g} V, "
+                                           f"which proves only {rejection['rejection_db']:.2f} dB")
         except measure.MeasureError as error:
             found[level] = error
             bench.say(f"  2.4 GHz tone of {level * 1e3:g} mV: failed: {error}")
             continue
-        found[level] = (rejection["rejection_db"], loss["loss_db"])
-        bench.say(f"  2.4 GHz tone of {level * 1e3:g} mV: rejection {rejection['rejection_db']:.2f} dB, "
+        found[level] = (rejection["rejection_db"], loss["loss_db"], rejection["below_floor"])
+        bound = "at least " if rejection["below_floor"] else ""
+        bench.say(f"  2.4 GHz tone of {level * 1e3:g} mV: rejection {bound}{rejection['rejection_db']:.2f} dB, "
                   f"monocycle loss {loss['loss_db']:.3f} dB")
     return found
 
@@ -209,7 +217,7 @@ def interferer(runs, table, result, found):
             table.add("rejection_db", label, result, level, error=value)
             table.add("monocycle_loss_db", label, result, level, error=value)
         else:
-            table.add("rejection_db", label, result, level, value[0])
+            table.add("rejection_floor_db" if value[2] else "rejection_db", label, result, level, value[0])
             table.add("monocycle_loss_db", label, result, level, value[1])
 
     # judge the levels up to the first that failed to run

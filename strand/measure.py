@@ -404,7 +404,9 @@ def _amplitudes(grid, samples, frequencies):
 
 def tone_rejection(t_tone, incident_tone, out_tone, t_mono, incident_mono, out_mono,
                    gain_4ghz, freq_hz=2.4e9, incident_peak=0.05, tolerance=0.02,
-                   t_end=20e-9, fit_window=16e-9, background_offsets=(1, 2, 3, 5, 6, 7)):
+                   t_end=20e-9, fit_window=16e-9, background_offsets=(1, 2, 3, 5, 6, 7), floor_bound=False):
+    """Rejection of the tone against the incident tone times the 4 GHz gain. An output tone below the fit
+    floor is an error, unless floor_bound asks for the rejection that the floor still proves."""
     try:
         gain_4ghz = float(gain_4ghz)
     except (TypeError, ValueError):
@@ -468,12 +470,14 @@ def tone_rejection(t_tone, incident_tone, out_tone, t_mono, incident_mono, out_m
     background = [_amplitudes(grid, out_difference, (freq_hz + sign * offset / span,) + harmonics)[0]
                   for offset in background_offsets for sign in (-1, 1)]
     floor = max(3.0 * math.sqrt(float(np.mean(np.square(background)))), 1e-7)
-    if residual_amplitude <= floor:
+    below_floor = residual_amplitude <= floor
+    if below_floor and not floor_bound:
         raise MeasureError(
             f"output tone {residual_amplitude:.3g} V is below the fit floor {floor:.3g} V")
 
     return {
-        "rejection_db": _db(incident_peak * gain_4ghz / residual_amplitude),
+        "rejection_db": _db(incident_peak * gain_4ghz / max(residual_amplitude, floor)),
+        "below_floor": below_floor,
         "incident_amplitude": incident_amplitude,
         "residual_amplitude": residual_amplitude,
         "residual_floor": floor,

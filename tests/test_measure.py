@@ -555,6 +555,13 @@ def test_tone_rejection_noise_residual_fails():
         tone_rejection(*tone_runs(residual=0.0, noise=1e-6), GAIN_4GHZ)
 
 
+def test_tone_rejection_below_the_floor_gives_the_floor_bound():
+    result = tone_rejection(*tone_runs(residual=0.0, noise=1e-6), GAIN_4GHZ, floor_bound=True)
+    assert result["below_floor"]
+    assert result["rejection_db"] == pytest.approx(20 * math.log10(0.05 * 0.8 / result["residual_floor"]))
+    assert not tone_rejection(*tone_runs(), GAIN_4GHZ, floor_bound=True)["below_floor"]
+
+
 @pytest.mark.parametrize("gain", [float("nan"), float("inf"), 0.0, -0.8, None])
 def test_tone_rejection_bad_gain_fails(gain):
     with pytest.raises(MeasureError, match="gain at 4 GHz"):

@@ -28,6 +28,8 @@ LINES = [HEADER,
          "monocycle_loss_db,2.4 GHz,60 54 60 1 0,50,0.5100,",
          "rejection_db,2.4 GHz,60 54 60 1 0,100,,tone_100mv: ngspice failed (timestep too small)",
          "monocycle_loss_db,2.4 GHz,60 54 60 1 0,100,,tone_100mv: ngspice failed (timestep too small)",
+         "rejection_floor_db,2.4 GHz,60 54 60 1 0,150,53.3000,",
+         "monocycle_loss_db,2.4 GHz,60 54 60 1 0,150,3.2700,",
          "largest_interferer_mv,2.4 GHz,60 54 60 1 0,,50.0000,",
          "largest_interferer_dbm,2.4 GHz,60 54 60 1 0,,-19.0309,",
          "largest_interferer_loss_db,2.4 GHz,60 54 60 1 0,50,0.5100,",
@@ -85,5 +87,6 @@ def test_tables_show_figures_and_failures(tmp_path):
     assert "     - -11.8" in text
     assert "     - 0.952" in text
     assert "not reached" in text
+    assert "at least 53.3" in text
     assert "- tt, rejection_db 2.4 GHz at 100 mV: tone_100mv: ngspice failed (timestep too small)" in text
     assert "not run" in text

@@ -153,11 +153,15 @@ def intercept_rows(lookup, corners):
 def interferer_rows(lookup, corners, bound):
     rows = [["Corner", "Tone (mV)", "Rejection (dB)", "Monocycle loss (dB)", f"{bound:g} dB met"]]
     for corner in corners:
-        for level in lookup.levels(corner, "rejection_db", "2.4 GHz"):
+        for level in sorted({*lookup.levels(corner, "rejection_db", "2.4 GHz"),
+                             *lookup.levels(corner, "rejection_floor_db", "2.4 GHz")}, key=float):
             row = lookup.row(corner, "rejection_db", "2.4 GHz", level)
+            shown = lookup.text(corner, "rejection_db", "2.4 GHz", level)
+            if row is None:
+                row = lookup.row(corner, "rejection_floor_db", "2.4 GHz", level)
+                shown = f"at least {row.value:.1f}"
             met = "failed" if row.value is None else "yes" if row.value >= bound else "no"
-            rows.append([corner, level, lookup.text(corner, "rejection_db", "2.4 GHz", level),
-                         lookup.text(corner, "monocycle_loss_db", "2.4 GHz", level, 2), met])
+            rows.append([corner, level, shown, lookup.text(corner, "monocycle_loss_db", "2.4 GHz", level, 2), met])
     return rows
 
 
@@ -255,7 +259,9 @@ def rst_text(rows, corners, note, bound):
                         "is judged against the small-signal gain at 4 GHz. The tone also compresses the "
                         "taps, so the monocycle's loss of gain under each tone is given beside it. It is "
                         "fitted from the tone run's output as a multiple of the monocycle run's output plus "
-                        "the tone and its harmonics."), "",
+                        "the tone and its harmonics. At high levels the tone's products with the monocycle "
+                        "raise the fit floor, and where the output tone lies below it the table gives the "
+                        "rejection that the floor proves (at least)."), "",
               paragraph("The largest interferer is the highest level below the first one that misses "
                         f"{bound:g} dB, and the edge is where the rejection crosses {bound:g} dB, interpolated "
                         "on a log scale of level. The monocycle 1 dB level is the tone at which the monocycle "
