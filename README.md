@@ -115,6 +115,7 @@ python3 -m pip install -r requirements.txt
 | `make model` | Compiles the Verilog-A tap model. `make check` does this first. |
 | `make codes` | Trims the transistors for every 50 MHz of both ranges at the four corners and writes `doc/codes.csv` and `doc/codes.rst`. On commit edc016f it took 710 s on four workers, the time of its ss_3v0_125 run, and it is not part of CI. |
 | `make records` | Runs the tone records that are too long for CI on the model and writes `doc/records.csv` and `doc/records.rst`. On commit edc016f it took 289 s, the time of its ff_3v6_m40 run, and it is not part of CI. |
+| `make receiver` | Measures the input 1 dB compression, the IIP3, the largest 2.4 GHz interferer with the monocycle's loss under it, and the pulse fidelity on the extracted IP at tt and ff_3v6_m40, and writes `doc/receiver.csv` and `doc/receiver.rst`. On commit 79a8a70 it took 1,864 s on three cores (`taskset -c 0,1,2`), both corners side by side, and it is not part of CI. |
 | `make datasheet` | Makes the datasheet's plots and tables from the last whole sign-off run in `build/signoff`. |
 
 ## Ports of strand
@@ -173,8 +174,8 @@ Each fault is a patch that signoff applies to a copy of the project. Strand has 
 | `layout/` | the gdstk scripts that draw `strand_core`, both DACs, `strand_bias` and `strand_sign` (`make layout`), the floor plan (`make floorplan`), the kit PCell export they call, and the picture script (`make picture`) |
 | `model/` | the Verilog-A tap and the behavioural filter around it |
 | `strand/` | the trim, the measurements, the model fits, the ngspice runner and the netlist walk, which takes every probe name from the netlist that a bench is handed |
-| `benches/` | the command benches notch, drift, tone, bias, stability, model, core_gain, dac, bias_block and sign, the codes and records benches of `make codes` and `make records`, the schematic core with estimated wiring that only the stability bench uses, and the taps without their lines that the model bench calibrates on |
+| `benches/` | the command benches notch, drift, tone, bias, stability, model, core_gain, dac, bias_block and sign, the codes, records and receiver benches of `make codes`, `make records` and `make receiver`, the schematic core with estimated wiring that only the stability bench uses, and the taps without their lines that the model bench calibrates on |
 | `signoff/` | `strand.toml`, the locked limits it includes, `strand_core.toml` for the drawn core with its tap 2 gain row and layout fault, `strand_dac.toml` and `strand_dac_centre.toml` for the drawn DACs with their bit and replica rows and the DAC fault, `strand_bias.toml` for the drawn bias block with its reference rows and the bias fault, `strand_sign.toml` for the drawn sign switch with its drop row, and `pending` |
 | `tests/` | unit tests of the measurements, the trim, the model fits and the model's lines, the netlist walk, the floor plan's inductance, coupling and wire figures and the table tools, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `tools/` | the generator of the HBT bias and fT tables, the crossed corners run, and the generators of the code tables, the records and the datasheet's plots and tables |
-| `doc/` | the datasheet, the design review table, the design notes, the generated code tables and records, and the pictures made by `make picture` and `make datasheet` |
+| `tools/` | the generator of the HBT bias and fT tables, the crossed corners run, and the generators of the code tables, the records, the receiver figures and the datasheet's plots and tables |
+| `doc/` | the datasheet, the design review table, the design notes, the generated code tables, records and receiver figures, and the pictures made by `make picture` and `make datasheet` |
