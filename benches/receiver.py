@@ -6,7 +6,6 @@ import math
 import os
 import sys
 import time
-import types
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -34,7 +33,6 @@ FIDELITY_STOP = 9e-9
 FIDELITY_WINDOW = (4.5e-9, 8.5e-9)
 FIDELITY_LAG = 0.5e-9
 
-THROUGH = types.SimpleNamespace(codes=trim.THROUGH[0], sign=trim.THROUGH[1], range_bit=trim.THROUGH[2])
 NOTCH_HZ = tone.TONE_HZ
 
 
@@ -273,9 +271,10 @@ def fidelity(runs, table, target, result, name):
 
 def run():
     cond, began = bench.start("receiver")
-    trims = bench.trims(cond, bench.TARGETS, "receiver_trim")
+    trims = bench.trims(cond, bench.TARGETS + bench.IN_BAND_TARGETS, "receiver_trim")
+    through = trim.through(cond, "receiver_through", log=bench.say)
     notch = trims[NOTCH_HZ]
-    settings = [(None, THROUGH), (NOTCH_HZ, notch)]
+    settings = [(None, through), (NOTCH_HZ, notch)]
     gains = small_signal(cond, settings)
     for label, values in gains.items():
         shown = ", ".join(f"{20 * math.log10(value):.3f} dB at {frequency / 1e9:g} GHz"
@@ -291,7 +290,7 @@ def run():
         runs.submit(f"interferer_{level * 1e3:g}mv", notch, level, tone.MONOCYCLE_V, NOTCH_HZ, tone.STOP, tone.STEP)
     fidelity_runs = {target: (result, f"fidelity_{deck_key(target)}") for target, result in trims.items()
                      if target != NOTCH_HZ}
-    fidelity_runs[None] = (THROUGH, "fidelity_through")
+    fidelity_runs[None] = (through, "fidelity_through")
     for result, name in fidelity_runs.values():
         runs.submit(name, result, 0.0, tone.MONOCYCLE_V, NOTCH_HZ, FIDELITY_STOP, tone.STEP)
     fidelity_runs[NOTCH_HZ] = (notch, mono)

@@ -1373,3 +1373,74 @@ schematic):
   tap inside the top schematic.
 - compression_spread_db 0.139 to 0.200 dB at ss_3v0_m40, where taps 1 and
   2 now sit at codes 47 and 54.
+
+A notch anywhere from 2.2 to 5.9 GHz
+------------------------------------
+
+The trim takes any target from 2.2 to 5.9 GHz on the 5 MHz raster and
+refuses any other before a simulation, naming the target. The two ranges of
+the specification keep their range pin. Between them, from 2.65 to
+4.95 GHz, the trim measures the coarse codes in both ranges, solves the notch
+equation in each, and takes the range whose outer taps reach the highest
+scale, then the one whose centre weight fills the most of its full scale
+while staying under 0.9 of it, so that the window of codes around it has
+room on both sides. The sign follows from the centre weight as before.
+
+A target inside the passband cannot be judged against the 4 GHz gain
+(design review, T4). At 4 GHz itself the AC grid held one frequency twice
+and the trim stopped, and near it the objective, abs(H(target)) over
+abs(H(4 GHz)), tends to one whatever the codes. Such a target is trimmed on
+its cancellation depth, the sum of the three taps' magnitudes at the target,
+each measured alone at its code, over abs(H) there. The code windows and the
+refinement minimise abs(H) over that sum, with the taps' magnitudes taken
+from the coarse and window runs and interpolated between measured codes. The
+final depth takes abs(H) from the last sweep, whose 5 MHz grid holds every
+target of the raster, and the taps alone from the code windows, which ran at
+the final sign; a final code outside its window is measured in one more run.
+A grid that holds a single frequency is now three points 1 MHz apart around
+it. The six targets of the specification keep their definitions.
+
+The width of a notch inside the passband is taken at 10 dB under the mean of
+its shoulders, the largest gain within 300 MHz on each side, in dB. Near a
+deep null abs(H) rises linearly with the distance from the null, so that
+width is close to 2 x 300 MHz / sqrt(10) = 190 MHz for every target, and the
+few MHz between targets and corners show the curvature of the response. The
+widths and cancellation depths of every 50 MHz from 2.2 to 5.9 GHz at the
+four corners are in ``doc/codes.rst``.
+
+Through setting
+---------------
+
+The through setting as first built held the outer taps at code 0 and the
+centre tap at full code in the low range, so that H is the centre tap alone.
+At ss_3v0_125 its passband fell from 2.47 dB at 3.1 GHz to 0.47 dB at 6 GHz,
+a ripple of 2.00 dB against the 1.5 dB of its row (notch bench with the
+settings, ``signoff sim`` at ss_3v0_125 before commit 5223848, extracted
+blocks); at tt it read 1.04 dB. The line's loss and the taps' roll-off at the
+hot corner's low fT tilt the band, and the centre tap alone cannot correct
+that.
+
+Equal outer codes against the centre tap's sign lift the top of the band,
+since with a0 = a2 the response is abs(H) = a1 - 2 a0 cos(w tau), and cos(w
+tau) falls through zero between 3.1 and 6 GHz. The trim sweeps the setting
+with the outer taps at code 0 and at code 16 (s1 = 1), takes the outer taps'
+share as linear in the code, predicts the ripple of every outer code from the
+two sweeps, and sweeps the flattest once more. With the outer taps at code 4
+the same bench at ss_3v0_125 read 0.20 dB (2.07 dB at code 0), and at tt,
+code 3, 0.04 dB against 1.07 dB. The outer taps cost 0.1 to 0.2 dB of gain at
+4 GHz.
+
+Monocycle run of the tone bench
+-------------------------------
+
+The monocycle alone repeats every 4 ns once the response to the first pulse
+has died, so the tone bench now stops that run after the first pulse and two
+whole periods (13 ns) and repeats its last period to the end of the fit
+window at 20 ns. The repeat checks that the last two periods agree to 0.1% of
+each trace's peak and stops the bench otherwise. At tt the residual tone
+read 602.82 uV against 602.66 uV from the whole run of CI 58c6fee, and
+tone_rejection 38.5472 dB against 38.5496 dB (``signoff sim`` of the tone
+bench at tt on the tree of commit c7158eb), while the run took 86 s
+against 97 s with three other runs sharing the machine. The drift bench
+likewise reads its 27 C notches from the trim's last sweeps, which ran at the
+same codes and temperature, in place of a sweep of its own.

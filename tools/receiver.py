@@ -22,7 +22,7 @@ COLUMNS = ("corner", *bench.RECEIVER_COLUMNS[:-1], "status", "reason")
 # A corner takes about 25 minutes on three cores shared with the other corner, against 30 allowed by default.
 MINUTES = 90
 SETTINGS = ("through", "2.4 GHz")
-TARGETS = tuple(f"{target / 1e9:g} GHz" for target in bench.TARGETS)
+TARGETS = tuple(f"{target / 1e9:g} GHz" for target in sorted(bench.TARGETS + bench.IN_BAND_TARGETS))
 
 
 class ReceiverError(RunError):
@@ -123,7 +123,7 @@ class Lookup:
     def codes(self, corner, setting):
         for (at, _, name, _), row in self.found.items():
             if (at, name) == (corner, setting) and row.codes:
-                return ", ".join(row.codes.split()[:4])
+                return ", ".join(row.codes.split())
         return "none"
 
 
@@ -182,7 +182,7 @@ def largest_rows(lookup, corners):
 
 
 def fidelity_rows(lookup, corners):
-    rows = [["Corner", "Setting", "Codes (c0, c1, c2, s1)", "Fidelity"]]
+    rows = [["Corner", "Setting", "Codes (c0, c1, c2, s1, range)", "Fidelity"]]
     for corner in corners:
         for setting in ("through", *TARGETS):
             rows.append([corner, setting, lookup.codes(corner, setting),
@@ -237,8 +237,10 @@ def rst_text(rows, corners, note, bound):
                        f"{' and at '.join(corner_text(corner) for corner in corners)}, each corner trimmed "
                        "by the same trim as in sign-off. Levels are incident peaks from the 100 ohm "
                        "differential source, and dBm is the power of that sine into 100 ohm."), "",
-             paragraph("The through setting (outer taps at code 0, centre tap at code 63, low range) is the "
-                       "flat passband. The 2.4 GHz setting holds the codes trimmed for a 2.4 GHz notch."), "",
+             paragraph("The through setting (centre tap at code 63 in the low range with s1 = 1, both outer "
+                       "taps at the one code that flattens the passband, as the trim sets it) has no notch. The "
+                       "2.4 GHz setting holds the codes trimmed for a 2.4 GHz notch. The codes of every setting "
+                       "are given as c0, c1, c2, s1 and range."), "",
              "Compression", "~~~~~~~~~~~", "",
              paragraph(f"A single 4 GHz tone is run at {compression_levels} mV, and its gain is fitted over the "
                        "last 4 ns of a 6 ns run. The small-signal gain comes from an AC run at the same codes. "

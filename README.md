@@ -104,7 +104,7 @@ python3 -m pip install -r requirements.txt
 
 | Command | What it does |
 |---|---|
-| `make` | Trims for a 2.4 GHz notch at the typical corner, prints the codes, notch frequency, depth and 4 GHz gain, and writes the response to `build/response.csv`. `python3 -m strand --target 5.45` trims for another target. |
+| `make` | Trims for a 2.4 GHz notch at the typical corner, prints the codes, notch frequency, depth and 4 GHz gain, and writes the response to `build/response.csv` and a plot of it to `build/response.png`. `python3 -m strand --target 3.5` trims for any other target from 2.2 to 5.9 GHz on the 5 MHz raster, and `python3 -m strand --through` sets the through setting and prints its codes, ripple, 4 GHz gain and S11. |
 | `make check` | Runs the unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. This is the CI's test command. |
 | `make sim BENCH=notch CORNER=ss_3v0_125` | Runs one bench at one corner without mismatch samples. |
 | `make layout` | Draws the core, the two DAC cells, the bias block and the sign switch into `build/gds/`. `make check` does this first. |
@@ -113,7 +113,7 @@ python3 -m pip install -r requirements.txt
 | `make crossed` | Runs the core gain, bias and notch benches, and the tone bench at the cold crossings, at six corners outside the locked ones (`tools/crossed_corners.toml`). It takes about 8 minutes on four workers and is not part of CI. |
 | `make tables` | Prints the npn13G2 bias and fT tables that the HBTs were sized from. |
 | `make model` | Compiles the Verilog-A tap model. `make check` does this first. |
-| `make codes` | Trims the transistors for every 50 MHz of both ranges at the four corners and writes `doc/codes.csv` and `doc/codes.rst`. On commit edc016f it took 710 s on four workers, the time of its ss_3v0_125 run, and it is not part of CI. |
+| `make codes` | Trims the transistors for every 50 MHz from 2.2 to 5.9 GHz at the four corners and writes `doc/codes.csv` and `doc/codes.rst`. On commit c7158eb it took 1399 s on four workers with other runs sharing the machine, and it is not part of CI. |
 | `make records` | Runs the tone records that are too long for CI on the model and writes `doc/records.csv` and `doc/records.rst`. On commit edc016f it took 289 s, the time of its ff_3v6_m40 run, and it is not part of CI. |
 | `make receiver` | Measures the input 1 dB compression, the IIP3, the largest 2.4 GHz interferer with the monocycle's loss under it, and the pulse fidelity on the extracted IP at tt and ff_3v6_m40, and writes `doc/receiver.csv` and `doc/receiver.rst`. On commit 79a8a70 it took 1,864 s on three cores (`taskset -c 0,1,2`), both corners side by side, and it is not part of CI. |
 | `make datasheet` | Makes the datasheet's plots and tables from the last whole sign-off run in `build/signoff`. |
@@ -135,9 +135,13 @@ The output common mode is vcc minus the drop D of the drain-line termination, wh
 
 ## Trim
 
-`strand/trim.py` refuses a target outside 2.2 to 2.6 GHz and 5.0 to 5.9 GHz before any simulation, with an error that names the target and both ranges. It then measures each tap alone at the operating condition on six codes, solves the notch equation for real weights, scales them until the first tap reaches full code, maps the weights to codes through the measured curves, and measures seven codes around each estimate. It picks the code set with the deepest modelled notch relative to the 4 GHz gain, checks it with all taps on, and takes one correction step when the notch misses the target by more than 10 MHz.
+`strand/trim.py` refuses a target outside 2.2 to 5.9 GHz or off the 5 MHz raster before any simulation, with an error that names the target. A target of the specification's ranges (2.2 to 2.6 GHz and 5.0 to 5.9 GHz) takes that range; a target between them, inside the passband, takes the range whose weights fit with the outer taps highest and the centre weight under 0.9 of its full scale, and is judged by its cancellation depth (below). It then measures each tap alone at the operating condition on six codes, solves the notch equation for real weights, scales them until the first tap reaches full code, maps the weights to codes through the measured curves, and measures seven codes around each estimate. It picks the code set with the deepest modelled notch relative to the 4 GHz gain, checks it with all taps on, and takes one correction step when the notch misses the target by more than 10 MHz.
 
 A notch that is still shallower than 40 dB at its target is then refined on the whole circuit, because the taps load each other and the model that adds them up can miss the deepest set by several codes. Each round measures the filter at the set and one code either side on every tap, keeps the deepest set measured, and fits each tap's step from the same points to propose the next set within four codes. At most three rounds run, and a set that moved is swept once more at the end.
+
+A notch inside the passband has no fixed reference, since three taps tilt the band, so the trim minimises abs(H) at the target over the sum of the three taps' magnitudes there, each measured alone at its code, and reports that ratio as the cancellation depth. Its width is taken at 10 dB under the mean of its shoulders, the largest gain within 300 MHz on each side (`doc/design_notes.rst`, A notch anywhere from 2.2 to 5.9 GHz).
+
+The through setting holds the centre tap at full code in the low range with s1 = 1 and sets both outer taps to one code that flattens the passband, since with a0 = a2 against a1 the response is abs(H) = a1 - 2 a0 cos(wt). The trim sweeps the outer codes 0 and 16, predicts the ripple of every outer code from them, and sweeps the flattest once more (`doc/design_notes.rst`, Through setting).
 
 The targets of one condition share their simulations, because the coarse points of every target in a range are the same operating points. One ngspice process measures the coarse codes of every range in use, one the codes around every estimate, one checks every target whole, one takes the correction steps, and one each refinement round. Each point runs one AC sweep on a linear grid that holds the targets of its range and 4 GHz exactly. Targets on a 5 MHz raster always fit, and a set of targets whose grid would need more than 401 points is refused before any simulation. Every operating point of the filter goes straight to gmin stepping, which ends at shunts of 1 Gohm from every node to ground, because the last steps below 1 nS a node took most of the iterations, and with 0.1 nS two settings of 156 failed to converge (`doc/design_notes.rst`, Operating points on two cores). The shunts move the bias levels by less than 0.7 mV. A target that no code set reaches, a non-finite gain or a weight outside the DAC range stops the trim with an error that names the target.
 
@@ -173,7 +177,7 @@ Each fault is a patch that signoff applies to a copy of the project. Strand has 
 | `cells/` | the blocks as hand-written SPICE subcircuits: `strand_tap`, `strand_core`, `strand_dac`, `strand_dac_centre` with their gate switch `strand_dac_switch`, `strand_bias`, `strand_sign`, the line section `strand_coil`, the wire load `strand_wire` and the top `strand` |
 | `layout/` | the gdstk scripts that draw `strand_core`, both DACs, `strand_bias` and `strand_sign` (`make layout`), the floor plan (`make floorplan`), the kit PCell export they call, and the picture script (`make picture`) |
 | `model/` | the Verilog-A tap and the behavioural filter around it |
-| `strand/` | the trim, the measurements, the model fits, the ngspice runner and the netlist walk, which takes every probe name from the netlist that a bench is handed |
+| `strand/` | the trim, the measurements, the noise figure, the receiver's figures, the model fits, the ngspice runner and the netlist walk, which takes every probe name from the netlist that a bench is handed |
 | `benches/` | the command benches notch, drift, tone, bias, stability, model, core_gain, dac, bias_block and sign, the codes, records and receiver benches of `make codes`, `make records` and `make receiver`, the schematic core with estimated wiring that only the stability bench uses, and the taps without their lines that the model bench calibrates on |
 | `signoff/` | `strand.toml`, the locked limits it includes, `strand_core.toml` for the drawn core with its tap 2 gain row and layout fault, `strand_dac.toml` and `strand_dac_centre.toml` for the drawn DACs with their bit and replica rows and the DAC fault, `strand_bias.toml` for the drawn bias block with its reference rows and the bias fault, `strand_sign.toml` for the drawn sign switch with its drop row, and `pending` |
 | `tests/` | unit tests of the measurements, the trim, the model fits and the model's lines, the netlist walk, the floor plan's inductance, coupling and wire figures and the table tools, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
