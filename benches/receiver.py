@@ -265,7 +265,9 @@ def fidelity(runs, table, target, result, name):
         bench.say(f"  {label}: fidelity failed: {error}")
         return
     table.add("fidelity", label, result, None, found["fidelity"])
-    bench.say(f"  {label}: fidelity {found['fidelity']:.4f} at a lag of {found['lag_s'] * 1e12:.0f} ps")
+    table.add("polarity", label, result, None, found["polarity"])
+    bench.say(f"  {label}: fidelity {found['fidelity']:.4f}, polarity {found['polarity']:+d}, at a lag of "
+              f"{found['lag_s'] * 1e12:.0f} ps")
     bench.figure(f"fidelity_{deck_key(target)}", found["fidelity"])
 
 

@@ -141,7 +141,12 @@ whole filter. For a typical part at 3.3 V and 27 C:
    python3 -m strand --target 2.4
 
 prints the codes, the sign, the range, the notch frequency, its depth and the
-4 GHz gain. A target outside 2.2 to 2.6 GHz and 5.0 to 5.9 GHz is refused.
+4 GHz gain, and writes the response to ``build/response.csv`` and a plot of
+it to ``build/response.png``. Any target from 2.2 to 5.9 GHz on the 5 MHz
+raster is taken, and any other is refused before a simulation. A target
+inside the passband (2.65 to 4.95 GHz) is trimmed on its cancellation depth,
+and the trim chooses its range. ``python3 -m strand --through`` sets the
+through setting, which has no notch.
 
 Hold the codes static while the filter is in use. A code change settled in
 about 10 us with the DAC gates of an earlier cut, nine times larger than the
@@ -219,6 +224,62 @@ follows the transistors' trend but not always their level: at 2.4 GHz and
 commit edc016f), where the transistors give 38.5 and 50.2 dB (CI 58c6fee).
 
 .. include:: records.rst
+
+Through setting
+---------------
+
+The through setting passes the whole band with no notch, for a receiver
+that sees no interferer. The centre tap runs at code 63 in the low range with
+s1 = 1, and both outer taps take the one code that makes the passband
+flattest, which the trim finds from two sweeps at the operating condition.
+At the hot corner the line's loss and the taps' roll-off tilt the centre tap
+alone by 2 dB from 3.1 to 6 GHz, and the outer taps, against the centre's
+sign, lift the top of the band. The tables above give its ripple, its 4 GHz
+gain and its S11 at each corner, with the ripple of the centre tap alone
+beside it, and the plot shows its response at each corner.
+
+Notches inside the passband
+---------------------------
+
+A notch between 2.65 and 4.95 GHz removes an interferer inside the band at
+the cost of the band around it. Such a notch has no fixed reference, since
+the three taps tilt the band, so its depth is given as the cancellation
+depth, the sum of the three taps' magnitudes at the target, each alone at its
+code, over the filter's gain there. Its width is taken at 10 dB under the
+mean of its shoulders, the largest gain within 300 MHz on each side. A deep
+notch of a three-tap filter is about 190 MHz wide by that measure at every
+target, since the gain rises linearly with the distance from the null. The
+code tables above give the codes, cancellation depth and width of every
+50 MHz at every corner, and the plot shows the notches at 2.8, 3.5 and
+4.5 GHz at the typical corner.
+
+.. image:: datasheet/settings.png
+   :alt: Through setting at each corner and notches inside the passband
+
+Noise figure
+------------
+
+The noise figure is taken from a 100 ohm differential source whose noise is
+taken at 290 K, with the load noiseless, so it is the filter's own. The
+tables above give it at 3.1, 4 and 6 GHz at each corner for the through
+setting and the 2.4 and 5.45 GHz codes, and the plot shows it over the band.
+
+.. image:: datasheet/noise.png
+   :alt: Noise figure against frequency for each setting
+
+The filter comes after the LNA, so its noise figure is divided by the LNA's
+gain. Behind an LNA of 15 dB gain and 2 dB noise figure, the through setting
+at tt (12.4 dB at 4 GHz) raises the receiver's noise figure from 2.0 to
+3.2 dB. With the 2.4 GHz codes the filter's own figure is 18.1 dB at 4 GHz
+and 26.3 dB at 3.1 GHz, which raise the receiver's figure to 5.5 and
+11.8 dB. The notch cancels signal while the taps' noise adds in power, so the
+cost is largest where the notch codes cost gain, at the low edge of the band
+for the low range and the high edge for the high range. An LNA of more gain
+hides more of it. The noise figure of the centre tap alone is set mostly by
+the followers' base resistance and their 40 ohm base stoppers, which keep the
+followers stable.
+
+.. include:: receiver.rst
 
 Power and area
 --------------

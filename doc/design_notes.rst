@@ -1444,3 +1444,117 @@ bench at tt on the tree of commit c7158eb), while the run took 86 s
 against 97 s with three other runs sharing the machine. The drift bench
 likewise reads its 27 C notches from the trim's last sweeps, which ran at the
 same codes and temperature, in place of a sweep of its own.
+
+Noise figure
+------------
+
+``strand/noise.py`` takes the noise figure from an ngspice ``.noise`` run of
+the filter in its bench. ``.noise`` refers its input to one source, so vsp
+drives the whole differential EMF and a VCVS of gain -1 drives the n side,
+which leaves both inputs at 0 V DC as in the other benches. The source
+resistors and the load carry ``noisy=0``, and the source's own noise is taken
+at 290 K in the arithmetic, so the figure counts neither the next stage nor
+the corner's temperature (design review, T5). With S_in the filter's noise
+referred to the source EMF,
+
+    NF = 10 log10(1 + S_in / (4 k 290 K 100 ohm))
+
+``noise.figures()`` runs every setting in one ngspice process, and
+``noise.contributors()`` gives each device's share of the output noise at
+one setting and frequency. ``noise.roles()`` and ``noise.budget()`` gather
+those shares by tap and part from the netlist walk, so you get the same
+budget from the schematic and from the extracted core. The tests run a
+100 ohm shunt (F = 1 + T / 290 K) and a matched 10 dB attenuator
+(F = 1 + 9 T / 290 K) through the same code at 27 C and 125 C.
+
+At tt, on the extracted blocks with wire loads (``signoff sim`` of a bench
+outside CI on commit 340e98a, codes from the trim at tt):
+
+==========  =====================  =========  ========  ========
+Setting     c0, c1, c2, s1, range  3.1 GHz    4 GHz     6 GHz
+==========  =====================  =========  ========  ========
+through     0, 63, 0, 0, 0         12.13 dB   12.27 dB  12.58 dB
+2.4 GHz     59, 50, 57, 1, 0       26.35 dB   18.07 dB  10.01 dB
+5.45 GHz    48, 63, 31, 0, 1       11.55 dB   14.93 dB  23.26 dB
+==========  =====================  =========  ========  ========
+
+The notch codes cost noise figure wherever they cost gain, because the taps'
+noise adds in power while their signals partly cancel. With the 2.4 GHz codes
+this costs 5.8 dB at 4 GHz and 14.2 dB at 3.1 GHz, where the low range's tilt
+leaves the least gain. The mix of contributors stays that of the through
+setting, so the budget of one tap below holds for every setting.
+
+Budget of one tap
+~~~~~~~~~~~~~~~~~
+
+In the through setting the centre tap alone carries the signal, so its budget
+is the filter's. The gate line is matched, so the tap sees half of the source
+EMF. A resistance R in series with each follower base therefore adds about
+8 R / 100 ohm to F - 1, which gives 3.2 for the 40 ohm stoppers against the
+3.6 measured. At tt, 4 GHz, on the extracted blocks (F - 1 = 15.86):
+
+===========================  ========  =======  ====================
+Part                         Share     F - 1    NF without the part
+===========================  ========  =======  ====================
+follower (xqfp, xqfn)        52.3%     8.29     9.33 dB
+follower base stoppers       22.8%     3.62     11.22 dB
+input pair                   10.4%     1.65     11.82 dB
+gate line termination        6.1%      0.97     12.01 dB
+emitter degeneration         2.3%      0.37     12.17 dB
+drain line termination       2.0%      0.32     12.19 dB
+coil loss                    1.5%      0.24     12.21 dB
+bias, DACs and sign switch   1.2%      0.19     12.22 dB
+follower sinks               1.2%      0.19     12.22 dB
+quad and its stoppers        0.2%      0.04     12.26 dB
+===========================  ========  =======  ====================
+
+Within the followers the base resistance (rbx and rbi) gives 24.5% of the
+total, the parasitic base resistance rbp 10.4%, the collector shot noise
+9.2% and the emitter resistance 8.1%. Within the pair the base resistance
+gives 4.6%, rbp 1.7%, the collector shot noise 2.5% and the emitter
+resistance 1.4%. The quad is a cascode on the pair and adds almost nothing.
+
+Attempts at a quieter tap
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The design target is 10 dB in the through setting at tt. Each change below
+was made on all three taps of the schematic and run with ``noise.figures()``
+at tt. The follower and stopper changes were also made on the extracted
+netlist of the run above, and checked with the stability bench's mu sweep
+and kicks at tt and ff_3v6_m40 on the schematic core and on the core with
+50 pH of wiring (fixed codes, all codes 63 for the kicks).
+
+==================================  =========  =========  =========================
+Change                              Schematic  Extracted  Follower kick, tt
+==================================  =========  =========  =========================
+none                                12.15 dB   12.27 dB   -57.0 dB (wired -60.8 dB)
+stoppers 30 ohm (rppd w=6.67u)      11.91 dB
+stoppers 20 ohm (rppd w=10u)        11.66 dB   11.78 dB   -52.0 dB (wired -60.0 dB)
+stoppers shorted (a bound)          11.09 dB   11.21 dB
+follower Nx 3                       11.51 dB
+follower Nx 4                       11.13 dB   11.25 dB   -56.4 dB (wired -60.0 dB)
+follower sinks 1.5 times wider      12.02 dB
+follower sinks 2 times wider        11.94 dB
+vcx decoupling 4 pF a tap           12.15 dB
+degeneration halved                 12.08 dB
+follower Nx 4, stoppers 20 ohm      10.50 dB   10.61 dB   -51.7 dB (wired -58.8 dB)
+follower Nx 4, sinks 2 times wider  10.93 dB
+follower Nx 4, stoppers shorted                9.85 dB
+==================================  =========  =========  =========================
+
+The figures are at 4 GHz. mu stayed between 1.0035 and 1.0038 in every
+attempt that was run. At ff_3v6_m40 the follower kick read -56.7 dB as
+drawn, -56.3 dB with Nx 4 and -51.6 dB with 20 ohm stoppers (wired -61.2,
+-60.5 and -60.3 dB).
+
+None of the changes was taken. The Nx 4 follower is the only single change
+that reaches 1 dB, and only just (1.02 dB in both netlists). Its device is
+12.25 um wide against 8.55 um, and the follower sits between the Metal4 drop
+of its stopper and the follower sink, 5 um and 5.25 um from the tap axis, so
+it does not fit its place without moving the sink and the stopper. A smaller
+stopper gains 0.5 dB and takes 5 dB off the follower's ring-down, and the
+stoppers were sized against the -12 to -24 ohm that a follower with 50 to
+100 pH of base wiring shows at ff_3v6_m40 (design review, R5). More follower
+current buys about 0.2 dB for 13 to 26 mW. The 10 dB target is therefore
+not met. Only the Nx 4 follower with its stoppers shorted comes under 10 dB,
+so the target needs a quieter input stage than a resize of this one.

@@ -281,15 +281,33 @@ it is named.
        grid, and the depth below the band's highest gain counts tilt as
        notch.
      - medium
-     - Not built yet. The trim still refuses targets outside the two
-       ranges.
-     - None yet; listed in ``signoff/pending``.
+     - The trim takes any target from 2.2 to 5.9 GHz on the 5 MHz raster
+       and chooses the range from the weights. A target inside the passband
+       is trimmed and judged on its cancellation depth, the sum of the
+       three taps' magnitudes at the target, each alone at its code, over
+       abs(H) there. A grid of one frequency is three points around it. The
+       width is taken at 10 dB under the mean of the notch's own shoulders.
+     - ``tests/test_trim.py``: a 4 GHz target trims on the linear tap model
+       and is judged by cancellation, notches at 2.8, 3.5, 4 and 4.5 GHz
+       find the deepest cancellation within 3 codes, refusals on both sides
+       of 2.2 and 5.9 GHz and off the raster. ``tests/test_measure.py``:
+       widths against tilted shoulders. ``signoff/strand.toml``:
+       in_band_depth and in_band_frequency at 2.8, 3.5 and 4.5 GHz at every
+       corner (notch bench). ``make codes`` on c7158eb: all 300 entries
+       from 2.2 to 5.9 GHz met, with cancellation depths of at least
+       38.5 dB inside the passband.
    * - T5
      - The noise figure moves with the corner's temperature when the source
        resistors sit at that temperature.
      - low
-     - Not built yet. No noise figure is measured.
-     - None yet; listed in ``signoff/pending``.
+     - ``strand/noise.py`` puts ``noisy=0`` on the source and load
+       resistors and takes the source's noise at 290 K in the arithmetic.
+     - ``tests/test_noise.py``: a 100 ohm shunt and a matched 10 dB
+       attenuator through the same code at 27 and 125 C, each within
+       0.005 dB of 1 + T / 290 K and 1 + 9 T / 290 K, so a factor of 2 or
+       a source at the circuit's temperature fails. The notch bench prints
+       the noise figure at 3.1, 4 and 6 GHz at every corner; the stretch
+       row noise_figure_through holds the 10 dB target at tt.
    * - T6
      - The stability bench ran up to 1552 s a corner, near signoff's
        30-minute limit on a slower machine.
@@ -315,5 +333,8 @@ it is named.
      - The largest interferer, judged against the small-signal gain, hides
        the monocycle's loss of gain under the tone.
      - low
-     - Not built yet.
-     - None yet; listed in ``signoff/pending``.
+     - The largest-interferer record prints the monocycle's loss of gain
+       under each tone beside the rejection, and the tone at which the
+       monocycle has lost 1 dB.
+     - ``make receiver`` (``doc/receiver.rst``), with the tests of
+       ``tests/test_receiver.py`` for the monocycle's gain under a tone.

@@ -175,8 +175,11 @@ def largest_interferer(levels_v, rejections_db, bound_db=25.0):
 # Pulse fidelity
 
 def pulse_fidelity(t, incident, out, t_start, t_stop, max_lag=0.5e-9):
-    """The peak, over output lags from 0 to max_lag, of the normalised cross-correlation of the output
-    with the incident wave in [t_start, t_stop], and the lag of that peak."""
+    """The peak magnitude, over output lags from 0 to max_lag, of the normalised cross-correlation of the
+    output with the incident wave in [t_start, t_stop], with its sign as the polarity and its lag.
+
+    A setting whose centre tap carries s1 = 1 can invert the whole pulse, which a correlator takes up
+    with its template's sign, so the magnitude is the fidelity and the sign is reported beside it."""
     if not max_lag > 0:
         raise MeasureError(f"max_lag {max_lag!r} must be positive")
     grid, (source, result) = _uniform(t, (("incident", incident), ("output", out)), t_start, t_stop + max_lag)
@@ -199,5 +202,6 @@ def pulse_fidelity(t, incident, out, t_start, t_stop, max_lag=0.5e-9):
     if np.any(shifted <= 1e-12 * max(float(squares[-1]), 1e-30)):
         raise MeasureError("the output is flat in the window")
     correlation = cross / np.sqrt(energy * shifted)
-    best = int(np.argmax(correlation))
-    return {"fidelity": float(correlation[best]), "lag_s": float(best * step)}
+    best = int(np.argmax(np.abs(correlation)))
+    return {"fidelity": float(abs(correlation[best])), "polarity": 1 if correlation[best] > 0 else -1,
+            "lag_s": float(best * step)}

@@ -231,6 +231,7 @@ def test_fidelity_of_a_delayed_copy_is_one():
     t, incident, out = pulse_runs(lambda t: 0.4 * train(t - 92e-12) + 0.01)
     found = pulse_fidelity(t, incident, out, 4.5e-9, 8.5e-9)
     assert found["fidelity"] == pytest.approx(1.0, abs=1e-9)
+    assert found["polarity"] == 1
     assert found["lag_s"] == pytest.approx(92e-12, abs=STEP / 2)
 
 
@@ -240,9 +241,12 @@ def test_fidelity_of_two_separate_copies():
     assert found["fidelity"] == pytest.approx(1 / math.sqrt(2), abs=1e-3)
 
 
-def test_fidelity_of_an_inverted_copy_is_low():
-    t, incident, out = pulse_runs(lambda t: -train(t - 100e-12))
-    assert pulse_fidelity(t, incident, out, 4.5e-9, 8.5e-9)["fidelity"] < 0.5
+def test_fidelity_of_an_inverted_copy_is_one_of_negative_polarity():
+    t, incident, out = pulse_runs(lambda t: -0.7 * train(t - 100e-12))
+    found = pulse_fidelity(t, incident, out, 4.5e-9, 8.5e-9)
+    assert found["fidelity"] == pytest.approx(1.0, abs=1e-9)
+    assert found["polarity"] == -1
+    assert found["lag_s"] == pytest.approx(100e-12, abs=STEP / 2)
 
 
 def test_fidelity_with_the_waves_exchanged_is_low():

@@ -33,7 +33,8 @@ LINES = [HEADER,
          "largest_interferer_mv,2.4 GHz,60 54 60 1 0,,50.0000,",
          "largest_interferer_dbm,2.4 GHz,60 54 60 1 0,,-19.0309,",
          "largest_interferer_loss_db,2.4 GHz,60 54 60 1 0,50,0.5100,",
-         "fidelity,through,0 63 0 0 0,,0.9517,"]
+         "fidelity,through,0 63 0 0 0,,0.9517,",
+         "polarity,through,0 63 0 0 0,,-1.0000,"]
 
 
 def write_run(folder, lines):
@@ -85,7 +86,7 @@ def test_tables_show_figures_and_failures(tmp_path):
     text = receiver_tool.rst_text(rows, CORNERS, NOTE, 25)
     assert text.startswith(f".. {NOTE}")
     assert "     - -11.8" in text
-    assert "     - 0.952" in text
+    assert "     - 0.952\n     - inverted\n" in text
     assert "not reached" in text
     assert "at least 53.3" in text
     assert "- tt, rejection_db 2.4 GHz at 100 mV: tone_100mv: ngspice failed (timestep too small)" in text

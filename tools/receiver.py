@@ -182,11 +182,14 @@ def largest_rows(lookup, corners):
 
 
 def fidelity_rows(lookup, corners):
-    rows = [["Corner", "Setting", "Codes (c0, c1, c2, s1, range)", "Fidelity"]]
+    rows = [["Corner", "Setting", "Codes (c0, c1, c2, s1, range)", "Fidelity", "Polarity"]]
     for corner in corners:
         for setting in ("through", *TARGETS):
+            polarity = lookup.row(corner, "polarity", setting)
+            shown = ("not run" if polarity is None else "failed" if polarity.value is None
+                     else "inverted" if polarity.value < 0 else "kept")
             rows.append([corner, setting, lookup.codes(corner, setting),
-                         lookup.text(corner, "fidelity", setting, digits=3)])
+                         lookup.text(corner, "fidelity", setting, digits=3), shown])
     return rows
 
 
@@ -273,10 +276,12 @@ def rst_text(rows, corners, note, bound):
     lines += list_table("Tone test at rising levels, 2.4 GHz codes", interferer_rows(lookup, names, bound))
     lines += list_table("Largest interferer", largest_rows(lookup, names))
     lines += ["Pulse fidelity", "~~~~~~~~~~~~~~", "",
-              paragraph("Pulse fidelity is the peak, over output delays from 0 to 0.5 ns, of the normalised "
-                        "cross-correlation of the output with the incident monocycle, taken over the second "
-                        "pulse of the train (4.5 to 8.5 ns). A flat delay gives 1. A notch removes part of "
-                        "the monocycle's spectrum, which lowers the figure."), ""]
+              paragraph("Pulse fidelity is the peak magnitude, over output delays from 0 to 0.5 ns, of the "
+                        "normalised cross-correlation of the output with the incident monocycle, taken over the "
+                        "second pulse of the train (4.5 to 8.5 ns). A flat delay gives 1. A notch removes part "
+                        "of the monocycle's spectrum, which lowers the figure. The sign of that peak is the "
+                        "polarity: the through setting and some notch settings invert the pulse, which the "
+                        "correlator's template must follow."), ""]
     lines += list_table("Pulse fidelity of the monocycle alone", fidelity_rows(lookup, names))
 
     sentences = summary(lookup, names, bound)
