@@ -234,7 +234,9 @@ s1 = 1, and both outer taps take the one code that makes the passband
 flattest, which the trim finds from two sweeps at the operating condition.
 At the hot corner the line's loss and the taps' roll-off tilt the centre tap
 alone by 2 dB from 3.1 to 6 GHz, and the outer taps, against the centre's
-sign, lift the top of the band. The tables above give its ripple, its 4 GHz
+sign, lift the top of the band. With s1 = 1 the through setting inverts the
+output at every corner, so a correlator takes its template inverted in this
+setting. The tables above give its ripple, its 4 GHz
 gain and its S11 at each corner, with the ripple of the centre tap alone
 beside it, and the plot shows its response at each corner.
 

@@ -80,7 +80,7 @@ def main():
     print(f"codes c0 {codes[0]}  c1 {codes[1]}  c2 {codes[2]}  s1 {sign}  range {range_bit}")
     if arguments.through:
         print(f"ripple {setting.ripple_db:.2f} dB from 3.1 to 6 GHz, gain at 4 GHz {setting.gain_4ghz_db:.2f} dB, "
-              f"worst S11 {s11:.1f} dB")
+              f"worst S11 {s11:.1f} dB, output inverted by s1 = 1")
         title = "through setting"
     else:
         notch = result.notch

@@ -141,7 +141,7 @@ A notch that is still shallower than 40 dB at its target is then refined on the 
 
 A notch inside the passband has no fixed reference, since three taps tilt the band, so the trim minimises abs(H) at the target over the sum of the three taps' magnitudes there, each measured alone at its code, and reports that ratio as the cancellation depth. Its width is taken at 10 dB under the mean of its shoulders, the largest gain within 300 MHz on each side (`doc/design_notes.rst`, A notch anywhere from 2.2 to 5.9 GHz).
 
-The through setting holds the centre tap at full code in the low range with s1 = 1 and sets both outer taps to one code that flattens the passband, since with a0 = a2 against a1 the response is abs(H) = a1 - 2 a0 cos(wt). The trim sweeps the outer codes 0 and 16, predicts the ripple of every outer code from them, and sweeps the flattest once more (`doc/design_notes.rst`, Through setting).
+The through setting holds the centre tap at full code in the low range with s1 = 1 and sets both outer taps to one code that flattens the passband, since with a0 = a2 against a1 the response is abs(H) = a1 - 2 a0 cos(wt). The trim sweeps the outer codes 0 and 16, predicts the ripple of every outer code from them, and sweeps the flattest once more (`doc/design_notes.rst`, Through setting). With s1 = 1 the through setting inverts the output at every corner.
 
 The targets of one condition share their simulations, because the coarse points of every target in a range are the same operating points. One ngspice process measures the coarse codes of every range in use, one the codes around every estimate, one checks every target whole, one takes the correction steps, and one each refinement round. Each point runs one AC sweep on a linear grid that holds the targets of its range and 4 GHz exactly. Targets on a 5 MHz raster always fit, and a set of targets whose grid would need more than 401 points is refused before any simulation. Every operating point of the filter goes straight to gmin stepping, which ends at shunts of 1 Gohm from every node to ground, because the last steps below 1 nS a node took most of the iterations, and with 0.1 nS two settings of 156 failed to converge (`doc/design_notes.rst`, Operating points on two cores). The shunts move the bias levels by less than 0.7 mV. A target that no code set reaches, a non-finite gain or a weight outside the DAC range stops the trim with an error that names the target.
 
