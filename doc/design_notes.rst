@@ -1440,8 +1440,9 @@ window at 20 ns. The repeat checks that the last two periods agree to 0.1% of
 each trace's peak and stops the bench otherwise. At tt the residual tone
 read 602.82 uV against 602.66 uV from the whole run of CI 58c6fee, and
 tone_rejection 38.5472 dB against 38.5496 dB (``signoff sim`` of the tone
-bench at tt on the tree of commit c7158eb), while the run took 86 s
-against 97 s with three other runs sharing the machine. The drift bench
+bench at tt on the tree of commit c7158eb). In CI d1224fb the monocycle
+run took 77 s at tt against 97 s for the whole run in CI 58c6fee, on a
+machine that ran the unchanged tone run 1.29 times slower that day. The drift bench
 likewise reads its 27 C notches from the trim's last sweeps, which ran at the
 same codes and temperature, in place of a sweep of its own.
 
@@ -1477,6 +1478,32 @@ through     0, 63, 0, 0, 0         12.13 dB   12.27 dB  12.58 dB
 2.4 GHz     59, 50, 57, 1, 0       26.35 dB   18.07 dB  10.01 dB
 5.45 GHz    48, 63, 31, 0, 1       11.55 dB   14.93 dB  23.26 dB
 ==========  =====================  =========  ========  ========
+
+The through setting of that run is the first one, with the outer taps at
+code 0 (Through setting). In CI the notch bench takes the noise figure at
+every corner with the through setting as trimmed, and CI d1224fb (extracted
+blocks with wire loads) gave:
+
+==============  ==============  ==============  ==============  ==============
+Setting, GHz    tt              ss_3v0_m40      ss_3v0_125      ff_3v6_m40
+==============  ==============  ==============  ==============  ==============
+through, 3.1    12.64 dB        12.91 dB        14.89 dB        10.36 dB
+through, 4      12.44 dB        12.59 dB        14.65 dB        10.27 dB
+through, 6      12.12 dB        11.71 dB        14.06 dB        10.30 dB
+2.4 GHz, 3.1    26.35 dB        25.21 dB        27.24 dB        25.61 dB
+2.4 GHz, 4      18.07 dB        16.88 dB        18.94 dB        17.40 dB
+2.4 GHz, 6      10.01 dB        9.10 dB         11.06 dB        9.26 dB
+5.45 GHz, 3.1   11.55 dB        11.33 dB        13.45 dB        10.55 dB
+5.45 GHz, 4     14.93 dB        14.74 dB        16.93 dB        13.70 dB
+5.45 GHz, 6     23.26 dB        23.56 dB        25.86 dB        21.22 dB
+==============  ==============  ==============  ==============  ==============
+
+At tt the outer taps of the trimmed through setting (code 3) move its
+figure by +0.51, +0.17 and -0.46 dB at 3.1, 4 and 6 GHz against the centre
+tap alone of the run above, as they take gain from the bottom of the band
+and give it to the top. The hot corner's figure is about 2 dB higher than
+tt's, from the devices' noise at 125 C and their lower gain, since the
+source is held at 290 K.
 
 The notch codes cost noise figure wherever they cost gain, because the taps'
 noise adds in power while their signals partly cancel. With the 2.4 GHz codes
@@ -1558,3 +1585,93 @@ stoppers were sized against the -12 to -24 ohm that a follower with 50 to
 current buys about 0.2 dB for 13 to 26 mW. The 10 dB target is therefore
 not met. Only the Nx 4 follower with its stoppers shorted comes under 10 dB,
 so the target needs a quieter input stage than a resize of this one.
+
+Receiver figures
+----------------
+
+``make receiver`` measures the input 1 dB compression, the IIP3, the largest
+2.4 GHz interferer with the monocycle's loss of gain under it, and the pulse
+fidelity on the extracted IP at tt and ff_3v6_m40 (``doc/receiver.rst``,
+which names its run, make receiver on 4f8dc75). The figures below come from
+that run. Its stamp says "with uncommitted changes" because
+``doc/datasheet.rst`` was being edited as it started, a file that the bench
+does not read.
+
+Compression comes before the tone test's limit. In the through setting the
+input 1 dB compression lies at 123 mV (-11.2 dBm) at tt and 69 mV (-16.3 dBm)
+at ff_3v6_m40, and with the 2.4 GHz codes at 107 and 64 mV. The fast cold
+corner has 2.5 dB more small-signal gain and compresses about 5 dB earlier.
+IIP3 is -1.8 and -3.7 dBm at tt (through and 2.4 GHz codes), and -5.8 and
+-6.9 dBm at ff_3v6_m40, taken at 25 mV a tone, the lowest level where both
+products stand above the fit floor; at 50 mV it agrees within 0.8 dB.
+
+The rejection of the tone test does not fall steadily with the tone's level.
+At tt it falls from 38.5 dB at 50 mV to 25.9 dB at 200 mV and rises again to
+31.0 dB at 800 mV, because the compressed taps hold down the output tone as
+well as the monocycle. No level up to 800 mV missed 25 dB at either corner,
+so the largest interferer is at least 800 mV (5.1 dBm). Under that tone the
+monocycle has lost 6.9 dB at tt and 7.0 dB at ff_3v6_m40, so the rejection
+alone overstates what the receiver can take (design review, T7). The tone at
+which the monocycle has lost 1 dB, 72 mV (-15.8 dBm) at tt and 61 mV
+(-17.3 dBm) at ff_3v6_m40, is the useful blocking figure. At ff_3v6_m40 and
+200 mV the output tone fell below the fit floor, which the tone's products
+with the monocycle raise; the record gives the rejection that the floor
+proves (at least 52.8 dB) instead of stopping the sweep.
+
+Pulse fidelity was first taken as the peak of the signed correlation of the
+output with the incident monocycle. With s1 = 1 the through setting inverts
+the pulse, and that figure read 0.450 at tt and 0.476 at ff_3v6_m40 (make
+receiver on a12b48b) against 0.966 with s1 = 0 and the outer taps at code 0
+(make receiver on 79a8a70). The inversion is no loss for a correlator, which
+takes its template's sign, so the fidelity is now the peak magnitude and its
+sign is given beside it as the polarity. The through setting reads 0.943 at
+tt and 0.966 at ff_3v6_m40, inverted at both. With notch codes the fidelity
+is 0.56 to 0.81, since the notch removes part of the monocycle's spectrum.
+The polarity follows the codes and, where the taps nearly balance, the
+corner: the codes from 2.2 to 2.8 GHz invert the pulse at both corners, the
+5.0, 5.9 and 4.5 GHz codes keep it, and the 3.5 and 5.45 GHz codes differ
+between tt and ff_3v6_m40. A correlator therefore takes the polarity of the
+setting at its operating condition, as the trim takes the codes.
+
+CI time with the receiver's settings
+------------------------------------
+
+The notch bench now also trims the notches at 2.8, 3.5 and 4.5 GHz, sets
+the through setting and takes the noise figure at its four corners, while a
+mismatch sample still trims the specification's six targets alone, which is
+all that its row reads. The in-band targets share the coarse runs of both
+ranges with the six targets, their cancellation depth reuses the code
+windows and the last sweep, the through setting takes three sweeps, and the
+noise figure one ``.noise`` run of three settings over a 100 MHz grid. To pay
+for them, the tone bench repeats the monocycle run's last period (Monocycle
+run of the tone bench) and the drift bench reads its 27 C notches from the
+trim.
+
+On a clean clone of d1224fb with an empty HOME, under ``taskset -c 0,1`` on
+the 8-core Xeon at 2.0 GHz with nothing else running for its first 43
+minutes, CI took 5094 s elapsed, 9252 s user and 108 s system, against the
+budget of 4,500 s, and the six configurations ended ``SIGNOFF PASS``. The
+strand configuration's spec took 3984 s and its two faults 685 s. The
+benches' own clocks, summed over their runs (CI 58c6fee beside them):
+
+==========  =====  ===============  ==============================
+Bench       Runs   Sum (s)          Longest run (s)
+==========  =====  ===============  ==============================
+notch       24     3,664 (2,715)    378 (ss_3v0_125)
+tone        4      1,374 (1,304)    364 (tt)
+stability   4      1,325 (1,179)    455 (ss_3v0_125)
+drift       4      621 (480)        177 (tt)
+model       4      582 (480)        208 (ss_3v0_125)
+bias        8      148 (122)        25
+==========  =====  ===============  ==============================
+
+The machine ran slower than on the day of CI 58c6fee. Work that did not
+change took longer by a fifth to a quarter: the twenty mismatch samples of
+the notch bench 2880 s against 2314 s, the model bench 582 s against
+480 s, and the tone run of the tone bench at tt, the same deck with the same
+codes, 182 s against 141 s. The notch bench's four corners took 784 s
+against 401 s, so the new settings cost about 300 s of CPU time once the
+slower machine is allowed for, and the tone bench, 1374 s against 1304 s on
+the slower machine, gained back about 190 s. The drift bench showed no gain
+from its saved sweep. The budget is therefore missed in this run, and the
+item stays in ``signoff/pending``.

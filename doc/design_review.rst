@@ -326,9 +326,13 @@ it is named.
        user and 94 s system on the 8-core Xeon at 2.0 GHz, against 4,500 s,
        with the longest run 450 s against 900 s, and ended SIGNOFF PASS.
        With every block drawn and the wire loads, the same run on 58c6fee
-       (CI 58c6fee) took 4136 s, with the longest run 396 s.
+       (CI 58c6fee) took 4136 s, with the longest run 396 s. With the
+       receiver's settings, CI d1224fb took 5094 s, over the budget, with
+       the longest run 455 s, on a machine that ran unchanged work a fifth
+       to a quarter slower that day; the miss is in ``signoff/pending``.
        ``README.md`` and ``doc/design_notes.rst`` (CI time on two cores,
-       CI time with every block drawn) record them.
+       CI time with every block drawn, CI time with the receiver's
+       settings) record them.
    * - T7
      - The largest interferer, judged against the small-signal gain, hides
        the monocycle's loss of gain under the tone.

@@ -20,33 +20,39 @@ Every active block is drawn: the core (the three taps and the line capacitors), 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 58c6fee with an empty HOME, named CI 58c6fee in the tables. The run was held to two cores, as on a two-core machine (`taskset -c 0,1 /usr/bin/time -f "%e s elapsed, %U s user, %S s system" bash .ci/run` on an 8-core Intel Xeon at 2.0 GHz with nothing else running); it took 4136 s elapsed, 7533 s user and 91 s system, and ended with `SIGNOFF PASS` for `signoff/strand.toml`, `signoff/strand_bias.toml`, `signoff/strand_core.toml`, `signoff/strand_dac.toml`, `signoff/strand_dac_centre.toml` and `signoff/strand_sign.toml`. Every active block (`strand_core`, `strand_dac` twice, `strand_dac_centre`, `strand_bias` and `strand_sign`) is simulated from its extraction (Magic, capacitance only) in every bench, inside the top schematic with the floor plan's wire loads, so every row of the filter comes from the extracted blocks, and signoff's table calls none of them "met on the schematic". Rows are judged at tt, ss_3v0_m40, ss_3v0_125 and ff_3v6_m40 unless they name fewer corners, and notch_depth_mismatch is judged at tt with 20 fixed-seed samples. The datasheet (`doc/datasheet.rst`) gives every row of the filter at every corner.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit d1224fb with an empty HOME, named CI d1224fb in the tables. The run was held to two cores, as on a two-core machine (`taskset -c 0,1 /usr/bin/time -f "%e s elapsed, %U s user, %S s system" bash .ci/run` on the 8-core Intel Xeon at 2.0 GHz); it took 5094 s elapsed, 9252 s user and 108 s system, over the CI budget of 4,500 s (below and `signoff/pending`), and ended with `SIGNOFF PASS` for `signoff/strand.toml`, `signoff/strand_bias.toml`, `signoff/strand_core.toml`, `signoff/strand_dac.toml`, `signoff/strand_dac_centre.toml` and `signoff/strand_sign.toml`. Every active block (`strand_core`, `strand_dac` twice, `strand_dac_centre`, `strand_bias` and `strand_sign`) is simulated from its extraction (Magic, capacitance only) in every bench, inside the top schematic with the floor plan's wire loads, so every row of the filter comes from the extracted blocks, and signoff's table calls none of them "met on the schematic". Rows are judged at tt, ss_3v0_m40, ss_3v0_125 and ff_3v6_m40 unless they name fewer corners, and notch_depth_mismatch is judged at tt with 20 fixed-seed samples. The rows marked as the project's own are in `signoff/strand.toml`, outside the locked limits. The datasheet (`doc/datasheet.rst`) gives every row of the filter at every corner.
 
 | Row | Limit | Worst | Corner | From | Run |
 |---|---|---|---|---|---|
-| notch_depth | at least 25 dB | 41.25 dB | ff_3v6_m40 | extracted blocks with wire loads | CI 58c6fee |
-| notch_depth_mismatch | at least 25 dB | 40.13 dB | tt, sample 5 of 20 | extracted blocks with wire loads | CI 58c6fee |
-| notch_frequency | at most 50 MHz | 9.73 MHz | ss_3v0_125 | extracted blocks with wire loads | CI 58c6fee |
-| notch_drift | at most 100 MHz | 52.21 MHz | ff_3v6_m40, 2.2 GHz | extracted blocks with wire loads | CI 58c6fee |
-| gain_4ghz | at least -6 dB | -3.43 dB | ss_3v0_125 | extracted blocks with wire loads | CI 58c6fee |
-| s11 | at most -8 dB | -15.23 dB | ss_3v0_125 | extracted blocks with wire loads | CI 58c6fee |
-| tone_rejection | at least 25 dB | 37.92 dB | ss_3v0_m40 | extracted blocks with wire loads | CI 58c6fee |
-| tone_rejection_tt | at least 25 dB | 38.55 dB | tt | extracted blocks with wire loads | CI 58c6fee |
-| power | at most 110 mW | 83.77 mW | tt | extracted blocks with wire loads | CI 58c6fee |
-| hbt_vce | at most 1.5 V | 1.3866 V | ss_3v0_m40 at 3.6 V, 125 C | extracted blocks with wire loads | CI 58c6fee |
-| stability | at least 1.0 | 1.0034 | tt | extracted blocks with wire loads, and schematic core with 50 pH | CI 58c6fee |
-| stability_internal | at most -40 dB | -49.59 dB | ss_3v0_125 | extracted blocks with wire loads, and schematic core with 50 pH | CI 58c6fee |
-| model_agreement | at most 40 MHz | 11.71 MHz | ss_3v0_125 | model against the extracted blocks with wire loads | CI 58c6fee |
-| notch_depth_stretch | at least 35 dB (stretch) | 46.49 dB | tt | extracted blocks with wire loads | CI 58c6fee |
-| tap2_gain (`strand_core.toml`) | at least -1 dB | 0.55 dB | ss_3v0_125 | extracted core with wire loads | CI 58c6fee |
-| bit_weights (`strand_dac.toml`) | at most 0.1 LSB | 0.016 LSB | ss_3v0_m40 | extracted outer DAC | CI 58c6fee |
-| replica_ratio (`strand_dac.toml`) | at most 5% | 3.80% | ss_3v0_m40 | extracted outer DAC | CI 58c6fee |
-| bit_weights (`strand_dac_centre.toml`) | at most 0.1 LSB | 0.012 LSB | ss_3v0_m40 | extracted centre DAC | CI 58c6fee |
-| replica_ratio (`strand_dac_centre.toml`) | at most 5% | 3.40% | ss_3v0_m40 | extracted centre DAC | CI 58c6fee |
-| centre_low_ratio (`strand_bias.toml`) | at most 1.8% | 1.20% | ss_3v0_125 | extracted bias block | CI 58c6fee |
-| centre_high_ratio (`strand_bias.toml`) | at most 3.5% | 2.34% | ff_3v6_m40 | extracted bias block | CI 58c6fee |
-| follower_sink (`strand_bias.toml`) | at most 14% | 12.77% | ss_3v0_m40 | extracted bias block | CI 58c6fee |
-| base_drop (`strand_sign.toml`) | at most 10 mV | 7.46 mV | ss_3v0_125 | extracted sign switch | CI 58c6fee |
+| notch_depth | at least 25 dB | 41.25 dB | ff_3v6_m40 | extracted blocks with wire loads | CI d1224fb |
+| notch_depth_mismatch | at least 25 dB | 40.13 dB | tt, sample 5 of 20 | extracted blocks with wire loads | CI d1224fb |
+| notch_frequency | at most 50 MHz | 9.73 MHz | ss_3v0_125 | extracted blocks with wire loads | CI d1224fb |
+| notch_drift | at most 100 MHz | 52.21 MHz | ff_3v6_m40, 2.2 GHz | extracted blocks with wire loads | CI d1224fb |
+| gain_4ghz | at least -6 dB | -3.43 dB | ss_3v0_125 | extracted blocks with wire loads | CI d1224fb |
+| s11 | at most -8 dB | -15.23 dB | ss_3v0_125 | extracted blocks with wire loads | CI d1224fb |
+| tone_rejection | at least 25 dB | 37.92 dB | ss_3v0_m40 | extracted blocks with wire loads | CI d1224fb |
+| tone_rejection_tt | at least 25 dB | 38.55 dB | tt | extracted blocks with wire loads | CI d1224fb |
+| power | at most 110 mW | 83.77 mW | tt | extracted blocks with wire loads | CI d1224fb |
+| hbt_vce | at most 1.5 V | 1.3866 V | ss_3v0_m40 at 3.6 V, 125 C | extracted blocks with wire loads | CI d1224fb |
+| stability | at least 1.0 | 1.0034 | tt | extracted blocks with wire loads, and schematic core with 50 pH | CI d1224fb |
+| stability_internal | at most -40 dB | -49.59 dB | ss_3v0_125 | extracted blocks with wire loads, and schematic core with 50 pH | CI d1224fb |
+| model_agreement | at most 40 MHz | 11.71 MHz | ss_3v0_125 | model against the extracted blocks with wire loads | CI d1224fb |
+| notch_depth_stretch | at least 35 dB (stretch) | 46.49 dB | tt | extracted blocks with wire loads | CI d1224fb |
+| through_ripple (project's own) | at most 1.5 dB | 0.32 dB | ss_3v0_m40 | extracted blocks with wire loads | CI d1224fb |
+| through_gain_4ghz (project's own) | at least 0 dB | 1.57 dB | ss_3v0_125 | extracted blocks with wire loads | CI d1224fb |
+| through_s11 (project's own) | at most -8 dB | -15.23 dB | ss_3v0_125 | extracted blocks with wire loads | CI d1224fb |
+| in_band_depth (project's own, 2.8, 3.5 and 4.5 GHz) | at least 25 dB cancellation depth | 40.70 dB | ff_3v6_m40 | extracted blocks with wire loads | CI d1224fb |
+| in_band_frequency (project's own) | at most 50 MHz | 14.59 MHz | ss_3v0_125 | extracted blocks with wire loads | CI d1224fb |
+| noise_figure_through (project's own) | at most 10 dB (stretch) | 12.64 dB, missed | tt, 3.1 GHz | extracted blocks with wire loads | CI d1224fb |
+| tap2_gain (`strand_core.toml`) | at least -1 dB | 0.55 dB | ss_3v0_125 | extracted core with wire loads | CI d1224fb |
+| bit_weights (`strand_dac.toml`) | at most 0.1 LSB | 0.016 LSB | ss_3v0_m40 | extracted outer DAC | CI d1224fb |
+| replica_ratio (`strand_dac.toml`) | at most 5% | 3.80% | ss_3v0_m40 | extracted outer DAC | CI d1224fb |
+| bit_weights (`strand_dac_centre.toml`) | at most 0.1 LSB | 0.012 LSB | ss_3v0_m40 | extracted centre DAC | CI d1224fb |
+| replica_ratio (`strand_dac_centre.toml`) | at most 5% | 3.40% | ss_3v0_m40 | extracted centre DAC | CI d1224fb |
+| centre_low_ratio (`strand_bias.toml`) | at most 1.8% | 1.20% | ss_3v0_125 | extracted bias block | CI d1224fb |
+| centre_high_ratio (`strand_bias.toml`) | at most 3.5% | 2.34% | ff_3v6_m40 | extracted bias block | CI d1224fb |
+| follower_sink (`strand_bias.toml`) | at most 14% | 12.77% | ss_3v0_m40 | extracted bias block | CI d1224fb |
+| base_drop (`strand_sign.toml`) | at most 10 mV | 7.46 mV | ss_3v0_125 | extracted sign switch | CI d1224fb |
 
 The bounds of the bias block's and the sign switch's rows are derived beside the rows in their configurations. The follower sink reference reads up to 12.8% under its designed 13 x ibias at -40 C, in the schematic as in the layout, and its bound comes from hbt_vce (`doc/design_notes.rst`, Bias block drawn).
 
@@ -58,25 +64,26 @@ The benches also print figures that no row judges:
 
 | Figure | Bench | Meaning | Worst | Corner | Run |
 |---|---|---|---|---|---|
-| harmonic_db | tone | third harmonic of the tone at the output against the incident tone times the 4 GHz gain | -26.09 dB | ff_3v6_m40 | CI 58c6fee |
-| compression_spread_db | tone | largest difference of the taps' compression under the 50 mV tone, each alone at its 2.4 GHz code | 0.200 dB | ss_3v0_m40 | CI 58c6fee |
-| cell_vcb_min_v | bias | least collector-base voltage of a pair or quad device | 0.1051 V | ff_3v6_m40, -40 C | CI 58c6fee |
-| vcb_min_v | bias | least collector-base voltage of any biased HBT (a follower) | -0.1993 V | tt, 125 C | CI 58c6fee |
-| ic_per_nx_max_ma | bias | highest collector current per emitter | 0.898 mA at 125 C | ff_3v6_m40 | CI 58c6fee |
-| path_difference_mv | sign | drop of the straight path less that of the crossed path from the same level | 0.0000 mV | every corner | CI 58c6fee |
-| strand_core.area_um2 | signoff lvs | area of the drawn core, 380 um by 80 um, pictured in `doc/strand_core_layout.png` | 30400 um2 | | CI 58c6fee |
-| strand_dac.area_um2 | signoff lvs | area of an outer DAC, 115.6 um by 207.1 um, pictured in `doc/strand_dac_layout.png` | 23941 um2 | | CI 58c6fee |
-| strand_dac_centre.area_um2 | signoff lvs | area of the centre DAC, 119.6 um by 303.1 um, pictured in `doc/strand_dac_centre_layout.png` | 36251 um2 | | CI 58c6fee |
-| strand_bias.area_um2 | signoff lvs | area of the bias block, 65.4 um by 109.4 um, pictured in `doc/strand_bias_layout.png` | 7158 um2 | | CI 58c6fee |
-| strand_sign.area_um2 | signoff lvs | area of the sign switch, 28.2 um by 116.1 um, pictured in `doc/strand_sign_layout.png` | 3274 um2 | | CI 58c6fee |
+| nf_through_3100mhz_db and eight more | notch | noise figure of the through setting and of the 2.4 and 5.45 GHz codes at 3.1, 4 and 6 GHz, source at 290 K, load noiseless; every corner is in the datasheet | 27.24 dB (2.4 GHz codes, 3.1 GHz); through 14.89 dB | ss_3v0_125 | CI d1224fb |
+| harmonic_db | tone | third harmonic of the tone at the output against the incident tone times the 4 GHz gain | -26.09 dB | ff_3v6_m40 | CI d1224fb |
+| compression_spread_db | tone | largest difference of the taps' compression under the 50 mV tone, each alone at its 2.4 GHz code | 0.200 dB | ss_3v0_m40 | CI d1224fb |
+| cell_vcb_min_v | bias | least collector-base voltage of a pair or quad device | 0.1051 V | ff_3v6_m40, -40 C | CI d1224fb |
+| vcb_min_v | bias | least collector-base voltage of any biased HBT (a follower) | -0.1993 V | tt, 125 C | CI d1224fb |
+| ic_per_nx_max_ma | bias | highest collector current per emitter | 0.898 mA at 125 C | ff_3v6_m40 | CI d1224fb |
+| path_difference_mv | sign | drop of the straight path less that of the crossed path from the same level | 0.0000 mV | every corner | CI d1224fb |
+| strand_core.area_um2 | signoff lvs | area of the drawn core, 380 um by 80 um, pictured in `doc/strand_core_layout.png` | 30400 um2 | | CI d1224fb |
+| strand_dac.area_um2 | signoff lvs | area of an outer DAC, 115.6 um by 207.1 um, pictured in `doc/strand_dac_layout.png` | 23941 um2 | | CI d1224fb |
+| strand_dac_centre.area_um2 | signoff lvs | area of the centre DAC, 119.6 um by 303.1 um, pictured in `doc/strand_dac_centre_layout.png` | 36251 um2 | | CI d1224fb |
+| strand_bias.area_um2 | signoff lvs | area of the bias block, 65.4 um by 109.4 um, pictured in `doc/strand_bias_layout.png` | 7158 um2 | | CI d1224fb |
+| strand_sign.area_um2 | signoff lvs | area of the sign switch, 28.2 um by 116.1 um, pictured in `doc/strand_sign_layout.png` | 3274 um2 | | CI d1224fb |
 
 The IP's outline is 1461.8 um by 1001.7 um (1.464 mm2) by the floor plan (`make floorplan` on commit 58c6fee, `doc/strand_floorplan.png`). No configuration judges that figure, because the floor plan is no sign-off view: nothing in it is routed, and its coils are sized by the current-sheet expression for the kit's inductor PCells, which have no model.
 
-The benches took 105 CPU-minutes in that run by their own clocks (summed over their runs: notch 45 over 24 runs, tone 22, stability 20, drift 8, model 8, bias 2), and the two circuit faults of the filter 538 s of wall time. The stability runs started first, and the longest single run was the stability bench at ss_3v0_125, 396 s. The run met the CI budget of 4,500 s and 900 s for the longest run (`doc/design_notes.rst`, CI time with every block drawn).
+The benches took 127 CPU-minutes in that run by their own clocks (summed over their runs: notch 61 over 24 runs, tone 23, stability 22, drift 10, model 10, bias 2), and the two circuit faults of the filter 685 s of wall time. The stability runs started first, and the longest single run was the stability bench at ss_3v0_125, 455 s, against 900 s. The whole run missed the CI budget of 4,500 s. The machine ran slower that day: the twenty mismatch samples of the notch bench, whose work did not change, took 2880 s against 2314 s in CI 58c6fee, and the unchanged model bench 582 s against 480 s, while the notch bench's four corners, which now also trim the notches inside the passband, set the through setting and take the noise figure, took 784 s against 401 s (`doc/design_notes.rst`, CI time with the receiver's settings).
 
 ### Passband tilt
 
-The three taps lie 50 ps apart, so the passband tilts with the codes. The notch bench prints the gain at 3.1 and 6 GHz beside the 4 GHz gain for every target. At tt (extracted blocks with wire loads, CI 58c6fee) it gave:
+The three taps lie 50 ps apart, so the passband tilts with the codes. The notch bench prints the gain at 3.1 and 6 GHz beside the 4 GHz gain for every target. At tt (extracted blocks with wire loads, CI d1224fb) it gave:
 
 | Target | 3.1 GHz | 4 GHz | 6 GHz |
 |---|---|---|---|
@@ -115,7 +122,7 @@ python3 -m pip install -r requirements.txt
 | `make model` | Compiles the Verilog-A tap model. `make check` does this first. |
 | `make codes` | Trims the transistors for every 50 MHz from 2.2 to 5.9 GHz at the four corners and writes `doc/codes.csv` and `doc/codes.rst`. On commit c7158eb it took 1399 s on four workers with other runs sharing the machine, and it is not part of CI. |
 | `make records` | Runs the tone records that are too long for CI on the model and writes `doc/records.csv` and `doc/records.rst`. On commit edc016f it took 289 s, the time of its ff_3v6_m40 run, and it is not part of CI. |
-| `make receiver` | Measures the input 1 dB compression, the IIP3, the largest 2.4 GHz interferer with the monocycle's loss under it, and the pulse fidelity on the extracted IP at tt and ff_3v6_m40, and writes `doc/receiver.csv` and `doc/receiver.rst`. On commit 79a8a70 it took 1,864 s on three cores (`taskset -c 0,1,2`), both corners side by side, and it is not part of CI. |
+| `make receiver` | Measures the input 1 dB compression, the IIP3, the largest 2.4 GHz interferer with the monocycle's loss under it, and the pulse fidelity on the extracted IP at tt and ff_3v6_m40, and writes `doc/receiver.csv` and `doc/receiver.rst`. On commit 4f8dc75 it took 965 s on eight cores (`taskset -c 0-7`), both corners side by side, and it is not part of CI. |
 | `make datasheet` | Makes the datasheet's plots and tables from the last whole sign-off run in `build/signoff`. |
 
 ## Ports of strand
