@@ -1414,9 +1414,10 @@ Through setting
 The through setting as first built held the outer taps at code 0 and the
 centre tap at full code in the low range, so that H is the centre tap alone.
 At ss_3v0_125 its passband fell from 2.47 dB at 3.1 GHz to 0.47 dB at 6 GHz,
-a ripple of 2.00 dB against the 1.5 dB of its row (notch bench with the
-settings, ``signoff sim`` at ss_3v0_125 before commit 5223848, extracted
-blocks); at tt it read 1.04 dB. The line's loss and the taps' roll-off at the
+a ripple of 2.00 dB against the 1.5 dB of its row (a bench of the settings
+alone, since folded into the notch bench, run with ``signoff sim`` at
+ss_3v0_125 before commit 5223848 on the extracted blocks); at tt it read
+1.04 dB. The line's loss and the taps' roll-off at the
 hot corner's low fT tilt the band, and the centre tap alone cannot correct
 that.
 
@@ -1425,10 +1426,11 @@ since with a0 = a2 the response is abs(H) = a1 - 2 a0 cos(w tau), and cos(w
 tau) falls through zero between 3.1 and 6 GHz. The trim sweeps the setting
 with the outer taps at code 0 and at code 16 (s1 = 1), takes the outer taps'
 share as linear in the code, predicts the ripple of every outer code from the
-two sweeps, and sweeps the flattest once more. With the outer taps at code 4
-the same bench at ss_3v0_125 read 0.20 dB (2.07 dB at code 0), and at tt,
-code 3, 0.04 dB against 1.07 dB. The outer taps cost 0.1 to 0.2 dB of gain at
-4 GHz.
+two sweeps, and sweeps the flattest once more. In CI d1224fb the trim took
+outer code 3 at tt (ripple 0.04 dB against 1.07 dB at code 0), 5 at
+ss_3v0_m40 (0.32 against 2.03 dB), 4 at ss_3v0_125 (0.20 against 2.07 dB)
+and 0 at ff_3v6_m40 (0.18 dB). The outer taps cost 0.1 to 0.2 dB of gain at
+4 GHz. With s1 = 1 the through setting inverts the output at every corner.
 
 Monocycle run of the tone bench
 -------------------------------
