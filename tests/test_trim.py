@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from strand import bench, spice, trim
+from strand import bench, measure, spice, trim
 from strand.spice import SimulationError
 from strand.trim import TrimError
 
@@ -1011,3 +1011,42 @@ def test_worst_notch_picks_each_figure_from_its_own_target(order):
                          5.45e9: _trimmed(5.45e9, 41.0, 3e6, -2.5, -16.5)}.items())[::order])
     assert bench.worst_notch(results) == {"depth_db": 41.0, "error_mhz": 12.0, "gain_4ghz_db": -2.5,
                                           "s11_db": -16.5}
+
+
+# Through setting
+
+def tilted_taps(droop):
+    # Let the centre tap droop linearly in magnitude across the band, against the outer taps' flat share
+    def gain(frequency, codes, sign, range_bit, whole=False):
+        frequency = np.asarray(frequency, float)
+        shape = 1 - droop * (frequency - 3.1e9) / 2.9e9
+        total = (-1 if sign else 1) * (codes[1] + 0.5) * 0.015 * shape * \
+            np.exp(-2j * np.pi * frequency * (LINE_DELAY + TAUS[range_bit]))
+        for tap in (0, 2):
+            total = total + (codes[tap] + 0.5) * 0.010 * np.exp(-2j * np.pi * frequency *
+                                                                 (LINE_DELAY + tap * TAUS[range_bit]))
+        return total
+    return gain
+
+
+@pytest.mark.parametrize("droop", [0.0, 0.08, 0.2])
+def test_through_takes_the_flattest_outer_code(monkeypatch, tmp_path, droop):
+    gain = tilted_taps(droop)
+    ngspice = fake_simulator(monkeypatch, gain)
+    result = trim.through(condition(tmp_path), log=lambda text: None)
+
+    # Find the flattest equal outer code by sweeping every one on the model
+    frequencies = np.linspace(trim.SWEEP[0], trim.SWEEP[1], trim.SWEEP[2])
+    ripples = {outer: measure.ripple_db(frequencies, gain(frequencies, (outer, 63, outer), 1, 0),
+                                        *trim.BAND_EDGES_HZ) for outer in range(trim.FULL + 1)}
+    flattest = min(ripples, key=ripples.get)
+    assert (result.codes, result.sign, result.range_bit) == ((flattest, 63, flattest), 1, 0)
+    assert result.ripple_db == pytest.approx(ripples[flattest], abs=1e-6)
+    assert result.alone_ripple_db == pytest.approx(ripples[0], abs=1e-6)
+    assert result.gain_4ghz_db == pytest.approx(
+        20 * math.log10(abs(2 * gain(trim.REFERENCE_HZ, result.codes, 1, 0))), abs=0.01)
+    assert result.response_file == f"through_{flattest}.txt"
+    expected = ["through"] if flattest in (0, trim.THROUGH_PROBE) else ["through", "through_chosen"]
+    assert ngspice.names() == expected
+    if droop:
+        assert result.ripple_db < result.alone_ripple_db
