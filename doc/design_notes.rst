@@ -1667,6 +1667,15 @@ model       4      582 (480)        208 (ss_3v0_125)
 bias        8      148 (122)        25
 ==========  =====  ===============  ==============================
 
+A clean clone of 58c6fee, started 43 minutes after CI d1224fb on cores 2
+and 3 of the same machine under the same command, gave the same-day
+baseline: its strand spec took 4126 s against 3984 s for d1224fb, its tone
+bench 1630 s against 1374 s, its drift bench 700 s against 621 s, and its
+notch bench's four corners 584 s against 784 s. The whole
+baseline took 5122 s elapsed and 9347 s user against 5094 s and 9252 s for
+d1224fb, and ended SIGNOFF PASS, so the new settings were paid for by the
+cuts, while neither run met the budget on the machine of that day.
+
 The machine ran slower than on the day of CI 58c6fee. Work that did not
 change took longer by a fifth to a quarter: the twenty mismatch samples of
 the notch bench 2880 s against 2314 s, the model bench 582 s against
@@ -1676,4 +1685,5 @@ against 401 s, so the new settings cost about 300 s of CPU time once the
 slower machine is allowed for, and the tone bench, 1374 s against 1304 s on
 the slower machine, gained back about 190 s. The drift bench showed no gain
 from its saved sweep. The budget is therefore missed in this run, and the
-item stays in ``signoff/pending``.
+item stays in ``signoff/pending`` until a run on a machine as fast as that of
+CI 58c6fee shows it met.

@@ -329,7 +329,8 @@ it is named.
        (CI 58c6fee) took 4136 s, with the longest run 396 s. With the
        receiver's settings, CI d1224fb took 5094 s, over the budget, with
        the longest run 455 s, on a machine that ran unchanged work a fifth
-       to a quarter slower that day; the miss is in ``signoff/pending``.
+       to a quarter slower that day, where a clean clone of 58c6fee took
+       5122 s; the miss is in ``signoff/pending``.
        ``README.md`` and ``doc/design_notes.rst`` (CI time on two cores,
        CI time with every block drawn, CI time with the receiver's
        settings) record them.

@@ -79,7 +79,7 @@ The benches also print figures that no row judges:
 
 The IP's outline is 1461.8 um by 1001.7 um (1.464 mm2) by the floor plan (`make floorplan` on commit 58c6fee, `doc/strand_floorplan.png`). No configuration judges that figure, because the floor plan is no sign-off view: nothing in it is routed, and its coils are sized by the current-sheet expression for the kit's inductor PCells, which have no model.
 
-The benches took 127 CPU-minutes in that run by their own clocks (summed over their runs: notch 61 over 24 runs, tone 23, stability 22, drift 10, model 10, bias 2), and the two circuit faults of the filter 685 s of wall time. The stability runs started first, and the longest single run was the stability bench at ss_3v0_125, 455 s, against 900 s. The whole run missed the CI budget of 4,500 s. The machine ran slower that day: the twenty mismatch samples of the notch bench, whose work did not change, took 2880 s against 2314 s in CI 58c6fee, and the unchanged model bench 582 s against 480 s, while the notch bench's four corners, which now also trim the notches inside the passband, set the through setting and take the noise figure, took 784 s against 401 s (`doc/design_notes.rst`, CI time with the receiver's settings).
+The benches took 127 CPU-minutes in that run by their own clocks (summed over their runs: notch 61 over 24 runs, tone 23, stability 22, drift 10, model 10, bias 2), and the two circuit faults of the filter 685 s of wall time. The stability runs started first, and the longest single run was the stability bench at ss_3v0_125, 455 s, against 900 s. The whole run missed the CI budget of 4,500 s. The machine ran slower that day: the twenty mismatch samples of the notch bench, whose work did not change, took 2880 s against 2314 s in CI 58c6fee, and the unchanged model bench 582 s against 480 s, while the notch bench's four corners, which now also trim the notches inside the passband, set the through setting and take the noise figure, took 784 s against 401 s. A clean clone of 58c6fee run the same way on the same machine that day took 5122 s elapsed and 9347 s user, so the new settings were paid for by the cuts in the tone and drift benches (`doc/design_notes.rst`, CI time with the receiver's settings).
 
 ### Passband tilt
 
