@@ -85,7 +85,8 @@ def test_files_begin_with_the_note(tmp_path):
     assert "   * - tt\n     - 5.45\n     - 63, 24, 44, 0\n     - 25.1\n     - -37.9\n     - yes\n" in text
     flat = " ".join(text.split())
     assert "At tt the 2.4 GHz tone is rejected by 43.4 dB at 10 mV and by 27.1 dB at 100 mV" in flat
-    assert "the least rejection is 25.1 dB (tt, 50 mV at 5.45 GHz)" in flat
+    assert "Over both records at both corners recorded, the least rejection is 25.1 dB (tt, 50 mV at 5.45 GHz)" in flat
+    assert "every corner" not in flat
     assert "failed" not in text
 
 

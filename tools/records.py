@@ -242,8 +242,8 @@ def summary(entries, corners):
     if done:
         least = min(done, key=lambda entry: entry.values["rejection_db"])
         most = max(done, key=lambda entry: entry.values["harmonic_db"])
-        scope = ("Over both records and every corner" if len(done) == len(entries)
-                 else f"Over the {len(done)} of {len(entries)} records that were measured")
+        scope = (f"Over both records at {'both corners' if len(corners) == 2 else 'the corners'} recorded"
+                 if len(done) == len(entries) else f"Over the {len(done)} of {len(entries)} records that were measured")
         sentences.append(
             f"{scope}, the least rejection is {least.values['rejection_db']:.1f} dB ({least.corner}, "
             f"{least.tone_v * 1e3:g} mV at {least.tone_hz / 1e9:.2f} GHz) and the highest third harmonic is "
@@ -266,9 +266,8 @@ def rst_text(entries, corners, note, bound):
                        f"transistors. Its tap cards are fitted at each corner from block runs of the extracted "
                        f"core with its DACs and bias, and the model is trimmed for every tone frequency by the "
                        f"same trim as the transistor filter. The records were run at "
-                       f"{' and at '.join(corner_text(corner) for corner in corners)}, the corner at which the "
-                       f"transistor filter rejects the 2.4 GHz tone least. The tone_rejection row of the sign-off "
-                       f"gives the transistor figure at 2.4 GHz and 50 mV for comparison."), "",
+                       f"{' and at '.join(corner_text(corner) for corner in corners)}. The tone_rejection row of the "
+                       f"sign-off gives the transistor figure at 2.4 GHz and 50 mV for comparison."), "",
              paragraph(f"Rejection is the incident tone times the 4 GHz gain over the tone left at the output, "
                        f"which is found by a sine fit after the run with the monocycle alone has been "
                        f"subtracted. The third harmonic is the output at three times the tone frequency against "
