@@ -7,6 +7,7 @@ import numpy as np
 from strand import measure, spice
 
 TONE_HZ = 2.4e9
+HIGH_TONE_HZ = 5.0e9
 TONE_V = 0.05
 MONOCYCLE_V = 0.1
 SIGMA = 35e-12
