@@ -8,19 +8,21 @@ from strand import bench, spice  # noqa: E402
 
 # Designed ratios against ibias: xp_low and xp_high over xp_input, and ten
 # times xp_follower over xp_input for a tap's follower sink
-CENTRE = {0: 32.95 / 20, 1: 9.89 / 20}
+CENTRE = {0: 32.95 / 20, 1: 30 / 20}
 FOLLOWER = 10 * 26 / 20
 
 # Voltage of the centre DAC's iref pin at each corner, in V, in the low and
-# the high range, from operating points of the extracted strand_dac_centre
-# fed with its reference current at codes 0, 1 and 63 and the filter levels of
-# benches/dac.py. Codes and levels moved it by less than 0.1 mV, so iref1 is
-# held from the lower to the higher of the two in either range.
+# the high range, with the DAC fed its reference current and the filter
+# levels of benches/dac.py. The low range's come from operating points of the
+# extracted strand_dac_centre at codes 0, 1 and 63, which moved it by less
+# than 0.1 mV, and the high range's from its schematic at code 32, whose
+# reference device gives the low range's within 0.1 mV. iref1 is held from
+# the lower to the higher of the two in either range.
 IREF1 = {
-    "tt": (0.7855, 0.6771),
-    "ss_3v0_m40": (0.8467, 0.7560),
-    "ss_3v0_125": (0.8108, 0.6631),
-    "ff_3v6_m40": (0.7478, 0.6610),
+    "tt": (0.7855, 0.7753),
+    "ss_3v0_m40": (0.8467, 0.8381),
+    "ss_3v0_125": (0.8108, 0.7968),
+    "ff_3v6_m40": (0.7478, 0.7396),
 }
 STEPS = 3
 

@@ -9,6 +9,8 @@ from strand import bench, measure, spice  # noqa: E402
 # Reference current of each cell against ibias, low range for the centre
 # (xp_low over xp_input in cells/strand_bias.spice), where its tails are densest.
 REFERENCE = {"strand_dac": 1.0, "strand_dac_centre": 32.95 / 20}
+# Centre reference in the high range (xp_high over xp_input), for the cells with a range pin
+HIGH_REFERENCE = {"strand_dac_centre": 30 / 20}
 FULL = 63
 REPLICA_RATIO = 16
 
@@ -26,15 +28,22 @@ LEVELS = {
 TAIL = {"strand_dac": 0, "strand_dac_centre": 1}
 
 
-def currents(cond, cell, tail, vsl, vrep, codes):
-    """Output and replica currents at each code, from one operating point each."""
-    reference = REFERENCE[cell] * 100e-6 * (cond.temp + 273.15) / 300.15
+def currents(cond, cell, tail, vsl, vrep, codes, high=False):
+    """Output current of both halves and replica current at each code, from one operating point each.
+
+    A cell with a range pin runs in the low range unless high is set.
+    """
+    ratio = (HIGH_REFERENCE if high else REFERENCE)[cell]
+    reference = ratio * 100e-6 * (cond.temp + 273.15) / 300.15
     bits = " ".join(f"b{bit}" for bit in range(5, -1, -1))
     sources = "\n".join(f"vb{bit} b{bit} 0 dc 0" for bit in range(6))
+    ranged = cell in HIGH_REFERENCE
+    if ranged:
+        sources += f"\nvrange range 0 dc {cond.vdd if high else 0}"
     lines = []
     for code in codes:
         lines += [f"alter vb{bit} dc={cond.vdd if code >> bit & 1 else 0}" for bit in range(6)]
-        lines += ["op", f"echo point {code} $&i(vout) $&i(vrep)"]
+        lines += ["op", f"echo point {code} $&i(vouta) $&i(voutb) $&i(vrep)"]
     deck = f"""* strand DAC bench
 .include "{cond.header}"
 .include "{cond.netlist}"
@@ -43,23 +52,24 @@ def currents(cond, cell, tail, vsl, vrep, codes):
 * supply, reference and the filter's levels
 vcc vcc 0 dc {cond.vdd}
 iref vcc iref dc {reference:.6g}
-vout out 0 dc {tail}
+vouta outa 0 dc {tail}
+voutb outb 0 dc {tail}
 vrep rep 0 dc {vrep}
 vcas vcas 0 dc {vsl}
 {sources}
 
-xdut out rep iref vcas {bits} vcc 0 {cell}
+xdut outa outb rep iref vcas {bits}{" range" if ranged else ""} vcc 0 {cell}
 .control
 {chr(10).join(lines)}
 .endc
 .end
 """
-    log = spice.run(cond, f"dac_{tail:g}", deck)
+    log = spice.run(cond, f"dac_{tail:g}" + ("_high" if high else ""), deck)
     found = {}
     for line in log.splitlines():
         words = line.split()
-        if len(words) == 4 and words[0] == "point":
-            found[int(words[1])] = (-float(words[2]), -float(words[3]))
+        if len(words) == 5 and words[0] == "point":
+            found[int(words[1])] = (-float(words[2]) - float(words[3]), -float(words[4]))
     missing = [code for code in codes if code not in found]
     if missing:
         raise spice.SimulationError(f"the DAC bench printed no current at codes {missing}")
@@ -90,6 +100,15 @@ def run():
     replica[f"tail {tail} V"] = measure.replica_error(*found[FULL], REPLICA_RATIO)
     for where, error in replica.items():
         bench.say(f"  replica at code {FULL}, {where}: {100 * error:+.3f}% off 1/{REPLICA_RATIO} of the tail")
+
+    # Check that the replica halves b turn off with their legs in the high range
+    if cell in HIGH_REFERENCE:
+        for extreme in ("lowest", "highest"):
+            tail, vsl, vrep = levels[extreme][TAIL[cell]], *levels[extreme][2:]
+            found = currents(cond, cell, tail, vsl, vrep, [FULL], high=True)
+            error = measure.replica_error(*found[FULL], REPLICA_RATIO)
+            bench.say(f"  replica at code {FULL} in the high range, tail {tail} V: {100 * error:+.3f}% off "
+                      f"1/{REPLICA_RATIO} of the tail")
 
     bench.figure("bit_error_lsb", max(abs(error) for error in errors.values()))
     bench.figure("replica_error_pct", 100 * max(abs(error) for error in replica.values()))

@@ -4,13 +4,13 @@
 * stoppers were sized for. Devices and sizes must stay those of
 * cells/strand_tap.spice and cells/strand_core.spice, which a test checks.
 .subckt strand_core_wired gp0 gn0 gp1 gn1 gp2 gn2 dp0 dn0 dp1 dn1 dp2 dn2
-+ vsh vsl qa1 qb1 tail0 tail1 tail2 vcx vef gnd
++ vsh vsl qa1 qb1 tail0a tail0b tail1a tail1b tail2a tail2b vcx vef gnd
 
 * taps, centre with the larger wire loads of its wider block
-xtap0 gp0 gn0 dp0 dn0 vsh vsl tail0 vcx vef gnd strand_tap_wired nq=4 rw=2u rl=3u
-xtap1 gp1 gn1 dp1 dn1 qa1 qb1 tail1 vcx vef gnd strand_tap_wired nq=6 rw=3u rl=2.2u
-+ cc=69f ct=57f cd=56f
-xtap2 gp2 gn2 dp2 dn2 vsh vsl tail2 vcx vef gnd strand_tap_wired nq=4 rw=3u rl=2.2u
+xtap0 gp0 gn0 dp0 dn0 vsh vsl tail0a tail0b vcx vef gnd strand_tap_wired nq=4 rw=2u rl=3u
+xtap1 gp1 gn1 dp1 dn1 qa1 qb1 tail1a tail1b vcx vef gnd strand_tap_wired nq=6 rw=3u rl=2.2u
++ cc=69f ct=40f cd=56f
+xtap2 gp2 gn2 dp2 dn2 vsh vsl tail2a tail2b vcx vef gnd strand_tap_wired nq=4 rw=3u rl=2.79u
 
 * gate line capacitors
 xcgp0 gp0 gnd cap_cmim w=17.82u l=17.82u
@@ -30,8 +30,8 @@ xcdn2 dn2 gnd cap_cmim w=16.58u l=16.58u
 .ends strand_core_wired
 
 * The wire loads are the extracted core's own net capacitances, rounded.
-.subckt strand_tap_wired gp gn dp dn qa qb tail vcx vef gnd nq=4 rw=2u rl=1u
-+ cc=55f ct=34f cd=46f
+.subckt strand_tap_wired gp gn dp dn qa qb tla tlb vcx vef gnd nq=4 rw=2u rl=1u
++ cc=55f ct=20f cd=46f
 
 * follower base wiring, 50 pH ahead of the stoppers
 lwfp gp wfp 50p
@@ -50,10 +50,10 @@ xq1a c1 efp e1a gnd npn13G2 Nx={nq}
 xq1b c1 efp e1b gnd npn13G2 Nx={nq}
 xq2a c2 efn e2a gnd npn13G2 Nx={nq}
 xq2b c2 efn e2b gnd npn13G2 Nx={nq}
-xre1a e1a tail gnd rsil w={rw} l={rl}
-xre1b e1b tail gnd rsil w={rw} l={rl}
-xre2a e2a tail gnd rsil w={rw} l={rl}
-xre2b e2b tail gnd rsil w={rw} l={rl}
+xre1a e1a tla gnd rsil w={rw} l={rl}
+xre1b e1b tlb gnd rsil w={rw} l={rl}
+xre2a e2a tla gnd rsil w={rw} l={rl}
+xre2b e2b tlb gnd rsil w={rw} l={rl}
 
 * quad base wiring, 50 pH behind the local decoupling, then the stoppers
 lwqa qa wqa 50p
@@ -89,7 +89,8 @@ cwefp efp gnd 28f
 cwefn efn gnd 28f
 cwc1 c1 gnd {cc}
 cwc2 c2 gnd {cc}
-cwtail tail gnd {ct}
+cwtla tla gnd {ct}
+cwtlb tlb gnd {ct}
 cwdp dp gnd {cd}
 cwdn dn gnd {cd}
 cwqa qa gnd 48f

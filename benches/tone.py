@@ -37,13 +37,21 @@ def rejection(cond, result, tone_hz, suffix):
     mono = repeat(transient(cond, result, f"monocycle_run{suffix}", 0.0, MONOCYCLE_V, stop=MONOCYCLE_STOP,
                             tone_hz=tone_hz), PERIOD, STOP)
     write_columns(cond.folder / f"monocycle_repeated{suffix}.txt", mono)
+
+    # Take the floor's bound where the residual lies under the fit floor. The incident tone, the length of
+    # both runs and the monocycle at the output are checked first, so such a tone is rejected by at least
+    # that much.
     found = measure.tone_rejection(tone["time"], tone["incident"], tone["out"],
                                    mono["time"], mono["incident"], mono["out"], gain,
-                                   freq_hz=tone_hz, incident_peak=TONE_V, t_end=STOP, fit_window=FIT)
+                                   freq_hz=tone_hz, incident_peak=TONE_V, t_end=STOP, fit_window=FIT,
+                                   floor_bound=True)
     bench.say(f"  {tone_hz / 1e9:g} GHz: codes {result.codes} sign {result.sign} range {result.range_bit}, "
               f"incident tone {found['incident_amplitude'] * 1e3:.3f} mV, residual "
               f"{found['residual_amplitude'] * 1e6:.2f} uV (floor {found['residual_floor'] * 1e6:.3f} uV), "
               f"third harmonic {found['harmonic_amplitude'] * 1e3:.3f} mV, rejection {found['rejection_db']:.2f} dB")
+    if found["below_floor"]:
+        bench.say(f"  {tone_hz / 1e9:g} GHz: the residual lies below the fit floor, so the rejection is the "
+                  f"floor's bound, which the tone under the floor exceeds")
     return found, tone
 
 
@@ -73,16 +81,15 @@ def run():
     power = cond.vdd * float(np.trapezoid(tone["supply"][window], tone["time"][window])) / \
         float(tone["time"][window][-1] - tone["time"][window][0]) * 1e3
 
-    # compression of each tap alone at its trimmed code
-    spreads = {tone_hz: spread(cond, results[tone_hz], tone_hz) for tone_hz in (TONE_HZ, HIGH_TONE_HZ)}
+    # compression of each tap alone at its 2.4 GHz code
+    compression_spread = spread(cond, results[TONE_HZ], TONE_HZ)
 
     bench.figure("rejection_db", low["rejection_db"])
     bench.figure("power_mw", power)
     bench.figure("harmonic_db", low["harmonic_db"])
-    bench.figure("compression_spread_db", spreads[TONE_HZ])
+    bench.figure("compression_spread_db", compression_spread)
     bench.figure("rejection_5ghz_db", high["rejection_db"])
     bench.figure("harmonic_5ghz_db", high["harmonic_db"])
-    bench.figure("compression_spread_5ghz_db", spreads[HIGH_TONE_HZ])
     bench.finish(began)
 
 

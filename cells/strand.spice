@@ -74,31 +74,40 @@ xrdtn dtn vcc gnd rppd w=10u l=1.65u
 
 * core
 xcore gp0 gn0 gp1 gn1 gp2 gn2 dp0 dn0 dp1 dn1 dp2 dn2
-+ vsh vsl qa1 qb1 tail0 tail1 tail2 vcx vef gnd strand_core
++ vsh vsl qa1 qb1 tail0a tail0b tail1a tail1b tail2a tail2b vcx vef gnd strand_core
 
 * tails, the DAC current through each wire's resistance
-cwt0d dtail0 gnd 29.81f                                            $ 575.1 um
-rwt0 dtail0 tail0 2.070
-cwt0 tail0 gnd 29.81f
-cwt1d dtail1 gnd 32.33f                                            $ 624.1 um
-rwt1 dtail1 tail1 2.247
-cwt1 tail1 gnd 32.33f
-cwt2d dtail2 gnd 43.07f                                            $ 832.5 um
-rwt2 dtail2 tail2 2.997
-cwt2 tail2 gnd 43.07f
+cwt0ad dtail0a gnd 30.41f                                          $ 586.6 um
+rwt0a dtail0a tail0a 2.112
+cwt0a tail0a gnd 30.41f
+cwt0bd dtail0b gnd 30.02f                                          $ 579.2 um
+rwt0b dtail0b tail0b 2.085
+cwt0b tail0b gnd 30.02f
+cwt1ad dtail1a gnd 32.96f                                          $ 636.4 um
+rwt1a dtail1a tail1a 2.291
+cwt1a tail1a gnd 32.96f
+cwt1bd dtail1b gnd 33.72f                                          $ 651.0 um
+rwt1b dtail1b tail1b 2.343
+cwt1b tail1b gnd 33.72f
+cwt2ad dtail2a gnd 43.24f                                          $ 836.0 um
+rwt2a dtail2a tail2a 3.009
+cwt2a tail2a gnd 43.24f
+cwt2bd dtail2b gnd 43.27f                                          $ 836.6 um
+rwt2b dtail2b tail2b 3.012
+cwt2b tail2b gnd 43.27f
 
 * weight DACs, replicas into the top of the string, cascodes on vsl
-xdac0 dtail0 vrep iref0 vsl c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 vcc gnd strand_dac
-xdac1 dtail1 vrep iref1 vsl c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 vcc gnd strand_dac_centre
-xdac2 dtail2 vrep iref2 vsl c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 vcc gnd strand_dac
+xdac0 dtail0a dtail0b vrep iref0 vsl c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 vcc gnd strand_dac
+xdac1 dtail1a dtail1b vrep iref1 vsl c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 range vcc gnd strand_dac_centre
+xdac2 dtail2a dtail2b vrep iref2 vsl c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 vcc gnd strand_dac
 
 * quad levels, the base current through each wire's resistance
-cwqa1s sqa1 gnd 18.65f                                             $ 536.3 um
-rwqa1 sqa1 qa1 23.597
-cwqa1 qa1 gnd 18.65f
-cwqb1s sqb1 gnd 31.85f                                             $ 917.3 um
-rwqb1 sqb1 qb1 40.362
-cwqb1 qb1 gnd 31.85f
+cwqa1s sqa1 gnd 18.66f                                             $ 536.8 um
+rwqa1 sqa1 qa1 23.619
+cwqa1 qa1 gnd 18.66f
+cwqb1s sqb1 gnd 31.84f                                             $ 916.8 um
+rwqb1 sqb1 qb1 40.340
+cwqb1 qb1 gnd 31.84f
 
 * centre sign
 xsign sqa1 sqb1 vsh vsl s1 vcc gnd strand_sign
@@ -107,15 +116,15 @@ xsign sqa1 sqb1 vsh vsl s1 vcc gnd strand_sign
 xbias ibias range vcx vef vrep vsh vsl vgl iref0 iref1 iref2 vcc gnd strand_bias
 
 * bias nets, each net's wires summed
-cwvcx vcx gnd 186.31f                                              $ 447.7 um to the core, 528.7 um to its cap
+cwvcx vcx gnd 187.83f                                              $ 447.7 um to the core, 536.8 um to its cap
 cwvef vef gnd 28.36f                                               $ 407.5 um
-cwvsh vsh gnd 59.46f                                               $ 456.3, 178.1 and 218.6 um
-cwvsl vsl gnd 91.99f                                               $ 444.0, 151.0, 351.0, 150.4, 101.8 and 119.1 um
+cwvsh vsh gnd 59.50f                                               $ 456.8, 178.1 and 218.6 um
+cwvsl vsl gnd 93.38f                                               $ 443.5, 151.0, 351.0, 166.6, 114.3 and 111.0 um
 cwvgl vgl gnd 298.35f                                              $ 134.0, 135.2 and 1296.1 um
-cwvrep vrep gnd 37.75f                                             $ 216.1, 162.1 and 161.5 um
-cwiref0 iref0 gnd 11.65f                                           $ 166.5 um
-cwiref1 iref1 gnd 7.38f                                            $ 104.9 um
-cwiref2 iref2 gnd 9.12f                                            $ 130.0 um
+cwvrep vrep gnd 39.18f                                             $ 232.3, 174.6 and 153.4 um
+cwiref0 iref0 gnd 12.77f                                           $ 182.6 um
+cwiref1 iref1 gnd 8.25f                                            $ 117.4 um
+cwiref2 iref2 gnd 8.56f                                            $ 121.9 um
 
 * decoupling
 * vsh and vsl carry 15 pF each, so the charge of a disturbance at one quad

@@ -12,7 +12,7 @@ xp_input pgate pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=2           $ l=2u holds
 xp_ref0 iref0 pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=2            $ 1.00 x ibias
 xp_ref2 iref2 pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=2            $ 1.00 x ibias
 xp_low low pgate vcc vcc sg13_hv_pmos w=32.95u l=2u ng=2            $ w alone sets the low range centre ratio, 1.64 x ibias
-xp_high high pgate vcc vcc sg13_hv_pmos w=9.89u l=2u ng=2           $ w alone sets the high range centre ratio, 0.50 x ibias
+xp_high high pgate vcc vcc sg13_hv_pmos w=30u l=2u ng=2             $ w alone sets the high range centre ratio, 1.50 x ibias
 xp_follower vef pgate vcc vcc sg13_hv_pmos w=26u l=2u ng=2          $ 1.30 x ibias
 
 * range select

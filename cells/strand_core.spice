@@ -4,16 +4,21 @@
 * at an outer drain node and 120 fF at the centre drain node, from the
 * extracted core), so delay holds over temperature.
 .subckt strand_core gp0 gn0 gp1 gn1 gp2 gn2 dp0 dn0 dp1 dn1 dp2 dn2
-+ vsh vsl qa1 qb1 tail0 tail1 tail2 vcx vef gnd
++ vsh vsl qa1 qb1 tail0a tail0b tail1a tail1b tail2a tail2b vcx vef gnd
 
 * taps, centre at 1.5 times the device area
 * The degeneration sizes are also in the table of layout/strand_core.py.
-* Tap 0 sees the tone ahead of the gate line's loss, so it carries about
-* twice the degeneration of the others (11.5 ohm a device against 6.5 ohm),
-* which makes the three taps compress alike at the 2.4 GHz codes.
-xtap0 gp0 gn0 dp0 dn0 vsh vsl tail0 vcx vef gnd strand_tap nq=4 rw=2u rl=3u
-xtap1 gp1 gn1 dp1 dn1 qa1 qb1 tail1 vcx vef gnd strand_tap nq=6 rw=3u rl=2.2u
-xtap2 gp2 gn2 dp2 dn2 vsh vsl tail2 vcx vef gnd strand_tap nq=4 rw=3u rl=2.2u
+* Each half of a pair has its own tail. In the outer taps the DAC's top leg
+* feeds half a and the other legs half b, so half b runs a code below 32 at
+* twice the current density that the whole pair would, and the low codes of
+* the high range compress nearly as little as the high codes. The centre DAC
+* feeds both halves alike in the low range and half a alone in the high
+* range, at a reference that keeps its full scale at 0.6 a0.
+* Tap 0 sees the tone ahead of the gate line's loss at the fast corner, so it
+* carries more degeneration (15 ohm a device against 9.5 ohm in tap 2).
+xtap0 gp0 gn0 dp0 dn0 vsh vsl tail0a tail0b vcx vef gnd strand_tap nq=4 rw=2u rl=3u
+xtap1 gp1 gn1 dp1 dn1 qa1 qb1 tail1a tail1b vcx vef gnd strand_tap nq=6 rw=3u rl=2.2u
+xtap2 gp2 gn2 dp2 dn2 vsh vsl tail2a tail2b vcx vef gnd strand_tap nq=4 rw=3u rl=2.79u
 
 * gate line capacitors, 479 fF
 xcgp0 gp0 gnd cap_cmim w=17.82u l=17.82u

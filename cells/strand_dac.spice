@@ -1,6 +1,6 @@
 * Strand outer tail current DAC
 
-.subckt strand_dac out rep iref vcas b5 b4 b3 b2 b1 b0 vcc gnd
+.subckt strand_dac outa outb rep iref vcas b5 b4 b3 b2 b1 b0 vcc gnd
 
 * A unit is 96u x 2u (80 uA at 100 uA iref), whose W/L of 48 keeps the
 * saturation voltage of the earlier 9u x 6u x 32 unit at a ninth of its gate
@@ -12,15 +12,18 @@
 
 * reference and trickle
 xref iref iref gnd gnd sg13_hv_nmos w=120u l=2u ng=2      $ 1.25 unit, sets unit = 0.8 x iref
-xtrk out iref gnd gnd sg13_hv_nmos w=48u l=2u ng=1        $ half unit, keeps the quad alive at code 0
+xtrka outa iref gnd gnd sg13_hv_nmos w=24u l=2u ng=1      $ quarter unit, keeps each half of the pair alive at code 0
+xtrkb outb iref gnd gnd sg13_hv_nmos w=24u l=2u ng=1
 
 * binary legs
-xm5 out g5 gnd gnd sg13_hv_nmos w=3072u l=2u ng=16        $ 32 units
-xm4 out g4 gnd gnd sg13_hv_nmos w=1536u l=2u ng=8         $ 16 units
-xm3 out g3 gnd gnd sg13_hv_nmos w=768u l=2u ng=4          $ 8 units
-xm2 out g2 gnd gnd sg13_hv_nmos w=384u l=2u ng=2          $ 4 units
-xm1 out g1 gnd gnd sg13_hv_nmos w=192u l=2u ng=1          $ 2 units
-xm0 out g0 gnd gnd sg13_hv_nmos w=96u l=2u ng=1           $ 1 unit
+* The top leg feeds half a of the tap's pair and the others half b, so the
+* two halves run the codes below 32 at twice the density of the whole pair.
+xm5 outa g5 gnd gnd sg13_hv_nmos w=3072u l=2u ng=16       $ 32 units
+xm4 outb g4 gnd gnd sg13_hv_nmos w=1536u l=2u ng=8        $ 16 units
+xm3 outb g3 gnd gnd sg13_hv_nmos w=768u l=2u ng=4         $ 8 units
+xm2 outb g2 gnd gnd sg13_hv_nmos w=384u l=2u ng=2         $ 4 units
+xm1 outb g1 gnd gnd sg13_hv_nmos w=192u l=2u ng=1         $ 2 units
+xm0 outb g0 gnd gnd sg13_hv_nmos w=96u l=2u ng=1          $ 1 unit
 
 * replica legs, 1/16 of each leg
 * Below two units the fingers are narrowed, not cut into pieces. Their

@@ -3,8 +3,10 @@
 * position: 4 for the outer taps (Nx 8 in all), 6 for the centre tap, so the
 * centre tap runs at the same current density as the outer taps.
 * rw and rl size the emitter degeneration of the input pair, one rsil per
-* device.
-.subckt strand_tap gp gn dp dn qa qb tail vcx vef gnd nq=4 rw=2u rl=1u
+* device. The a devices of both sides reach tail tla and the b devices tail
+* tlb, so each half of the pair runs at the current that its own DAC legs
+* give it.
+.subckt strand_tap gp gn dp dn qa qb tla tlb vcx vef gnd nq=4 rw=2u rl=1u
 
 * base stoppers, 40 ohm against the follower's negative input resistance
 xrsp gp bfp gnd rppd w=5u l=0.5u
@@ -18,17 +20,17 @@ xqfn vcx bfn efn gnd npn13G2 Nx=2
 xmfp efp vef gnd gnd sg13_hv_nmos w=20u l=1u ng=1    $ one finger, so it extracts as one device, not ten
 xmfn efn vef gnd gnd sg13_hv_nmos w=20u l=1u ng=1    $ one finger, so it extracts as one device, not ten
 
-* input pair, two separate devices per side for independent mismatch
+* input pair in two halves, a and b, one device a side in each
 xq1a c1 efp e1a gnd npn13G2 Nx={nq}
 xq1b c1 efp e1b gnd npn13G2 Nx={nq}
 xq2a c2 efn e2a gnd npn13G2 Nx={nq}
 xq2b c2 efn e2b gnd npn13G2 Nx={nq}
 
 * emitter degeneration, sized in strand_core
-xre1a e1a tail gnd rsil w={rw} l={rl}
-xre1b e1b tail gnd rsil w={rw} l={rl}
-xre2a e2a tail gnd rsil w={rw} l={rl}
-xre2b e2b tail gnd rsil w={rw} l={rl}
+xre1a e1a tla gnd rsil w={rw} l={rl}
+xre1b e1b tlb gnd rsil w={rw} l={rl}
+xre2a e2a tla gnd rsil w={rw} l={rl}
+xre2b e2b tlb gnd rsil w={rw} l={rl}
 
 * quad base stoppers, one a device
 * Without them the outer quads, whose bases see about 50 pH of wiring ahead

@@ -307,7 +307,9 @@ wide against 118 um for an outer tap. The P half of each tap lies above the
 line axis and the N half is its mirror image. From the axis outward a half
 holds the tail bus with the rsil resistors, the pair, the quad base stoppers,
 the quad, the drain bar and the follower with its stopper and sink. The pair
-is a common-centroid cross (q1a upper right, q1b lower left). Each quad row
+is a common-centroid cross (q1a upper right, q1b lower left), whose right
+column holds half a (q1a and q2a) and whose left column half b, each with
+its own tail. Each quad row
 feeds one drain node, so dp and dn see mirrored neighbours, and its qa devices
 sit toward cqa on the left and its qb devices toward cqb on the right. The
 pair collectors and the follower emitters reach the far half of the cross
@@ -322,13 +324,14 @@ Ports                              Where
 =================================  ================================================
 gp0 to gp2, dp0 to dp2             TopMetal1 pads on the top edge
 gn0 to gn2, dn0 to dn2             TopMetal1 pads on the bottom edge
-tail0, tail1, vsh, vsl, qa1        TopMetal2 tracks along the axis, left edge
-tail2, vsh, vsl, qb1               TopMetal2 tracks along the axis, right edge
+tail0a to tail1b, vsh, vsl, qa1    TopMetal2 tracks along the axis, left edge
+tail2a, tail2b, vsh, vsl, qb1      TopMetal2 tracks along the axis, right edge
 vcx, vef, gnd                      TopMetal2 buses along both halves, both edges
 =================================  ================================================
 
 The tails and the drain nodes run on wide metal: the tail bus on Metal2 and
-Metal3 (2.4 um each) with two drops a tap, the drain bars on Metal5 and
+Metal3 (2.4 um each), cut at the tap's centre line into the a and b parts
+with one drop each to 2 um TopMetal2 tracks, the drain bars on Metal5 and
 TopMetal1 (3.8 um and 3.3 um), and the crossing collectors on 2.5 um of Metal3
 and Metal4. The substrate is tapped only by ``gnd``.
 
@@ -338,9 +341,9 @@ gives these wiring capacitances, P side then N side:
 ======  =============  =============  =============  =============
 Tap     gp/gn (fF)     dp/dn (fF)     efp/efn (fF)   c1/c2 (fF)
 ======  =============  =============  =============  =============
-0       17.8/17.7      44.7/44.1      26.3/27.2      54.6/54.0
-1       19.2/18.9      54.7/54.9      28.2/29.8      69.0/68.9
-2       17.5/18.0      44.1/44.7      26.4/27.4      54.6/54.0
+0       17.7/17.9      44.7/44.2      27.3/28.1      54.5/53.8
+1       19.1/18.9      54.8/55.0      29.1/30.7      68.9/68.7
+2       17.5/17.9      44.1/44.6      27.4/28.3      54.5/53.9
 ======  =============  =============  =============  =============
 
 Note that a drain node carries about 45 fF of wiring (56 fF at the centre
@@ -1687,3 +1690,140 @@ the slower machine, gained back about 190 s. The drift bench showed no gain
 from its saved sweep. The budget is therefore missed in this run, and the
 item stays in ``signoff/pending`` until a run on a machine as fast as that of
 CI 58c6fee shows it met.
+
+Interferer at 5.0 GHz
+---------------------
+
+The tone test with a 50 mV tone at 5.0 GHz and the 5.0 GHz codes, in the
+tone bench's conditions otherwise, gave 23.78 dB at ss_3v0_m40 against the
+specification's 25 dB (``signoff sim`` of the tone bench on commit b1bd60c,
+extracted blocks with wire loads, codes 45, 63, 23, s1 = 0, range 1). Each
+tap alone under the tone compressed by 0.359, 0.658 and 0.937 dB at those
+codes. The locked tone rows run the 2.4 GHz tone only, and the linearity
+records, which moved the tone to 5 GHz, ran on the model at tt and
+ff_3v6_m40, so the weakest corner was never run at 5 GHz.
+
+Cause. A degenerated pair compresses as (A/4VT)^2 (r_d/(r_d + R))^3 with
+r_d = VT/(I/2), so with fixed R the tail sets the compression. At the
+5.0 GHz codes of ss_3v0_m40 tap 2 runs at code 23 and the centre tap at the
+high range's full scale, whose reference gave it 0.3 times the current
+density that the low range gives the same code. Runs on the same
+extracted netlists with each tap alone under the 5.0 GHz tone showed it:
+tap 0 compressed by 0.229 dB at code 63, tap 2 by 0.403 dB at code 63 and
+0.937 dB at code 23, and the centre tap at code 63 by 0.208 dB in the low
+range and 0.658 dB in the high range. Tap 2 alone at codes 8, 23 and 63
+compressed by 1.16, 0.94 and 0.42 dB under a 1 GHz tone and by 1.44, 0.93
+and 0.40 dB under a 5 GHz tone, so the loss follows the tail, not the
+frequency. What is left of the tone is the sum of each tap's response times
+its fractional compression, so taps that compress alike leave little of it,
+whatever their codes.
+
+Attempts. The variants below ran on copies of the schematic cells, each
+trimmed for its own targets, through the tone bench's test at 5.0, 5.45
+and 5.9 GHz and at 2.4 GHz at the four corners, except where fewer are
+named. The monocycle run was repeated from its last period as in the bench.
+Half b of the centre tap took its range gating from a gate switch of its own,
+and the high range's reference was doubled, unless named.
+
+========================================  ============================  ==============
+Variant                                   5.0 to 5.9 GHz, least         2.4 GHz, least
+========================================  ============================  ==============
+as drawn                                  22.9 dB, ss_3v0_m40, 5.0      33.1 dB
+outer pairs in halves                     25.5 dB, ss_3v0_m40, 5.0      34.6 dB
+centre pair in halves                     24.4 dB, ss_3v0_m40, 5.0      not run
+both                                      28.6 dB, tt, 5.0              35.4 dB
+both, every rsil 8.1 ohm                  25.5 dB, ff_3v6_m40, 5.0      not run
+both, outer rsil 11 ohm                   26.0 dB, ff_3v6_m40, 5.0      not run
+both, tap 0 at 13 ohm                     29.0 dB, ss_3v0_m40, 5.9      34.0 dB
+both, tap 2 at 9.5 ohm                    29.3 dB, ss_3v0_m40, 5.0      39.3 dB
+both, tap 2 at 9.5 ohm, 30/20 ibias       29.5 dB, ff_3v6_m40, 5.45     39.3 dB
+as built                                  28.6 dB, ss_3v0_m40, 5.0      38.3 dB
+========================================  ============================  ==============
+
+The outer halves put the top leg on half a, and ran at 5.0 and 2.4 GHz at
+tt and ss_3v0_m40 only. The centre halves turned half b off in the high
+range, and ran at 5.0 GHz only. The two variants of equal rsil ran at
+5.0 GHz at every corner and at 5.45 GHz at two or three, and those of tap 0
+at 13 ohm and tap 2 at 9.5 ohm at tt, ss_3v0_m40 and ff_3v6_m40. The design
+as built takes half b's gates through pass devices and gives each half a
+trickle, and ran at tt, ss_3v0_m40 and ff_3v6_m40, where at tt the 5.9 GHz
+residual fell below the fit floor and stopped the run before 2.4 GHz.
+
+Equal degeneration in every tap balanced ss_3v0_m40 (52.4 dB at 5.0 GHz)
+but lost ff_3v6_m40, where tap 0 sees 6 to 14% more of the gate line's
+voltage than tap 2 (0.52 against 0.46 of the source EMF at 2.4 GHz, where
+ss_3v0_m40 gives 0.47 against 0.48, schematic), so tap 0 keeps the larger
+rsil.
+
+Fix. Each half of a tap's pair has its own tail. The outer DAC's top leg
+feeds half a and its other legs half b, so half b runs the codes below 32 at
+twice the density that the whole pair had. The centre DAC's legs are split
+in halves, and half b's gates follow half a's through a pass device that the
+range pin turns off, so the high range runs half a alone. Its reference is
+30/20 x ibias (9.89/20 before), which keeps the high range's full scale of
+tap 1 alone at 4 GHz within 0.1 dB of what it was at tt (0.5 dB lower at
+ss_3v0_125, 0.4 dB higher at ff_3v6_m40, schematic). Tap 2's rsil is 3 um by
+2.79 um (9.5 ohm), and each DAC gives a quarter-unit trickle to each half,
+so no pair device is left without current. The core keeps its devices and
+floor plan, with each tail bus cut at the tap's centre line, and the
+outputs of each DAC are split in its layout. The centre DAC's replica legs
+are split with their legs, so they read the high range's current too. Their
+fingers are narrower than before, and the replica now reads 4.81% high at
+ss_3v0_m40 against 3.40%, inside the row's 5%.
+
+The model follows the circuit. An outer tap is the sum of two half pairs at
+x_a = 32 b5 + 0.25 and x_b = (code mod 32) + 0.25 units, each with the
+half's gain law and a compression limit in proportion to its x. The delay
+stays one network on the whole tap's x, because both halves feed one quad.
+With one network a half, agreement_mhz read 27.6 MHz at tt and 90.8 MHz at
+ss_3v0_125 (schematic, before the trickle was split), against 3.8 and
+8.4 MHz with the delay on the tap's x.
+
+Extracted, the tone bench gave (``signoff sim`` at each corner, on the
+design as built, with the bench's runs of the taps alone at the 5.0 GHz
+codes):
+
+===========  ===============  ===============  ============================
+Corner       2.4 GHz          5.0 GHz          taps alone at 5.0 GHz codes
+===========  ===============  ===============  ============================
+tt           58.48 dB, bound  28.59 dB         0.141, 0.420, 0.314 dB
+ss_3v0_m40   40.57 dB         33.67 dB         0.326, 0.248, 0.461 dB
+ss_3v0_125   47.94 dB         38.33 dB         0.063, 0.057, 0.113 dB
+ff_3v6_m40   41.62 dB         28.01 dB         0.399, 1.625, 0.520 dB
+===========  ===============  ===============  ============================
+
+At ff_3v6_m40 the centre tap runs at code 4 and carries little of the
+notch, so its 1.6 dB leaves little tone. At tt the 2.4 GHz residual fell
+below the fit floor (53.7 uV against 60.6 uV), which stopped the bench.
+The bench now takes the floor's bound there, 58.48 dB, because the incident
+tone, the length of both runs and, new, the monocycle at the output (at
+least 0.1 of the incident monocycle times the 4 GHz gain) are checked
+before the floor, and a tone under the floor is rejected by at least that
+much. The tone bench's runs of the taps alone at the 5.0 GHz codes were
+taken out again to hold the CI time, and the table keeps their figures.
+
+The 5.45 and 5.9 GHz tones with their own codes, run once in the tone
+bench's conditions on the extracted blocks with wire loads (the netlists of
+the ``signoff sim`` runs above):
+
+===========  ===========================  ===========================
+Corner       5.45 GHz                     5.9 GHz
+===========  ===========================  ===========================
+ss_3v0_m40   30.34 dB (31, 62, 20, s1 0)  27.45 dB (14, 58, 18, s1 0)
+ff_3v6_m40   27.88 dB (62, 23, 52, s1 0)  36.75 dB (61, 58, 52, s1 0)
+===========  ===========================  ===========================
+
+The least margin is now about 2.5 dB, at 5.9 GHz at ss_3v0_m40 and
+5.45 GHz at ff_3v6_m40. There the outer taps run at low codes in half b
+alone, or tap 0 sees the larger share of the gate line, and the taps alone
+spread by 0.58 and 0.62 dB. Splitting the pairs into more segments would
+narrow it, but each segment adds a tail track along the core's axis, which
+holds seven tracks at most beside tap 0.
+
+The drift bench at ss, 3.0 V and 27 C stopped on one trim setting (the
+centre tap alone at code 57, s1 = 1, low range), whose operating point
+failed every stepping after 111 s. With 300 Newton iterations a gmin step
+in place of 100 it converged in 2 s, and the other 85 settings of that run
+printed the same gains to every digit, as did the 128 settings of the notch
+bench's code windows at tt, in the same time. ``OPERATING`` in
+``strand/spice.py`` now sets ``itl1=300``.

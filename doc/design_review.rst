@@ -6,7 +6,8 @@ work, by working concrete failing cases through it. A second review of the
 plan added two cases (S1 and S2). The review of the first cut asked for four
 repairs (L1 to L4), the review of the plan for the next stage found N1 to
 N5, and the review of the stage after the specification, which draws the
-rest of the IP and adds the receiver's figures, found T1 to T7. This table
+rest of the IP and adds the receiver's figures, found T1 to T7, and a run
+of the tone test at 5.0 GHz found T8. This table
 keeps each finding, its fix and the bench or test that covers
 it. Rows of the specification are named as in
 ``signoff/strand.limits.toml``. Where a figure is quoted, the run that made
@@ -141,9 +142,9 @@ it is named.
        at the output against 2.6 mV of residual tone.
      - high
      - Each pair device has its own rsil to the tail: 15 ohm in tap 0, which
-       sees the tone ahead of the gate line's loss, and 8.1 ohm in taps 1
-       and 2. The split came from a budget of the tap compressions and the
-       runs in ``doc/design_notes.rst``. The tone bench prints the third
+       sees the tone ahead of the gate line's loss, 8.1 ohm in tap 1 and
+       9.5 ohm in tap 2 (T8). The split came from a budget of the tap
+       compressions and the runs in ``doc/design_notes.rst``. The tone bench prints the third
        harmonic (harmonic_db) and fits it beside the tone.
      - tone bench, tone_rejection (36.8 dB at ff_3v6_m40, CI 1300029),
        every corner, with harmonic_db and compression_spread_db printed.
@@ -343,3 +344,9 @@ it is named.
        monocycle has lost 1 dB.
      - ``make receiver`` (``doc/receiver.rst``), with the tests of
        ``tests/test_receiver.py`` for the monocycle's gain under a tone.
+   * - T8
+     - A 50 mV tone at 5.0 GHz with the monocycle: 23.8 dB at ss_3v0_m40.
+     - high
+     - Split-tail pairs, so low codes and the high range compress like
+       high codes.
+     - tone bench, tone_rejection_5ghz, every corner.

@@ -18,7 +18,7 @@ DEVICES = {
     "xp_ref0": ("pmosHV", 10.0, 2.0, "iref0", "pgate", "vcc"),
     "xp_ref2": ("pmosHV", 10.0, 2.0, "iref2", "pgate", "vcc"),
     "xp_low": ("pmosHV", 16.475, 2.0, "low", "pgate", "vcc"),
-    "xp_high": ("pmosHV", 4.945, 2.0, "high", "pgate", "vcc"),
+    "xp_high": ("pmosHV", 15.0, 2.0, "high", "pgate", "vcc"),
     "xp_follower": ("pmosHV", 13.0, 2.0, "vef", "pgate", "vcc"),
     "xi_p": ("pmosHV", 2.0, 0.45, "range_n", "range", "vcc"),
     "xn_input": ("nmosHV", 10.0, 4.0, "ibias", "ibias", "gnd"),

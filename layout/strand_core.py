@@ -16,7 +16,7 @@ OUT = ROOT / "build" / "gds" / "strand_core.gds"
 TAPS = [
     {"nq": 4, "rw": 2.0, "rl": 3.0, "cdrain": 16.58},
     {"nq": 6, "rw": 3.0, "rl": 2.2, "cdrain": 15.99},
-    {"nq": 4, "rw": 3.0, "rl": 2.2, "cdrain": 16.58},
+    {"nq": 4, "rw": 3.0, "rl": 2.79, "cdrain": 16.58},
 ]
 CGATE = 17.82
 CDECOUPLE = 26.0
@@ -66,10 +66,18 @@ NECK_WIDTH = 0.4
 CROSS_A = (1.5, 4.0)    # c1 crossing track on Metal3 (c2 mirrored)
 CROSS_X = (1.5, 4.5)    # crossing risers, inner and outer
 CROSS_W = 2.5
-TRACKS = {              # TopMetal2 tracks along the axis: (y0, y1)
-    "tail_up": (1.5, 5.5), "tail_down": (-5.5, -1.5),
-    "vsh": (7.5, 9.5), "vsl": (-9.5, -7.5), "qa1": (11.5, 13.5), "qb1": (-13.5, -11.5),
+# TopMetal2 tracks along the axis: (y0, y1), 2 um wide on a 4 um pitch, the
+# outer ones 2.7 um clear of the vcx risers at every tap's centre. Two tracks
+# share a height where their runs do not meet in x: tail0a (to tap 0) and
+# tail2a (from tap 2), tail1b (to tap 1) and tail2b (from tap 2), tail0b (to
+# the left column of tap 0) and qb1 (from tap 1).
+TRACKS = {
+    "qa1": (11.0, 13.0), "vsh": (7.0, 9.0), "tail1a": (3.0, 5.0),
+    "tail0a": (-1.0, 1.0), "tail2a": (-1.0, 1.0), "tail1b": (-5.0, -3.0), "tail2b": (-5.0, -3.0),
+    "vsl": (-9.0, -7.0), "tail0b": (-13.0, -11.0), "qb1": (-13.0, -11.0),
 }
+TAIL_CUT = 0.5          # half gap between the a and b parts of a tail bus
+DROP = 4.0              # width of a tail drop along the axis
 BUSES = {"vcx": (25.0, 29.0), "vef": (31.0, 33.0), "gnd": (35.0, 38.0)}
 
 
@@ -448,8 +456,27 @@ def cap_plate(cap, x, y):
     return x + x0, y + y0, x + x1, y + y1
 
 
+def drop(cell, x, y):
+    """A tail drop from the bus at x to the TopMetal2 track centred at y.
+
+    Metal3 to TopMetal1 on the bus, then TopMetal1 along the column to the
+    track, which it passes under clear of the Metal5 ground straps.
+    """
+    box = (x - DROP / 2, -Y_TAIL + 0.2, x + DROP / 2, Y_TAIL - 0.2)
+    if y == 0.0:
+        stack(cell, box, "M3", "TM2")
+        return
+    stack(cell, box, "M3", "TM1")
+    rect(cell, "TM1", box[0], min(box[1], y - 1.0), box[2], max(box[3], y + 1.0))
+    pad = (box[0], y - 1.0, box[2], y + 1.0)
+    stack(cell, pad, "TM1", "TM2", metal_low=False)
+
+
 def tap_cell(name, tap, devices, tail_y):
-    """One tap: two mirrored halves, the axis wiring and the caps on the axis."""
+    """One tap: two mirrored halves, the axis wiring and the caps on the axis.
+
+    tail_y holds the centres of the tracks of the tap's a and b tails.
+    """
     cell = gdstk.Cell(name)
     half = half_tap(name + "_half", tap, devices)
     devices.library.add(half)
@@ -465,14 +492,17 @@ def tap_cell(name, tap, devices, tail_y):
     rect(cell, "TM1", -block - 3.2, -Y_STOP - 1.3, -block + 1.5, Y_STOP + 1.3)
     rect(cell, "TM1", block - 1.5, -Y_STOP - 1.3, block + 3.2, Y_STOP + 1.3)
 
-    # Run the tail bus along the axis to both track drops
-    rect(cell, "M2", centre[0] - 1.0, -Y_TAIL, centre[3] + 1.0, Y_TAIL)
-    rect(cell, "M3", centre[0] - 1.0, -Y_TAIL, centre[3] + 1.0, Y_TAIL)
-    vias(cell, "V2", 0.19, 0.29, centre[0] - 0.95, -Y_TAIL + 0.05, centre[3] + 0.95, Y_TAIL - 0.05)
-    for x in (centre[0], centre[3]):
-        low, high = sorted((0.0, tail_y))
-        rect(cell, "M3", x - 1.0, low - 1.0, x + 1.0, high + 1.0)
-        stack(cell, (x - 1.0, tail_y - 1.0, x + 1.0, tail_y + 1.0), "M3", "TM2", metal_low=False)
+    # Run the tail bus along the axis in two parts, each to its own track
+    # The right part joins the rsils of the right inner column, the a devices
+    # (q1a above the axis, base on efp and collector on c1; q2a below it), and
+    # the left part those of the left inner column, the b devices (q2b above,
+    # q1b below). Each part drops at its outer column.
+    for x0, x1, x, y in ((TAIL_CUT, centre[3] + 1.0, centre[3], tail_y[0]),
+                         (centre[0] - 1.0, -TAIL_CUT, centre[0], tail_y[1])):
+        rect(cell, "M2", x0, -Y_TAIL, x1, Y_TAIL)
+        rect(cell, "M3", x0, -Y_TAIL, x1, Y_TAIL)
+        vias(cell, "V2", 0.19, 0.29, x0 + 0.05, -Y_TAIL + 0.05, x1 - 0.05, Y_TAIL - 0.05)
+        drop(cell, x, y)
 
     # Cross the pair collectors over to the far quad cluster
     c1 = (CROSS_A[0], CROSS_A[1])
@@ -527,8 +557,8 @@ def core():
     x = end
     places = []
     for n, tap in enumerate(TAPS):
-        tail = TRACKS["tail_up"] if n == 1 else TRACKS["tail_down"]
-        cell, block = tap_cell(f"strand_tap{n}", tap, devices, (tail[0] + tail[1]) / 2)
+        tail_y = tuple(sum(TRACKS[f"tail{n}{half}"]) / 2 for half in "ab")
+        cell, block = tap_cell(f"strand_tap{n}", tap, devices, tail_y)
         library.add(cell)
         half = block + CAP_GAP + CDECOUPLE + TAP_MARGIN
         x += half
@@ -538,11 +568,17 @@ def core():
     width = snap(x + end)
 
     # Run the bias tracks along the axis and the supplies along both halves
+    # The tails of taps 0 and 1 leave at the left edge, those of tap 2 at the
+    # right edge; each track ends over its drop at its outer column.
     (x0, block0, tap0), (x1, block1, tap1), (x2, block2, tap2) = places
+    column = [x + columns(tap, devices)[0][k] for x, _, tap in places for k in (3, 0)]
     tracks = [
-        ("tail0", TRACKS["tail_down"], 0.0, x0 + columns(tap0, devices)[0][3] + 1.0),
-        ("tail1", TRACKS["tail_up"], 0.0, x1 + columns(tap1, devices)[0][3] + 1.0),
-        ("tail2", TRACKS["tail_down"], x2 + columns(tap2, devices)[0][0] - 1.0, width),
+        ("tail0a", TRACKS["tail0a"], 0.0, column[0] + DROP / 2),
+        ("tail0b", TRACKS["tail0b"], 0.0, column[1] + DROP / 2),
+        ("tail1a", TRACKS["tail1a"], 0.0, column[2] + DROP / 2),
+        ("tail1b", TRACKS["tail1b"], 0.0, column[3] + DROP / 2),
+        ("tail2a", TRACKS["tail2a"], column[4] - DROP / 2, width),
+        ("tail2b", TRACKS["tail2b"], column[5] - DROP / 2, width),
         ("vsh", TRACKS["vsh"], 0.0, width),
         ("vsl", TRACKS["vsl"], 0.0, width),
         ("qa1", TRACKS["qa1"], 0.0, x1 - block1 - 0.4),

@@ -76,9 +76,10 @@ PIN_TEXT = (134, 25)
 
 # Ports of the blocks drawn elsewhere
 PORTS = {
-    "strand_core": "gp0 gn0 gp1 gn1 gp2 gn2 dp0 dn0 dp1 dn1 dp2 dn2 vsh vsl qa1 qb1 tail0 tail1 tail2 vcx vef gnd",
-    "strand_dac": "out rep iref vcas b5 b4 b3 b2 b1 b0 vcc gnd",
-    "strand_dac_centre": "out rep iref vcas b5 b4 b3 b2 b1 b0 vcc gnd",
+    "strand_core": "gp0 gn0 gp1 gn1 gp2 gn2 dp0 dn0 dp1 dn1 dp2 dn2 vsh vsl qa1 qb1 tail0a tail0b tail1a tail1b tail2a tail2b "
+                   "vcx vef gnd",
+    "strand_dac": "outa outb rep iref vcas b5 b4 b3 b2 b1 b0 vcc gnd",
+    "strand_dac_centre": "outa outb rep iref vcas b5 b4 b3 b2 b1 b0 range vcc gnd",
     "strand_bias": "ibias range vcx vef vrep vsh vsl vgl iref0 iref1 iref2 vcc gnd",
     "strand_sign": "qa qb vsh vsl s1 vcc gnd",
 }
@@ -533,7 +534,7 @@ def nets():
                 table.append((node, [("xcore", node), (f"xl{line}{side}{k}", "LB"), (f"xl{line}{side}{k + 1}", "LA")]))
             table.append((f"{line}t{side}", [(f"xl{line}{side}3", "LB"), (f"xr{line}t{side}", "a")]))
     for k in range(3):
-        table.append((f"tail{k}", [("xcore", f"tail{k}"), (f"xdac{k}", "out")]))
+        table += [(f"tail{k}{half}", [("xcore", f"tail{k}{half}"), (f"xdac{k}", f"out{half}")]) for half in "ab"]
     table += [
         ("qa1", [("xcore", "qa1"), ("xsign", "qa")]),
         ("qb1", [("xcore", "qb1"), ("xsign", "qb")]),
@@ -546,8 +547,8 @@ def nets():
         ("vrep", [("xbias", "vrep")] + [(f"xdac{k}", "rep") for k in range(3)]),
     ]
     table += [(f"iref{k}", [("xbias", f"iref{k}"), (f"xdac{k}", "iref")]) for k in range(3)]
-    table += [(name, [("pin", name), (block, name)]) for name, block in
-              (("ibias", "xbias"), ("range", "xbias"), ("s1", "xsign"))]
+    table += [(name, [("pin", name), (block, name)]) for name, block in (("ibias", "xbias"), ("s1", "xsign"))]
+    table.append(("range", [("pin", "range"), ("xbias", "range"), ("xdac1", "range")]))
     for k in range(3):
         table += [(f"c{k}_{bit}", [("pin", f"c{k}_{bit}"), (f"xdac{k}", f"b{bit}")]) for bit in range(6)]
     table.append(("vcc", [("pin", "vcc"), ("xcdvcc", "top"), ("xrdtp", "b"), ("xrdtn", "b"), ("xbias", "vcc"),

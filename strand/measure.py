@@ -460,6 +460,11 @@ def _amplitudes(grid, samples, frequencies):
 
 # Tone rejection
 
+# Least share of the incident monocycle times the 4 GHz gain that the output must carry. In the tone
+# bench's runs at the four corners the output carried 1.2 to 2.3 times it.
+MONOCYCLE_SHARE = 0.1
+
+
 def tone_rejection(t_tone, incident_tone, out_tone, t_mono, incident_mono, out_mono,
                    gain_4ghz, freq_hz=2.4e9, incident_peak=0.05, tolerance=0.02,
                    t_end=20e-9, fit_window=16e-9, background_offsets=(1, 2, 3, 5, 6, 7), floor_bound=False):
@@ -484,6 +489,12 @@ def tone_rejection(t_tone, incident_tone, out_tone, t_mono, incident_mono, out_m
             raise MeasureError(
                 f"{label} run stopped at {t[-1] * 1e9:.4g} ns, before {t_end * 1e9:.4g} ns")
         runs[label] = (t, incident, out)
+
+    # Check that the monocycle reaches the output, since a dead output leaves no tone either
+    passed = float(np.max(np.abs(runs["monocycle"][2]))) / (float(np.max(np.abs(runs["monocycle"][1]))) * gain_4ghz)
+    if not passed >= MONOCYCLE_SHARE:
+        raise MeasureError(f"the output carries {passed:.3g} of the incident monocycle times the 4 GHz gain, "
+                           f"under {MONOCYCLE_SHARE:g}")
 
     # Resample both runs onto one grid over the last window
     start = t_end - fit_window

@@ -13,6 +13,9 @@ TRICKLE = 0.5
 CALIBRATION = (FULL, 16, 3)
 HELD = 40
 TAPS = (0, 1, 2)
+# the outer DACs feed bit 5 to half a of the pair and the other bits to half b
+HALVED = (0, 2)
+TOP_LEG = 2 ** (spice.BITS - 1)
 RANGES = (0, 1)
 AC_SWEEP = (11, 1e9, 6e9)
 TONE_HZ = 2.4e9
@@ -34,7 +37,8 @@ class ModelError(RuntimeError):
 
 @dataclasses.dataclass
 class Law:
-    """One tap in one range: gain and delay at each calibration code, and the compression limit."""
+    """One tap in one range: gain and delay at each calibration code, and the compression limit of
+    the whole tap at full code."""
     gain: dict
     pole: dict
     zero: dict
@@ -44,6 +48,31 @@ class Law:
 def x_of(code):
     """Tail current in DAC units, as designed: the binary legs and the trickle."""
     return code + TRICKLE
+
+
+def halves_of(code, halves=False):
+    """Tail current in DAC units of each half of the pair, bit 5 on half a and the other bits on half b,
+    each with half the trickle, or of the whole pair alone."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= FULL:
+        raise ModelError(f"{code!r} is no code from 0 to {FULL}")
+    if not halves:
+        return (x_of(code),)
+    return ((code & TOP_LEG) + TRICKLE / 2, (code & (TOP_LEG - 1)) + TRICKLE / 2)
+
+
+def full_of(halves=False):
+    """Full x of one half, or of the whole pair."""
+    return x_of(FULL) / 2 if halves else x_of(FULL)
+
+
+def pair_gain(x, gain, knee, full):
+    """g = gain x (full + knee) / (full (x + knee)) of a degenerated pair at x units."""
+    return gain * x * (full + knee) / (full * (x + knee))
+
+
+def tap_gain(code, gain, knee, halves=False):
+    """Transconductance of the tap at a code, the sum over its halves."""
+    return sum(pair_gain(x, gain, knee, full_of(halves)) for x in halves_of(code, halves))
 
 
 def _array(values, kind, what):
@@ -58,7 +87,10 @@ def _calibrated(values, what):
     missing = [code for code in CALIBRATION if code not in values]
     if missing:
         raise ModelError(f"{what} has no value at code {missing[0]}")
-    found = {code: float(values[code]) for code in CALIBRATION}
+    try:
+        found = {code: float(values[code]) for code in CALIBRATION}
+    except (TypeError, ValueError):
+        raise ModelError(f"{what} was given values that are not numbers") from None
     if not all(math.isfinite(value) for value in found.values()):
         raise ModelError(f"{what} has a value that is not finite")
     return found
@@ -89,21 +121,41 @@ def fit_pole_zero(frequencies, values):
     return gain, pole, product / gain
 
 
-def fit_knee(gains):
-    """The knee k of g = gain x (full + k) / (full (x + k)), from the full code and one lower code."""
+def fit_knee(gains, halves=False):
+    """The knee of the pair law, or of the half law, from the full code and one lower code."""
     gains = _calibrated(gains, "the gain law")
     if min(gains.values()) <= 0:
         raise ModelError("the gain law has a gain that is not positive")
-    full, low = x_of(FULL), x_of(CALIBRATION[1])
-    ratio = gains[FULL] / gains[CALIBRATION[1]] * low / full
-    if not low / full < ratio < 1:
+    ratio = gains[FULL] / gains[CALIBRATION[1]]
+
+    def law_ratio(knee):
+        return tap_gain(FULL, 1.0, knee, halves) / tap_gain(CALIBRATION[1], 1.0, knee, halves)
+
+    # bisect on the log of the knee, since the ratio rises with it
+    low, high = math.log(1e-6), math.log(1e9)
+    if not law_ratio(math.exp(low)) < ratio < law_ratio(math.exp(high)):
         raise ModelError(f"gains {gains[FULL]:.4g} S at code {FULL} and {gains[CALIBRATION[1]]:.4g} S at code "
-                         f"{CALIBRATION[1]} fit no degenerated pair")
-    return (low - ratio * full) / (ratio - 1)
+                         f"{CALIBRATION[1]} fit no degenerated {'half pairs' if halves else 'pair'}")
+    for _ in range(100):
+        middle = (low + high) / 2
+        if law_ratio(math.exp(middle)) < ratio:
+            low = middle
+        else:
+            high = middle
+    return math.exp((low + high) / 2)
+
+
+def fit_gain_law(gains, halves=False):
+    """gain and knee of the pair law, or of the half law, whose gain is that at the half's own full x."""
+    knee = fit_knee(gains, halves)
+    return gains[FULL] / tap_gain(FULL, 1.0, knee, halves), knee
 
 
 def fit_delay(values):
-    """fixed, first and second of tau = fixed + first / x + second / x^2 through the calibration codes."""
+    """fixed, first and second of tau = fixed + first / x + second / x^2 through the calibration codes.
+
+    x is the whole tap's, also where the pair is in halves, since their sum sets the delay.
+    """
     values = _calibrated(values, "the delay law")
     matrix = np.array([[1, 1 / x_of(code), 1 / x_of(code) ** 2] for code in CALIBRATION])
     return tuple(np.linalg.solve(matrix, [values[code] for code in CALIBRATION]))
@@ -303,16 +355,20 @@ def cards(laws, admittances):
     """The .model cards of the three taps."""
     lines = []
     for tap in TAPS:
-        values = {"steered": 1 if tap == 1 else 0, "trickle": TRICKLE}
+        halves = tap in HALVED
+        values = {"steered": 1 if tap == 1 else 0, "halves": int(halves), "trickle": TRICKLE}
         for range_bit, word in zip(RANGES, ("low", "high")):
             law = laws.get((tap, range_bit))
             if law is None:
                 raise ModelError(f"tap {tap} has no law in range {range_bit}")
             if not (math.isfinite(law.limit) and law.limit > 0):
                 raise ModelError(f"tap {tap} in range {range_bit} has no compression limit")
-            values[f"gain_{word}"] = law.gain[FULL]
-            values[f"knee_{word}"] = fit_knee(law.gain)
-            values[f"limit_{word}"] = law.limit
+            gain, knee = fit_gain_law(law.gain, halves)
+
+            # give each half the tanh scale that the whole tap showed at full code
+            values[f"gain_{word}"] = gain
+            values[f"knee_{word}"] = knee
+            values[f"limit_{word}"] = law.limit * gain / law.gain[FULL]
             for kind in ("pole", "zero"):
                 fixed, first, second = fit_delay(getattr(law, kind))
                 values[f"{kind}_{word}_fixed"] = fixed

@@ -102,8 +102,12 @@ def write_spiceinit(folder):
 # on every self-heated HBT. The 1 Gohm shunts end the stepping at 1 nS a node:
 # the steps below that took most of the iterations, and at 0.1 nS two of 156
 # trim settings failed. They also keep an HBT starved by a bias slip from
-# leaving a singular matrix (the bias fault).
-OPERATING = ".option noopiter rshunt=1e9"
+# leaving a singular matrix (the bias fault). Each step may take 300 Newton
+# iterations in place of 100: at ss, 3.0 V and 27 C the centre tap alone at
+# code 57 with s1 = 1 failed every stepping in 111 s with 100, and converged
+# in 2 s with 300, while the other settings of its trim printed the same
+# gains.
+OPERATING = ".option noopiter rshunt=1e9 itl1=300"
 
 AC_SOURCE = """vsp sp 0 dc 0 ac 0.5
 vsn sn 0 dc 0 ac -0.5"""

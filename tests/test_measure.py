@@ -645,6 +645,21 @@ def test_tone_rejection_noise_residual_fails():
         tone_rejection(*tone_runs(residual=0.0, noise=1e-6), GAIN_4GHZ)
 
 
+@pytest.mark.parametrize("floor_bound", [False, True])
+def test_tone_rejection_dead_output_fails(floor_bound):
+    runs = list(tone_runs())
+    runs[2] = np.zeros_like(runs[2])
+    runs[5] = np.zeros_like(runs[5])
+    with pytest.raises(MeasureError, match="of the incident monocycle"):
+        tone_rejection(*runs, GAIN_4GHZ, floor_bound=floor_bound)
+
+    # An output monocycle at a sixteenth of the incident one times the gain is still refused
+    runs = list(tone_runs())
+    runs[5] = runs[5] / 80
+    with pytest.raises(MeasureError, match="of the incident monocycle"):
+        tone_rejection(*runs, GAIN_4GHZ, floor_bound=floor_bound)
+
+
 def test_tone_rejection_below_the_floor_gives_the_floor_bound():
     result = tone_rejection(*tone_runs(residual=0.0, noise=1e-6), GAIN_4GHZ, floor_bound=True)
     assert result["below_floor"]

@@ -25,6 +25,20 @@ def test_x_of_adds_trickle(code, x):
     assert x_of(code) == x
 
 
+@pytest.mark.parametrize("code, halves", [
+    (0, (0.25, 0.25)), (3, (0.25, 3.25)), (16, (0.25, 16.25)), (31, (0.25, 31.25)),
+    (32, (32.25, 0.25)), (40, (32.25, 8.25)), (63, (32.25, 31.25))])
+def test_halves_of_puts_bit_5_on_half_a(code, halves):
+    assert model.halves_of(code, halves=True) == halves
+    assert model.halves_of(code) == (x_of(code),)
+
+
+@pytest.mark.parametrize("code", [-1, 64, 3.5, "16", None, True])
+def test_halves_of_rejects_what_is_no_code(code):
+    with pytest.raises(ModelError, match="no code"):
+        model.halves_of(code, halves=True)
+
+
 # Calibration settings
 
 def test_calibration_settings_cover_every_tap_code_and_range():
@@ -116,6 +130,73 @@ def test_fit_knee_rejects_bad_gains(gains):
         model.fit_knee(gains)
 
 
+# Half law of the outer taps
+
+HALF_FULL = 31.75
+
+
+def half_pair(gain, knee, x):
+    # Written out apart from strand.model so that a slip in either shows
+    return gain * x * (HALF_FULL + knee) / (HALF_FULL * (x + knee))
+
+
+HALF_CURRENTS = {FULL: (32.25, 31.25), 16: (0.25, 16.25), 3: (0.25, 3.25)}
+
+
+def halved(gain, knee, codes=CALIBRATION):
+    return {code: sum(half_pair(gain, knee, x) for x in HALF_CURRENTS[code]) for code in codes}
+
+
+@pytest.mark.parametrize("code, currents", [(3, (0.25, 3.25)), (16, (0.25, 16.25)), (31, (0.25, 31.25)),
+                                            (32, (32.25, 0.25)), (40, (32.25, 8.25)), (63, (32.25, 31.25))])
+def test_tap_gain_of_halves_sums_each_half_at_its_own_x(code, currents):
+    gain, knee = 0.021, 9.0
+    assert model.tap_gain(code, gain, knee, halves=True) == near(sum(half_pair(gain, knee, x) for x in currents))
+
+
+def test_half_gain_at_full_x_is_half_the_full_code_gain():
+    assert model.full_of(halves=True) == HALF_FULL
+    assert model.tap_gain(FULL, 0.021, 9.0, halves=True) == near(2 * 0.021, 1e-4)
+
+    # Below code 32 half b runs at twice the density that the whole pair had, half a on its trickle
+    assert model.tap_gain(16, 0.021, 9.0, halves=True) == near(half_pair(0.021, 9.0, 16.25) +
+                                                              half_pair(0.021, 9.0, 0.25))
+    assert model.tap_gain(16, 0.042, 18.0) == near(half_pair(0.021, 9.0, 16.5 / 2) * 2)
+
+
+@pytest.mark.parametrize("knee", [2.0, 12.0, 150.0])
+def test_fit_gain_law_recovers_a_known_half_law(knee):
+    gain, fitted_knee = model.fit_gain_law(halved(0.021, knee), halves=True)
+    assert gain == near(0.021, 1e-9)
+    assert fitted_knee == near(knee, 1e-9)
+
+
+@pytest.mark.parametrize("knee", [2.0, 12.0, 150.0])
+def test_fit_gain_law_of_a_whole_pair_keeps_the_full_code_gain(knee):
+    assert model.fit_gain_law(degenerated(0.05, knee)) == near((0.05, knee), 1e-9)
+
+
+@pytest.mark.parametrize("gains", [
+    {FULL: 0.01, LOW: 0.02, CALIBRATION[2]: 0.005},
+    {code: 1e-4 * x_of(code) ** 1.5 for code in CALIBRATION},
+    halved(0.021, 9.0) | {LOW: halved(0.021, 9.0)[FULL]},
+])
+def test_fit_knee_of_halves_rejects_gains_that_no_half_law_gives(gains):
+    # Two halves gain between 1 and 63.5 / 16.5 times from code 16 to 63, and these do not
+    with pytest.raises(ModelError, match="fit no degenerated half pairs"):
+        model.fit_knee(gains, halves=True)
+
+
+@pytest.mark.parametrize("gains", [
+    halved(0.021, 9.0) | {LOW: math.nan},
+    halved(0.021, 9.0, (FULL, 3)),
+    {code: "garbled" for code in CALIBRATION},
+])
+def test_fit_gain_law_of_halves_rejects_bad_gains(gains):
+    with pytest.raises(ModelError):
+        model.fit_gain_law(gains, halves=True)
+
+
 # Delay law
 
 FIXED, FIRST, SECOND = 4.2e-12, 21.0e-12, -6.5e-12
@@ -140,6 +221,25 @@ def test_fit_delay_passes_through_known_law():
 def test_fit_delay_rejects_bad_delays(values):
     with pytest.raises(ModelError):
         model.fit_delay(values)
+
+
+def test_half_law_comes_back_from_the_summed_halves_response():
+    # Sum the two halves at code 63 behind one delay on the tap's x, then fit as the bench does
+    s = 2j * np.pi * AC_GRID
+    gain, knee = 0.021, 9.0
+    pole = (4.2e-12, 21e-12, -6.5e-12)
+    zero = (2e-12, 10e-12, 1e-12)
+
+    def tau(terms, x):
+        return terms[0] + terms[1] / x + terms[2] / x ** 2
+    gains, poles, zeros = {}, {}, {}
+    for code in CALIBRATION:
+        delay = (1 - s * tau(zero, x_of(code))) / (1 + s * tau(pole, x_of(code)))
+        response = sum(half_pair(gain, knee, x) for x in HALF_CURRENTS[code]) * delay
+        gains[code], poles[code], zeros[code] = model.fit_pole_zero(AC_GRID, response)
+    assert model.fit_gain_law(gains, halves=True) == near((gain, knee), 1e-6)
+    assert model.fit_delay(poles) == near(pole, 1e-6)
+    assert model.fit_delay(zeros) == near(zero, 1e-6)
 
 
 # Compression under a tone
@@ -217,10 +317,20 @@ def test_fits_reject_text(fit, volts_or_frequencies, values):
 
 # Model cards
 
+OUTER = (0, 2)
+
+
+def tap_gain_at_full(tap, range_bit):
+    # An outer tap's card holds one half's gain at full x, about half of the tap's gain at code 63
+    offset = tap + 3 * range_bit
+    return (0.020 + 0.001 * offset) if tap in OUTER else (0.040 + 0.002 * offset)
+
+
 def tap_law(tap, range_bit):
     # Make every term differ between taps and ranges so that a swap shows
     offset = tap + 3 * range_bit
-    return Law(gain=degenerated(0.040 + 0.002 * offset, 8.0 + offset),
+    gain, knee = tap_gain_at_full(tap, range_bit), 8.0 + offset
+    return Law(gain=halved(gain, knee) if tap in OUTER else degenerated(gain, knee),
                pole=delays(4e-12 + 0.1e-12 * offset, 20e-12, -5e-12),
                zero=delays(2e-12, 10e-12 + 1e-12 * offset, 1e-12),
                limit=5e-3 + 0.2e-3 * offset)
@@ -256,14 +366,18 @@ def test_cards_carry_given_laws_and_admittances():
         kind, values = cards[f"strand_tap{tap}"]
         assert kind == "strand_tap"
         assert values["steered"] == (1 if tap == 1 else 0)
+        assert values["halves"] == (1 if tap in OUTER else 0)
         assert values["trickle"] == model.TRICKLE
 
-        # Check the law of each range
+        # Check the law of each range, each outer half with its share of the tap's limit
         for range_bit, word in zip(RANGES, ("low", "high")):
             offset = tap + 3 * range_bit
-            assert values[f"gain_{word}"] == near(0.040 + 0.002 * offset, 1e-5)
-            assert values[f"knee_{word}"] == near(8.0 + offset, 1e-5)
-            assert values[f"limit_{word}"] == near(5e-3 + 0.2e-3 * offset, 1e-5)
+            gain, knee, limit = tap_gain_at_full(tap, range_bit), 8.0 + offset, 5e-3 + 0.2e-3 * offset
+            if tap in OUTER:
+                limit *= gain / (half_pair(gain, knee, 32.25) + half_pair(gain, knee, 31.25))
+            assert values[f"gain_{word}"] == near(gain, 1e-5)
+            assert values[f"knee_{word}"] == near(knee, 1e-5)
+            assert values[f"limit_{word}"] == near(limit, 1e-5)
             assert values[f"pole_{word}_fixed"] == near(4e-12 + 0.1e-12 * offset, 1e-5)
             assert values[f"pole_{word}_first"] == near(20e-12, 1e-5)
             assert values[f"pole_{word}_second"] == near(-5e-12, 1e-5)

@@ -114,7 +114,7 @@ def test_pair_emitters_degenerated(hbts):
     for tap in (0, 1, 2):
         for device in ("xq1a", "xq1b", "xq2a", "xq2b"):
             emitter = hbts[f"xdut.xcore.xtap{tap}.{device}"][2]
-            assert resistors[emitter].nodes[1] == f"xdut.tail{tap}"
+            assert resistors[emitter].nodes[1] == f"xdut.tail{tap}{device[-1]}"
 
 
 def test_hbt_quad_drives_its_drain_node(hbts):

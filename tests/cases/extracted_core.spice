@@ -2,7 +2,7 @@
 * Flat, as Magic and Netgen leave it: devices renumbered, matched nets named
 * after their path (xtap0_bfp), private nets named after their place, and
 * parasitic capacitors between them. One quad device stands for each half.
-.subckt strand_core gp0 gn0 gp1 gn1 gp2 gn2 dp0 dn0 dp1 dn1 dp2 dn2 vsh vsl qa1 qb1 tail0 tail1 tail2 vcx vef gnd
+.subckt strand_core gp0 gn0 gp1 gn1 gp2 gn2 dp0 dn0 dp1 dn1 dp2 dn2 vsh vsl qa1 qb1 tail0a tail0b tail1a tail1b tail2a tail2b vcx vef gnd
 X0 gp0 xtap0_bfp gnd rppd l=0.5u w=5u b=0
 X1 xtap0_bfn gn0 gnd rppd l=0.5u w=5u b=0
 Xtap0_xqfp vcx xtap0_bfp xtap0_efp gnd npn13g2 nx=2
@@ -12,7 +12,7 @@ X3 vsl well_70_36_n17_31 gnd rppd l=0.5u w=5u b=0
 X4 dn0 well_50_46_15_28 xtap0_c1 gnd npn13g2 nx=4
 X5 dp0 well_70_36_n17_31 xtap0_c1 gnd npn13g2 nx=4
 X6 xtap0_c1 xtap0_efp emitter___ gnd npn13g2 nx=4
-X7 emitter___ tail0 gnd rsil l=2u w=2u
+X7 emitter___ tail0a gnd rsil l=2u w=2u
 X8 gp1 xtap1_bfp gnd rppd l=0.5u w=5u b=0
 X9 gn1 xtap1_bfn gnd rppd l=0.5u w=5u b=0
 Xtap1_xqfp vcx xtap1_bfp xtap1_efp gnd npn13g2 nx=2

@@ -1,18 +1,18 @@
 # Strand
 
-Strand is a tunable three-tap distributed transversal notch filter for the receiver of an impulse-radio UWB localization chip on IHP SG13G2. It sits between the LNA and the correlator, passes 3.1 to 6 GHz, and places one notch of at least 25 dB on a narrow-band interferer in a low range (2.2 to 2.6 GHz) or a high range (5.0 to 5.9 GHz). Each tap is an emitter-follower buffer driving an npn13G2 Gilbert cell with emitter degeneration, whose tail comes from a 6-bit DAC. The taps sit between two lumped LC lines of 25 ps a section, so the response is H = a0 + a1 e^-jωτ + a2 e^-j2ωτ with τ = 50 ps, and the notch falls where a1/a0 = -2 cos(ωτ). The codes are trimmed per part by Python from the tap responses measured at the operating condition.
+Strand is a tunable three-tap distributed transversal notch filter for the receiver of an impulse-radio UWB localization chip on IHP SG13G2. It sits between the LNA and the correlator, passes 3.1 to 6 GHz, and places one notch of at least 25 dB on a narrow-band interferer in a low range (2.2 to 2.6 GHz) or a high range (5.0 to 5.9 GHz). Each tap is an emitter-follower buffer driving an npn13G2 Gilbert cell with emitter degeneration, whose tail comes from a 6-bit DAC. The input pair of each tap is split into two halves with tails of their own: in the outer taps the DAC's top leg feeds one half and its other legs the other, and in the centre tap the range pin turns one half's legs off in the high range, so that neither a low code nor the high range leaves a tap at the low current density where it compresses most. The taps sit between two lumped LC lines of 25 ps a section, so the response is H = a0 + a1 e^-jωτ + a2 e^-j2ωτ with τ = 50 ps, and the notch falls where a1/a0 = -2 cos(ωτ). The codes are trimmed per part by Python from the tap responses measured at the operating condition.
 
 ```
            gate line (25 ps a section, 50 ohm a side)
  in ->[Cdc]-> L/2 --G0-- L --G1-- L --G2-- L/2 -> 50 ohm rppd -> vgl
                |        |        |
-             tap0     tap1     tap2      followers + Gilbert cell, tail from a DAC   [strand_core, drawn]
+             tap0     tap1     tap2      followers + Gilbert cell, two tails from a DAC   [strand_core, drawn]
                |        |        |
  out <-------- L/2 --D0-- L --D1-- L --D2-- L/2 -> 50 ohm rppd -> vcc
            drain line (contra-directional: output at the input end)
 
  ibias -> strand_bias [drawn] -> follower bias, DAC references (range pin), vcx, vsh, vgl, vsl
- c0[5:0] c2[5:0] -> strand_dac [drawn]   c1[5:0] -> strand_dac_centre [drawn]   s1 -> strand_sign [drawn]
+ c0[5:0] c2[5:0] -> strand_dac [drawn]   c1[5:0], range -> strand_dac_centre [drawn]   s1 -> strand_sign [drawn]
  coils, terminations, DC blocks, decoupling and wiring: top schematic with wire loads, placed by the floor plan
 ```
 
@@ -156,9 +156,9 @@ The targets of one condition share their simulations, because the coarse points 
 
 `model/strand_tap.va` is a behavioural tap for OpenVAF (`make model` compiles it to `build/model/strand_tap.osdi`, which `signoff/strand.toml` loads). It has the drawn tap's signal ports (gp, gn, dp, dn) and takes the tap's code, the sign and the range as pins, because it stands for the tap together with its DAC, bias and sign switch. It reads the code through the designed binary weights, x = code + 0.5 (the trickle), and sets:
 
-- the transconductance of a degenerated pair whose tail follows x, g = gain x (63.5 + knee) / (63.5 (x + knee)), negated by the sign on the centre tap;
-- a delay network (1 - s tau_zero) / (1 + s tau_pole), written with ddt of charges, whose time constants follow fixed + first / x + second / x^2 because the devices charge slower at low current;
-- compression as limit x / 63.5 times tanh of the small-signal current over that limit;
+- the transconductance of a degenerated pair whose tail follows x, g = gain x (full + knee) / (full (x + knee)), negated by the sign on the centre tap. An outer tap is two such half pairs, at x_a = 32 b5 + 0.25 and x_b = (code mod 32) + 0.25 with full = 31.75, and the centre tap one pair at x with full = 63.5, since its high range runs one half of its pair alone;
+- a delay network (1 - s tau_zero) / (1 + s tau_pole), written with ddt of charges, whose time constants follow fixed + first / x + second / x^2 of the whole tap's x because the devices charge slower at low current and both halves feed one quad;
+- compression as limit x / full times tanh of the small-signal current over that limit, for each half;
 - port capacitances at the gate and drain nodes, the drain's linear in x.
 
 Each law has one set of values for each range. `model/strand_model.spice` places the three taps between the same coils, wire loads, line capacitors, terminations and DC blocks as `cells/strand.spice`, with the ports of `strand`, so the trim runs it as it runs the transistors. A test holds the model's lines to the filter's.
@@ -175,7 +175,7 @@ Each fault is a patch that signoff applies to a copy of the project. Strand has 
 |---|---|---|---|
 | layout_crossed_emitter | `tests/faults/layout_crossed_emitter.patch` | both follower emitter risers drawn for the P side, so one pair device of every tap has an open base | lvs of `strand_core` |
 | bias_wide_follower_reference | `tests/faults/bias_wide_follower_reference.patch`, rebuilt with `make layout` | the follower sink reference drawn as wide as a whole tap sink, in the schematic and the layout script alike, so the tap sinks copy it one to one, the followers lose most of their current and vcx rises | hbt_vce (bias bench), at 125 C at every corner, and follower_sink of `signoff/strand_bias.toml` |
-| dac_exchanged_legs | `tests/faults/dac_exchanged_legs.patch`, rebuilt with `make layout` | the gates of the 8-unit and 4-unit legs of both DACs exchanged, in the schematics and the layout script alike | model_agreement (model bench), which the model's designed weights expose, and bit_weights of each DAC's own configuration |
+| dac_exchanged_legs | `tests/faults/dac_exchanged_legs.patch`, rebuilt with `make layout` | the gates of the 8-unit and 4-unit legs of both DACs exchanged (in both halves of the centre DAC), in the schematics and the layout script alike | model_agreement (model bench), which the model's designed weights expose, and bit_weights of each DAC's own configuration |
 
 ## Files
 
