@@ -18,7 +18,8 @@ REPLICA_RATIO = 16
 # cascode gate) and vrep. The lowest tail comes with the trimmed codes of the
 # most current and the highest with those of the least (doc/codes.csv), from
 # operating points of the whole filter with these DACs as schematics around
-# the extracted core.
+# the extracted core. With the pairs split in halves the extracted filter put
+# the lowest tails within 15 mV above these.
 LEVELS = {
     "tt": {"lowest": (0.808, 0.807, 2.255, 2.655), "highest": (1.066, 1.157, 2.515, 2.914)},
     "ss_3v0_m40": {"lowest": (0.547, 0.547, 2.137, 2.475), "highest": (0.857, 0.854, 2.410, 2.748)},
