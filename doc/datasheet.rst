@@ -217,21 +217,25 @@ subtracted. Rejection is the input tone times the 4 GHz gain over that
 residual. The plot shows the waveforms at the typical corner on the extracted
 blocks. The same test with a 5.0 GHz tone and the 5.0 GHz codes, the row
 tone_rejection_5ghz, rejects a 50 mV interferer by at least 28.0 dB at every
-corner on the extracted IP (ff_3v6_m40, ``signoff sim`` of the tone bench on
-commit b9b5110).
+corner on the extracted IP (ff_3v6_m40, CI a56acb7). Tones of 50 mV at 5.45
+and 5.9 GHz with their own codes, run once at ss_3v0_m40 and ff_3v6_m40,
+were rejected by 27.5 to 36.8 dB (``doc/design_notes.rst``, Interferer at
+5.0 GHz). At tt the 2.4 GHz tone leaves less at the output than the fit can
+resolve, so the tables give the rejection that the fit floor proves there.
 
 .. image:: datasheet/tone.png
    :alt: Tone test waveforms at the typical corner
 
 The same bench fits the third harmonic of the tone at the output against the
-incident tone times the 4 GHz gain. It was -33.3 dB at tt, -29.7 dB at
-ss_3v0_m40, -41.3 dB at ss_3v0_125 and -26.1 dB at ff_3v6_m40 (extracted
-blocks with wire loads, CI 58c6fee). The 7.2 GHz harmonic lies outside the
+incident tone times the 4 GHz gain. It was -34.2 dB at tt, -30.7 dB at
+ss_3v0_m40, -42.6 dB at ss_3v0_125 and -26.4 dB at ff_3v6_m40 (extracted
+blocks with wire loads, CI a56acb7). The 7.2 GHz harmonic lies outside the
 band and is not judged. The records below sweep the tone
 level and move the tone to the other targets, on the model. The model
 follows the transistors' trend but not always their level: at 2.4 GHz and
-50 mV it gives 40.0 dB at tt and 44.9 dB at ff_3v6_m40 (records made on
-commit edc016f), where the transistors give 38.5 and 50.2 dB (CI 58c6fee).
+50 mV it gives 44.4 dB at tt and 44.3 dB at ff_3v6_m40 (records made on
+commit b9b5110), where the transistors give at least 58.5 dB and 41.6 dB
+(CI a56acb7).
 
 .. include:: records.rst
 
@@ -281,7 +285,7 @@ setting and the 2.4 and 5.45 GHz codes, and the plot shows it over the band.
 
 The filter comes after the LNA, so its noise figure is divided by the LNA's
 gain. Behind an LNA of 15 dB gain and 2 dB noise figure, the through setting
-at tt (12.4 dB at 4 GHz) raises the receiver's noise figure from 2.0 to
+at tt (12.5 dB at 4 GHz) raises the receiver's noise figure from 2.0 to
 3.2 dB. With the 2.4 GHz codes the filter's own figure is 18.1 dB at 4 GHz
 and 26.3 dB at 3.1 GHz, which raise the receiver's figure to 5.5 and
 11.8 dB. The notch cancels signal while the taps' noise adds in power, so the

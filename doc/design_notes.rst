@@ -1779,9 +1779,10 @@ With one network a half, agreement_mhz read 27.6 MHz at tt and 90.8 MHz at
 ss_3v0_125 (schematic, before the trickle was split), against 3.8 and
 8.4 MHz with the delay on the tap's x.
 
-Extracted, the tone bench gave (``signoff sim`` at each corner, on the
-design as built, with the bench's runs of the taps alone at the 5.0 GHz
-codes):
+Extracted, the tone bench gave the figures below in CI a56acb7. The taps
+alone at the 5.0 GHz codes come from ``signoff sim`` of the tone bench at
+each corner on the same design, before those runs were taken out of the
+bench.
 
 ===========  ===============  ===============  ============================
 Corner       2.4 GHz          5.0 GHz          taps alone at 5.0 GHz codes
@@ -1820,6 +1821,19 @@ spread by 0.58 and 0.62 dB. Splitting the pairs into more segments would
 narrow it, but each segment adds a tail track along the core's axis, which
 holds seven tracks at most beside tap 0.
 
+The receiver's figures moved little (make receiver on b9b5110 against
+4f8dc75, both listed in ``doc/receiver.rst`` as made). P1dB in the through
+setting is 126 and 70 mV at tt and ff_3v6_m40 (123 and 69 mV before), and
+with the 2.4 GHz codes 107 and 61 mV (107 and 64 mV). IIP3 is -1.6 and
+-5.7 dBm through and -3.4 and -7.6 dBm with the 2.4 GHz codes. No tone up
+to 800 mV missed 25 dB, and under it the monocycle loses 6.5 and 6.3 dB
+(6.9 and 7.0 dB before). The pulse fidelity moved by 0.02 at most. The
+linearity records on the model (make records on b9b5110) rejected the 50 mV
+tone at 2.4 GHz by 44.4 dB at tt and 44.3 dB at ff_3v6_m40, and every
+record that was measured met 25 dB. The 10 and 20 mV tones at 2.4 GHz at
+ff_3v6_m40 fell below the fit floor of the records' strict measurement,
+which lists them as failed.
+
 The drift bench at ss, 3.0 V and 27 C stopped on one trim setting (the
 centre tap alone at code 57, s1 = 1, low range), whose operating point
 failed every stepping after 111 s. With 300 Newton iterations a gmin step
@@ -1827,3 +1841,38 @@ in place of 100 it converged in 2 s, and the other 85 settings of that run
 printed the same gains to every digit, as did the 128 settings of the notch
 bench's code windows at tt, in the same time. ``OPERATING`` in
 ``strand/spice.py`` now sets ``itl1=300``.
+
+CI time with the split-tail taps
+--------------------------------
+
+On a clean clone of a56acb7 with an empty HOME, under ``taskset -c 0,1`` on
+the 8-core AMD EPYC machine, CI took 2356 s elapsed, 4285 s user and 68 s
+system, and the six configurations ended ``SIGNOFF PASS``. A clean clone of
+fa413f2, the commit before the 5.0 GHz test, ran at the same time on cores 2
+and 3 under the same command and took 1948 s elapsed and 3476 s user. The
+first try of that baseline stopped after 33 s, because the kit's PCell
+library of both clones wrote the same file in /tmp at the same moment; it
+ran again once the first clone's layout step had finished. The benches' own clocks, summed over
+their runs (fa413f2 beside them):
+
+==========  =====  ===============  ==============================
+Bench       Runs   Sum (s)          Longest run (s)
+==========  =====  ===============  ==============================
+notch       24     1,461 (1,360)    141 (ss_3v0_125)
+tone        4      972 (451)        265 (ss_3v0_125)
+stability   4      597 (460)        198 (ss_3v0_125)
+drift       4      232 (218)        72 (tt)
+model       4      214 (204)        73 (ss_3v0_125)
+bias        8      81 (65)          13
+==========  =====  ===============  ==============================
+
+The 5.0 GHz test adds its share of the trim (8 to 39 s a corner), a 20 ns
+tone run (53 to 63 s) and a 13 ns monocycle run (26 to 34 s) to every corner
+of the tone bench. The split-tail design made the other benches 278 s
+slower in all, mostly stability and notch. No cut was found that keeps the
+coverage of every check: the tone run cannot be repeated from a period
+(its last two 4 ns periods differ by 0.12 to 0.42% of the peak at 13 ns),
+and the drift bench's trim skipped no refinement at tt, so running it
+without one saved nothing. CI therefore grew by 408 s on this machine. This
+machine is not the 8-core Xeon at 2.0 GHz on which the budget of 4,500 s is
+set, and the item stays in ``signoff/pending``.
