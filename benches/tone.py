@@ -12,21 +12,20 @@ from strand.tone import (FIT, HIGH_TONE_HZ, MONOCYCLE_V, PERIOD, STOP, TONE_HZ, 
                          transient, write_columns)
 
 COMPRESSION_STOP = 6e-9
-# A single tone needs no more than about 100 points a period: 4 ps at 2.4 GHz.
-COMPRESSION_POINTS = 100
+# A single tone needs no finer step than 4 ps, 104 points a period.
+COMPRESSION_STEP = 4e-12
 # The monocycle alone repeats every period once its start-up has settled, so its run stops after the
 # first pulse and two whole periods, and its last period is repeated to the end of the fit window.
 MONOCYCLE_STOP = 1e-9 + 3 * PERIOD
 
 
-def compression(cond, result, tap, small_gain, tone_hz):
+def compression(cond, result, tap, small_gain):
     """Gain of one tap alone under the 50 mV tone, against its small-signal gain."""
     codes = [0, 0, 0]
     codes[tap] = result.codes[tap]
-    step = round(1 / (COMPRESSION_POINTS * tone_hz) * 1e12) * 1e-12
-    data = transient(cond, result, f"compression_{tone_hz / 1e6:.0f}_tap{tap}", TONE_V, 0.0, codes,
-                     COMPRESSION_STOP, tone_hz=tone_hz, step=step)
-    fit = measure.sine_fit(data["time"], data["out"], tone_hz, COMPRESSION_STOP - 4e-9, COMPRESSION_STOP)
+    data = transient(cond, result, f"compression_tap{tap}", TONE_V, 0.0, codes, COMPRESSION_STOP,
+                     step=COMPRESSION_STEP)
+    fit = measure.sine_fit(data["time"], data["out"], TONE_HZ, COMPRESSION_STOP - 4e-9, COMPRESSION_STOP)
     return 20 * math.log10(2 * fit["amplitude"] / (2 * TONE_V) / abs(small_gain))
 
 
@@ -55,16 +54,14 @@ def rejection(cond, result, tone_hz, suffix):
     return found, tone
 
 
-def spread(cond, result, tone_hz):
-    """The largest difference of the taps' compression, each alone at its code under the tone."""
+def spread(cond, result):
+    """The largest difference of the taps' compression, each alone at its 2.4 GHz code under the tone."""
     small = trim.tap_gains(cond, [(f"t{tap}", tuple(result.codes[k] if k == tap else 0 for k in range(3)),
-                                   result.sign, result.range_bit) for tap in range(3)],
-                           tone_hz, f"small_signal_{tone_hz / 1e6:.0f}")
+                                   result.sign, result.range_bit) for tap in range(3)], TONE_HZ, "small_signal")
     shrink = {}
     for tap in range(3):
-        shrink[f"tap{tap}"] = compression(cond, result, tap, 2 * small[f"t{tap}"][0], tone_hz)
-        bench.say(f"  {tone_hz / 1e9:g} GHz: tap {tap} alone at code {result.codes[tap]}: "
-                  f"{shrink[f'tap{tap}']:.3f} dB at 50 mV")
+        shrink[f"tap{tap}"] = compression(cond, result, tap, 2 * small[f"t{tap}"][0])
+        bench.say(f"  tap {tap} alone at code {result.codes[tap]}: {shrink[f'tap{tap}']:.3f} dB at 50 mV")
     return measure.worst(shrink, "max")[1] - measure.worst(shrink, "min")[1]
 
 
@@ -82,7 +79,7 @@ def run():
         float(tone["time"][window][-1] - tone["time"][window][0]) * 1e3
 
     # compression of each tap alone at its 2.4 GHz code
-    compression_spread = spread(cond, results[TONE_HZ], TONE_HZ)
+    compression_spread = spread(cond, results[TONE_HZ])
 
     bench.figure("rejection_db", low["rejection_db"])
     bench.figure("power_mw", power)
