@@ -1876,3 +1876,9 @@ and the drift bench's trim skipped no refinement at tt, so running it
 without one saved nothing. CI therefore grew by 408 s on this machine. This
 machine is not the 8-core Xeon at 2.0 GHz on which the budget of 4,500 s is
 set, and the item stays in ``signoff/pending``.
+
+A clean clone of 00a20df, whose only code change after a56acb7 takes the
+tone bench's compression helper back to the 2.4 GHz tone alone, ran the
+same way with the machine otherwise idle: 2277 s elapsed, 4168 s user and
+64 s system, ``SIGNOFF PASS`` for the six configurations, and every row's
+figure as in CI a56acb7.
