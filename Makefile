@@ -15,6 +15,7 @@ layout:
 	$(PYTHON) layout/strand_dac.py
 	$(PYTHON) layout/strand_bias.py
 	$(PYTHON) layout/strand_sign.py
+	$(PYTHON) layout/rules.py
 
 floorplan: layout
 	$(PYTHON) layout/strand_floorplan.py

@@ -1882,3 +1882,49 @@ tone bench's compression helper back to the 2.4 GHz tone alone, ran the
 same way with the machine otherwise idle: 2277 s elapsed, 4168 s user and
 64 s system, ``SIGNOFF PASS`` for the six configurations, and every row's
 figure as in CI a56acb7.
+
+Layout rules beyond the kit's deck
+----------------------------------
+
+Two of the kit's layout rules hold on every part of a shape, and the kit's
+KLayout deck, as ``signoff`` runs it, lets some parts pass:
+
+- M1.e and Mn.e: 0.22 um beside a Metal1 line wider than 0.3 um, and 0.24 um
+  beside a Metal2 to Metal5 line wider than 0.39 um, over a parallel run of
+  more than 1.0 um. The deck separates each metal from its own wide part,
+  and KLayout reports no pair where that wide part is a whole shape of the
+  metal.
+- LU.b: at most 20 um from each part of n+ active outside NWell to a
+  substrate tie. The deck flags only an active that reaches its grown ties
+  nowhere, so the far part of a long finger or a wide array passes.
+
+``layout/rules.py`` measures both on the five drawn cells at the end of
+``make layout`` and stops the build at a place that breaks one;
+``tests/test_rules.py`` holds it to small drawn cases. It measures the
+spacing rules only beside wide lines (M1.b and Mn.b stay with the deck), and
+grows the ties by 0.5 um octagons as the deck does. The layouts meet them so:
+
+- Each HBT's base strap on Metal2 ends 5 nm inside the kit's base pin,
+  whose top edge lies 0.235 um from the emitter's wide Metal2.
+- The sign switch's columns are 0.58 um wide, 0.25 um apart at its
+  0.83 um diffusion pitch.
+- The second device of a DAC block column sits 3.25 um from the first, its
+  column 0.27 um from the first's.
+- Each DAC's strip is cut at two gnd diffusions (12 and 22 in the outer
+  cell, 10 and 22 in the centre cell, counted from the left dummy's outer
+  diffusion) for a substrate tie column 0.6 um wide, and a third column
+  stands between the strip and the block. Each cut closes both of its
+  segments with a dummy on gnd, so every finger keeps a gate beside it, and
+  each column reaches the gnd bands. Grown in 0.25 um octagons, the ties
+  reach all n+ active within 16.5 um (outer) and 17.75 um (centre). The columns and their dummies make each DAC 16.0 um
+  wider (139.7 um outer, 135.2 um centre); the centre cell's cuts lie
+  symmetric about the strip's centre, so each whole bit stays centred, while
+  the outer cell's 31 tokens admit no symmetric pair of gnd cuts, and bit 4
+  lies 3.29 um left of the centre (bit 5 1.19 um right).
+- The bias block's tie under the nmos row is 1.3 um tall, and its top edge
+  lies 19.6 um below the tops of the 16.7 um fingers (all n+ active within
+  19.75 um, grown as above).
+
+The floor plan places the DACs at these widths, and ``cells/strand.spice``
+and ``benches/strand_taps.spice`` carry the loads of its wires as placed
+(tails of 595 to 667 um to DAC0 and DAC1).

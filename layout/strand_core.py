@@ -239,8 +239,10 @@ def straps(cell, npn, collector=True, base=True, emitter=True):
         rect(cell, "M3", *box)
         vias(cell, "V2", 0.19, 0.29, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 + 0.3)
     if base:
+        # The strap stops 5 nm short of the kit's base pin, which lies 0.235 um
+        # from the emitter's Metal2: M2.e asks 0.24 um beside a wide line.
         x0, y0, x1, y1 = npn.base
-        rect(cell, "M2", x0, y0 - 0.5, x1, y1)
+        rect(cell, "M2", x0, y0 - 0.5, x1, y1 - 0.005)
         vias(cell, "V1", 0.19, 0.29, x0 + 0.1, y0 + 0.02, x1 - 0.1, y1 - 0.02)
     if emitter:
         x0, y0, x1, y1 = npn.emitter

@@ -15,17 +15,26 @@ OUT = ROOT / "build" / "gds"
 # The strip holds the two-unit fingers, one token each, output half (a or b)
 # then bit. Neighbouring fingers share a drain, so they come in pairs of one
 # output. In the outer cell outb has an odd count, and its lone finger sits
-# by the left dummy, which puts bit 5 half a finger right of the strip's
-# centre and bit 4 one finger left of it. In the centre cell half b mirrors
-# half a about the centre, so every whole bit is centred.
+# by the left dummy, which puts bit 5 1.19 um (half a finger) right of the
+# strip's centre and bit 4 3.29 um left of it, the tie columns counted. In the
+# centre cell half b mirrors half a about the centre, and so do the cuts, so
+# every whole bit is centred.
+#
+# The strip is cut at the gnd diffusions in cuts (counted from the left
+# dummy's outer diffusion) for a substrate tie column, and another column
+# stands between the strip and the block, so that no part of the arrays' n+
+# active lies more than LU.b's 20 um from a tie. Each cut closes both of its
+# segments with a dummy on gnd.
 #
 # The block is a row of columns, each a list of (fingers, diffusion nets, x
-# offset, level). Level low takes its gates down on Metal1 stubs, levels 1 and
-# 2 stack above it and take theirs down on Metal3 beside those stubs, and top
-# hangs from the array's top with its gates on the iref strap.
+# offset, level). An offset of 3.25 um puts a second device's column 0.27 um
+# from the first's, more than M2.e's 0.24 um beside a 0.6 um line. Level low
+# takes its gates down on Metal1 stubs, levels 1 and 2 stack above it and take
+# theirs down on Metal3 beside those stubs, and top hangs from the array's top
+# with its gates on the iref strap.
 CELLS = {
     "strand_dac": {
-        "unit": 96.0, "spine": 4.0, "halves": False, "replica": True,
+        "unit": 96.0, "spine": 4.0, "halves": False, "replica": True, "cuts": (12, 22),
         "strip": "b4 a5 a5 b3 b4 a5 a5 b2 b4 a5 a5 b3 b4 a5 a5 b1 "
                  "b4 a5 a5 b3 b4 a5 a5 b2 b4 a5 a5 b3 b4 a5 a5",
         "devices": {
@@ -34,7 +43,7 @@ CELLS = {
             "xr3": (48.0, 1), "xr2": (24.0, 1), "xr1": (12.0, 1), "xr0": (6.0, 1), "xrtrk": (3.0, 1),
         },
         "block": [
-            [("xr4", "gnd rc", 0.0, "low"), ("xr0", "rc gnd", 3.2, "low"), ("xref", "gnd iref gnd", 0.0, "top")],
+            [("xr4", "gnd rc", 0.0, "low"), ("xr0", "rc gnd", 3.25, "low"), ("xref", "gnd iref gnd", 0.0, "top")],
             "channel",
             [("xcas", "rc rep", 0.0, "low"), ("xrtrk", "rc gnd", 0.0, "top")],
             [("xm0", "gnd outb", 0.0, "low"), ("xtrkb", "gnd outb", 0.0, "top")],
@@ -45,7 +54,7 @@ CELLS = {
         ],
     },
     "strand_dac_centre": {
-        "unit": 144.0, "spine": 6.0, "halves": True, "replica": False,
+        "unit": 144.0, "spine": 6.0, "halves": True, "replica": False, "cuts": (10, 22),
         "strip": "a5 b5 b4 a4 a5 b5 b3 a3 a5 b5 b4 a4 a5 b5 b2 "
                  "a2 a5 b5 b4 a4 a5 b5 b3 a3 a5 b5 b4 a4 a5 b5",
         "devices": {
@@ -57,7 +66,7 @@ CELLS = {
             "xr0a": (4.5, 1), "xr0b": (4.5, 1),
         },
         "block": [
-            [("xr5a", "gnd rc", 0.0, "low"), ("xr5b", "rc gnd", 3.2, "low"), ("xr1a xr1b", "gnd rc gnd", 0.0, 1),
+            [("xr5a", "gnd rc", 0.0, "low"), ("xr5b", "rc gnd", 3.25, "low"), ("xr1a xr1b", "gnd rc gnd", 0.0, 1),
              ("xr0a xr0b", "gnd rc gnd", 0.0, 2), ("xref", "gnd iref gnd", 0.0, "top")],
             "channel",
             [("xcas", "rc rep", 0.0, "low"), ("xrtrk", "rc gnd", 0.0, "top")],
@@ -135,11 +144,11 @@ def gate_pad(cell, mos, k, end):
     return rect(cell, "M1", x - half, low, x + half, high)
 
 
-def column(cell, x, y0, y1, metal2=True):
+def column(cell, x, y0, y1, metal2=True, half=COLUMN):
     """Metal1 and Metal2 over a drain or source, joined by a row of Via1."""
-    rect(cell, "M1", x - COLUMN, y0, x + COLUMN, y1)
+    rect(cell, "M1", x - half, y0, x + half, y1)
     if metal2:
-        rect(cell, "M2", x - COLUMN, y0, x + COLUMN, y1)
+        rect(cell, "M2", x - half, y0, x + half, y1)
         vias(cell, "V1", 0.19, 0.29, x - 0.1, y0 + 0.1, x + 0.1, y1 - 0.1)
 
 
@@ -190,6 +199,55 @@ def strip_plan(sizes):
         nets.append("rc")
         gates.append("g5")
     return nets, gates
+
+
+class Strip:
+    """The strip's fingers as segments of one row, with a substrate tie column in each cut.
+
+    Diffusion j and finger k count along the uncut strip of strip_plan.
+    """
+
+    def __init__(self, cell, library, cache, nets, gates, cuts, x, height):
+        self.segments = []      # (mos, diffusion nets, gate nets, {dummy finger: diffusion its gate is tied to})
+        self.ties = []          # tie columns, (x0, x1)
+        self.origins = []       # (first diffusion, mos, its leading dummies) of each segment
+        self.finger_of = {}     # finger k -> (mos, finger)
+        self.diffusions = len(gates)     # the last diffusion's j
+        bounds = [0] + list(cuts) + [len(gates)]
+        last = len(bounds) - 2
+        for n, (first, end) in enumerate(zip(bounds, bounds[1:])):
+            for j in (first, end):
+                if n and j == first or n < last and j == end:
+                    if nets[j] != "gnd":
+                        raise SystemExit(f"strand_dac.py: the strip is cut at diffusion {j}, which is not on gnd")
+            lead = 1 if n else 0
+            seg_nets = [nets[first]] * lead + nets[first:end + 1] + [nets[end]] * (1 if n < last else 0)
+            seg_gates = [nets[first]] * lead + gates[first:end] + [nets[end]] * (1 if n < last else 0)
+            dummies = {}
+            if n:
+                dummies[0] = 0
+            if n < last:
+                dummies[len(seg_gates) - 1] = len(seg_gates)
+            mos = Mos(cell, library, cache, "nmosHV", height, LENGTH, len(seg_gates), x, 0.0)
+            self.origins.append((first, mos, lead))
+            for k in range(first, end):
+                self.finger_of[k] = (mos, k - first + lead)
+            self.segments.append((mos, seg_nets, seg_gates, dummies))
+            if n < last:
+                tie = mos.right + RING_GAP
+                self.ties.append((tie, tie + RING))
+                x = tie + RING + RING_GAP
+        self.right = self.segments[-1][0].right
+
+    def diffusion(self, j):
+        """x of diffusion j, in the segment that it ends if a cut lies there.
+
+        Past the strip's end, x runs on as if the last segment did, moved by the
+        tie column before the block, so that it keeps its place under the block.
+        """
+        first, mos, lead = ([origin for origin in self.origins if origin[0] < j] or self.origins[:1])[-1]
+        beyond = 2 * RING_GAP + RING - DEVICE_GAP if j > self.diffusions else 0.0
+        return mos.diffusion(j - first + lead) + beyond
 
 
 class Lines:
@@ -469,39 +527,53 @@ def dac(name, sizes):
     spine = sizes["spine"]
     rows = bands(height)
 
-    # Place the strip of two-unit fingers between its dummies
+    # Place the strip of two-unit fingers between its dummies, cut for its tie columns
     strip_nets, strip_gates = strip_plan(sizes)
     x_left = spine + 0.8
-    strip = Mos(top, library, cache, "nmosHV", height, LENGTH, len(strip_gates), x_left, 0.0)
+    strip = Strip(top, library, cache, strip_nets, strip_gates, sizes["cuts"], x_left, height)
 
-    # Place the block beside it
-    placed, channel, end = place_block(top, library, cache, sizes, strip.right + DEVICE_GAP, height)
+    # Place the block beside it, past one more tie column
+    tie = strip.right + RING_GAP
+    strip.ties.append((tie, tie + RING))
+    placed, channel, end = place_block(top, library, cache, sizes, tie + RING + RING_GAP, height)
     inner = (end + 0.6, end + 0.6 + spine)
     outer = (inner[1] + 0.6, inner[1] + 0.6 + spine)
     width = outer[1] + 0.2
     rect(top, "ThickGateOx", x_left - 0.27, -0.85, end + 0.27, height + 0.85)
 
     # Strap the drains and sources of the strip
-    for j, net in enumerate(strip_nets):
-        x = strip.diffusion(j)
-        column(top, x, 0.0, height)
-        if net == "rc":
-            rect(top, "M2", x - COLUMN, RC_LINE[0], x + COLUMN, 0.0)
-            lines.reach("rc", x)
-        else:
-            drops(top, x, 0.0, height, net, rows)
+    for mos, nets, _, _ in strip.segments:
+        for j, net in enumerate(nets):
+            x = mos.diffusion(j)
+            column(top, x, 0.0, height)
+            if net == "rc":
+                rect(top, "M2", x - COLUMN, RC_LINE[0], x + COLUMN, 0.0)
+                lines.reach("rc", x)
+            else:
+                drops(top, x, 0.0, height, net, rows)
+
+    # Tie the substrate in each tie column and strap it to the gnd bands
+    # The last column lies past the strip's Metal3 bands, so it reaches the gnd bands on Metal4.
+    for x0, x1 in strip.ties:
+        ptap(top, (x0, 0.0, x1, height))
+        column(top, (x0 + x1) / 2, 0.0, height)
+        drops(top, (x0 + x1) / 2, 0.0, height, "gnd", rows, island=x0 > strip.right)
 
     # Contact the gates below the strip and run them to their lines
     # Each dummy has one net on both sides, and its gate goes to that net as well, which keeps it off and lets
     # lvs drop it as shorted.
     last = len(strip_gates) - (2 if sizes["replica"] else 1)
-    for k, net in enumerate(strip_gates):
-        pad = gate_pad(top, strip, k, -1)
-        if k in (0, last):
-            x = strip.diffusion(0 if k == 0 else k + 1)
-            rect(top, "M1", min(x - COLUMN, pad[0]), pad[1], max(x + COLUMN, pad[2]), 0.0)
-        else:
-            lines.stub(top, net, strip.gate(k), pad[3], STUB)
+    ends = {strip.finger_of[0][0]: {strip.finger_of[0][1]: 0}, strip.finger_of[last][0]: {}}
+    ends[strip.finger_of[last][0]][strip.finger_of[last][1]] = strip.finger_of[last][1] + 1
+    for mos, _, gates, dummies in strip.segments:
+        dummies = {**dummies, **ends.get(mos, {})}
+        for k, net in enumerate(gates):
+            pad = gate_pad(top, mos, k, -1)
+            if k in dummies:
+                x = mos.diffusion(dummies[k])
+                rect(top, "M1", min(x - COLUMN, pad[0]), pad[1], max(x + COLUMN, pad[2]), 0.0)
+            else:
+                lines.stub(top, net, mos.gate(k), pad[3], STUB)
 
     # Strap the block
     # The rc straps reach down to the rc line, the iref strap up to the gate strap and rep down to the bottom edge.

@@ -16,6 +16,7 @@ INVERTER_P = 2.0
 INVERTER_N = 1.0
 LENGTH = 0.45
 PITCH = LENGTH + 0.38    # diffusion pitch of a kit MOS strip
+COLUMN = 0.29           # half width of a column: 0.58 um wide leaves M2.e's 0.24 um at the 0.83 um pitch
 
 # The qa half lies left of the axis and the qb half is its mirror image, with
 # s1 and s1n exchanged. Each half has one pmos strip (qa vsh qa vsl qa from
@@ -66,7 +67,7 @@ def half(cell, library, cache, side, reach):
     def bus_drop(x, net, y0, y1):
         """Metal2 from a diffusion's column to the vsh or vsl bus."""
         bus = VSH_BUS if net == "vsh" else VSL_BUS
-        rect(cell, "M2", x - 0.3, min(y0, bus[0]), x + 0.3, max(y1, bus[1]))
+        rect(cell, "M2", x - COLUMN, min(y0, bus[0]), x + COLUMN, max(y1, bus[1]))
         vias(cell, "V2", 0.19, 0.29, x - 0.1, bus[0] + 0.1, x + 0.1, bus[1] - 0.1)
 
     def gates(mos, fingers, lines):
@@ -81,7 +82,7 @@ def half(cell, library, cache, side, reach):
     # Strap the pmos strip, with vsh up and vsl down to their buses
     pmos, diffusions, fingers = strip("pmosHV", PASS_P, P_GATES, P_INNER, 0.0)
     for x, net in zip(diffusions, P_STRIP):
-        column(cell, x, 0.0, PASS_P)
+        column(cell, x, 0.0, PASS_P, half=COLUMN)
         if net == "q":
             for y in Q_STRAPS:
                 vias(cell, "V2", 0.19, 0.29, x - 0.1, y - STRAP + 0.1, x + 0.1, y + STRAP - 0.1)
@@ -94,7 +95,7 @@ def half(cell, library, cache, side, reach):
     nmos, n_diffusions, n_fingers = strip("nmosHV", PASS_N, N_GATES, N_INNER, y0)
     rect(cell, "ThickGateOx", nmos.x - 0.27, y0 - 0.65, nmos.right + 0.27, nmos.top + 0.52)
     for x, net in zip(n_diffusions, N_STRIP):
-        column(cell, x, y0, nmos.top)
+        column(cell, x, y0, nmos.top, half=COLUMN)
         if net == "q":
             spine = x
             vias(cell, "V2", 0.19, 0.29, x - 0.1, y0 + 0.3, x + 0.1, nmos.top - 0.3)

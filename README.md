@@ -186,11 +186,11 @@ Each fault is a patch that signoff applies to a copy of the project. Strand has 
 | Folder | Contents |
 |---|---|
 | `cells/` | the blocks as hand-written SPICE subcircuits: `strand_tap`, `strand_core`, `strand_dac`, `strand_dac_centre` with their gate switch `strand_dac_switch`, `strand_bias`, `strand_sign`, the line section `strand_coil`, the wire load `strand_wire` and the top `strand` |
-| `layout/` | the gdstk scripts that draw `strand_core`, both DACs, `strand_bias` and `strand_sign` (`make layout`), the floor plan (`make floorplan`), the kit PCell export they call, and the picture script (`make picture`) |
+| `layout/` | the gdstk scripts that draw `strand_core`, both DACs, `strand_bias` and `strand_sign` (`make layout`), the check of the spacing beside wide lines (M1.e, Mn.e) and of the substrate ties' reach (LU.b) on every part of a shape, which ends `make layout` because the kit's deck as `signoff` runs it lets some parts pass, the floor plan (`make floorplan`), the kit PCell export they call, and the picture script (`make picture`) |
 | `model/` | the Verilog-A tap and the behavioural filter around it |
 | `strand/` | the trim, the measurements, the noise figure, the receiver's figures, the model fits, the ngspice runner and the netlist walk, which takes every probe name from the netlist that a bench is handed |
 | `benches/` | the command benches notch, drift, tone, bias, stability, model, core_gain, dac, bias_block and sign, the codes, records and receiver benches of `make codes`, `make records` and `make receiver`, the schematic core with estimated wiring that only the stability bench uses, and the taps without their lines that the model bench calibrates on |
 | `signoff/` | `strand.toml`, the locked limits it includes, `strand_core.toml` for the drawn core with its tap 2 gain row and layout fault, `strand_dac.toml` and `strand_dac_centre.toml` for the drawn DACs with their bit and replica rows and the DAC fault, `strand_bias.toml` for the drawn bias block with its reference rows and the bias fault, `strand_sign.toml` for the drawn sign switch with its drop row, and `pending` |
-| `tests/` | unit tests of the measurements, the trim, the model fits and the model's lines, the netlist walk, the floor plan's inductance, coupling and wire figures and the table tools, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | unit tests of the measurements, the trim, the model fits and the model's lines, the netlist walk, the floor plan's inductance, coupling and wire figures, the layout rule check and the table tools, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `tools/` | the generator of the HBT bias and fT tables, the crossed corners run, and the generators of the code tables, the records, the receiver figures and the datasheet's plots and tables |
 | `doc/` | the datasheet, the design review table, the design notes, the generated code tables, records and receiver figures, and the pictures made by `make picture` and `make datasheet` |
