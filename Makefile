@@ -3,7 +3,7 @@ BENCH ?= notch
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all trim layout floorplan model picture check test signoff pending sim crossed codes records receiver datasheet tables clean
+.PHONY: all trim layout floorplan model picture check test signoff rules pending sim crossed codes records receiver datasheet tables clean
 
 all: trim
 
@@ -15,7 +15,6 @@ layout:
 	$(PYTHON) layout/strand_dac.py
 	$(PYTHON) layout/strand_bias.py
 	$(PYTHON) layout/strand_sign.py
-	$(PYTHON) layout/rules.py
 
 floorplan: layout
 	$(PYTHON) layout/strand_floorplan.py
@@ -36,6 +35,7 @@ picture: layout
 
 check: test
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
+	$(MAKE) --no-print-directory rules || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 test:
@@ -46,6 +46,11 @@ signoff: layout model
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+# The spacing beside wide lines and the ties' reach on the GDS that make layout
+# wrote (make check runs it after the sign-off, which builds the layout)
+rules:
+	$(PYTHON) layout/rules.py
 
 pending:
 	@echo "signoff/pending, the open items:"; cat signoff/pending

@@ -95,18 +95,18 @@ xcore gp0 gn0 gp1 gn1 gp2 gn2 dp0 dn0 dp1 dn1 dp2 dn2
 + vsh vsl qa1 qb1 tail0a tail0b tail1a tail1b tail2a tail2b vcx vef gnd strand_core
 
 * tails, the DAC current through each wire's resistance
-cwt0ad dtail0a gnd 31.23f                                          $ 602.6 um
-rwt0a dtail0a tail0a 2.169
-cwt0a tail0a gnd 31.23f
-cwt0bd dtail0b gnd 30.84f                                          $ 595.2 um
-rwt0b dtail0b tail0b 2.143
-cwt0b tail0b gnd 30.84f
-cwt1ad dtail1a gnd 33.79f                                          $ 652.3 um
-rwt1a dtail1a tail1a 2.348
-cwt1a tail1a gnd 33.79f
-cwt1bd dtail1b gnd 34.54f                                          $ 666.9 um
-rwt1b dtail1b tail1b 2.401
-cwt1b tail1b gnd 34.54f
+cwt0ad dtail0a gnd 31.14f                                          $ 600.9 um
+rwt0a dtail0a tail0a 2.163
+cwt0a tail0a gnd 31.14f
+cwt0bd dtail0b gnd 30.75f                                          $ 593.5 um
+rwt0b dtail0b tail0b 2.136
+cwt0b tail0b gnd 30.75f
+cwt1ad dtail1a gnd 33.64f                                          $ 649.6 um
+rwt1a dtail1a tail1a 2.338
+cwt1a tail1a gnd 33.64f
+cwt1bd dtail1b gnd 34.29f                                          $ 662.2 um
+rwt1b dtail1b tail1b 2.384
+cwt1b tail1b gnd 34.29f
 cwt2ad dtail2a gnd 43.24f                                          $ 836.0 um
 rwt2a dtail2a tail2a 3.009
 cwt2a tail2a gnd 43.24f
@@ -134,14 +134,14 @@ xsign sqa1 sqb1 vsh vsl s1 vcc gnd strand_sign
 xbias ibias range vcx vef vrep vsh vsl vgl iref0 iref1 iref2 vcc gnd strand_bias
 
 * bias nets, each net's wires summed
-cwvcx vcx gnd 190.83f                                              $ 447.7 um to the core, 552.8 um to its cap
+cwvcx vcx gnd 190.50f                                              $ 447.7 um to the core, 551.0 um to its cap
 cwvef vef gnd 28.36f                                               $ 407.5 um
 cwvsh vsh gnd 59.50f                                               $ 456.8, 178.1 and 218.6 um
-cwvsl vsl gnd 95.59f                                               $ 443.5, 151.0, 351.0, 182.5, 130.2 and 111.0 um
+cwvsl vsl gnd 95.07f                                               $ 443.5, 151.0, 351.0, 180.8, 124.5 and 111.0 um
 cwvgl vgl gnd 298.35f                                              $ 134.0, 135.2 and 1296.1 um
-cwvrep vrep gnd 41.39f                                             $ 248.3, 190.6 and 153.4 um
-cwiref0 iref0 gnd 13.88f                                           $ 198.6 um
-cwiref1 iref1 gnd 9.35f                                            $ 133.3 um
+cwvrep vrep gnd 40.87f                                             $ 246.5, 184.8 and 153.4 um
+cwiref0 iref0 gnd 13.76f                                           $ 196.9 um
+cwiref1 iref1 gnd 8.96f                                            $ 127.6 um
 cwiref2 iref2 gnd 8.56f                                            $ 121.9 um
 
 * decoupling

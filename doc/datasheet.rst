@@ -46,8 +46,8 @@ Block diagram
 
 Every active block is drawn. The core (three taps with their followers and
 the line capacitors) measures 380 um by 80 um. The three weight DACs are two
-cells, strand_dac for the outer taps (139.7 um by 207.1 um) and
-strand_dac_centre for the centre tap (135.2 um by 307.8 um). The bias block
+cells, strand_dac for the outer taps (137.9 um by 207.1 um) and
+strand_dac_centre for the centre tap (127.5 um by 307.8 um). The bias block
 measures 65.4 um by 109.4 um and the sign switch 28.2 um by 116.1 um. The
 coils, terminations, DC blocks and decoupling are placed by the floor plan,
 and the top schematic carries the floor plan's wire loads, so every figure
@@ -76,7 +76,7 @@ of the tables comes from the extracted blocks with those loads.
 The floor plan places every block with the kit's inductor PCells for the
 coils. Each coil is drawn so that it and its leads make its line section,
 because the leads from the core to the coils run 200 to 590 um. The outline
-is 1505.9 um by 1001.7 um (1.508 mm2). It is an estimate of the IP's area,
+is 1502.4 um by 1001.7 um (1.505 mm2). It is an estimate of the IP's area,
 not a sign-off view: nothing is routed, and the coils' inductance comes from
 the current-sheet expression, since the kit has no inductor model.
 
@@ -303,9 +303,9 @@ Power and area
 The filter draws the power given in the tables above from 3.3 V at the
 typical corner with the 2.4 GHz codes. The tails are proportional to absolute
 temperature, so the current rises by about a third at 125 C. The drawn core
-is 380 um by 80 um (30400 um2). The three DACs take 99,462 um2 as drawn
-(28,922 um2 for each outer cell and 41,618 um2 for the centre cell), with
+is 380 um by 80 um (30400 um2). The three DACs take 96,350 um2 as drawn
+(28,559 um2 for each outer cell and 39,232 um2 for the centre cell), with
 2 um long legs that lose 6.3% of their current at a 0.25 V tail at 125 C.
 The bias block takes 7,158 um2 and the sign switch 3,274 um2. The IP's
-outline from the floor plan is 1.508 mm2, of which the sixteen coils and
+outline from the floor plan is 1.505 mm2, of which the sixteen coils and
 their spacing take most.

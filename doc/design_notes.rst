@@ -1886,23 +1886,28 @@ figure as in CI a56acb7.
 Layout rules beyond the kit's deck
 ----------------------------------
 
-Two of the kit's layout rules hold on every part of a shape, and the kit's
+Some of the kit's layout rules hold on every part of a shape, and the kit's
 KLayout deck, as ``signoff`` runs it, lets some parts pass:
 
 - M1.e and Mn.e: 0.22 um beside a Metal1 line wider than 0.3 um, and 0.24 um
   beside a Metal2 to Metal5 line wider than 0.39 um, over a parallel run of
-  more than 1.0 um. The deck separates each metal from its own wide part,
-  and KLayout reports no pair where that wide part is a whole shape of the
-  metal.
+  more than 1.0 um; M1.f and Mn.f: 0.6 um beside a line wider than 10 um,
+  over a run of more than 10 um. The deck separates each metal from its own
+  wide part, and KLayout reports no pair of which both lines are wide (tried
+  on two Metal2 shapes 0.235 um apart: one pair when the second is 0.3 um
+  wide, none when it is 0.74 um wide).
 - LU.b: at most 20 um from each part of n+ active outside NWell to a
   substrate tie. The deck flags only an active that reaches its grown ties
   nowhere, so the far part of a long finger or a wide array passes.
 
-``layout/rules.py`` measures both on the five drawn cells at the end of
-``make layout`` and stops the build at a place that breaks one;
-``tests/test_rules.py`` holds it to small drawn cases. It measures the
-spacing rules only beside wide lines (M1.b and Mn.b stay with the deck), and
-grows the ties by 0.5 um octagons as the deck does. The layouts meet them so:
+``layout/rules.py`` (``make rules``) measures these on the five drawn cells
+and fails at a place that breaks one; ``make check`` runs it after the
+sign-off, on the GDS that the sign-off's ``make layout`` wrote, and
+``tests/test_rules.py`` holds it to small drawn cases. It is no part of
+``make layout``, whose build the planted faults use: the bias fault's 20 um
+follower reference reaches 23.6 um above its tie. It measures the spacing
+rules only beside wide lines (M1.b and Mn.b stay with the deck), and grows
+the ties by 0.5 um octagons as the deck does. The layouts meet them so:
 
 - Each HBT's base strap on Metal2 ends 5 nm inside the kit's base pin,
   whose top edge lies 0.235 um from the emitter's wide Metal2.
@@ -1912,19 +1917,24 @@ grows the ties by 0.5 um octagons as the deck does. The layouts meet them so:
   column 0.27 um from the first's.
 - Each DAC's strip is cut at two gnd diffusions (12 and 22 in the outer
   cell, 10 and 22 in the centre cell, counted from the left dummy's outer
-  diffusion) for a substrate tie column 0.6 um wide, and a third column
-  stands between the strip and the block. Each cut closes both of its
+  diffusion) for a substrate tie column 0.6 um wide, 0.45 um from the
+  strip's active on both sides, and a third column stands between the strip
+  and the block, 0.8 um from the strip so that its Metal3 islands keep
+  M3.f's 0.6 um from the strip's Metal3 bands. Each cut closes both of its
   segments with a dummy on gnd, so every finger keeps a gate beside it, and
   each column reaches the gnd bands. Grown in 0.25 um octagons, the ties
-  reach all n+ active within 16.5 um (outer) and 17.75 um (centre). The columns and their dummies make each DAC 16.0 um
-  wider (139.7 um outer, 135.2 um centre); the centre cell's cuts lie
-  symmetric about the strip's centre, so each whole bit stays centred, while
-  the outer cell's 31 tokens admit no symmetric pair of gnd cuts, and bit 4
-  lies 3.29 um left of the centre (bit 5 1.19 um right).
+  reach all n+ active within 16.25 um (outer) and 17.5 um (centre). The
+  centre cell's cuts lie symmetric about the strip's centre, so each whole
+  bit stays centred; the outer cell's 31 tokens admit no symmetric pair of
+  gnd cuts, and bit 4 lies 3.20 um left of the centre (bit 5 1.19 um right).
+- The DACs' gnd and output risers are 4 um wide in both cells, on two
+  metals each (gnd's on three over most of its width), and the cells
+  measure 137.9 um by 207.1 um (28,559 um2, within the 30,000 um2 goal) and
+  127.5 um by 307.8 um (39,232 um2, within 40,000 um2).
 - The bias block's tie under the nmos row is 1.3 um tall, and its top edge
   lies 19.6 um below the tops of the 16.7 um fingers (all n+ active within
   19.75 um, grown as above).
 
 The floor plan places the DACs at these widths, and ``cells/strand.spice``
 and ``benches/strand_taps.spice`` carry the loads of its wires as placed
-(tails of 595 to 667 um to DAC0 and DAC1).
+(tails of 594 to 662 um to DAC0 and DAC1).

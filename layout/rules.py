@@ -3,9 +3,12 @@
 # Two rules of the kit's layout rules, measured on every part of a shape:
 #   M1.e, Mn.e  min. space beside a line wider than 0.3 um (Metal1) or 0.39 um
 #               (Metal2 to Metal5), over a parallel run of more than 1.0 um:
-#               0.22 um (Metal1) or 0.24 um. The deck separates each metal from
-#               its own wide part, which finds nothing where the wide part is a
-#               whole shape, so a pin 0.235 um from a wide line passed it.
+#               0.22 um (Metal1) or 0.24 um.
+#   M1.f, Mn.f  min. space beside a line wider than 10 um, over a parallel run
+#               of more than 10 um: 0.6 um.
+#               The deck separates each metal from its own wide part, and
+#               KLayout reports no pair of which both lines are wide, so a wide
+#               strap 0.235 um from a wide line passed it.
 #   LU.b        max. space from each part of N+Activ outside NWell to a
 #               substrate tie: 20 um. The deck passes a whole active that
 #               reaches its grown ties anywhere, so the far end of a long
@@ -21,8 +24,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["strand_core", "strand_dac", "strand_dac_centre", "strand_bias", "strand_sign"]
 
 # name, layer, width above which a line is wide, space beside it, run, in um
-SPACING = [("M1.e", (8, 0), 0.3, 0.22, 1.0)] + [
-    (f"M{n}.e", layer, 0.39, 0.24, 1.0) for n, layer in ((2, (10, 0)), (3, (30, 0)), (4, (50, 0)), (5, (67, 0)))]
+METALS = [(2, (10, 0)), (3, (30, 0)), (4, (50, 0)), (5, (67, 0))]
+SPACING = ([("M1.e", (8, 0), 0.3, 0.22, 1.0)] + [(f"M{n}.e", layer, 0.39, 0.24, 1.0) for n, layer in METALS]
+           + [("M1.f", (8, 0), 10.0, 0.6, 10.0)] + [(f"M{n}.f", layer, 10.0, 0.6, 10.0) for n, layer in METALS])
 LU_B = 20.0             # um from each part of N+ active to a tie
 LU_STEP = 0.5           # the ties grow by octagons of this step, as the kit's deck grows them
 OCTAGON = 1             # KLayout's sizing mode that cuts corners at 45 degrees (the deck's octagon_limit)
@@ -85,8 +89,7 @@ def main(paths):
         found = check(path)
         for rule, x, y in found:
             print(f"rules.py: {path.stem} {rule} at ({x:.3f}, {y:.3f})")
-        names = ", ".join(name for name, *_ in SPACING)
-        print(f"rules.py: {path.stem}: {len(found)} places break {names} or LU.b")
+        print(f"rules.py: {path.stem}: {len(found)} places break M1.e, M1.f, Mn.e, Mn.f (Metal2 to Metal5) or LU.b")
         failed = failed or bool(found)
     return 1 if failed else 0
 

@@ -10,13 +10,14 @@ OUT = ROOT / "build" / "gds"
 
 # Finger width in um and fingers of each device, as in cells/strand_dac.spice
 # and cells/strand_dac_centre.spice (lvs compares them). spine is the width of
-# the gnd and output risers at the ends of the array.
+# the gnd and output risers at the ends of the array: gnd's on Metal2 to
+# Metal4, outb's on Metal2 and Metal3 and outa's on Metal3 and Metal4.
 #
 # The strip holds the two-unit fingers, one token each, output half (a or b)
 # then bit. Neighbouring fingers share a drain, so they come in pairs of one
 # output. In the outer cell outb has an odd count, and its lone finger sits
 # by the left dummy, which puts bit 5 1.19 um (half a finger) right of the
-# strip's centre and bit 4 3.29 um left of it, the tie columns counted. In the
+# strip's centre and bit 4 3.20 um left of it, the tie columns counted. In the
 # centre cell half b mirrors half a about the centre, and so do the cuts, so
 # every whole bit is centred.
 #
@@ -54,7 +55,7 @@ CELLS = {
         ],
     },
     "strand_dac_centre": {
-        "unit": 144.0, "spine": 6.0, "halves": True, "replica": False, "cuts": (10, 22),
+        "unit": 144.0, "spine": 4.0, "halves": True, "replica": False, "cuts": (10, 22),
         "strip": "a5 b5 b4 a4 a5 b5 b3 a3 a5 b5 b4 a4 a5 b5 b2 "
                  "a2 a5 b5 b4 a4 a5 b5 b3 a3 a5 b5 b4 a4 a5 b5",
         "devices": {
@@ -104,6 +105,7 @@ LINE_WIDTH = 0.3
 DROP = (-0.3, 0.3)      # Metal3 gate drops of stacked levels 1 and 2, off their gate
 RING = 0.6              # width of the substrate tie ring
 RING_GAP = 0.8          # ring to the array's active
+TIE_GAP = 0.45          # a tie column's active to the array's, its pSD 0.25 um from the n+ active (pSD.d 0.18 um)
 RING_TOP = 1.8          # top edge of the ring above the array, clear of the iref strap
 STRAP = (0.29, 0.8)     # iref strap over the upper devices of the block
 INVERTER_GAP = 3.63     # nmos active to pmos active, as in the gate switch
@@ -234,9 +236,9 @@ class Strip:
                 self.finger_of[k] = (mos, k - first + lead)
             self.segments.append((mos, seg_nets, seg_gates, dummies))
             if n < last:
-                tie = mos.right + RING_GAP
+                tie = mos.right + TIE_GAP
                 self.ties.append((tie, tie + RING))
-                x = tie + RING + RING_GAP
+                x = tie + RING + TIE_GAP
         self.right = self.segments[-1][0].right
 
     def diffusion(self, j):
@@ -246,7 +248,7 @@ class Strip:
         tie column before the block, so that it keeps its place under the block.
         """
         first, mos, lead = ([origin for origin in self.origins if origin[0] < j] or self.origins[:1])[-1]
-        beyond = 2 * RING_GAP + RING - DEVICE_GAP if j > self.diffusions else 0.0
+        beyond = RING_GAP + RING + TIE_GAP - DEVICE_GAP if j > self.diffusions else 0.0
         return mos.diffusion(j - first + lead) + beyond
 
 
@@ -533,9 +535,10 @@ def dac(name, sizes):
     strip = Strip(top, library, cache, strip_nets, strip_gates, sizes["cuts"], x_left, height)
 
     # Place the block beside it, past one more tie column
+    # That column's Metal3 islands keep M3.f's 0.6 um from the strip's bands, which are wider than 5 um.
     tie = strip.right + RING_GAP
     strip.ties.append((tie, tie + RING))
-    placed, channel, end = place_block(top, library, cache, sizes, tie + RING + RING_GAP, height)
+    placed, channel, end = place_block(top, library, cache, sizes, tie + RING + TIE_GAP, height)
     inner = (end + 0.6, end + 0.6 + spine)
     outer = (inner[1] + 0.6, inner[1] + 0.6 + spine)
     width = outer[1] + 0.2
@@ -622,8 +625,8 @@ def dac(name, sizes):
     label(top, "iref", "M3", channel, lines.bottom + 0.3)
 
     # Lay the bands over the strip on Metal3 and over the block on Metal4
-    # The outb bands end on the inner spine, which is on Metal3, and the outa bands pass over it to the outer
-    # spine on Metal4.
+    # The outb bands end on the inner spine, whose top metal is Metal3, and the outa bands pass over it to the
+    # outer spine on Metal4.
     stops = {"gnd": end, "outb": inner[1], "outa": width - 0.2}
     for y0, y1, net in rows:
         start = x_left - 0.6 - spine if net == "gnd" else x_left
@@ -634,10 +637,12 @@ def dac(name, sizes):
             vias(top, "V3", 0.19, 0.29, inner[0] + 0.3, y0 + 0.3, inner[1] - 0.3, y1 - 0.3)
 
     # Raise the gnd spine at the left end and the output spines at the right end
+    # The ring's strap carries gnd's Metal2 over the spine's right part, so the spine's own Via2 stop short of it.
     gnd_spine = (x_left - 0.6 - spine, 0.0, x_left - 0.6, height)
     stack(top, gnd_spine, "M3", "M4")
-    rect(top, "M3", inner[0], 0.0, inner[1], height)
-    rect(top, "M4", outer[0], 0.0, outer[1], height)
+    stack(top, (gnd_spine[0], 0.0, x_left - RING_GAP - RING - 0.3, height), "M2", "M3", metal_high=False)
+    stack(top, (inner[0], 0.0, inner[1], height), "M2", "M3")
+    stack(top, (outer[0], 0.0, outer[1], height), "M3", "M4")
     label(top, "gnd", "M4", (gnd_spine[0] + gnd_spine[2]) / 2, height / 2)
     label(top, "outb", "M3", (inner[0] + inner[1]) / 2, height / 2)
     label(top, "outa", "M4", (outer[0] + outer[1]) / 2, height / 2)

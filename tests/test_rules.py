@@ -54,6 +54,13 @@ def test_metal1_bounds(tmp_path):
     assert found(tmp_path, [(M1, 0.0, 0.0, 0.6, 5.0), (M1, 0.81, 0.0, 1.41, 5.0)]) == ["M1.e"]
 
 
+def test_space_between_very_wide_lines(tmp_path):
+    # Two 12 um Metal3 lines over 20 um keep 0.6 um, and 0.5 um breaks M3.f alone
+    m3 = (30, 0)
+    assert found(tmp_path, [(m3, 0.0, 0.0, 12.0, 20.0), (m3, 12.6, 0.0, 24.6, 20.0)]) == []
+    assert found(tmp_path, [(m3, 0.0, 0.0, 12.0, 20.0), (m3, 12.5, 0.0, 24.5, 20.0)]) == ["M3.f"]
+
+
 def test_each_part_of_an_active_near_a_tie(tmp_path):
     # A tie at x 0 to 1 um, and an n+ active from 2 um: its far end may reach 21 um, not 21.5 um
     tie = [(rules.ACTIV, 0.0, 0.0, 1.0, 5.0), (rules.PSD, -0.2, -0.2, 1.2, 5.2)]

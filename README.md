@@ -116,9 +116,10 @@ python3 -m pip install -r requirements.txt
 | Command | What it does |
 |---|---|
 | `make` | Trims for a 2.4 GHz notch at the typical corner, prints the codes, notch frequency, depth and 4 GHz gain, and writes the response to `build/response.csv` and a plot of it to `build/response.png`. `python3 -m strand --target 3.5` trims for any other target from 2.2 to 5.9 GHz on the 5 MHz raster, and `python3 -m strand --through` sets the through setting and prints its codes, ripple, 4 GHz gain and S11. |
-| `make check` | Runs the unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. This is the CI's test command. |
+| `make check` | Runs the unit tests, then `signoff run` on each configuration in `signoff/`, then `make rules`, then prints `signoff/pending`. This is the CI's test command. |
 | `make sim BENCH=notch CORNER=ss_3v0_125` | Runs one bench at one corner without mismatch samples. |
 | `make layout` | Draws the core, the two DAC cells, the bias block and the sign switch into `build/gds/`. `make check` does this first. |
+| `make rules` | Measures M1.e, Mn.e, M1.f and Mn.f (the spacing beside a wide line) and LU.b (each part of n+ active within 20 um of a substrate tie) on every part of the five cells in `build/gds/`, which the kit's deck as `signoff` runs it does not, and fails at any place that breaks one. Run it after `make layout`. |
 | `make floorplan` | Places every block of the IP with the kit's inductor PCells for the coils, writes `build/gds/strand_floorplan.gds`, `doc/strand_floorplan.png` and the wire tables in `build/floorplan/`, and prints the IP's width, height and area and the length and load of every connection between blocks. It is not part of CI. |
 | `make picture` | Renders the block layouts to `doc/strand_core_layout.png`, `doc/strand_dac_layout.png`, `doc/strand_dac_centre_layout.png`, `doc/strand_bias_layout.png` and `doc/strand_sign_layout.png`. |
 | `make crossed` | Runs the core gain, bias and notch benches, and the tone bench at the cold crossings, at six corners outside the locked ones (`tools/crossed_corners.toml`). It takes about 8 minutes on four workers and is not part of CI. |
@@ -186,7 +187,7 @@ Each fault is a patch that signoff applies to a copy of the project. Strand has 
 | Folder | Contents |
 |---|---|
 | `cells/` | the blocks as hand-written SPICE subcircuits: `strand_tap`, `strand_core`, `strand_dac`, `strand_dac_centre` with their gate switch `strand_dac_switch`, `strand_bias`, `strand_sign`, the line section `strand_coil`, the wire load `strand_wire` and the top `strand` |
-| `layout/` | the gdstk scripts that draw `strand_core`, both DACs, `strand_bias` and `strand_sign` (`make layout`), the check of the spacing beside wide lines (M1.e, Mn.e) and of the substrate ties' reach (LU.b) on every part of a shape, which ends `make layout` because the kit's deck as `signoff` runs it lets some parts pass, the floor plan (`make floorplan`), the kit PCell export they call, and the picture script (`make picture`) |
+| `layout/` | the gdstk scripts that draw `strand_core`, both DACs, `strand_bias` and `strand_sign` (`make layout`), the check of the spacing beside wide lines (M1.e, Mn.e, M1.f, Mn.f) and of the substrate ties' reach (LU.b) on every part of a shape (`make rules`, which `make check` runs after the sign-off, because the kit's deck as `signoff` runs it lets some parts pass), the floor plan (`make floorplan`), the kit PCell export they call, and the picture script (`make picture`) |
 | `model/` | the Verilog-A tap and the behavioural filter around it |
 | `strand/` | the trim, the measurements, the noise figure, the receiver's figures, the model fits, the ngspice runner and the netlist walk, which takes every probe name from the netlist that a bench is handed |
 | `benches/` | the command benches notch, drift, tone, bias, stability, model, core_gain, dac, bias_block and sign, the codes, records and receiver benches of `make codes`, `make records` and `make receiver`, the schematic core with estimated wiring that only the stability bench uses, and the taps without their lines that the model bench calibrates on |
