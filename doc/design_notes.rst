@@ -1928,9 +1928,14 @@ the ties by 0.5 um octagons as the deck does. The layouts meet them so:
   bit stays centred; the outer cell's 31 tokens admit no symmetric pair of
   gnd cuts, and bit 4 lies 3.20 um left of the centre (bit 5 1.19 um right).
 - The DACs' gnd and output risers are 4 um wide in both cells, on two
-  metals each (gnd's on three over most of its width), and the cells
-  measure 137.9 um by 207.1 um (28,559 um2, within the 30,000 um2 goal) and
-  127.5 um by 307.8 um (39,232 um2, within 40,000 um2).
+  metals each (gnd's on three over most of its width), joined by a block of
+  vias in the middle of every band. The kit's process specification
+  (Maximum Current Densities) allows 2 mA/um in Metal2 to Metal5 for
+  11 years at 105 C; the centre cell's 5.5 mA a half at full code in the
+  low range runs at 0.7 mA/um in an output riser and its 11.1 mA at about
+  1.0 mA/um in the gnd riser. The cells measure 137.9 um by 207.1 um
+  (28,559 um2, within the 30,000 um2 goal) and 127.5 um by 307.8 um
+  (39,232 um2, within 40,000 um2).
 - The bias block's tie under the nmos row is 1.3 um tall, and its top edge
   lies 19.6 um below the tops of the 16.7 um fingers (all n+ active within
   19.75 um, grown as above).

@@ -421,6 +421,17 @@ def inverter(cell, library, cache, lines, x):
     return invp.x + 3.05 + 0.62
 
 
+def ladder(cell, box, low, high, rows):
+    """Two metals over box, joined by a block of vias 1 um tall in the middle of every band, where the bands'
+    current comes in."""
+    x0, _, x1, _ = box
+    rect(cell, low, *box)
+    rect(cell, high, *box)
+    for b0, b1, _ in rows:
+        middle = (b0 + b1) / 2
+        stack(cell, (x0, middle - 0.5, x1, middle + 0.5), low, high, metal_low=False, metal_high=False)
+
+
 def tie_strip(cell, box, gaps):
     """A substrate tie strip whose Metal1 and contacts leave the given x intervals free."""
     x0, y0, x1, y1 = box
@@ -566,8 +577,9 @@ def dac(name, sizes):
     # Each dummy has one net on both sides, and its gate goes to that net as well, which keeps it off and lets
     # lvs drop it as shorted.
     last = len(strip_gates) - (2 if sizes["replica"] else 1)
-    ends = {strip.finger_of[0][0]: {strip.finger_of[0][1]: 0}, strip.finger_of[last][0]: {}}
-    ends[strip.finger_of[last][0]][strip.finger_of[last][1]] = strip.finger_of[last][1] + 1
+    ends = {}
+    ends.setdefault(strip.finger_of[0][0], {})[strip.finger_of[0][1]] = 0
+    ends.setdefault(strip.finger_of[last][0], {})[strip.finger_of[last][1]] = strip.finger_of[last][1] + 1
     for mos, _, gates, dummies in strip.segments:
         dummies = {**dummies, **ends.get(mos, {})}
         for k, net in enumerate(gates):
@@ -637,12 +649,14 @@ def dac(name, sizes):
             vias(top, "V3", 0.19, 0.29, inner[0] + 0.3, y0 + 0.3, inner[1] - 0.3, y1 - 0.3)
 
     # Raise the gnd spine at the left end and the output spines at the right end
-    # The ring's strap carries gnd's Metal2 over the spine's right part, so the spine's own Via2 stop short of it.
+    # The ring's strap carries gnd's Metal2 over the spine's right part, so the spine's own Metal2 and Via2 stop
+    # short of it.
     gnd_spine = (x_left - 0.6 - spine, 0.0, x_left - 0.6, height)
-    stack(top, gnd_spine, "M3", "M4")
-    stack(top, (gnd_spine[0], 0.0, x_left - RING_GAP - RING - 0.3, height), "M2", "M3", metal_high=False)
-    stack(top, (inner[0], 0.0, inner[1], height), "M2", "M3")
-    stack(top, (outer[0], 0.0, outer[1], height), "M3", "M4")
+    gnd_low = (gnd_spine[0], 0.0, x_left - RING_GAP - RING - 0.3, height)
+    ladder(top, gnd_low, "M2", "M3", rows)
+    ladder(top, gnd_spine, "M3", "M4", rows)
+    ladder(top, (inner[0], 0.0, inner[1], height), "M2", "M3", rows)
+    ladder(top, (outer[0], 0.0, outer[1], height), "M3", "M4", rows)
     label(top, "gnd", "M4", (gnd_spine[0] + gnd_spine[2]) / 2, height / 2)
     label(top, "outb", "M3", (inner[0] + inner[1]) / 2, height / 2)
     label(top, "outa", "M4", (outer[0] + outer[1]) / 2, height / 2)
