@@ -217,7 +217,7 @@ subtracted. Rejection is the input tone times the 4 GHz gain over that
 residual. The plot shows the waveforms at the typical corner on the extracted
 blocks. The same test with a 5.0 GHz tone and the 5.0 GHz codes, the row
 tone_rejection_5ghz, rejects a 50 mV interferer by at least 28.0 dB at every
-corner on the extracted IP (ff_3v6_m40, CI 4046552). Tones of 50 mV at 5.45
+corner on the extracted IP (ff_3v6_m40, CI 1f21d2c). Tones of 50 mV at 5.45
 and 5.9 GHz with their own codes, run once at ss_3v0_m40 and ff_3v6_m40,
 were rejected by 27.5 to 36.8 dB (``doc/design_notes.rst``, Interferer at
 5.0 GHz). At tt the 2.4 GHz tone leaves less at the output than the fit can
@@ -229,13 +229,13 @@ resolve, so the tables give the rejection that the fit floor proves there.
 The same bench fits the third harmonic of the tone at the output against the
 incident tone times the 4 GHz gain. It was -34.3 dB at tt, -30.8 dB at
 ss_3v0_m40, -42.7 dB at ss_3v0_125 and -26.6 dB at ff_3v6_m40 (extracted
-blocks with wire loads, CI 4046552). The 7.2 GHz harmonic lies outside the
+blocks with wire loads, CI 1f21d2c). The 7.2 GHz harmonic lies outside the
 band and is not judged. The records below sweep the tone
 level and move the tone to the other targets, on the model. The model
 follows the transistors' trend but not always their level: at 2.4 GHz and
 50 mV it gives 44.4 dB at tt and 44.3 dB at ff_3v6_m40 (records made on
 commit b9b5110), where the transistors give at least 58.5 dB and 41.5 dB
-(CI 4046552).
+(CI 1f21d2c).
 
 .. include:: records.rst
 

@@ -1943,3 +1943,52 @@ the ties by 0.5 um octagons as the deck does. The layouts meet them so:
 The floor plan places the DACs at these widths, and ``cells/strand.spice``
 and ``benches/strand_taps.spice`` carry the loads of its wires as placed
 (tails of 594 to 662 um to DAC0 and DAC1).
+
+CI time with the tie columns
+----------------------------
+
+A clean clone of ab585e6, the commit before the tie columns, and a clean
+clone of 4046552 ran side by side with empty HOMEs on the 8-core AMD EPYC
+machine, under ``taskset -c 2,3`` and ``taskset -c 0,1`` (the second
+started 2.5 minutes after the first): 2973 s elapsed and 5458 s user
+against 3097 s and 5634 s, and all six configurations ended ``SIGNOFF PASS``
+in both. The benches' own clocks, summed over their runs, agreed within
+5% (ab585e6 first):
+
+==========  =====  ===============  ==============================
+Bench       Runs   Sum (s)          Longest run (s)
+==========  =====  ===============  ==============================
+notch       24     1,844 / 1,832    214 / 190
+tone        4      1,328 / 1,352    353 / 408
+stability   4      825 / 838        303 / 281
+drift       4      314 / 299        98 / 88
+model       4      287 / 285        93 / 92
+bias        8      83 / 90          13 / 13
+==========  =====  ===============  ==============================
+
+The 124 s come from the DACs' extraction, which a CI runs for each DAC
+cell in the filter's sign-off, in each of its two faults, in the cell's own
+configuration and in its fault: the filter's faults took 301 and 372 s,
+and the centre DAC's pex 36 and 46 s. Timed alone on cores 0 and 1, one
+extraction of the centre DAC (``signoff extract``) took 26 s at ab585e6,
+39 to 45 s at 4046552 and 23 s with neither the cuts nor the risers on two
+metals; the cuts with their dummies added about 9.5 s and the risers with
+full via arrays about 6.5 s. With the via blocks of 1f21d2c and a CI running
+on cores 0 and 1, it took 45 and 50 s on cores 4 and 5, where ab585e6 took
+36 and 37 s. No cut elsewhere that keeps every check's coverage was found,
+so CI grows by about 4% on this machine; ``signoff/pending`` keeps the item.
+
+The same machine ran at different speeds through the day: CI 4046552 alone
+on cores 0 and 1 took 3440 s elapsed and 6201 s user, more than the same
+commit beside ab585e6 an hour later, and a clean clone of 00a20df (the code
+of ab585e6) took 2277 s on 2026-12-21. A clean clone of 1f21d2c, with
+the via blocks, ran alone on cores 0 and 1 with an empty HOME: 2517 s
+elapsed, 4575 s user and 69 s system, ``SIGNOFF PASS`` for the six
+configurations, ``make rules`` clean, and every row's figure as in CI
+4046552.
+
+
+``make codes``, ``make records`` and ``make receiver`` were not run again
+on these layouts; their tables name b9b5110. The 36 codes that the notch
+bench chose at the four corners in CI 4046552 equal those of the code
+tables.

@@ -20,40 +20,40 @@ Every active block is drawn: the core (the three taps and the line capacitors), 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit a56acb7 with an empty HOME, named CI 4046552 in the tables. The run was held to two cores, as on a two-core machine (`taskset -c 0,1 /usr/bin/time -f "%e s elapsed, %U s user, %S s system" bash .ci/run` on the 8-core AMD EPYC machine); it took 2356 s elapsed, 4285 s user and 68 s system, and ended with `SIGNOFF PASS` for `signoff/strand.toml`, `signoff/strand_bias.toml`, `signoff/strand_core.toml`, `signoff/strand_dac.toml`, `signoff/strand_dac_centre.toml` and `signoff/strand_sign.toml`. Every active block (`strand_core`, `strand_dac` twice, `strand_dac_centre`, `strand_bias` and `strand_sign`) is simulated from its extraction (Magic, capacitance only) in every bench, inside the top schematic with the floor plan's wire loads, so every row of the filter comes from the extracted blocks, and signoff's table calls none of them "met on the schematic". Rows are judged at tt, ss_3v0_m40, ss_3v0_125 and ff_3v6_m40 unless they name fewer corners, and notch_depth_mismatch is judged at tt with 20 fixed-seed samples. The rows marked as the project's own are in `signoff/strand.toml`, outside the locked limits. The datasheet (`doc/datasheet.rst`) gives every row of the filter at every corner.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 1f21d2c with an empty HOME, named CI 1f21d2c in the tables. The run was held to two cores, as on a two-core machine (`taskset -c 0,1 /usr/bin/time -f "%e s elapsed, %U s user, %S s system" bash .ci/run` on the 8-core AMD EPYC machine); it took 2517 s elapsed, 4575 s user and 69 s system, then ran `make rules`, which found no place that breaks M1.e, M1.f, Mn.e, Mn.f or LU.b in the five cells, and ended with `SIGNOFF PASS` for `signoff/strand.toml`, `signoff/strand_bias.toml`, `signoff/strand_core.toml`, `signoff/strand_dac.toml`, `signoff/strand_dac_centre.toml` and `signoff/strand_sign.toml`. Every active block (`strand_core`, `strand_dac` twice, `strand_dac_centre`, `strand_bias` and `strand_sign`) is simulated from its extraction (Magic, capacitance only) in every bench, inside the top schematic with the floor plan's wire loads, so every row of the filter comes from the extracted blocks, and signoff's table calls none of them "met on the schematic". Rows are judged at tt, ss_3v0_m40, ss_3v0_125 and ff_3v6_m40 unless they name fewer corners, and notch_depth_mismatch is judged at tt with 20 fixed-seed samples. The rows marked as the project's own are in `signoff/strand.toml`, outside the locked limits. The datasheet (`doc/datasheet.rst`) gives every row of the filter at every corner.
 
 | Row | Limit | Worst | Corner | From | Run |
 |---|---|---|---|---|---|
-| notch_depth | at least 25 dB | 41.23 dB | ss_3v0_125 | extracted blocks with wire loads | CI 4046552 |
-| notch_depth_mismatch | at least 25 dB | 40.01 dB | tt, sample 14 of 20 | extracted blocks with wire loads | CI 4046552 |
-| notch_frequency | at most 50 MHz | 9.90 MHz | ss_3v0_m40 | extracted blocks with wire loads | CI 4046552 |
-| notch_drift | at most 100 MHz | 51.77 MHz | ss_3v0_m40 and ss_3v0_125 (one 27 C trim), 5.9 GHz | extracted blocks with wire loads | CI 4046552 |
-| gain_4ghz | at least -6 dB | -3.75 dB | ss_3v0_125 | extracted blocks with wire loads | CI 4046552 |
-| s11 | at most -8 dB | -15.24 dB | ss_3v0_125 | extracted blocks with wire loads | CI 4046552 |
-| tone_rejection | at least 25 dB | 40.58 dB | ss_3v0_m40 | extracted blocks with wire loads | CI 4046552 |
-| tone_rejection_tt | at least 25 dB | 58.46 dB, the fit floor's bound | tt | extracted blocks with wire loads | CI 4046552 |
-| power | at most 110 mW | 84.60 mW | tt | extracted blocks with wire loads | CI 4046552 |
-| hbt_vce | at most 1.5 V | 1.3890 V | ss_3v0_m40 at 3.6 V, 125 C | extracted blocks with wire loads | CI 4046552 |
-| stability | at least 1.0 | 1.0034 | tt | extracted blocks with wire loads, and schematic core with 50 pH | CI 4046552 |
-| stability_internal | at most -40 dB | -49.59 dB | ss_3v0_125 | extracted blocks with wire loads, and schematic core with 50 pH | CI 4046552 |
-| model_agreement | at most 40 MHz | 11.20 MHz | ss_3v0_125 | model against the extracted blocks with wire loads | CI 4046552 |
-| notch_depth_stretch | at least 35 dB (stretch) | 42.38 dB | tt | extracted blocks with wire loads | CI 4046552 |
-| tone_rejection_5ghz (project's own) | at least 25 dB | 28.03 dB | ff_3v6_m40 | extracted blocks with wire loads | CI 4046552 |
-| through_ripple (project's own) | at most 1.5 dB | 0.38 dB | tt | extracted blocks with wire loads | CI 4046552 |
-| through_gain_4ghz (project's own) | at least 0 dB | 1.54 dB | ss_3v0_125 | extracted blocks with wire loads | CI 4046552 |
-| through_s11 (project's own) | at most -8 dB | -15.23 dB | ss_3v0_125 | extracted blocks with wire loads | CI 4046552 |
-| in_band_depth (project's own, 2.8, 3.5 and 4.5 GHz) | at least 25 dB cancellation depth | 40.38 dB | ff_3v6_m40 | extracted blocks with wire loads | CI 4046552 |
-| in_band_frequency (project's own) | at most 50 MHz | 25.29 MHz | ff_3v6_m40 | extracted blocks with wire loads | CI 4046552 |
-| noise_figure_through (project's own) | at most 10 dB (stretch) | 12.80 dB, missed | tt, 3.1 GHz | extracted blocks with wire loads | CI 4046552 |
-| tap2_gain (`strand_core.toml`) | at least -1 dB | 0.17 dB | ss_3v0_125 | extracted core with wire loads | CI 4046552 |
-| bit_weights (`strand_dac.toml`) | at most 0.1 LSB | 0.016 LSB | ss_3v0_m40 | extracted outer DAC | CI 4046552 |
-| replica_ratio (`strand_dac.toml`) | at most 5% | 3.78% | ss_3v0_m40 | extracted outer DAC | CI 4046552 |
-| bit_weights (`strand_dac_centre.toml`) | at most 0.1 LSB | 0.030 LSB | ss_3v0_m40 | extracted centre DAC | CI 4046552 |
-| replica_ratio (`strand_dac_centre.toml`) | at most 5% | 4.81% | ss_3v0_m40 | extracted centre DAC | CI 4046552 |
-| centre_low_ratio (`strand_bias.toml`) | at most 1.8% | 1.20% | ss_3v0_125 | extracted bias block | CI 4046552 |
-| centre_high_ratio (`strand_bias.toml`) | at most 3.5% | 1.14% | ss_3v0_125 | extracted bias block | CI 4046552 |
-| follower_sink (`strand_bias.toml`) | at most 14% | 12.77% | ss_3v0_m40 | extracted bias block | CI 4046552 |
-| base_drop (`strand_sign.toml`) | at most 10 mV | 7.46 mV | ss_3v0_125 | extracted sign switch | CI 4046552 |
+| notch_depth | at least 25 dB | 41.23 dB | ss_3v0_125 | extracted blocks with wire loads | CI 1f21d2c |
+| notch_depth_mismatch | at least 25 dB | 40.01 dB | tt, sample 14 of 20 | extracted blocks with wire loads | CI 1f21d2c |
+| notch_frequency | at most 50 MHz | 9.90 MHz | ss_3v0_m40 | extracted blocks with wire loads | CI 1f21d2c |
+| notch_drift | at most 100 MHz | 51.77 MHz | ss_3v0_m40 and ss_3v0_125 (one 27 C trim), 5.9 GHz | extracted blocks with wire loads | CI 1f21d2c |
+| gain_4ghz | at least -6 dB | -3.75 dB | ss_3v0_125 | extracted blocks with wire loads | CI 1f21d2c |
+| s11 | at most -8 dB | -15.24 dB | ss_3v0_125 | extracted blocks with wire loads | CI 1f21d2c |
+| tone_rejection | at least 25 dB | 40.58 dB | ss_3v0_m40 | extracted blocks with wire loads | CI 1f21d2c |
+| tone_rejection_tt | at least 25 dB | 58.46 dB, the fit floor's bound | tt | extracted blocks with wire loads | CI 1f21d2c |
+| power | at most 110 mW | 84.60 mW | tt | extracted blocks with wire loads | CI 1f21d2c |
+| hbt_vce | at most 1.5 V | 1.3890 V | ss_3v0_m40 at 3.6 V, 125 C | extracted blocks with wire loads | CI 1f21d2c |
+| stability | at least 1.0 | 1.0034 | tt | extracted blocks with wire loads, and schematic core with 50 pH | CI 1f21d2c |
+| stability_internal | at most -40 dB | -49.59 dB | ss_3v0_125 | extracted blocks with wire loads, and schematic core with 50 pH | CI 1f21d2c |
+| model_agreement | at most 40 MHz | 11.20 MHz | ss_3v0_125 | model against the extracted blocks with wire loads | CI 1f21d2c |
+| notch_depth_stretch | at least 35 dB (stretch) | 42.38 dB | tt | extracted blocks with wire loads | CI 1f21d2c |
+| tone_rejection_5ghz (project's own) | at least 25 dB | 28.03 dB | ff_3v6_m40 | extracted blocks with wire loads | CI 1f21d2c |
+| through_ripple (project's own) | at most 1.5 dB | 0.38 dB | tt | extracted blocks with wire loads | CI 1f21d2c |
+| through_gain_4ghz (project's own) | at least 0 dB | 1.54 dB | ss_3v0_125 | extracted blocks with wire loads | CI 1f21d2c |
+| through_s11 (project's own) | at most -8 dB | -15.23 dB | ss_3v0_125 | extracted blocks with wire loads | CI 1f21d2c |
+| in_band_depth (project's own, 2.8, 3.5 and 4.5 GHz) | at least 25 dB cancellation depth | 40.38 dB | ff_3v6_m40 | extracted blocks with wire loads | CI 1f21d2c |
+| in_band_frequency (project's own) | at most 50 MHz | 25.29 MHz | ff_3v6_m40 | extracted blocks with wire loads | CI 1f21d2c |
+| noise_figure_through (project's own) | at most 10 dB (stretch) | 12.80 dB, missed | tt, 3.1 GHz | extracted blocks with wire loads | CI 1f21d2c |
+| tap2_gain (`strand_core.toml`) | at least -1 dB | 0.17 dB | ss_3v0_125 | extracted core with wire loads | CI 1f21d2c |
+| bit_weights (`strand_dac.toml`) | at most 0.1 LSB | 0.016 LSB | ss_3v0_m40 | extracted outer DAC | CI 1f21d2c |
+| replica_ratio (`strand_dac.toml`) | at most 5% | 3.78% | ss_3v0_m40 | extracted outer DAC | CI 1f21d2c |
+| bit_weights (`strand_dac_centre.toml`) | at most 0.1 LSB | 0.030 LSB | ss_3v0_m40 | extracted centre DAC | CI 1f21d2c |
+| replica_ratio (`strand_dac_centre.toml`) | at most 5% | 4.81% | ss_3v0_m40 | extracted centre DAC | CI 1f21d2c |
+| centre_low_ratio (`strand_bias.toml`) | at most 1.8% | 1.20% | ss_3v0_125 | extracted bias block | CI 1f21d2c |
+| centre_high_ratio (`strand_bias.toml`) | at most 3.5% | 1.14% | ss_3v0_125 | extracted bias block | CI 1f21d2c |
+| follower_sink (`strand_bias.toml`) | at most 14% | 12.77% | ss_3v0_m40 | extracted bias block | CI 1f21d2c |
+| base_drop (`strand_sign.toml`) | at most 10 mV | 7.46 mV | ss_3v0_125 | extracted sign switch | CI 1f21d2c |
 
 The bounds of the bias block's and the sign switch's rows are derived beside the rows in their configurations. The follower sink reference reads up to 12.8% under its designed 13 x ibias at -40 C, in the schematic as in the layout, and its bound comes from hbt_vce (`doc/design_notes.rst`, Bias block drawn).
 
@@ -67,27 +67,27 @@ The benches also print figures that no row judges:
 
 | Figure | Bench | Meaning | Worst | Corner | Run |
 |---|---|---|---|---|---|
-| nf_through_3100mhz_db and eight more | notch | noise figure of the through setting and of the 2.4 and 5.45 GHz codes at 3.1, 4 and 6 GHz, source at 290 K, load noiseless; every corner is in the datasheet | 27.38 dB (2.4 GHz codes, 3.1 GHz); through 15.04 dB | ss_3v0_125 | CI 4046552 |
-| harmonic_db | tone | third harmonic of the tone at the output against the incident tone times the 4 GHz gain | -26.56 dB | ff_3v6_m40 | CI 4046552 |
-| harmonic_5ghz_db | tone | the same with the 5.0 GHz tone and codes | -35.51 dB | ff_3v6_m40 | CI 4046552 |
-| compression_spread_db | tone | largest difference of the taps' compression under the 50 mV tone, each alone at its 2.4 GHz code | 0.139 dB | ss_3v0_m40 | CI 4046552 |
-| cell_vcb_min_v | bias | least collector-base voltage of a pair or quad device | 0.1051 V | ff_3v6_m40, -40 C | CI 4046552 |
-| vcb_min_v | bias | least collector-base voltage of any biased HBT (a follower) | -0.1970 V | tt, 125 C | CI 4046552 |
-| ic_per_nx_max_ma | bias | highest collector current per emitter | 0.898 mA at 125 C | ff_3v6_m40 | CI 4046552 |
-| path_difference_mv | sign | drop of the straight path less that of the crossed path from the same level | 0.0000 mV | every corner | CI 4046552 |
-| strand_core.area_um2 | signoff lvs | area of the drawn core, 380 um by 80 um, pictured in `doc/strand_core_layout.png` | 30400 um2 | | CI 4046552 |
-| strand_dac.area_um2 | signoff lvs | area of an outer DAC, 137.9 um by 207.1 um, pictured in `doc/strand_dac_layout.png`, against the project's goal of 30000 um2 | 28559 um2 | | CI 4046552 |
-| strand_dac_centre.area_um2 | signoff lvs | area of the centre DAC, 127.5 um by 307.8 um, pictured in `doc/strand_dac_centre_layout.png`, against the project's goal of 40000 um2 | 39232 um2 | | CI 4046552 |
-| strand_bias.area_um2 | signoff lvs | area of the bias block, 65.4 um by 109.4 um, pictured in `doc/strand_bias_layout.png` | 7158 um2 | | CI 4046552 |
-| strand_sign.area_um2 | signoff lvs | area of the sign switch, 28.2 um by 116.1 um, pictured in `doc/strand_sign_layout.png` | 3274 um2 | | CI 4046552 |
+| nf_through_3100mhz_db and eight more | notch | noise figure of the through setting and of the 2.4 and 5.45 GHz codes at 3.1, 4 and 6 GHz, source at 290 K, load noiseless; every corner is in the datasheet | 27.38 dB (2.4 GHz codes, 3.1 GHz); through 15.04 dB | ss_3v0_125 | CI 1f21d2c |
+| harmonic_db | tone | third harmonic of the tone at the output against the incident tone times the 4 GHz gain | -26.56 dB | ff_3v6_m40 | CI 1f21d2c |
+| harmonic_5ghz_db | tone | the same with the 5.0 GHz tone and codes | -35.51 dB | ff_3v6_m40 | CI 1f21d2c |
+| compression_spread_db | tone | largest difference of the taps' compression under the 50 mV tone, each alone at its 2.4 GHz code | 0.139 dB | ss_3v0_m40 | CI 1f21d2c |
+| cell_vcb_min_v | bias | least collector-base voltage of a pair or quad device | 0.1051 V | ff_3v6_m40, -40 C | CI 1f21d2c |
+| vcb_min_v | bias | least collector-base voltage of any biased HBT (a follower) | -0.1970 V | tt, 125 C | CI 1f21d2c |
+| ic_per_nx_max_ma | bias | highest collector current per emitter | 0.898 mA at 125 C | ff_3v6_m40 | CI 1f21d2c |
+| path_difference_mv | sign | drop of the straight path less that of the crossed path from the same level | 0.0000 mV | every corner | CI 1f21d2c |
+| strand_core.area_um2 | signoff lvs | area of the drawn core, 380 um by 80 um, pictured in `doc/strand_core_layout.png` | 30400 um2 | | CI 1f21d2c |
+| strand_dac.area_um2 | signoff lvs | area of an outer DAC, 137.9 um by 207.1 um, pictured in `doc/strand_dac_layout.png`, against the project's goal of 30000 um2 | 28559 um2 | | CI 1f21d2c |
+| strand_dac_centre.area_um2 | signoff lvs | area of the centre DAC, 127.5 um by 307.8 um, pictured in `doc/strand_dac_centre_layout.png`, against the project's goal of 40000 um2 | 39232 um2 | | CI 1f21d2c |
+| strand_bias.area_um2 | signoff lvs | area of the bias block, 65.4 um by 109.4 um, pictured in `doc/strand_bias_layout.png` | 7158 um2 | | CI 1f21d2c |
+| strand_sign.area_um2 | signoff lvs | area of the sign switch, 28.2 um by 116.1 um, pictured in `doc/strand_sign_layout.png` | 3274 um2 | | CI 1f21d2c |
 
 The IP's outline is 1502.4 um by 1001.7 um (1.505 mm2) by the floor plan (`layout/strand_floorplan.py` on the layouts of commit 4046552, `doc/strand_floorplan.png`). No configuration judges that figure, because the floor plan is no sign-off view: nothing in it is routed, and its coils are sized by the current-sheet expression for the kit's inductor PCells, which have no model.
 
-The benches took 59 CPU-minutes in that run by their own clocks (summed over their runs: notch 24 over 24 runs, tone 16, stability 10, drift 4, model 4, bias 1), and the two circuit faults of the filter 274 s of wall time. The longest single run was the tone bench at ss_3v0_125, 265 s, against 900 s. A clean clone of fa413f2, the commit before the 5.0 GHz test, run the same way on cores 2 and 3 of the same machine at the same time, took 1948 s elapsed and 3476 s user. The 5.0 GHz test adds its trim, a 20 ns tone run and a monocycle run to every corner of the tone bench, 521 s over four corners, and the split-tail design made the other benches 278 s slower in all; no cut was found that keeps every check's coverage, so CI grew by 408 s on this machine (`doc/design_notes.rst`, CI time with the split-tail taps). The budget of 4,500 s is set on the 8-core Xeon at 2.0 GHz, which this run did not use (`signoff/pending`).
+The benches took 63 CPU-minutes in that run by their own clocks (summed over their runs: notch 26 over 24 runs, tone 17, stability 10, drift 5, model 4, bias 1). The longest single run was the tone bench at ss_3v0_125, 274 s, against 900 s. Side by side on the same machine, a clean clone of ab585e6 (before the DACs' tie columns) took 2973 s elapsed and a clean clone of 4046552 (with them) 3097 s, with the benches' own clocks equal within 5%: the 124 s come from extracting the larger DACs, and no cut that keeps every check's coverage was found (`doc/design_notes.rst`, CI time with the tie columns). The machine's speed varied through the day (CI 4046552 alone took 3440 s). The budget of 4,500 s is set on the 8-core Xeon at 2.0 GHz, which this run did not use (`signoff/pending`).
 
 ### Passband tilt
 
-The three taps lie 50 ps apart, so the passband tilts with the codes. The notch bench prints the gain at 3.1 and 6 GHz beside the 4 GHz gain for every target. At tt (extracted blocks with wire loads, CI 4046552) it gave:
+The three taps lie 50 ps apart, so the passband tilts with the codes. The notch bench prints the gain at 3.1 and 6 GHz beside the 4 GHz gain for every target. At tt (extracted blocks with wire loads, CI 1f21d2c) it gave:
 
 | Target | 3.1 GHz | 4 GHz | 6 GHz |
 |---|---|---|---|
