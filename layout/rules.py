@@ -1,6 +1,6 @@
 # Strand layout rules that the kit's KLayout deck, as signoff runs it, lets pass
 #
-# Two rules of the kit's layout rules, measured on every part of a shape:
+# Rules of the kit's layout rules, measured on every part of a shape:
 #   M1.e, Mn.e  min. space beside a line wider than 0.3 um (Metal1) or 0.39 um
 #               (Metal2 to Metal5), over a parallel run of more than 1.0 um:
 #               0.22 um (Metal1) or 0.24 um.

@@ -106,6 +106,9 @@ DROP = (-0.3, 0.3)      # Metal3 gate drops of stacked levels 1 and 2, off their
 RING = 0.6              # width of the substrate tie ring
 RING_GAP = 0.8          # ring to the array's active
 TIE_GAP = 0.45          # a tie column's active to the array's, its pSD 0.25 um from the n+ active (pSD.d 0.18 um)
+# The column before the block stands RING_GAP from the strip, so that its Metal3 islands keep M3.f's 0.6 um from
+# the strip's bands, which are wider than 5 um; BLOCK_TIE runs from the strip's end to the block's start.
+BLOCK_TIE = RING_GAP + RING + TIE_GAP
 RING_TOP = 1.8          # top edge of the ring above the array, clear of the iref strap
 STRAP = (0.29, 0.8)     # iref strap over the upper devices of the block
 INVERTER_GAP = 3.63     # nmos active to pmos active, as in the gate switch
@@ -248,7 +251,7 @@ class Strip:
         tie column before the block, so that it keeps its place under the block.
         """
         first, mos, lead = ([origin for origin in self.origins if origin[0] < j] or self.origins[:1])[-1]
-        beyond = RING_GAP + RING + TIE_GAP - DEVICE_GAP if j > self.diffusions else 0.0
+        beyond = BLOCK_TIE - DEVICE_GAP if j > self.diffusions else 0.0
         return mos.diffusion(j - first + lead) + beyond
 
 
@@ -546,10 +549,9 @@ def dac(name, sizes):
     strip = Strip(top, library, cache, strip_nets, strip_gates, sizes["cuts"], x_left, height)
 
     # Place the block beside it, past one more tie column
-    # That column's Metal3 islands keep M3.f's 0.6 um from the strip's bands, which are wider than 5 um.
     tie = strip.right + RING_GAP
     strip.ties.append((tie, tie + RING))
-    placed, channel, end = place_block(top, library, cache, sizes, tie + RING + TIE_GAP, height)
+    placed, channel, end = place_block(top, library, cache, sizes, strip.right + BLOCK_TIE, height)
     inner = (end + 0.6, end + 0.6 + spine)
     outer = (inner[1] + 0.6, inner[1] + 0.6 + spine)
     width = outer[1] + 0.2
